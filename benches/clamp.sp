@@ -1,0 +1,80 @@
+SURLY power-down clamp bench: clamped levels and leakage in both states
+.options num_threads=1
+
+Vdd vdd 0 {vdd}
+Vdd_oneshot vdd_oneshot 0 {vdd}
+
+* power-down until 2 us, then enabled
+Ven en_source 0 PWL(0 0 2u 0 2.002u {vdd})
+Ren en_source en 1k
+
+* clamped nodes pulled toward their active levels through 100 kohm
+Vg_bias g_bias 0 0.85
+Rg g_bias g 100k
+Vvb_bias vb_bias 0 0.85
+Rvb vb_bias vb 100k
+Vmix_bias mix_bias 0 0.85
+Rmix mix_bias vb_mix 100k
+Vcas_bias cas_bias 0 1.4
+Rcas cas_bias vcas 100k
+
+Xclamp en g vb vb_mix vcas vdd 0 lna_clamp
+Xoneshot en vb g vdd_oneshot 0 lna_oneshot
+
+.control
+set num_threads=1
+save v(g) v(vcas) i(vdd) i(vdd_oneshot) i(vg_bias) i(vvb_bias) i(vmix_bias) i(vcas_bias)
+tran 1n 4u
+
+let failed = 0
+
+* power-down, settled
+let supply = -i(vdd)
+let supply_oneshot = -i(vdd_oneshot)
+let i_clamp = -1
+meas tran i_clamp avg supply from=1.5u to=1.9u
+let i_oneshot = -1
+meas tran i_oneshot avg supply_oneshot from=1.5u to=1.9u
+let v_g = -1
+meas tran v_g avg v(g) from=1.5u to=1.9u
+let v_cas = -1
+meas tran v_cas avg v(vcas) from=1.5u to=1.9u
+if i_clamp = -1 or i_oneshot = -1 or v_g = -1 or v_cas = -1
+  let failed = 1
+end
+
+* enabled, clamps off
+let leak_g = -i(vg_bias)
+let leak_vb = -i(vvb_bias)
+let leak_mix = -i(vmix_bias)
+let leak_cas = -i(vcas_bias)
+let on_g = -1
+meas tran on_g avg leak_g from=3.5u to=3.9u
+let on_vb = -1
+meas tran on_vb avg leak_vb from=3.5u to=3.9u
+let on_mix = -1
+meas tran on_mix avg leak_mix from=3.5u to=3.9u
+let on_cas = -1
+meas tran on_cas avg leak_cas from=3.5u to=3.9u
+if on_g = -1 or on_vb = -1 or on_mix = -1 or on_cas = -1
+  let failed = 1
+end
+
+if failed > 0
+  echo a measure did not run
+  quit 1
+end
+
+let clamp_leak_ua = i_clamp*1e6
+let oneshot_leak_ua = i_oneshot*1e6
+let g_off_mv = v_g*1e3
+let vcas_off_mv = v_cas*1e3
+let clamp_on_leak_na = vecmax(abs(vector(on_g, on_vb, on_mix, on_cas)))*1e9
+echo clamp_leak_ua = $&clamp_leak_ua
+echo oneshot_leak_ua = $&oneshot_leak_ua
+echo g_off_mv = $&g_off_mv
+echo vcas_off_mv = $&vcas_off_mv
+echo clamp_on_leak_na = $&clamp_on_leak_na
+quit 0
+.endc
+.end

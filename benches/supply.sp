@@ -1,0 +1,52 @@
+SURLY supply: enabled power, then power-down current with the bench reference off
+.include $ROOT/cells/lna.spice
+.options num_threads=1
+.param t_off=1.5u
+
+Vsupply vdd_src 0 {vdd}
+Rsupply vdd_src vdd 0.1
+
+* enable falls at t_off with a 2 ns edge, through the driver's 1 kohm
+Ven en_src 0 pwl(0 {vdd} {t_off} {vdd} {t_off+2n} 0)
+Ren en_src en 1k
+
+* bench reference switched off with enable, so its current is not counted
+Iref 0 iref_src pwl(0 100u {t_off} 100u {t_off+2n} 0)
+Rref_out iref_src 0 10meg
+Rref iref_src iref 10
+
+Rs rf_in 0 50
+Xdut rf_in rf_out en iref vdd 0 lna
+Xmixer mixer_drain rf_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=24 ad=6.96 as=7.25 pd=60 ps=62
+Vmixer mixer_drain 0 0.9
+
+.control
+save i(vsupply) v(vdd_src) v(en) v(xdut.xcore.g) v(xdut.xcore.vb)
+tran 2n 6u
+meas tran active_a avg i(vsupply) from=1.0u to=1.4u
+meas tran sleep_a avg i(vsupply) from=5.0u to=6.0u
+meas tran vdd_volts avg v(vdd_src) from=1.0u to=1.4u
+meas tran g_active avg v(xdut.xcore.g) from=1.0u to=1.4u
+meas tran g_sleep avg v(xdut.xcore.g) from=5.0u to=6.0u
+if length(active_a) = 0 or length(sleep_a) = 0
+  echo "supply: a measure did not run"
+  quit 1
+end
+if abs(active_a) < 1m
+  echo "supply: the core did not bias, $&active_a A"
+  quit 1
+end
+let power_mw = -1000*vdd_volts*active_a
+let sleep_ua = -1e6*sleep_a
+* M1 carries all of the enabled supply current but leakage, so this is its share of 50 Iref
+let m1_share = -active_a/(50*100u)
+let g_active_mv = 1000*g_active
+let g_sleep_mv = 1000*g_sleep
+echo "power_mw = $&power_mw"
+echo "sleep_ua = $&sleep_ua"
+echo "m1_share = $&m1_share"
+echo "g_active_mv = $&g_active_mv"
+echo "g_sleep_mv = $&g_sleep_mv"
+quit 0
+.endc
+.end

@@ -1,0 +1,21 @@
+* SURLY top: drawn core, tuned load, lumped coils and M1's gate resistance
+.include coils.spice
+.include lna_core.spice
+
+.subckt lna rf_in rf_out en iref vdd vss
+
+* gate coil, Q 15
+Xlg rf_in lg_out coil l=7.4n q=15
+* M1 gate resistance, which the MOS model leaves out: 236 fingers of 2 um contacted at both ends,
+* 48 ohm/sq poly (0.23 ohm) and 152 ohm a contact (0.32 ohm)
+Rgate lg_out g_in 0.55
+
+Xcore g_in src drain iref vb_mix en vdd vss lna_core
+
+* source degeneration, Q 10
+Xls src vss coil l=0.9n q=10
+* drain coil, Q 10
+Xld vdd drain coil l=3n q=10
+
+Xload drain rf_out vb_mix vdd vss lna_load
+.ends lna
