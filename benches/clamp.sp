@@ -1,4 +1,4 @@
-SURLY power-down clamp bench: clamped levels and leakage in both states
+SURLY power-down clamp bench
 .options num_threads=1
 
 Vdd vdd 0 {vdd}
@@ -9,7 +9,7 @@ Ven en_source 0 PWL(0 0 2u 0 2.002u {vdd})
 Ren en_source en 1k
 
 * clamped nodes pulled toward their active levels through 100 kohm
-Vg_bias g_bias 0 0.85
+Vg_bias g_bias 0 0.85 $ vb of the one-shot bench at ss_cold
 Rg g_bias g 100k
 Vvb_bias vb_bias 0 0.85
 Rvb vb_bias vb 100k
@@ -19,6 +19,8 @@ Vcas_bias cas_bias 0 1.4
 Rcas cas_bias vcas 100k
 
 Xclamp en g vb vb_mix vcas vdd 0 lna_clamp
+
+* The one-shot has its own supply. Its S1 and S2 sit on g and vb as in the macro, so the node leakages include them.
 Xoneshot en vb g vdd_oneshot 0 lna_oneshot
 
 .control
@@ -26,19 +28,21 @@ set num_threads=1
 save v(g) v(vcas) i(vdd) i(vdd_oneshot) i(vg_bias) i(vvb_bias) i(vmix_bias) i(vcas_bias)
 tran 1n 4u
 
+* raw measures go to measures.log, so that only the figures reach the run log
+
 let failed = 0
 
 * power-down, settled
 let supply = -i(vdd)
 let supply_oneshot = -i(vdd_oneshot)
 let i_clamp = -1
-meas tran i_clamp avg supply from=1.5u to=1.9u
+meas tran i_clamp avg supply from=1.5u to=1.9u >> measures.log
 let i_oneshot = -1
-meas tran i_oneshot avg supply_oneshot from=1.5u to=1.9u
+meas tran i_oneshot avg supply_oneshot from=1.5u to=1.9u >> measures.log
 let v_g = -1
-meas tran v_g avg v(g) from=1.5u to=1.9u
+meas tran v_g avg v(g) from=1.5u to=1.9u >> measures.log
 let v_cas = -1
-meas tran v_cas avg v(vcas) from=1.5u to=1.9u
+meas tran v_cas avg v(vcas) from=1.5u to=1.9u >> measures.log
 if i_clamp = -1 or i_oneshot = -1 or v_g = -1 or v_cas = -1
   let failed = 1
 end
@@ -49,13 +53,13 @@ let leak_vb = -i(vvb_bias)
 let leak_mix = -i(vmix_bias)
 let leak_cas = -i(vcas_bias)
 let on_g = -1
-meas tran on_g avg leak_g from=3.5u to=3.9u
+meas tran on_g avg leak_g from=3.5u to=3.9u >> measures.log
 let on_vb = -1
-meas tran on_vb avg leak_vb from=3.5u to=3.9u
+meas tran on_vb avg leak_vb from=3.5u to=3.9u >> measures.log
 let on_mix = -1
-meas tran on_mix avg leak_mix from=3.5u to=3.9u
+meas tran on_mix avg leak_mix from=3.5u to=3.9u >> measures.log
 let on_cas = -1
-meas tran on_cas avg leak_cas from=3.5u to=3.9u
+meas tran on_cas avg leak_cas from=3.5u to=3.9u >> measures.log
 if on_g = -1 or on_vb = -1 or on_mix = -1 or on_cas = -1
   let failed = 1
 end
@@ -69,7 +73,8 @@ let clamp_leak_ua = i_clamp*1e6
 let oneshot_leak_ua = i_oneshot*1e6
 let g_off_mv = v_g*1e3
 let vcas_off_mv = v_cas*1e3
-let clamp_on_leak_na = vecmax(abs(vector(on_g, on_vb, on_mix, on_cas)))*1e9
+compose on_all values $&on_g $&on_vb $&on_mix $&on_cas
+let clamp_on_leak_na = vecmax(abs(on_all))*1e9
 echo clamp_leak_ua = $&clamp_leak_ua
 echo oneshot_leak_ua = $&oneshot_leak_ua
 echo g_off_mv = $&g_off_mv

@@ -6,9 +6,9 @@
 
 * gate coil, Q 15
 Xlg rf_in lg_out coil l=7.4n q=15
-* M1 gate resistance, which the MOS model leaves out: 236 fingers of 2 um contacted at both ends,
-* 48 ohm/sq poly (0.23 ohm) and 152 ohm a contact (0.32 ohm)
-Rgate lg_out g_in 0.55
+* M1 gate resistance, which the MOS model leaves out: 238 fingers of 2 um contacted at both ends,
+* 48 ohm/sq poly (0.22 ohm) and 152 ohm a contact (0.32 ohm)
+Rgate lg_out g_in 0.54
 
 Xcore g_in src drain iref vb_mix en vdd vss lna_core
 

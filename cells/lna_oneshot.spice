@@ -10,7 +10,7 @@ XN2 en_buf en_b vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.5 nf=1 ad=0.145 as=0.
 * RC delay
 XR1 en_buf timing vss sky130_fd_pr__res_high_po w=0.35 l=370 $ about 370 kohm
 XC1 timing vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.17 pF, pulse 250 ns typ
-XN3 timing en_b vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets C1 in a few ns
+XN3 timing en_b vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears C1 within 20 ns of en falling
 
 * threshold detector
 XP4 timing_b timing vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -4,6 +4,7 @@
 import concurrent.futures
 import math
 import pathlib
+import re
 import subprocess
 import sys
 import time
@@ -301,6 +302,7 @@ def sweep_deck(device, length, corner):
             "set wr_vecnames",
             "set numdgt=9",
             "wrdata sweep.dat " + " ".join(names),
+            f"show {inner('1', model)[1:]} : model",
             ".endc",
             ".end",
             "",
@@ -327,10 +329,13 @@ def sweep(device, length, corner):
     data_file = folder / "sweep.dat"
     if data_file.exists():
         data_file.unlink()
-    run_ngspice(folder, "sweep.cir", deck)
+    log = run_ngspice(folder, "sweep.cir", deck)
     vectors = read_wrdata(data_file, names)
 
     where = f"{device} L={length:g} {corner}"
+    bins = re.findall(r"^\s*model\s+x1:(\w+_model\.\d+)\s*$", log, re.MULTILINE)
+    if len(bins) != 1:
+        raise SimulationError(f"{where}: model bin not found in the log")
     sign = DEVICES[device]["sign"]
     vgs = sign * vectors["v-sweep"]
     expected = np.round(np.arange(POINTS) * VGS_STEP, 6)
@@ -353,6 +358,7 @@ def sweep(device, length, corner):
         "w_um": f"{WIDTH:g}",
         "nf": "1",
         "vds_v": f"{VDS:g}",
+        "bin": bins[0],
         "units": "V, A, S, S, 1/V, A/um, F, F, F, Hz, 1",
         "capacitances": "totals with overlap, Cgg = cgg + cgso + cgdo + cgbo, Cgs = cgso - cgs, Cgd = cgdo - cgd",
     }
@@ -371,7 +377,7 @@ def main():
             device, length, corner = futures[future]
             try:
                 path = future.result()
-            except (SimulationError, TableError, OSError) as error:
+            except (RuntimeError, ValueError, OSError) as error:
                 failures.append(f"{device} L={length:g} {corner}: {error}")
                 continue
             print(f"wrote {path.relative_to(ROOT)}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""First-cut sizes and operating points of the SURLY transistors from the gm/ID tables."""
+"""Sizes and operating points of the SURLY transistors as drawn in cells/."""
 
 import concurrent.futures
 import json
@@ -7,6 +7,7 @@ import math
 import pathlib
 import re
 import sys
+import time
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -23,43 +24,53 @@ RUNS = OUT / "runs"
 
 NFET = gmid.DEVICES["nfet_01v8"]["model"]
 LENGTH = 0.15
-FINGER_MAX = 2.0
-GRID = 0.005
+FINGER = 2.0
+END_STRIP = 0.29
+INNER_STRIP = 0.5
 
-M1_WIDTH = 300.0
-M1_CURRENT = 5e-3
-GM_ID_RANGE = (10.0, 12.0)
 IREF = 100e-6
-N_START = 50.0
-N_TOLERANCE = 1e-4
-N_ITERATIONS = 8
+M1_CURRENT = 5e-3
+M3_FINGERS = 4
+M4_FINGERS = 12
+SEARCH_FINGERS = range(100, 401, 2)
 
-RON_LIMIT = 2e3
-RON_PROBE = 0.01
-WIDTH_MIN = 0.42
-SCAN_MAX = 6.0
-ISOLATION = 50e3
+# source coil loss, as cells/coils.spice draws it
+F0 = 2.44e9
+LS = 0.9e-9
+LS_Q = 10.0
+LS_LOSS = 2 * math.pi * F0 * LS / LS_Q
 
-OP_VALUES = ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo")
+S1_WIDTH = 6.0
+CLAMP_WIDTH = 0.5
+RISO = "sky130_fd_pr__res_high_po w=0.35 l=70"
+CLAMPS = {"N2": "g", "N3": "vb", "N4": "vb_mix", "N5": "vcas"}
+PROBE = 0.01
 
-
-# small helpers
-
-def fingers(width, finger_max=FINGER_MAX):
-    return max(1, math.ceil(width / finger_max - 1e-9))
-
-
-def snap(width, nf):
-    """Width whose fingers sit on the layout grid."""
-    return round(width / nf / GRID) * GRID * nf
+OP_VALUES = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo")
 
 
-def least_width(widths, resistances, limit):
-    """Least width whose on-resistance is below the limit, in any order of the samples."""
-    passing = [width for width, resistance in zip(widths, resistances) if resistance < limit]
-    if not passing:
-        raise ValueError(f"no width reaches {limit:g} ohm")
-    return min(passing)
+# deck pieces
+
+def diffusion(width, nf):
+    """Drain and source totals of nf fingers: shared inner strips, end strips on the outside."""
+    if nf < 1 or width <= 0:
+        raise ValueError(f"no device with W = {width:g} um in {nf} fingers")
+    finger = width / nf
+    totals = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+    for strip in range(nf + 1):
+        length = END_STRIP if strip in (0, nf) else INNER_STRIP
+        side = "s" if strip % 2 == 0 else "d"
+        totals[f"a{side}"] += finger * length
+        totals[f"p{side}"] += 2 * (finger + length)
+    return totals
+
+
+def instance(name, drain, gate, source, body, width, nf=1):
+    geometry = diffusion(width, nf)
+    return (
+        f"X{name} {drain} {gate} {source} {body} {NFET} L={LENGTH:g} W={width:.6g} nf={nf} "
+        + " ".join(f"{key}={geometry[key]:.6g}" for key in ("ad", "as", "pd", "ps"))
+    )
 
 
 def parse_prints(log, names):
@@ -74,7 +85,10 @@ def parse_prints(log, names):
         text = values.get(name.lower())
         if text is None:
             raise gmid.SimulationError(f"value {name} missing from the ngspice log")
-        number = float(text)
+        try:
+            number = float(text)
+        except ValueError as error:
+            raise gmid.SimulationError(f"value {name} is {text}") from error
         if not math.isfinite(number):
             raise gmid.SimulationError(f"value {name} is {text}")
         result[name] = number
@@ -97,249 +111,223 @@ def run_op(folder, title, corner, body, names, hsa=True, commands=()):
     return parse_prints(log, names), log
 
 
-def device_values(name, log_values):
-    prefix = gmid.inner(name, NFET)
-    values = {value: log_values[f"{prefix}[{value}]"] for value in OP_VALUES}
-    values["cgg_total"] = values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]
-    return values
-
-
 def op_names(*devices):
     return [f"{gmid.inner(device, NFET)}[{value}]" for device in devices for value in OP_VALUES]
 
 
-# input pair of the cascode: M1 from the tables
+def device_values(name, log_values):
+    prefix = gmid.inner(name, NFET)
+    values = {value: log_values[f"{prefix}[{value}]"] for value in OP_VALUES}
+    cgg, cgs, cgd = gmid.gate_capacitances(*(values[key] for key in ("cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo")))
+    values.update(cgg_total=float(cgg), cgs_total=float(cgs), cgd_total=float(cgd))
+    return values
 
-def size_m1(tables):
-    tt = tables["tt"]
-    density = M1_CURRENT / M1_WIDTH
-    row = gmid.at_density(tt, density)
-    if not GM_ID_RANGE[0] <= row["gm_id_per_v"] <= GM_ID_RANGE[1]:
-        raise ValueError(f"M1 at {M1_WIDTH:g} um has gm/ID {row['gm_id_per_v']:.2f} at 5 mA")
-    widths = {f"{target:g}": M1_CURRENT / gmid.at_gm_id(tt, target)["id_w_a_per_um"] for target in GM_ID_RANGE}
 
-    scale = M1_WIDTH / float(tt["meta"]["w_um"])
+def on_resistance(voltage, current):
+    if not current > 0:
+        raise gmid.SimulationError(f"{current:g} A with {voltage:g} V across: the device conducts the wrong way")
+    return voltage / current
+
+
+def current_ratio(m1_current, m1_width, m3_width, reference=IREF):
+    """I(M1) over the width ratio times the reference: 1 for an ideal mirror."""
+    if not (m1_current > 0 and m1_width > 0 and m3_width > 0 and reference > 0):
+        raise ValueError("current ratio needs positive currents and widths")
+    return m1_current / (m1_width / m3_width * reference)
+
+
+# bias stack
+
+def stack_body(counts):
+    """Iref into M4 on M3, and one M1-M2 stack for each M1 finger count, all on the same vb and vcas.
+
+    The stacks load vb and vcas with gates only, so one run gives each count as if it stood alone.
+    """
+    body = [
+        "vdd vdd 0 {vdd}",
+        f"iref vdd vcas {IREF:g}",
+        instance("M4", "vcas", "vcas", "vb", "0", FINGER * M4_FINGERS, M4_FINGERS),
+        instance("M3", "vb", "vb", "0", "0", FINGER * M3_FINGERS, M3_FINGERS),
+    ]
+    for count in counts:
+        if count % 2:
+            raise ValueError(f"M1 needs an even finger count, not {count}")
+        body += [
+            instance(f"M1_{count}", f"x{count}", "vb", f"src{count}", "0", FINGER * count, count),
+            f"rls{count} src{count} 0 {LS_LOSS:.6g}",
+            instance(f"M2_{count}", f"drain{count}", "vcas", f"x{count}", "0", FINGER * count / 2, count // 2),
+            f"vsense{count} vdd drain{count} 0",
+        ]
+    return body
+
+
+def nearest_count(counts, currents, target):
+    """Finger count whose current lies nearest the target; the current must rise with the count."""
+    counts = list(counts)
+    currents = [float(current) for current in currents]
+    if len(counts) < 2 or len(counts) != len(currents):
+        raise ValueError(f"{len(counts)} counts against {len(currents)} currents")
+    if not all(math.isfinite(current) for current in currents):
+        raise ValueError("current curve holds NaN or infinite values")
+    pairs = sorted(zip(counts, currents))
+    if any(later[1] <= earlier[1] for earlier, later in zip(pairs, pairs[1:])):
+        raise ValueError("current does not rise with the finger count")
+    if not pairs[0][1] <= target <= pairs[-1][1]:
+        raise ValueError(f"{target:g} A lies outside {pairs[0][1]:g} .. {pairs[-1][1]:g} A")
+    return min(pairs, key=lambda pair: (abs(pair[1] - target), pair[0]))[0]
+
+
+def search_m1():
+    counts = list(SEARCH_FINGERS)
+    names = [f"i(vsense{count})" for count in counts]
+    values, _ = run_op(RUNS / "search_tt", "M1 finger search tt", "tt", stack_body(counts), names)
+    currents = [values[name] for name in names]
+    return {"counts": counts, "currents_a": currents, "m1_fingers": nearest_count(counts, currents, M1_CURRENT)}
+
+
+def run_stack(corner, count):
+    devices = {"M1": f"M1_{count}", "M2": f"M2_{count}", "M3": "M3", "M4": "M4"}
+    nodes = ["v(vdd)", "v(vb)", "v(vcas)", f"v(x{count})", f"v(src{count})", f"i(vsense{count})"]
+    values, _ = run_op(RUNS / f"stack_{corner}", f"bias stack {corner}", corner, stack_body([count]), nodes + op_names(*devices.values()))
+    vdd, vb, vcas, x, src, current = (values[name] for name in nodes)
+
+    m1 = device_values(devices["M1"], values)
+    if abs(m1["id"] - current) > 1e-3 * current:
+        raise gmid.SimulationError(f"stack {corner}: M1 carries {m1['id']:.4g} A but the supply gives {current:.4g} A")
+
+    terminals = {"M1": (vb - src, x - src), "M2": (vcas - x, vdd - x), "M3": (vb, vb), "M4": (vcas - vb, vcas - vb)}
+    fingers = {"M1": count, "M2": count // 2, "M3": M3_FINGERS, "M4": M4_FINGERS}
+    figures = {}
+    for name, (vgs, vds) in terminals.items():
+        device = device_values(devices[name], values)
+        width = FINGER * fingers[name]
+        figures[name] = {
+            "w_um": width,
+            "l_um": LENGTH,
+            "nf": fingers[name],
+            "id_a": device["id"],
+            "vgs_v": vgs,
+            "vds_v": vds,
+            "gm_id_per_v": device["gm"] / device["id"],
+            "id_w_a_per_um": device["id"] / width,
+            "gm_s": device["gm"],
+            "gds_s": device["gds"],
+            "gm_gds": device["gm"] / device["gds"],
+            "cgg_f": device["cgg_total"],
+            "cgd_f": device["cgd_total"],
+            "ft_hz": device["gm"] / (2 * math.pi * device["cgg_total"]),
+        }
+    return {
+        "vdd_v": vdd,
+        "vb_v": vb,
+        "vcas_v": vcas,
+        "x_v": x,
+        "src_v": src,
+        "m1_current_a": current,
+        "current_ratio": current_ratio(current, figures["M1"]["w_um"], figures["M3"]["w_um"]),
+        "devices": figures,
+    }
+
+
+def run_stacks(count):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=gmid.MAX_JOBS) as pool:
+        futures = {corner: pool.submit(run_stack, corner, count) for corner in kit.corners()}
+        return {corner: future.result() for corner, future in futures.items()}
+
+
+# M1 from the gm/ID tables
+
+def load_tables():
+    tables = {}
+    for corner in kit.corners():
+        table = gmid.load_table("nfet_01v8", LENGTH, corner)
+        meta = table["meta"]
+        missing = [key for key in ("w_um", "l_um", "vds_v") if key not in meta]
+        if missing:
+            raise gmid.TableError(f"nfet_01v8 {corner} table lacks {', '.join(missing)}")
+        if float(meta["l_um"]) != LENGTH:
+            raise gmid.TableError(f"nfet_01v8 {corner} table is for L = {meta['l_um']} um")
+        tables[corner] = table
+    return tables
+
+
+def table_points(tables, width):
+    """M1 read from the tables at the density of 5 mA in its width, scaled to that width."""
+    density = M1_CURRENT / width
     corners = {}
     for corner, table in tables.items():
         point = gmid.at_density(table, density)
+        scale = width / float(table["meta"]["w_um"])
         corners[corner] = {
             "vgs_v": point["vgs_v"],
             "gm_id_per_v": point["gm_id_per_v"],
             "gm_s": point["gm_s"] * scale,
             "cgs_f": point["cgs_f"] * scale,
             "cgd_f": point["cgd_f"] * scale,
-            "cgg_f": point["cgg_f"] * scale,
             "ft_hz": point["ft_hz"],
             "gm_gds": point["gm_gds"],
         }
-    return {
-        "w_um": M1_WIDTH,
-        "nf": fingers(M1_WIDTH),
-        "id_w_a_per_um": density,
-        "vds_v": float(tt["meta"]["vds_v"]),
-        "width_for_gm_id": widths,
-        "corners": corners,
-    }
+    return {"w_um": width, "id_w_a_per_um": density, "vds_v": float(tables["tt"]["meta"]["vds_v"]), "corners": corners}
 
 
-# bias stack
+# one-shot switch and clamps
 
-def stack_body(widths, nfs):
-    return [
-        "vdd vdd 0 {vdd}",
-        f"iref vdd vcas {IREF:g}",
-        gmid.instance("M4", "vcas", "vcas", "vb", "0", NFET, widths["M4"], LENGTH, nfs["M4"]),
-        gmid.instance("M3", "vb", "vb", "0", "0", NFET, widths["M3"], LENGTH, nfs["M3"]),
-        gmid.instance("M1", "x", "vb", "0", "0", NFET, widths["M1"], LENGTH, nfs["M1"]),
-        gmid.instance("M2", "drain", "vcas", "x", "0", NFET, widths["M2"], LENGTH, nfs["M2"]),
-        "vsense vdd drain 0",
-    ]
-
-
-def run_stack(corner, widths, nfs, tag):
-    names = ["v(vdd)", "v(vb)", "v(vcas)", "v(x)", "i(vsense)"] + op_names("M1", "M2", "M3", "M4")
-    folder = RUNS / f"stack_{tag}_{corner}"
-    values, _ = run_op(folder, f"bias stack {corner}", corner, stack_body(widths, nfs), names)
-
-    current = values["i(vsense)"]
-    m1 = device_values("M1", values)
-    if abs(m1["id"] - current) > 1e-3 * current:
-        raise gmid.SimulationError(f"{folder}: M1 carries {m1['id']:.4g} A but the supply gives {current:.4g} A")
-    vdd, vb, vcas, x = (values[name] for name in ("v(vdd)", "v(vb)", "v(vcas)", "v(x)"))
-    terminals = {"M1": (vb, x), "M2": (vcas - x, vdd - x), "M3": (vb, vb), "M4": (vcas - vb, vcas - vb)}
-
-    devices = {}
-    for name, (vgs, vds) in terminals.items():
-        device = device_values(name, values)
-        devices[name] = {
-            "w_um": widths[name],
-            "l_um": LENGTH,
-            "nf": nfs[name],
-            "id_a": device["id"],
-            "vgs_v": vgs,
-            "vds_v": vds,
-            "gm_id_per_v": device["gm"] / device["id"],
-            "id_w_a_per_um": device["id"] / widths[name],
-            "gm_s": device["gm"],
-            "gds_s": device["gds"],
-            "cgg_f": device["cgg_total"],
-            "ft_hz": device["gm"] / (2 * math.pi * device["cgg_total"]),
-        }
-    return {"vdd_v": vdd, "vb_v": vb, "vcas_v": vcas, "x_v": x, "m1_current_a": current, "devices": devices}
-
-
-def solve_mirror(m1, m2_width):
-    """N of the mirror that gives M1 its 5 mA at tt, then the stack at every corner."""
-    nfs = {
-        "M1": m1["nf"],
-        "M2": fingers(m2_width),
-        "M3": fingers(m1["w_um"] / N_START),
-        "M4": fingers(m2_width / N_START),
-    }
-
-    ratio = N_START
-    history = []
-    for _ in range(N_ITERATIONS):
-        widths = {"M1": m1["w_um"], "M2": m2_width, "M3": m1["w_um"] / ratio, "M4": m2_width / ratio}
-        current = run_stack("tt", widths, nfs, "solve")["m1_current_a"]
-        history.append({"n": ratio, "m1_current_a": current})
-        if abs(current / M1_CURRENT - 1) < N_TOLERANCE:
-            break
-        ratio *= M1_CURRENT / current
-    else:
-        raise RuntimeError(f"mirror ratio did not settle in {N_ITERATIONS} runs: {history}")
-
-    widths = {
-        "M1": m1["w_um"],
-        "M2": m2_width,
-        "M3": snap(m1["w_um"] / ratio, nfs["M3"]),
-        "M4": snap(m2_width / ratio, nfs["M4"]),
-    }
-    with concurrent.futures.ThreadPoolExecutor(max_workers=gmid.MAX_JOBS) as pool:
-        futures = {corner: pool.submit(run_stack, corner, widths, nfs, "final") for corner in kit.corners()}
-        corners = {corner: future.result() for corner, future in futures.items()}
-    return {
-        "n_solved": ratio,
-        "n_drawn": widths["M1"] / widths["M3"],
-        "iref_a": IREF,
-        "widths_um": widths,
-        "nf": nfs,
-        "history": history,
-        "corners": corners,
-    }
-
-
-# clamp and one-shot switch
-
-def switch_nodes(kind, vb, on):
-    """Low and high side of the device: the clamp pulls vb to ground, S1 has vb on both sides."""
-    if kind == "clamp":
-        return 0.0, (RON_PROBE if on else vb)
-    return (vb, vb + RON_PROBE) if on else (0.0, vb)
-
-
-def scan_widths():
-    count = round((SCAN_MAX - WIDTH_MIN) / GRID) + 1
-    return [round(WIDTH_MIN + index * GRID, 3) for index in range(count)]
-
-
-def scan(kind, corner, vb):
-    """On-resistance of every single-finger width on the grid, all in one operating point."""
-    settings = kit.corners()[corner]
-    widths = scan_widths()
-    low, high = switch_nodes(kind, vb, True)
-    body = [f"vdd vdd 0 {settings['vdd']:g}", f"vhigh high 0 {high:.6g}", f"vlow low 0 {low:.6g}"]
-    names = []
-    for index, width in enumerate(widths):
-        body.append(gmid.instance(f"S{index}", "high", "vdd", "low", "0", NFET, width, LENGTH, 1))
-        names.append(f"{gmid.inner(f'S{index}', NFET)}[id]")
-    values, _ = run_op(RUNS / f"{kind}_scan_{corner}", f"{kind} width scan {corner}", corner, body, names)
-
-    currents = [values[name] for name in names]
-    if min(currents) <= 0:
-        raise gmid.SimulationError(f"{kind} scan: a device conducts the wrong way")
-    return widths, [RON_PROBE / current for current in currents]
-
-
-def switch_corner(kind, width, corner, vb):
-    """On-resistance and off-state currents of the chosen device at one corner."""
-    settings = kit.corners()[corner]
-    on_low, on_high = switch_nodes(kind, vb, True)
-    off_low, off_high = switch_nodes(kind, vb, False)
+def switch_corner(corner, stack):
+    """S1 and Riso between vb and vb + probe, the clamps on at the probe and off at their nodes' voltages."""
+    vb = stack["vb_v"]
+    off_voltages = {"g": vb, "vb": vb, "vb_mix": vb, "vcas": stack["vcas_v"]}
     body = [
-        f"vdd vdd 0 {settings['vdd']:g}",
-        f"vonhigh onhigh 0 {on_high:.6g}",
-        f"vonlow onlow 0 {on_low:.6g}",
-        f"voffhigh offhigh 0 {off_high:.6g}",
-        f"vofflow offlow 0 {off_low:.6g}",
-        gmid.instance("ON", "onhigh", "vdd", "onlow", "0", NFET, width, LENGTH, 1),
-        gmid.instance("OFF", "offhigh", "0", "offlow", "0", NFET, width, LENGTH, 1),
+        "vdd vdd 0 {vdd}",
+        f"vvb vb 0 {vb:.6g}",
+        f"vs1 s1 0 {vb + PROBE:.6g}",
+        f"vriso riso 0 {vb + PROBE:.6g}",
+        f"vprobe probe 0 {PROBE:g}",
+        instance("S1", "s1", "vdd", "vb", "0", S1_WIDTH),
+        f"Xriso riso vb 0 {RISO}",
+        instance("ON", "probe", "vdd", "0", "0", CLAMP_WIDTH),
     ]
-    names = ["i(vonhigh)", "i(voffhigh)", "i(vofflow)"]
-    values, _ = run_op(RUNS / f"{kind}_{corner}", f"{kind} on and off {corner}", corner, body, names)
+    for name, node in CLAMPS.items():
+        body += [f"v{name} off{name} 0 {off_voltages[node]:.6g}", instance(name, f"off{name}", "0", "0", "0", CLAMP_WIDTH)]
+    names = ["i(vs1)", "i(vriso)", f"{gmid.inner('ON', NFET)}[id]"] + [f"i(v{name})" for name in CLAMPS]
+    values, _ = run_op(RUNS / f"switch_{corner}", f"one-shot switch and clamps {corner}", corner, body, names)
 
-    on_current = -values["i(vonhigh)"]
-    if on_current <= 0:
-        raise gmid.SimulationError(f"{kind} at {corner} conducts {on_current:g} A the wrong way")
-    return {
-        "ron_ohm": RON_PROBE / on_current,
-        "vb_v": vb,
-        "leak_high_a": -values["i(voffhigh)"],
-        "leak_low_a": values["i(vofflow)"],
+    riso = on_resistance(PROBE, -values["i(vriso)"])
+    s1 = on_resistance(PROBE, -values["i(vs1)"])
+    clamp = on_resistance(PROBE, values[f"{gmid.inner('ON', NFET)}[id]"])
+    leakage = {
+        name: {"node": node, "v_node_v": off_voltages[node], "leak_a": -values[f"i(v{name})"]}
+        for name, node in CLAMPS.items()
     }
+    return {"vb_v": vb, "vdd_v": stack["vdd_v"], "s1_ron_ohm": s1, "riso_ohm": riso, "clamp_ron_ohm": clamp, "clamps_off": leakage}
 
 
-def size_switch(kind, stack):
-    """Least single-finger width whose on-resistance at tt is below the limit."""
-    vb_tt = stack["corners"]["tt"]["vb_v"]
-    widths, resistances = scan(kind, "tt", vb_tt)
-    width = least_width(widths, resistances, RON_LIMIT)
-
+def run_switches(stacks):
     with concurrent.futures.ThreadPoolExecutor(max_workers=gmid.MAX_JOBS) as pool:
-        futures = {
-            corner: pool.submit(switch_corner, kind, width, corner, stack["corners"][corner]["vb_v"])
-            for corner in kit.corners()
-        }
-        corners = {corner: future.result() for corner, future in futures.items()}
-
-    vdd = kit.corners()["tt"]["vdd"]
-    if kind == "clamp":
-        on_state = {"vgs_v": vdd, "vds_v": RON_PROBE}
-        off_state = "gate and source at 0 V, drain at vb"
-    else:
-        on_state = {"vgs_v": vdd - vb_tt, "vds_v": RON_PROBE, "vsb_v": vb_tt}
-        off_state = "gate at 0 V, one side at vb, the other at 0 V (bound)"
-    on_state["id_a"] = RON_PROBE / corners["tt"]["ron_ohm"]
-    return {
-        "w_um": width,
-        "l_um": LENGTH,
-        "nf": 1,
-        "ron_limit_ohm": RON_LIMIT,
-        "on_tt": on_state,
-        "off_condition": off_state,
-        "corners": corners,
-    }
+        futures = {corner: pool.submit(switch_corner, corner, stack) for corner, stack in stacks.items()}
+        return {corner: future.result() for corner, future in futures.items()}
 
 
 # binning of multi-finger devices
 
-def binning_check(vgs):
-    """One W=300 nf=150 device against 150 parallel W=2 devices, with and without ngbehavior=hsa."""
+def binning_check(vgs, count):
+    """M1 as one multi-finger device against its fingers as separate devices, with and without ngbehavior=hsa."""
+    single = diffusion(FINGER, 1)
     names = []
     body = [f"vg g 0 {vgs:.4f}"]
+    # A gets the summed diffusion of the separate devices, so a match in Cbd means totals.
     cases = {
-        "A": (300.0, 150, 150 * 0.58, 150 * 4.58),
-        "B": (300.0, 150, 0.58, 4.58),
+        "A": (count * single["ad"], count * single["pd"]),
+        "B": (single["ad"], single["pd"]),
     }
-    for name, (width, nf, area, perimeter) in cases.items():
+    for name, (area, perimeter) in cases.items():
         body += [
             f"vd{name} d{name} 0 {gmid.VDS:g}",
-            f"X{name} d{name} g 0 0 {NFET} L={LENGTH:g} W={width:g} nf={nf} "
+            f"X{name} d{name} g 0 0 {NFET} L={LENGTH:g} W={FINGER * count:g} nf={count} "
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}",
         ]
     body.append(f"vdP dP 0 {gmid.VDS:g}")
-    for index in range(150):
-        body.append(gmid.instance(f"P{index}", "dP", "g", "0", "0", NFET, 2.0, LENGTH, 1))
+    for index in range(count):
+        body.append(instance(f"P{index}", "dP", "g", "0", "0", FINGER))
 
     for name in ("A", "B", "P0"):
         prefix = gmid.inner(name, NFET)
@@ -351,14 +339,15 @@ def binning_check(vgs):
         mode = "hsa" if hsa else "none"
         show = [f"show {gmid.inner(name, NFET)[1:]} : model" for name in ("A", "B", "P0")]
         values, log = run_op(RUNS / f"binning_{mode}", "multi-finger binning", "tt", body, names, hsa=hsa, commands=show)
-        bins = dict(re.findall(r"\b(x\w+):(nshort_model\.\d+)", log))
+        rows = [line for line in log.splitlines() if line.strip().startswith("model ")]
+        bins = dict(pair for row in rows for pair in re.findall(r"\b(x\w+):(nshort_model\.\d+)", row))
         if sorted(bins) != ["xa", "xb", "xp0"]:
             raise gmid.SimulationError(f"model bins missing from the binning log: {bins}")
 
         devices = {}
-        for name, count, current in (("A", 1, "i(vdA)"), ("B", 1, "i(vdB)"), ("P0", 150, "i(vdP)")):
+        for name, copies, current in (("A", 1, "i(vdA)"), ("B", 1, "i(vdB)"), ("P0", count, "i(vdP)")):
             prefix = gmid.inner(name, NFET)
-            device = {value: values[f"{prefix}[{value}]"] * count for value in ("gm", "cgg", "cgso", "cgdo", "cgbo", "capbd", "capbs")}
+            device = {value: values[f"{prefix}[{value}]"] * copies for value in ("gm", "cgg", "cgso", "cgdo", "cgbo", "capbd", "capbs")}
             devices[name] = {
                 "id_a": -values[current],
                 "gm_s": device["gm"],
@@ -367,7 +356,28 @@ def binning_check(vgs):
                 "capbs_f": device["capbs"],
             }
         results[mode] = {"devices": devices, "bins": bins}
-    return {"vgs_v": vgs, "vds_v": gmid.VDS, "modes": results}
+    return {"vgs_v": vgs, "vds_v": gmid.VDS, "fingers": count, "modes": results}
+
+
+def binning_findings(binning):
+    findings = []
+    for mode, label in (("none", "Without a compatibility mode"), ("hsa", "With ngbehavior=hsa")):
+        devices = binning["modes"][mode]["devices"]
+        error = devices["A"]["id_a"] / devices["P0"]["id_a"] - 1
+        basis = "the W per finger" if abs(error) < 1e-3 else "the total W"
+        findings.append(
+            f"{label}, the current of the nf = {binning['fingers']} device differs from that of the parallel devices by"
+            f" {error * 100:+.1f} %, so the bin goes by {basis}."
+        )
+    devices = binning["modes"]["hsa"]["devices"]
+    total = devices["A"]["capbd_f"] / devices["P0"]["capbd_f"] - 1
+    each = devices["B"]["capbd_f"] / devices["P0"]["capbd_f"] - 1
+    kind = "totals over the fingers" if abs(total) < abs(each) else "per finger"
+    findings.append(
+        f"The drain junction capacitance is {total * 100:+.1f} % off the parallel devices with ad and as as totals"
+        f" and {each * 100:+.1f} % off with per-finger values, so ad, as, pd and ps are {kind}."
+    )
+    return findings
 
 
 # report
@@ -393,53 +403,99 @@ def table(headings, rows):
 
 
 def report(sizes):
-    m1 = sizes["m1"]
-    mirror = sizes["mirror"]
-    tt = mirror["corners"]["tt"]
+    search = sizes["search"]
+    count = search["m1_fingers"]
+    stacks = sizes["stacks"]
+    tt = stacks["tt"]
+    switches = sizes["switches"]
     lines = [
-        f"Generated by {GENERATOR} from the gm/ID tables of scripts/gmid_sweep.py.",
+        f"Generated by {GENERATOR}.",
         "",
-        "# SURLY first-cut device sizes",
+        "# SURLY device sizes and operating points",
         "",
-        "These are first-cut figures from the sky130 models in ngspice. All transistors are",
-        f"sky130_fd_pr__nfet_01v8 at L = {LENGTH:g} um. Decks run with ngbehavior=hsa, so a",
+        f"All transistors are sky130_fd_pr__nfet_01v8 at L = {LENGTH:g} um, with the drawn drain and source",
+        f"strips ({INNER_STRIP:g} um shared, {END_STRIP:g} um at the ends). Decks run with ngbehavior=hsa, so a",
         "multi-finger device is binned by its finger width (see the binning section).",
         "",
         "## Devices at tt",
         "",
-        "M1 to M4 come from the DC run of the bias stack. The clamp and S1 show their on state.",
+        "M1 to M4 come from the DC run of the bias stack. The clamps and S1 show their on state.",
         "",
     ]
     rows = []
     roles = {"M1": "common-source input", "M2": "cascode", "M3": "mirror diode", "M4": "cascode-bias diode"}
     for name, device in tt["devices"].items():
         rows.append([
-            name, roles[name], f"{device['w_um']:.3f}", f"{device['l_um']:g}", device["nf"],
-            engineering(device["id_a"], "A"), f"{device['vgs_v']:.3f}", f"{device['vds_v']:.3f}",
-            f"{device['gm_id_per_v']:.2f}", engineering(device["id_w_a_per_um"], "A/um"),
-            engineering(device["gm_s"], "S"), engineering(device["ft_hz"], "Hz"),
+            name, roles[name], f"{device['w_um']:g}", device["nf"], engineering(device["id_a"], "A"),
+            f"{device['vgs_v']:.3f}", f"{device['vds_v']:.3f}", f"{device['gm_id_per_v']:.2f}",
+            engineering(device["id_w_a_per_um"], "A/um"), engineering(device["gm_s"], "S"), engineering(device["ft_hz"], "Hz"),
         ])
-    for key, role in (("clamp", "power-down clamp"), ("switch", "one-shot switch")):
-        device = sizes[key]
-        rows.append([
-            key if key == "clamp" else "S1", role, f"{device['w_um']:.3f}", f"{device['l_um']:g}", device["nf"],
-            engineering(device["on_tt"]["id_a"], "A"), f"{device['on_tt']['vgs_v']:.3f}",
-            f"{device['on_tt']['vds_v']:.3f}", "", "", "", "",
-        ])
-    lines += table(["device", "role", "W (um)", "L (um)", "nf", "ID", "VGS (V)", "VDS (V)", "gm/ID (1/V)", "ID/W", "gm", "fT"], rows)
+    vb = switches["tt"]["vb_v"]
+    for name, role, width, resistance, vgs in (
+        ("S1", "one-shot switch", S1_WIDTH, switches["tt"]["s1_ron_ohm"], tt["vdd_v"] - vb),
+        ("N2 to N5", "power-down clamps", CLAMP_WIDTH, switches["tt"]["clamp_ron_ohm"], tt["vdd_v"]),
+    ):
+        rows.append([name, role, f"{width:g}", 1, engineering(PROBE / resistance, "A"), f"{vgs:.3f}", f"{PROBE:.3f}", "", "", "", ""])
+    lines += table(["device", "role", "W (um)", "nf", "ID", "VGS (V)", "VDS (V)", "gm/ID (1/V)", "ID/W", "gm", "fT"], rows)
+
+    near = [index for index, value in enumerate(search["counts"]) if abs(value - count) <= 4]
+    lines += [
+        "",
+        "## M1 finger count",
+        "",
+        f"Iref = {IREF * 1e6:g} uA into M4 ({M4_FINGERS} fingers) on M3 ({M3_FINGERS} fingers), M1's gate at vb, its source",
+        f"through the {LS_LOSS:.3g} ohm loss of the {LS * 1e9:g} nH, Q {LS_Q:g} source coil, M2 with half of M1's fingers.",
+        f"Of the even counts {search['counts'][0]} to {search['counts'][-1]}, {count} fingers ({FINGER * count:g} um) land",
+        f"nearest {M1_CURRENT * 1e3:g} mA at tt.",
+        "",
+    ]
+    rows = [[search["counts"][index], f"{search['currents_a'][index] * 1e3:.3f}"] for index in near]
+    lines += table(["M1 fingers", "I(M1) at tt (mA)"], rows)
 
     lines += [
         "",
-        "## M1 at its current density",
+        "## Bias stack",
         "",
-        f"M1 is {m1['w_um']:g} um in {m1['nf']} fingers of {m1['w_um'] / m1['nf']:g} um. At 5 mA its density is",
-        f"{m1['id_w_a_per_um'] * 1e6:.2f} uA/um. The figures below are read from the tables at that density",
-        f"and VDS = {m1['vds_v']:g} V and scaled to the full width. At tt, gm/ID = 10 and 12 would need",
-        f"{m1['width_for_gm_id']['10']:.0f} um and {m1['width_for_gm_id']['12']:.0f} um.",
+        f"N_w = W(M1)/W(M3) = {FINGER * count:g}/{FINGER * M3_FINGERS:g}. vcas is the iref pin.",
         "",
     ]
     rows = []
-    for corner, point in m1["corners"].items():
+    for corner, point in stacks.items():
+        rows.append([
+            corner, f"{point['vdd_v']:.2f}", f"{point['m1_current_a'] * 1e3:.3f}", f"{point['current_ratio']:.3f}",
+            f"{point['vb_v']:.3f}", f"{point['vcas_v']:.3f}", f"{(point['vcas_v'] - point['vdd_v']) * 1e3:+.0f}",
+            f"{point['x_v']:.3f}",
+        ])
+    lines += table(["corner", "vdd (V)", "I(M1) (mA)", "I(M1)/(N_w Iref)", "V(vb) (V)", "V(vcas) (V)", "V(vcas) - vdd (mV)", "V(x) (V)"], rows)
+    above = [corner for corner, point in stacks.items() if point["vcas_v"] > point["vdd_v"]]
+    if above:
+        lines += [
+            "",
+            f"V(vcas) is above vdd at {words(above)}. The ideal 100 uA source of this run allows that;"
+            " a reference whose compliance ends at vdd would not.",
+        ]
+
+    lines += ["", "## M1 at its bias", "", "From the operating point of the stack above.", ""]
+    rows = []
+    for corner, point in stacks.items():
+        device = point["devices"]["M1"]
+        rows.append([
+            corner, f"{device['gm_s'] * 1e3:.1f}", f"{device['gm_id_per_v']:.2f}", f"{device['cgg_f'] * 1e15:.0f}",
+            f"{device['cgd_f'] * 1e15:.1f}", f"{device['ft_hz'] / 1e9:.1f}", f"{device['gm_gds']:.1f}",
+        ])
+    lines += table(["corner", "gm (mS)", "gm/ID (1/V)", "Cgg (fF)", "Cgd (fF)", "fT (GHz)", "gm/gds"], rows)
+
+    tables = sizes["tables"]
+    lines += [
+        "",
+        "## M1 from the gm/ID tables",
+        "",
+        f"Read from the tables at 5 mA in {tables['w_um']:g} um ({tables['id_w_a_per_um'] * 1e6:.2f} uA/um) and",
+        f"VDS = {tables['vds_v']:g} V, scaled to the full width.",
+        "",
+    ]
+    rows = []
+    for corner, point in tables["corners"].items():
         rows.append([
             corner, f"{point['vgs_v']:.3f}", f"{point['gm_id_per_v']:.2f}", f"{point['gm_s'] * 1e3:.1f}",
             f"{point['cgs_f'] * 1e15:.0f}", f"{point['cgd_f'] * 1e15:.1f}", f"{point['ft_hz'] / 1e9:.1f}",
@@ -449,74 +505,45 @@ def report(sizes):
 
     lines += [
         "",
-        "## Mirror ratio and bias stack",
+        "## One-shot switch and clamps",
         "",
-        f"Iref = {mirror['iref_a'] * 1e6:g} uA. The ratio that gives M1 5.0 mA at tt is N = {mirror['n_solved']:.2f}.",
-        f"With the finger widths on the {GRID:g} um grid, M3 is {mirror['widths_um']['M3']:.3f} um",
-        f"({mirror['nf']['M3']} fingers) and M4 is {mirror['widths_um']['M4']:.3f} um ({mirror['nf']['M4']} fingers),",
-        f"so the drawn ratio is {mirror['n_drawn']:.2f}. The stack below uses the drawn widths.",
+        f"S1 (W = {S1_WIDTH:g} um) has its gate at vdd, one side at V(vb) of the stack and {PROBE * 1e3:g} mV across it.",
+        f"Riso ({RISO.split()[0]}, {RISO.split(' ', 1)[1]}) is run at the same voltages. The clamps",
+        f"(W = {CLAMP_WIDTH:g} um) have the gate at vdd and {PROBE * 1e3:g} mV on the drain. S2 carries no DC and is left out.",
         "",
     ]
     rows = []
-    for corner, point in mirror["corners"].items():
+    for corner, point in switches.items():
         rows.append([
-            corner, f"{point['vdd_v']:.2f}", f"{point['m1_current_a'] * 1e3:.3f}", f"{point['vb_v']:.3f}",
-            f"{point['vcas_v']:.3f}", f"{point['x_v']:.3f}",
+            corner, f"{point['vb_v']:.3f}", f"{point['s1_ron_ohm'] / 1e3:.2f}", f"{point['riso_ohm'] / 1e3:.1f}",
+            f"{point['s1_ron_ohm'] / point['riso_ohm']:.3f}", f"{point['clamp_ron_ohm'] / 1e3:.2f}",
         ])
-    lines += table(["corner", "vdd (V)", "I(M1) (mA)", "V(vb) (V)", "V(vcas) (V)", "V(x) (V)"], rows)
-    above = [corner for corner, point in mirror["corners"].items() if point["vcas_v"] > point["vdd_v"]]
-    margin = tt["vdd_v"] - tt["vcas_v"]
-    lines += [
-        "",
-        f"The two stacked diodes put V(vcas) {margin * 1e3:.0f} mV below vdd at tt.",
-    ]
-    if above:
-        lines[-1] += (
-            f" It is above vdd at {words(above)}, which the ideal 100 uA source of this run allows"
-            " but a reference with its compliance at vdd would not."
-        )
+    lines += table(["corner", "V(vb) (V)", "S1 Ron (kohm)", "Riso (kohm)", "Ron/Riso", "clamp Ron (kohm)"], rows)
 
+    hot = switches["ff_hot"]
     lines += [
         "",
-        "## Clamp and one-shot switch",
-        "",
-        f"Each is the least single-finger width on the {GRID:g} um grid with an on-resistance below {RON_LIMIT / 1e3:g} kohm",
-        f"at tt, measured with {RON_PROBE * 1e3:g} mV across it and the gate at vdd. We keep them to one finger because",
-        "the model's series resistance grows with every finger. The clamp pulls vb to ground, so its",
-        "source is at ground. S1 sits across the 50 kohm isolation resistor, so both its sides are near vb and",
-        "its body is at ground. Off, the clamp has its drain at vb. For S1 the off figure is a bound with one",
-        "side at vb and the other at ground. The current into the vb side less the current out of the other",
-        "side is what the junctions take. Currents under about 1 pA sit on the model's junction floor",
-        "(gbmin = 1e-12 S), so only the ff_hot figures say much about real leakage.",
+        "Clamps off at ff_hot: gate, source and body at 0 V, drain at the node's voltage in the stack",
+        "(g and vb_mix carry no DC, so they sit at V(vb)).",
         "",
     ]
-    rows = []
-    for key in ("clamp", "switch"):
-        device = sizes[key]
-        for corner, point in device["corners"].items():
-            rows.append([
-                "clamp" if key == "clamp" else "S1", f"{device['w_um']:.3f}", device["nf"], corner,
-                f"{point['ron_ohm']:.0f}", engineering(point["leak_high_a"], "A"), engineering(point["leak_low_a"], "A"),
-            ])
-    lines += table(["device", "W (um)", "nf", "corner", "Ron (ohm)", "off, into vb side", "off, out of other side"], rows)
-    ff_hot = sizes["switch"]["corners"]["ff_hot"]
-    weakest = max(sizes["switch"]["corners"].items(), key=lambda item: item[1]["ron_ohm"])
-    lines += [
-        "",
-        f"S1 is weakest at {weakest[0]}, with {weakest[1]['ron_ohm'] / 1e3:.1f} kohm, since its gate drive is vdd less",
-        f"V(vb) = {weakest[1]['vb_v']:.3f} V and its threshold carries the body effect of that same voltage.",
-        f"At ff_hot the S1 leakage bound is {engineering(ff_hot['leak_high_a'], 'A')}, which would drop",
-        f"{ff_hot['leak_high_a'] * ISOLATION * 1e3:.3g} mV across the 50 kohm resistor.",
+    rows = [
+        [name, clamp["node"], f"{clamp['v_node_v']:.3f}", engineering(clamp["leak_a"], "A")]
+        for name, clamp in hot["clamps_off"].items()
     ]
+    lines += table(["clamp", "node", "V (V)", "leakage"], rows)
+    drop = hot["clamps_off"]["N2"]["leak_a"] * hot["riso_ohm"]
+    lines += ["", f"The g clamp's leakage drops {engineering(drop, 'V')} across Riso at ff_hot."]
 
     binning = sizes["binning"]
     lines += [
         "",
         "## Binning of multi-finger devices",
         "",
-        f"One W = 300 um, nf = 150 device (A, ad and as given as totals; B, given per finger) was run against",
-        f"150 parallel W = 2 um devices (P) at VGS = {binning['vgs_v']:.3f} V and VDS = {binning['vds_v']:g} V at tt,",
-        "once without a compatibility mode and once with ngbehavior=hsa.",
+        f"One W = {FINGER * binning['fingers']:g} um, nf = {binning['fingers']} device (A, ad and as given as totals;",
+        f"B, given per finger) was run against {binning['fingers']} parallel W = {FINGER:g} um devices (P)",
+        f"at VGS = {binning['vgs_v']:.3f} V and VDS = {binning['vds_v']:g} V at tt, once without a compatibility mode",
+        "and once with ngbehavior=hsa.",
         "",
     ]
     rows = []
@@ -524,7 +551,7 @@ def report(sizes):
         for name, device in result["devices"].items():
             bin_name = result["bins"].get(f"x{name.lower()}", "?")
             rows.append([
-                mode, name, bin_name, f"{device['id_a'] * 1e3:.3f}", f"{device['gm_s'] * 1e3:.2f}",
+                mode, "P" if name == "P0" else name, bin_name, f"{device['id_a'] * 1e3:.3f}", f"{device['gm_s'] * 1e3:.2f}",
                 f"{device['cgg_f'] * 1e15:.1f}", f"{device['capbd_f'] * 1e15:.1f}", f"{device['capbs_f'] * 1e15:.1f}",
             ])
     lines += table(["mode", "device", "model bin", "ID (mA)", "gm (mS)", "Cgg (fF)", "Cbd (fF)", "Cbs (fF)"], rows)
@@ -532,50 +559,38 @@ def report(sizes):
     return "\n".join(lines)
 
 
-def binning_findings(binning):
-    findings = []
-    for mode, label in (("none", "Without a compatibility mode"), ("hsa", "With ngbehavior=hsa")):
-        devices = binning["modes"][mode]["devices"]
-        error = devices["A"]["id_a"] / devices["P0"]["id_a"] - 1
-        basis = "the W per finger" if abs(error) < 1e-3 else "the total W"
-        findings.append(
-            f"{label}, the current of the nf = 150 device differs from that of the parallel devices by"
-            f" {error * 100:+.1f} %, so the bin goes by {basis}."
-        )
-    devices = binning["modes"]["hsa"]["devices"]
-    total = devices["A"]["capbd_f"] / devices["P0"]["capbd_f"] - 1
-    each = devices["B"]["capbd_f"] / devices["P0"]["capbd_f"] - 1
-    kind = "totals over the fingers" if abs(total) < abs(each) else "per finger"
-    findings.append(
-        f"The drain junction capacitance is {total * 100:+.1f} % off the parallel devices with ad and as as totals"
-        f" and {each * 100:+.1f} % off with per-finger values, so ad, as, pd and ps are {kind}."
-    )
-    return findings
-
-
-def main():
-    tables = {corner: gmid.load_table("nfet_01v8", LENGTH, corner) for corner in kit.corners()}
-
-    m1 = size_m1(tables)
-    m2_width = m1["w_um"] / 2
-    mirror = solve_mirror(m1, m2_width)
+def size_all():
+    tables = load_tables()
+    search = search_m1()
+    count = search["m1_fingers"]
+    stacks = run_stacks(count)
     sizes = {
         "generator": GENERATOR,
         "length_um": LENGTH,
-        "m1": m1,
-        "m2": {"w_um": m2_width, "nf": mirror["nf"]["M2"]},
-        "mirror": mirror,
+        "search": search,
+        "stacks": stacks,
+        "tables": table_points(tables, FINGER * count),
+        "switches": run_switches(stacks),
+        "binning": binning_check(stacks["tt"]["vb_v"], count),
     }
-    sizes["clamp"] = size_switch("clamp", mirror)
-    sizes["switch"] = size_switch("switch", mirror)
-    sizes["binning"] = binning_check(mirror["corners"]["tt"]["vb_v"])
     sizes["binning"]["findings"] = binning_findings(sizes["binning"])
+    return sizes
+
+
+def main():
+    start = time.monotonic()
+    try:
+        sizes = size_all()
+    except (gmid.SimulationError, gmid.TableError, ValueError, RuntimeError) as error:
+        print(f"size_devices: {error}", file=sys.stderr)
+        return 1
 
     text = report(sizes)
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "sizes.md").write_text(text)
     (OUT / "sizes.json").write_text(json.dumps(sizes, indent=2) + "\n")
     print(text)
+    print(f"size_devices: done in {time.monotonic() - start:.1f} s")
     return 0
 
 

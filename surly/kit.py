@@ -60,3 +60,15 @@ def header(corner, seed=1):
         f".param vdd={corner['vdd']}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def prepare(folder):
+    """Run folder with a local .spiceinit, so a home one stays out.
+
+    ngbehavior=hsa makes ngspice bin a multi-finger device by its finger width, as the sign-off runs do;
+    without it a W = 472, nf = 236 device lands in a wide-device bin and carries about a quarter more current.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    return folder

@@ -72,7 +72,10 @@ def stability(folder):
     s12 = 2 * reverse["v(p1)"]
     mu = measure.mu_factor(s11, s12, s21, s22, zin1=zin1, z0=Z0)
     mu_min, where = measure.worst_min(mu, frequency)
-    return {"mu_min": mu_min, "mu_min_hz": where}
+    # below 1 MHz the ports see almost lossless reactances and mu sits a few ppm above 1
+    radio = frequency >= 1e6
+    mu_radio, where_radio = measure.worst_min(mu[radio], frequency[radio])
+    return {"mu_min": mu_min, "mu_min_hz": where, "mu_min_above_1mhz": mu_radio, "mu_min_above_1mhz_hz": where_radio}
 
 
 def wakeup(folder):
@@ -127,7 +130,7 @@ def main(argv):
         if not math.isfinite(value):
             print(f"{argv[1]}: {name} is not finite", file=sys.stderr)
             return 1
-        # mu sits a few ppm above 1 at 1 Hz, where the ports see almost lossless reactances
+        # ten digits, because mu sits a few ppm above 1 at 1 Hz
         print(f"{name} = {value:.10g}")
     return 0
 

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import pathlib
 import sys
@@ -10,16 +9,8 @@ SCRIPTS = pathlib.Path(__file__).resolve().parent.parent / "scripts"
 if str(SCRIPTS) not in sys.path:
     sys.path.insert(0, str(SCRIPTS))
 
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, SCRIPTS / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-gmid = load("gmid_sweep")
-sizing = load("size_devices")
+import gmid_sweep as gmid  # noqa: E402
+import size_devices as sizing  # noqa: E402
 
 VT = 0.5
 BETA = 2e-3
@@ -173,19 +164,71 @@ def test_diffusion_shares_inner_strips():
     assert math.isclose(wide["pd"], 75 * 4.58) and math.isclose(wide["ps"], 76 * 4.58)
 
 
-def test_fingers():
-    assert sizing.fingers(300.0) == 150
-    assert sizing.fingers(2.0) == 1
-    assert sizing.fingers(2.01) == 2
-
-
-def test_least_width_in_either_order():
-    widths = [0.5, 1.0, 1.5, 2.0]
-    resistances = [4000.0, 2500.0, 1900.0, 1500.0]
-    assert sizing.least_width(widths, resistances, 2000.0) == 1.5
-    assert sizing.least_width(widths[::-1], resistances[::-1], 2000.0) == 1.5
+def test_diffusion_as_drawn():
+    m1 = sizing.diffusion(472.0, 236)
+    assert math.isclose(m1["ad"], 118.0) and math.isclose(m1["as"], 118.16)
+    assert math.isclose(m1["pd"], 590.0) and math.isclose(m1["ps"], 594.16)
+    two = sizing.diffusion(4.0, 2)
+    assert math.isclose(two["ad"], 1.0) and math.isclose(two["as"], 1.16)
+    assert math.isclose(two["pd"], 5.0) and math.isclose(two["ps"], 9.16)
+    single = sizing.diffusion(6.0, 1)
+    assert math.isclose(single["ad"], 1.74) and math.isclose(single["as"], 1.74)
+    assert math.isclose(single["pd"], 12.58) and math.isclose(single["ps"], 12.58)
     with pytest.raises(ValueError):
-        sizing.least_width(widths, resistances, 1000.0)
+        sizing.diffusion(2.0, 0)
+
+
+def test_stack_body_draws_m2_at_half_of_m1():
+    body = "\n".join(sizing.stack_body([236]))
+    assert "XM1_236 x236 vb src236 0 sky130_fd_pr__nfet_01v8 L=0.15 W=472 nf=236 ad=118 as=118.16" in body
+    assert "XM2_236 drain236 vcas x236 0 sky130_fd_pr__nfet_01v8 L=0.15 W=236 nf=118" in body
+    assert "rls236 src236 0 1.37979" in body
+    with pytest.raises(ValueError):
+        sizing.stack_body([237])
+
+
+def test_nearest_count_in_either_order():
+    counts = list(range(100, 402, 2))
+    currents = [21e-6 * count for count in counts]
+    assert sizing.nearest_count(counts, currents, 5e-3) == 238
+    assert sizing.nearest_count(counts[::-1], currents[::-1], 5e-3) == 238
+    assert sizing.nearest_count(counts, currents, 4.97e-3) == 236
+    assert sizing.nearest_count(counts[::-1], currents[::-1], 4.97e-3) == 236
+
+
+@pytest.mark.parametrize(
+    "counts, currents",
+    [
+        ([236, 238], [-4.96e-3, -5.0e-3]),
+        ([236, 238], [5.04e-3, 4.96e-3]),
+        ([236, 238], [4.9e-3, 4.95e-3]),
+        ([236, 238, 240], [4.96e-3, 5.0e-3]),
+        ([236, 238], [4.96e-3, math.nan]),
+        ([], []),
+    ],
+    ids=["sign", "falling", "outside", "lengths", "nan", "empty"],
+)
+def test_nearest_count_rejects(counts, currents):
+    with pytest.raises(ValueError):
+        sizing.nearest_count(counts, currents, 5e-3)
+
+
+def test_current_ratio():
+    assert math.isclose(sizing.current_ratio(5e-3, 400.0, 8.0), 1.0)
+    assert math.isclose(sizing.current_ratio(4.998e-3, 476.0, 8.0), 0.84, rel_tol=1e-3)
+    assert math.isclose(sizing.current_ratio(1e-3, 20.0, 8.0, 200e-6), 2.0)
+    with pytest.raises(ValueError):
+        sizing.current_ratio(-5e-3, 400.0, 8.0)
+    with pytest.raises(ValueError):
+        sizing.current_ratio(5e-3, 400.0, 0.0)
+
+
+def test_on_resistance():
+    assert math.isclose(sizing.on_resistance(0.01, 2e-5), 500.0)
+    with pytest.raises(gmid.SimulationError):
+        sizing.on_resistance(0.01, -2e-5)
+    with pytest.raises(gmid.SimulationError):
+        sizing.on_resistance(0.01, 0.0)
 
 
 def test_parse_prints_needs_every_value():
@@ -195,3 +238,5 @@ def test_parse_prints_needs_every_value():
         sizing.parse_prints(log, ["v(vb)", "v(x)"])
     with pytest.raises(gmid.SimulationError):
         sizing.parse_prints("v(x) = nan\n", ["v(x)"])
+    with pytest.raises(gmid.SimulationError):
+        sizing.parse_prints("v(x) = 0.8.1\n", ["v(x)"])

@@ -1,0 +1,42 @@
+# SURLY 2.4 GHz LNA
+
+PYTHON ?= python3
+CONFIG := signoff/lna.toml
+BENCHES := band stability supply wakeup two_tone
+
+.PHONY: all sim build sizing noise-params unit test signoff readme plots clean
+
+all: sim
+
+# the LNA at typical, every bench
+sim:
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+
+# gm/ID tables, first-cut sizes and the noise parameters, from the kit's models
+build: sizing noise-params
+
+sizing:
+	$(PYTHON) scripts/gmid_sweep.py
+	$(PYTHON) scripts/size_devices.py
+
+noise-params:
+	$(PYTHON) scripts/noise_params.py --plot build/noise_params/noise_circles.png
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: build unit signoff
+
+# refresh the README's results from the last signoff run, and the committed plots
+readme:
+	$(PYTHON) scripts/results_table.py
+
+plots:
+	$(PYTHON) scripts/noise_params.py
+	$(PYTHON) scripts/plot_band.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Datasheet curves from the last signoff run: band figures and the wake-up envelope at every corner."""
+
+import argparse
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from surly import measure, post  # noqa: E402
+from surly.spice_data import read_wrdata  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+
+
+def band_curves(runs):
+    curves = {}
+    for corner in CORNERS:
+        folder = runs / "band" / corner
+        ac = read_wrdata(folder / "band_ac.txt", ["frequency", "v(rf_out)", "v(rf_in)", "i(vin_sense)"])
+        noise = read_wrdata(folder / "band_noise.txt", ["frequency", "onoise_spectrum"])
+        frequency = ac["frequency"].real / 1e9
+        curves[corner] = (
+            frequency,
+            measure.noise_figure_db(np.abs(noise["onoise_spectrum"]) ** 2, ac["v(rf_out)"]),
+            20 * np.log10(np.abs(ac["v(rf_out)"] / ac["v(rf_in)"])),
+            measure.s11_db(ac["v(rf_in)"] / ac["i(vin_sense)"]),
+        )
+    return curves
+
+
+def wakeup_curves(runs):
+    curves = {}
+    for corner in CORNERS:
+        run = read_wrdata(runs / "wakeup" / corner / "wakeup_run.txt", ["time", "v(rf_out)", "v(en)"])
+        time = run["time"].real
+        t_enable = measure.crossing_time(time, run["v(en)"].real, 0.5 * run["v(en)"].real.max())
+        times, amplitudes = measure.envelope(time, run["v(rf_out)"].real, post.TONE_HZ, time[0], time[-1])
+        curves[corner] = ((times - t_enable) * 1e9, 1e3 * amplitudes)
+    return curves
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default=str(ROOT / "build" / "signoff" / "lna" / "spec"))
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    args = parser.parse_args()
+    runs, out = pathlib.Path(args.runs), pathlib.Path(args.out)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    band = band_curves(runs)
+    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.0), dpi=100)
+    for corner, (frequency, nf, gain, s11) in band.items():
+        axes[0].plot(frequency, nf, label=corner)
+        axes[1].plot(frequency, gain, label=corner)
+        axes[2].plot(frequency, s11, label=corner)
+    limits = [(4.0, "NF (dB)"), (15.0, "gain, rf_in to rf_out (dB)"), (-8.0, "S11 (dB)")]
+    for axis, (limit, title) in zip(axes, limits):
+        axis.axhline(limit, color="red", linewidth=0.8, linestyle="--")
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("GHz", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylim(0, 4.5)
+    axes[1].set_ylim(12, 26)
+    axes[2].set_ylim(-32, -5)
+    axes[0].legend(fontsize=7)
+    figure.suptitle("SURLY band figures, schematic, signoff run at five corners", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "band.png")
+
+    wakeup = wakeup_curves(runs)
+    figure, axis = plt.subplots(figsize=(6.0, 3.0), dpi=100)
+    for corner, (time, amplitude) in wakeup.items():
+        axis.plot(time, amplitude, label=corner, linewidth=0.9)
+    axis.axvline(1000, color="red", linewidth=0.8, linestyle="--")
+    axis.set_xlim(-50, 1300)
+    axis.set_xlabel("ns from en rising", fontsize=8)
+    axis.set_ylabel("rf_out amplitude (mV)", fontsize=8)
+    axis.set_title("Wake-up with a -40 dBm 2.44 GHz tone, schematic, signoff run", fontsize=9)
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "wakeup.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
