@@ -4,18 +4,22 @@ PYTHON ?= python3
 CONFIG := signoff/lna.toml
 BENCHES := band stability supply wakeup two_tone
 
-.PHONY: all sim build sizing noise-params unit test signoff readme plots clean
+.PHONY: all deps sim build sizing noise-params unit test signoff readme plots clean
 
 all: sim
 
+# Python packages the scripts import; pip leaves installed ones alone
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy matplotlib pytest
+
 # the LNA at typical, every bench
-sim:
+sim: deps
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 # gm/ID tables, first-cut sizes and the noise parameters, from the kit's models
 build: sizing noise-params
 
-sizing:
+sizing: deps
 	$(PYTHON) scripts/gmid_sweep.py
 	$(PYTHON) scripts/size_devices.py
 
@@ -28,7 +32,7 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
-test: build unit signoff
+test: deps build unit signoff
 
 # refresh the README's results from the last signoff run, and the committed plots
 readme:

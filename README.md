@@ -67,7 +67,7 @@ SURLY needs the `signoff` command (read `signoff help`), which runs every bench 
 
 ## Using it
 
-The project needs ngspice-45, the `signoff` command, the sky130A PDK under `PDK_ROOT`, GNU make and Python 3.11 with numpy, matplotlib and pytest. `.ci/run` installs the packages and checks for the rest.
+The project needs ngspice-45, the `signoff` command, the sky130A PDK under `PDK_ROOT`, GNU make and Python 3.11. Both commands below install the Python packages they use (numpy, matplotlib, pytest) first, so on a fresh machine `make` runs the main job and `make test` passes the tests. `.ci/run` also installs make and patch and stops with a message when a tool is missing.
 
 | Command | What it does |
 |---|---|
