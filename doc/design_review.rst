@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 1
      - With vcas at vdd, M1's drain sits 0.4 to 0.6 V above M3's. At L = 0.15 um the mirror then carries 20 to 50% more than N times Iref, so power can pass 12 mW and every gm budget moves with vdd.
      - high
-     - vcas comes from the M4-on-M3 diode stack, so M1's drain follows M3's. M1's width (236 fingers) is set from a DC run of the real stack for 5.0 mA at tt.
+     - vcas comes from the M4-on-M3 diode stack, so M1's drain follows M3's. M1's width (238 fingers) is set from a DC run of the real stack for 5.0 mA at tt.
      - supply bench at every corner (power_mw, and m1_share, the supply current over 50 Iref), power row at tt, scripts/size_devices.py
    * - 2
      - A source resistor given temp=16.85 in ngspice-45 makes the noise of 317 K, not 290 K, at every corner, so NF reads about 0.2 dB high at tt and can read low at -40 C.
@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 4
      - The kit's MOS model has no gate resistance and a capacitance extraction adds none, so no NF figure would include M1's gate resistance.
      - medium
-     - Gates are contacted at both finger ends. The estimate (0.23 ohm of poly and 0.32 ohm of contacts over 236 fingers) is Rgate, in series with the gate path in the top cell, so it stays after extraction.
-     - band bench, and scripts/noise_params.py with and without Rgate (0.045 dB at tt)
+     - Gates are contacted at both finger ends. The estimate (0.22 ohm of poly and 0.32 ohm of contacts over 238 fingers) is Rgate, in series with the gate path in the top cell, so it stays after extraction.
+     - band bench, and scripts/noise_params.py with and without Rgate (0.044 dB at tt)
    * - 5
      - Riso with Cb and Cgs puts a pole near 600 kHz, below a 1 MHz sweep, and at DC Cb makes abs(S11) = 1 and mu 0/0.
      - low

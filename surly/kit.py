@@ -66,7 +66,7 @@ def prepare(folder):
     """Run folder with a local .spiceinit, so a home one stays out.
 
     ngbehavior=hsa makes ngspice bin a multi-finger device by its finger width, as the sign-off runs do;
-    without it a W = 472, nf = 236 device lands in a wide-device bin and carries about a quarter more current.
+    without it M1 (W = 476, nf = 238) lands in a wide-device bin and carries about 30% more current.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -46,7 +46,7 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict OPEN). Every figure c
 | oneshot_leak | ≤ 0.3 | uA | 1.168e-05 | 2.024e-05 | 1.041e-05 | 4.594e-05 | 1.19e-05 | met |
 <!-- end of results -->
 
-The noise floor for a 2 MHz channel is -174 dBm + NF + 10 log(2 MHz). With the worst NF of the band at tt (1.64 dB) it is -109.4 dBm, and at ss_hot (2.04 dB) -108.9 dBm. The band bench prints it as floor_2mhz_dbm.
+The noise floor for a 2 MHz channel is -174 dBm + NF + 10 log(2 MHz). With the worst NF of the band at tt (1.64 dB) it is -109.4 dBm, and at ss_hot (2.05 dB) -108.9 dBm. The band bench prints it as floor_2mhz_dbm.
 
 ![Band figures at the five corners](band.png)
 

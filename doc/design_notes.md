@@ -6,7 +6,7 @@ Each entry is a failure met while building the first transistor-level cut, with 
 
 A mirror diode of W = 6 um in 3 fingers stopped ngspice with "u0 at current temperature is not positive" in bin nshort_model.16. Without ngspice's hsa compatibility mode a multi-finger device is binned by its total width, and W/nf for 6/3 falls on a bin edge by rounding. A 3 um finger (W = 6, nf = 2) did not fail but carried a tenth of the expected current.
 
-Fix: every RF and mirror device uses 2 um fingers with an even count, and every run (sign-off, sizing, noise parameters) uses `ngbehavior=hsa`, which bins by finger width. Without it, W = 472 with nf = 236 carries about a quarter more current than 236 separate fingers.
+Fix: every RF and mirror device uses 2 um fingers, M1 and the mirror diodes in even counts, and every run (sign-off, sizing, noise parameters) uses `ngbehavior=hsa`, which bins by finger width. Without it, M1 (W = 476, nf = 238) carries about 30% more current than the same fingers binned one by one (scripts/size_devices.py, binning check).
 
 ## Input node with no DC path
 
@@ -24,7 +24,7 @@ Status: open, and listed in signoff/pending as iref_headroom. The benches feed i
 
 With M1 at 400 um (N = 50 by width), M1 carried 4.25 mA, not 5.0 mA, because its drain sits 0.1 V below M3's once M4 is widened, and Ls's 1.4 ohm series loss degenerates it.
 
-Fix: M1 was widened to 472 um (236 fingers), from the DC run of the real stack, so it carries 4.96 mA at tt and 4.79 to 5.11 mA over the corners. M2 is half of M1.
+Fix: M1 was widened to 476 um (238 fingers), the count that the DC run of the real stack in scripts/size_devices.py gives for 5.0 mA at tt. It carries 4.83 to 5.15 mA over the corners. M2 has half of M1's fingers.
 
 ## S1 too weak at ss_cold
 
