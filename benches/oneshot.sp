@@ -1,49 +1,43 @@
 SURLY one-shot bench, gate bias fast charge at wake-up
+.include $ROOT/cells/lna.spice
+.include $ROOT/benches/reference.spice
 .options num_threads=1
 .csparam half = {vdd/2}
+.param iref_delay=0
 
-Vdd vdd 0 {vdd}
+Vsupply vdd_src 0 {vdd}
+Rsupply vdd_src vdd 0.1
 
 * enable from a 1 kohm source, low for 50 ns before the refire
 Ven en_source 0 PWL(0 0 100n 0 102n {vdd} 700n {vdd} 702n 0 750n 0 752n {vdd})
 Ren en_source en 1k
 
-* mirror node, 100 uA reference switched with en
-Iref vdd vb PWL(0 0 100n 0 102n 100u 700n 100u 702n 0 750n 0 752n 100u)
-XM0 vb vb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Cvb vb 0 2p
+* bench reference, on with enable or iref_delay after it
+Vref_supply vdd_ref 0 {vdd}
+Iref_set iref_set 0 PWL(0 0 {100n+iref_delay} 0 {102n+iref_delay} {iref_set} 700n {iref_set} 702n 0 {750n+iref_delay} 0 {752n+iref_delay} {iref_set})
+Xref iref iref_set en vdd_ref iref_source
 
-* gate with Riso, DC block and M1
-XRiso vb g 0 sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kohm
-Cb g 0 5p
-XM1 0 g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=300 nf=150 ad=43.5 as=44.08 pd=343.5 ps=348.08
-
-* mixer bias filter and cascode bias
-Rmix vb vb_mix 20k
-Cmix vb_mix 0 1p
-Icas vdd vcas PWL(0 0 100n 0 102n 100u 700n 100u 702n 0 750n 0 752n 100u)
-XD1 vcas vcas cas_mid 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XD2 cas_mid cas_mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Ccas vcas 0 2p
-
-Xclamp en g vb vb_mix vcas vdd 0 lna_clamp
-Xoneshot en vb g vdd 0 lna_oneshot
+* no RF: the source's 50 ohm on the input, the mixer gate on the output
+Rs rf_in 0 50
+Xdut rf_in rf_out en iref vdd 0 lna
+Xmixer mixer_drain rf_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=24 ad=6.96 as=7.25 pd=60 ps=62
+Vmixer mixer_drain 0 0.9
 
 .control
 set num_threads=1
-save v(en) v(g) v(vb) v(xoneshot.pulse)
+save v(en) v(xdut.xcore.g) v(xdut.xcore.vb) v(xdut.xcore.xoneshot.pulse)
 tran 0.1n 1300n
 
 * raw measures go to measures.log, so that only the figures reach the run log
 
-let gap = abs(v(g) - v(vb))
+let gap = abs(v(xdut.xcore.g) - v(xdut.xcore.vb))
 let failed = 0
 
 * first wake-up
 let t_en = -1
 meas tran t_en when v(en)=$&half rise=1 >> measures.log
 let t_off = -1
-meas tran t_off when v(xoneshot.pulse)=$&half fall=1 >> measures.log
+meas tran t_off when v(xdut.xcore.xoneshot.pulse)=$&half fall=1 >> measures.log
 if t_en < 0 or t_off < 0
   let failed = 1
 end
@@ -63,7 +57,7 @@ end
 let t_en2 = -1
 meas tran t_en2 when v(en)=$&half rise=2 >> measures.log
 let t_off2 = -1
-meas tran t_off2 when v(xoneshot.pulse)=$&half fall=2 >> measures.log
+meas tran t_off2 when v(xdut.xcore.xoneshot.pulse)=$&half fall=2 >> measures.log
 if t_en2 < 0 or t_off2 < 0
   let failed = 1
 end

@@ -1,14 +1,7 @@
 SURLY stability: two-port S-parameters from 1 Hz to 10 GHz, 50 ohm ports AC-coupled by the bench
 .include $ROOT/cells/lna.spice
+.include $ROOT/benches/enabled.spice
 .options sparse num_threads=1
-
-Vsupply vdd_src 0 {vdd}
-Rsupply vdd_src vdd 0.1
-Ven en_src 0 {vdd}
-Ren en_src en 1k
-Iref 0 iref_src 100u
-Rref_out iref_src 0 10meg
-Rref iref_src iref 10
 
 * port 1: 50 ohm source and a bench DC block, so no DC reaches the input
 Vport1 emf1 0 dc 0 ac 1
@@ -17,10 +10,6 @@ Vsense1 p1 p1_block 0
 Cblock1 p1_block rf_in 100n
 
 Xdut rf_in rf_out en iref vdd 0 lna
-
-* mixer gate stays on rf_out
-Xmixer mixer_drain rf_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=24 ad=6.96 as=7.25 pd=60 ps=62
-Vmixer mixer_drain 0 0.9
 
 * port 2: DC block keeps the 50 ohm off the mixer-gate bias
 Cblock2 rf_out p2_block 100n

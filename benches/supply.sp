@@ -1,5 +1,6 @@
 SURLY supply: enabled power, then power-down current with the bench reference off
 .include $ROOT/cells/lna.spice
+.include $ROOT/benches/reference.spice
 .options num_threads=1
 .param t_off=1.5u
 
@@ -10,10 +11,10 @@ Rsupply vdd_src vdd 0.1
 Ven en_src 0 pwl(0 {vdd} {t_off} {vdd} {t_off+2n} 0)
 Ren en_src en 1k
 
-* bench reference switched off with enable, so its current is not counted
-Iref 0 iref_src pwl(0 100u {t_off} 100u {t_off+2n} 0)
-Rref_out iref_src 0 10meg
-Rref iref_src iref 10
+* bench reference on its own supply, switched off with enable
+Vref_supply vdd_ref 0 {vdd}
+Iref_set iref_set 0 pwl(0 {iref_set} {t_off} {iref_set} {t_off+2n} 0)
+Xref iref iref_set en vdd_ref iref_source
 
 Rs rf_in 0 50
 Xdut rf_in rf_out en iref vdd 0 lna
@@ -38,13 +39,10 @@ if abs(active_a) < 1m
 end
 let power_mw = -1000*vdd_volts*active_a
 let sleep_ua = -1e6*sleep_a
-* M1 carries all of the enabled supply current but leakage, so this is its share of 50 Iref
-let m1_share = -active_a/(50*100u)
 let g_active_mv = 1000*g_active
 let g_sleep_mv = 1000*g_sleep
 echo "power_mw = $&power_mw"
 echo "sleep_ua = $&sleep_ua"
-echo "m1_share = $&m1_share"
 echo "g_active_mv = $&g_active_mv"
 echo "g_sleep_mv = $&g_sleep_mv"
 quit 0

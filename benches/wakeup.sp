@@ -1,8 +1,9 @@
 SURLY wakeup: -40 dBm tone at 2.44 GHz, enable rising at 100 ns
 .include $ROOT/cells/lna.spice
+.include $ROOT/benches/reference.spice
 .options num_threads=1
 * en_start = 1 for the second run, which starts enabled from its operating point
-.param en_start=0 t_en=100n
+.param en_start=0 t_en=100n iref_delay=0
 
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 0.1
@@ -11,10 +12,10 @@ Rsupply vdd_src vdd 0.1
 Ven en_src 0 pwl(0 {vdd*en_start} {t_en} {vdd*en_start} {t_en+2n} {vdd})
 Ren en_src en 1k
 
-* bench reference switched on with enable
-Iref 0 iref_src pwl(0 {100u*en_start} {t_en} {100u*en_start} {t_en+2n} 100u)
-Rref_out iref_src 0 10meg
-Rref iref_src iref 10
+* bench reference on its own supply, on with enable or iref_delay after it
+Vref_supply vdd_ref 0 {vdd}
+Iref_set iref_set 0 pwl(0 {iref_set*en_start} {t_en+iref_delay} {iref_set*en_start} {t_en+iref_delay+2n} {iref_set})
+Xref iref iref_set en vdd_ref iref_source
 
 * -40 dBm available from 50 ohm: 6.325 mV EMF amplitude
 Vrf emf 0 dc 0 sin(0 6.325m 2.44g)

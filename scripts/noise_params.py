@@ -34,20 +34,25 @@ Rs emf tune {rs} noisy=0
 {tuning}
 """
 
-LNA_BENCH = """
+# the benches' pfet reference on its own supply
+REFERENCE = """
+Vref_supply vdd_ref 0 {{vdd}}
+Iref_set iref_set 0 {{iref_set}}
+Xref iref iref_set en vdd_ref iref_source
+"""
+
+LNA_BENCH = REFERENCE + """
 Vsupply vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
-Iref 0 iref 100u
 Xdut source rf_out en iref vdd 0 lna
 Xmixer mixer_drain rf_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=24 ad=6.96 as=7.25 pd=60 ps=62
 Vmixer mixer_drain 0 0.9
 """
 
 # core alone: the source drives g_in, where Lg and the gate resistance would end
-CORE_BENCH = """
+CORE_BENCH = REFERENCE + """
 Vsupply vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
-Iref 0 iref 100u
 Rdc source 0 100k noisy=0
 Xcore source src drain iref vb_mix en vdd 0 lna_core
 Xls src 0 coil l={ls} q=10
@@ -94,6 +99,7 @@ def netlist_line(cell, name):
 def cells_text(gate_resistance=True):
     text = [(ROOT / "cells" / f"{cell}.spice").read_text() for cell in LEAF_CELLS]
     text.append((ROOT / "cells" / "coils.spice").read_text())
+    text.append((ROOT / "benches" / "reference.spice").read_text())
     text.append((ROOT / "cells" / "lna_core.spice").read_text())
     top = (ROOT / "cells" / "lna.spice").read_text()
     lines = [line for line in top.splitlines() if not line.startswith(".include")]

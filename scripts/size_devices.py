@@ -29,9 +29,11 @@ END_STRIP = 0.29
 INNER_STRIP = 0.5
 
 IREF = 100e-6
+HEADROOM = 0.35
 M1_CURRENT = 5e-3
 M3_FINGERS = 4
-M4_FINGERS = 12
+M4_FINGERS = 2
+RLVL = "sky130_fd_pr__res_high_po w=0.35 l=2.8"
 SEARCH_FINGERS = range(100, 401, 2)
 
 # source coil loss, as cells/coils.spice draws it
@@ -40,7 +42,8 @@ LS = 0.9e-9
 LS_Q = 10.0
 LS_LOSS = 2 * math.pi * F0 * LS / LS_Q
 
-S1_WIDTH = 6.0
+S1_WIDTH = 24.0
+S1_FINGERS = 4
 CLAMP_WIDTH = 0.5
 RISO = "sky130_fd_pr__res_high_po w=0.35 l=70"
 CLAMPS = {"N2": "g", "N3": "vb", "N4": "vb_mix", "N5": "vcas"}
@@ -139,15 +142,16 @@ def current_ratio(m1_current, m1_width, m3_width, reference=IREF):
 # bias stack
 
 def stack_body(counts):
-    """Iref into M4 on M3, and one M1-M2 stack for each M1 finger count, all on the same vb and vcas.
+    """Iref through Rlvl and M4 into M3, and one M1-M2 stack for each M1 finger count, on the same vb and vcas.
 
     The stacks load vb and vcas with gates only, so one run gives each count as if it stood alone.
     """
     body = [
         "vdd vdd 0 {vdd}",
         f"iref vdd vcas {IREF:g}",
-        instance("M4", "vcas", "vcas", "vb", "0", FINGER * M4_FINGERS, M4_FINGERS),
-        instance("M3", "vb", "vb", "0", "0", FINGER * M3_FINGERS, M3_FINGERS),
+        f"Xrlvl vcas vb 0 {RLVL}",
+        instance("M4", "vb", "vcas", "y", "0", FINGER * M4_FINGERS, M4_FINGERS),
+        instance("M3", "y", "vb", "0", "0", FINGER * M3_FINGERS, M3_FINGERS),
     ]
     for count in counts:
         if count % 2:
@@ -187,15 +191,15 @@ def search_m1():
 
 def run_stack(corner, count):
     devices = {"M1": f"M1_{count}", "M2": f"M2_{count}", "M3": "M3", "M4": "M4"}
-    nodes = ["v(vdd)", "v(vb)", "v(vcas)", f"v(x{count})", f"v(src{count})", f"i(vsense{count})"]
+    nodes = ["v(vdd)", "v(vb)", "v(vcas)", "v(y)", f"v(x{count})", f"v(src{count})", f"i(vsense{count})"]
     values, _ = run_op(RUNS / f"stack_{corner}", f"bias stack {corner}", corner, stack_body([count]), nodes + op_names(*devices.values()))
-    vdd, vb, vcas, x, src, current = (values[name] for name in nodes)
+    vdd, vb, vcas, y, x, src, current = (values[name] for name in nodes)
 
     m1 = device_values(devices["M1"], values)
     if abs(m1["id"] - current) > 1e-3 * current:
         raise gmid.SimulationError(f"stack {corner}: M1 carries {m1['id']:.4g} A but the supply gives {current:.4g} A")
 
-    terminals = {"M1": (vb - src, x - src), "M2": (vcas - x, vdd - x), "M3": (vb, vb), "M4": (vcas - vb, vcas - vb)}
+    terminals = {"M1": (vb - src, x - src), "M2": (vcas - x, vdd - x), "M3": (vb, y), "M4": (vcas - y, vb - y)}
     fingers = {"M1": count, "M2": count // 2, "M3": M3_FINGERS, "M4": M4_FINGERS}
     figures = {}
     for name, (vgs, vds) in terminals.items():
@@ -221,6 +225,7 @@ def run_stack(corner, count):
         "vdd_v": vdd,
         "vb_v": vb,
         "vcas_v": vcas,
+        "y_v": y,
         "x_v": x,
         "src_v": src,
         "m1_current_a": current,
@@ -282,7 +287,7 @@ def switch_corner(corner, stack):
         f"vs1 s1 0 {vb + PROBE:.6g}",
         f"vriso riso 0 {vb + PROBE:.6g}",
         f"vprobe probe 0 {PROBE:g}",
-        instance("S1", "s1", "vdd", "vb", "0", S1_WIDTH),
+        instance("S1", "s1", "vdd", "vb", "0", S1_WIDTH, S1_FINGERS),
         f"Xriso riso vb 0 {RISO}",
         instance("ON", "probe", "vdd", "0", "0", CLAMP_WIDTH),
     ]
@@ -423,7 +428,7 @@ def report(sizes):
         "",
     ]
     rows = []
-    roles = {"M1": "common-source input", "M2": "cascode", "M3": "mirror diode", "M4": "cascode-bias diode"}
+    roles = {"M1": "common-source input", "M2": "cascode", "M3": "mirror", "M4": "cascode replica"}
     for name, device in tt["devices"].items():
         rows.append([
             name, roles[name], f"{device['w_um']:g}", device["nf"], engineering(device["id_a"], "A"),
@@ -431,11 +436,11 @@ def report(sizes):
             engineering(device["id_w_a_per_um"], "A/um"), engineering(device["gm_s"], "S"), engineering(device["ft_hz"], "Hz"),
         ])
     vb = switches["tt"]["vb_v"]
-    for name, role, width, resistance, vgs in (
-        ("S1", "one-shot switch", S1_WIDTH, switches["tt"]["s1_ron_ohm"], tt["vdd_v"] - vb),
-        ("N2 to N5", "power-down clamps", CLAMP_WIDTH, switches["tt"]["clamp_ron_ohm"], tt["vdd_v"]),
+    for name, role, width, resistance, vgs, nf in (
+        ("S1", "one-shot switch", S1_WIDTH, switches["tt"]["s1_ron_ohm"], tt["vdd_v"] - vb, S1_FINGERS),
+        ("N2 to N5", "power-down clamps", CLAMP_WIDTH, switches["tt"]["clamp_ron_ohm"], tt["vdd_v"], 1),
     ):
-        rows.append([name, role, f"{width:g}", 1, engineering(PROBE / resistance, "A"), f"{vgs:.3f}", f"{PROBE:.3f}", "", "", "", ""])
+        rows.append([name, role, f"{width:g}", nf, engineering(PROBE / resistance, "A"), f"{vgs:.3f}", f"{PROBE:.3f}", "", "", "", ""])
     lines += table(["device", "role", "W (um)", "nf", "ID", "VGS (V)", "VDS (V)", "gm/ID (1/V)", "ID/W", "gm", "fT"], rows)
 
     near = [index for index, value in enumerate(search["counts"]) if abs(value - count) <= 4]
@@ -443,8 +448,8 @@ def report(sizes):
         "",
         "## M1 finger count",
         "",
-        f"Iref = {IREF * 1e6:g} uA into M4 ({M4_FINGERS} fingers) on M3 ({M3_FINGERS} fingers), M1's gate at vb, its source",
-        f"through the {LS_LOSS:.3g} ohm loss of the {LS * 1e9:g} nH, Q {LS_Q:g} source coil, M2 with half of M1's fingers.",
+        f"Iref = {IREF * 1e6:g} uA into vcas, through Rlvl to vb and through M4 ({M4_FINGERS} fingers, gate at vcas) into",
+        f"M3 ({M3_FINGERS} fingers, gate at vb). M1's gate at vb, its source through the {LS_LOSS:.3g} ohm loss of the {LS * 1e9:g} nH, Q {LS_Q:g} source coil, M2 with half of M1's fingers.",
         f"Of the even counts {search['counts'][0]} to {search['counts'][-1]}, {count} fingers ({FINGER * count:g} um) land",
         f"nearest {M1_CURRENT * 1e3:g} mA at tt.",
         "",
@@ -463,16 +468,16 @@ def report(sizes):
     for corner, point in stacks.items():
         rows.append([
             corner, f"{point['vdd_v']:.2f}", f"{point['m1_current_a'] * 1e3:.3f}", f"{point['current_ratio']:.3f}",
-            f"{point['vb_v']:.3f}", f"{point['vcas_v']:.3f}", f"{(point['vcas_v'] - point['vdd_v']) * 1e3:+.0f}",
-            f"{point['x_v']:.3f}",
+            f"{point['vb_v']:.3f}", f"{point['vcas_v']:.3f}", f"{(point['vdd_v'] - point['vcas_v']) * 1e3:.0f}",
+            f"{point['y_v']:.3f}", f"{point['x_v']:.3f}",
         ])
-    lines += table(["corner", "vdd (V)", "I(M1) (mA)", "I(M1)/(N_w Iref)", "V(vb) (V)", "V(vcas) (V)", "V(vcas) - vdd (mV)", "V(x) (V)"], rows)
-    above = [corner for corner, point in stacks.items() if point["vcas_v"] > point["vdd_v"]]
-    if above:
+    lines += table(["corner", "vdd (V)", "I(M1) (mA)", "I(M1)/(N_w Iref)", "V(vb) (V)", "V(vcas) (V)", "vdd - V(vcas) (mV)", "V(y) (V)", "V(x) (V)"], rows)
+    short = [corner for corner, point in stacks.items() if point["vdd_v"] - point["vcas_v"] < HEADROOM]
+    if short:
         lines += [
             "",
-            f"V(vcas) is above vdd at {words(above)}. The ideal 100 uA source of this run allows that;"
-            " a reference whose compliance ends at vdd would not.",
+            f"V(vcas) is less than {HEADROOM * 1e3:g} mV under vdd at {words(short)}. The ideal 100 uA source of this run"
+            " allows that; a pfet reference on vdd would not.",
         ]
 
     lines += ["", "## M1 at its bias", "", "From the operating point of the stack above.", ""]
@@ -559,10 +564,23 @@ def report(sizes):
     return "\n".join(lines)
 
 
+def drawn_fingers(cell="lna_cascode", device="Xm1"):
+    """Finger count of a device as cells/ draws it."""
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        if line.split()[:1] == [device]:
+            match = re.search(r"\bnf=(\d+)", line)
+            if match:
+                return int(match.group(1))
+    raise ValueError(f"no {device} with nf= in cells/{cell}.spice")
+
+
 def size_all():
     tables = load_tables()
     search = search_m1()
     count = search["m1_fingers"]
+    drawn = drawn_fingers()
+    if drawn != count:
+        raise ValueError(f"cells/lna_cascode.spice draws M1 with {drawn} fingers, the stack asks for {count}")
     stacks = run_stacks(count)
     sizes = {
         "generator": GENERATOR,

@@ -139,6 +139,28 @@ def worst_min(values, where):
     return _worst(values, where, np.argmin)
 
 
+def peak(values, where):
+    """Largest value and its place, refined by a parabola through the top three points.
+
+    A peak on the first or last point is returned as it stands, at the end of the sweep.
+    """
+    values = _series("values", values, minimum=3)
+    where = _series("where", where, minimum=3)
+    _same_shape(values=values, where=where)
+    if np.any(np.diff(where) <= 0):
+        raise ValueError("where is not increasing")
+    index = int(np.argmax(values))
+    if index in (0, values.size - 1):
+        return float(values[index]), float(where[index])
+    left, centre, right = values[index - 1:index + 2]
+    spacing = where[index + 1] - where[index]
+    if abs(where[index] - where[index - 1] - spacing) > 1e-6 * spacing:
+        return float(centre), float(where[index])
+    curvature = left - 2 * centre + right
+    offset = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
+    return float(centre - 0.25 * (left - right) * offset), float(where[index] + offset * spacing)
+
+
 # ports and stability
 
 def reflection(z, z0=50.0):

@@ -12,6 +12,9 @@ from surly.spice_data import read_wrdata
 
 BAND_EDGES_HZ = (2.40e9, 2.48e9)
 BAND_POINTS = 17
+WIDE_EDGES_HZ = (2.0e9, 3.0e9)
+RADIO_HZ = 100e6
+MICROWAVE_HZ = 1e9
 CHANNEL_HZ = 2e6
 TONE_HZ = 2.44e9
 TWO_TONE_HZ = (2.435e9, 2.445e9)
@@ -39,6 +42,12 @@ def band(folder):
     gain = 20 * np.log10(np.abs(ac["v(rf_out)"] / ac["v(rf_in)"]))
     s11 = measure.s11_db(ac["v(rf_in)"] / ac["i(vin_sense)"], Z0)
 
+    wide = read_wrdata(folder / "band_wide.txt", ["frequency", "v(rf_out)", "v(rf_in)"])
+    wide_frequency = wide["frequency"].real
+    if abs(wide_frequency[0] - WIDE_EDGES_HZ[0]) > 1e3 or abs(wide_frequency[-1] - WIDE_EDGES_HZ[1]) > 1e3:
+        raise ValueError(f"the wide sweep runs {wide_frequency[0]:.6g} to {wide_frequency[-1]:.6g} Hz, not 2 to 3 GHz")
+    peak_db, peak_hz = measure.peak(20 * np.log10(np.abs(wide["v(rf_out)"] / wide["v(rf_in)"])), wide_frequency)
+
     nf_max, nf_where = measure.worst_max(nf, frequency)
     gain_min, gain_where = measure.worst_min(gain, frequency)
     s11_max, s11_where = measure.worst_max(s11, frequency)
@@ -50,6 +59,8 @@ def band(folder):
         "s11_max_db": s11_max,
         "s11_max_ghz": s11_where / 1e9,
         "floor_2mhz_dbm": float(measure.noise_floor_dbm(nf_max, CHANNEL_HZ)),
+        "gain_peak_db": peak_db,
+        "gain_peak_ghz": peak_hz / 1e9,
     }
 
 
@@ -73,9 +84,19 @@ def stability(folder):
     mu = measure.mu_factor(s11, s12, s21, s22, zin1=zin1, z0=Z0)
     mu_min, where = measure.worst_min(mu, frequency)
     # below 1 MHz the ports see almost lossless reactances and mu sits a few ppm above 1
-    radio = frequency >= 1e6
+    radio = frequency >= RADIO_HZ * (1 - 1e-9)
     mu_radio, where_radio = measure.worst_min(mu[radio], frequency[radio])
-    return {"mu_min": mu_min, "mu_min_hz": where, "mu_min_above_1mhz": mu_radio, "mu_min_above_1mhz_hz": where_radio}
+    # up to a few hundred MHz mu is about 1/|S22|: the port sees the mixer gate through Cc
+    microwave = frequency >= MICROWAVE_HZ * (1 - 1e-9)
+    mu_microwave, where_microwave = measure.worst_min(mu[microwave], frequency[microwave])
+    return {
+        "mu_min": mu_min,
+        "mu_min_hz": where,
+        "mu_rf_min": mu_radio,
+        "mu_rf_min_ghz": where_radio / 1e9,
+        "mu_ghz_min": mu_microwave,
+        "mu_ghz_min_ghz": where_microwave / 1e9,
+    }
 
 
 def wakeup(folder):

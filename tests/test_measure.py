@@ -188,6 +188,31 @@ def test_worst_rejects_garbled_input(values, where):
         measure.worst_min(values, where)
 
 
+def test_peak_on_a_parabola_in_both_orders():
+    where = np.linspace(2.0, 3.0, 11)
+    for top in (2.23, 2.87):
+        values = 20.0 - 40.0 * (where - top) ** 2
+        assert measure.peak(values, where) == pytest.approx((20.0, top), abs=1e-9)
+        assert measure.peak(values[::-1], where)[1] == pytest.approx(5.0 - top, abs=1e-9)
+
+
+def test_peak_at_an_end_stays_there():
+    where = np.linspace(2.0, 3.0, 11)
+    assert measure.peak(where, where) == (3.0, 3.0)
+    assert measure.peak(-where, where) == (-2.0, 2.0)
+
+
+@pytest.mark.parametrize("values, where", [
+    ([1.0, 2.0], [1.0, 2.0]),
+    ([1.0, 2.0, np.nan], [1.0, 2.0, 3.0]),
+    ([1.0, 2.0, 1.0], [1.0, 3.0, 2.0]),
+    ([1.0, 2.0, 1.0], [1.0, 2.0]),
+])
+def test_peak_rejects_garbled_input(values, where):
+    with pytest.raises(ValueError):
+        measure.peak(values, where)
+
+
 # reflection and stability
 
 def series_two_port(impedance):

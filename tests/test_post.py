@@ -37,7 +37,17 @@ def band_files(folder, zin=70 - 10j, gain_pin=10.0, nf_db=3.0, points=17, start=
     noise = np.sqrt(source * (10 ** (np.asarray(nf_db) / 10) - 1)) * np.ones(points)
     write(folder / "band_ac.txt", ["frequency", "v(rf_out)", "v(rf_in)", "i(vin_sense)"], [frequency, v_out, v_in, current])
     write(folder / "band_noise.txt", ["frequency", "onoise_spectrum"], [frequency, noise])
+    wide_files(folder)
     return frequency
+
+
+def wide_files(folder, peak_hz=2.6e9, q=5.0, gain_pin=10.0, start=2.0e9, stop=3.0e9):
+    """Pin-to-output gain of a parallel tank: gain_pin at peak_hz, falling off with q."""
+    frequency = np.linspace(start, stop, 201)
+    detune = frequency / peak_hz - peak_hz / frequency
+    v_in = np.full(frequency.size, 0.5 + 0j)
+    v_out = gain_pin * v_in / (1 + 1j * q * detune)
+    write(folder / "band_wide.txt", ["frequency", "v(rf_out)", "v(rf_in)"], [frequency, v_out, v_in])
 
 
 def test_band_known_answers(tmp_path):
@@ -55,6 +65,35 @@ def test_band_worst_first(tmp_path):
     figures = post.band(tmp_path)
     assert figures["nf_max_db"] == pytest.approx(3.5, abs=1e-6)
     assert figures["nf_max_ghz"] == pytest.approx(2.40)
+
+
+def test_band_gain_peak(tmp_path):
+    band_files(tmp_path)
+    for peak_hz in (2.2e9, 2.7831e9):
+        wide_files(tmp_path, peak_hz=peak_hz)
+        figures = post.band(tmp_path)
+        assert figures["gain_peak_ghz"] == pytest.approx(peak_hz / 1e9, abs=0.5e-3)
+        assert figures["gain_peak_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_band_gain_peak_at_sweep_end(tmp_path):
+    band_files(tmp_path)
+    wide_files(tmp_path, peak_hz=3.5e9)
+    assert post.band(tmp_path)["gain_peak_ghz"] == pytest.approx(3.0)
+
+
+def test_band_narrow_wide_sweep_fails(tmp_path):
+    band_files(tmp_path)
+    wide_files(tmp_path, start=2.3e9)
+    with pytest.raises(ValueError, match="wide sweep"):
+        post.band(tmp_path)
+
+
+def test_band_missing_wide_sweep_fails(tmp_path):
+    band_files(tmp_path)
+    (tmp_path / "band_wide.txt").unlink()
+    with pytest.raises(ValueError):
+        post.band(tmp_path)
 
 
 def test_band_off_band_sweep_fails(tmp_path):
@@ -112,6 +151,35 @@ def test_stability_attenuator_reads_four(tmp_path):
     write(tmp_path / "stability_port1.txt", ["frequency", "v(p1)", "i(vsense1)", "v(p2)"], [frequency, zero + 0.5, current, half / 2])
     write(tmp_path / "stability_port2.txt", ["frequency", "v(p2)", "i(vsense2)", "v(p1)"], [frequency, zero + 0.5, current, half / 2])
     assert post.stability(tmp_path)["mu_min"] == pytest.approx(4.0, rel=1e-9)
+
+
+def test_stability_radio_range(tmp_path):
+    # a shunt resistor at port 2 behind a series one: mu is lowest where a notch is placed
+    for notch_hz in (5e5, 3e9):
+        frequency = np.logspace(0, 10, 201)
+        shunt = 50.0 / (1 + 4 * np.exp(-np.log(frequency / notch_hz) ** 2))
+        z = 10.0 + 0 * frequency
+        # driven from port 1: series z, then the shunt in parallel with the 50 ohm port
+        load = shunt * 50 / (shunt + 50)
+        current = 1 / (50 + z + load)
+        write(tmp_path / "stability_port1.txt", ["frequency", "v(p1)", "i(vsense1)", "v(p2)"],
+              [frequency, (z + load) * current + 0j, current + 0j, load * current + 0j])
+        # driven from port 2: the shunt across it, then z into port 1's 50 ohm
+        branch = z + 50
+        zin2 = shunt * branch / (shunt + branch)
+        current2 = 1 / (50 + zin2)
+        v2 = zin2 * current2
+        write(tmp_path / "stability_port2.txt", ["frequency", "v(p2)", "i(vsense2)", "v(p1)"],
+              [frequency, v2 + 0j, current2 + 0j, v2 * 50 / branch + 0j])
+        figures = post.stability(tmp_path)
+        assert figures["mu_rf_min"] >= figures["mu_min"]
+        assert figures["mu_ghz_min"] >= figures["mu_rf_min"]
+        if notch_hz < post.RADIO_HZ:
+            assert figures["mu_rf_min"] > figures["mu_min"] + 0.1
+        else:
+            assert figures["mu_rf_min"] == pytest.approx(figures["mu_min"])
+            assert figures["mu_ghz_min"] == pytest.approx(figures["mu_min"])
+            assert figures["mu_rf_min_ghz"] == pytest.approx(3.0, rel=0.07)
 
 
 def test_stability_short_sweep_fails(tmp_path):

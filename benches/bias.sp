@@ -1,0 +1,52 @@
+SURLY bias: operating point with the bench reference, pin headroom and saturation of M1 and M3
+.include $ROOT/cells/lna.spice
+.include $ROOT/benches/enabled.spice
+.options sparse num_threads=1
+
+Rs rf_in 0 50
+Xdut rf_in rf_out en iref vdd 0 lna
+
+* one finger of M1 and of M3, driven at their devices' terminal voltages after the first operating point
+Vm1_gate m1_gate 0 0
+Vm1_drain m1_drain 0 0
+Vm1_source m1_source 0 0
+Xm1_finger m1_drain m1_gate m1_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.5 as=0.5 pd=5 ps=5
+Vm3_gate m3_gate 0 0
+Vm3_drain m3_drain 0 0
+Xm3_finger m3_drain m3_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.5 as=0.5 pd=5 ps=5
+
+.control
+op
+if abs(i(vsupply)) < 1m
+  echo "bias: operating point failed, supply current $&i(vsupply)"
+  quit 1
+end
+alter vm1_gate dc = $&v(xdut.xcore.g)
+alter vm1_drain dc = $&v(xdut.xcore.xcascode.x)
+alter vm1_source dc = $&v(xdut.src)
+alter vm3_gate dc = $&v(xdut.xcore.vb)
+alter vm3_drain dc = $&v(xdut.xcore.xbias.y)
+
+* the macro's operating point is unchanged by the finger copies
+op
+let x = v(xdut.xcore.xcascode.x)
+let y = v(xdut.xcore.xbias.y)
+let m1_sat_mv = 1000*(x - v(xdut.src) - @m.xm1_finger.msky130_fd_pr__nfet_01v8[vdsat])
+let m3_sat_mv = 1000*(y - @m.xm3_finger.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_mv = 1000*(v(vdd) - v(iref))
+let iref_ua = 1e6*i(vpin)
+let supply_ma = -1000*i(vsupply)
+let pin_v = v(iref)
+let vb_v = v(xdut.xcore.vb)
+echo "headroom_mv = $&headroom_mv"
+echo "m1_sat_mv = $&m1_sat_mv"
+echo "m3_sat_mv = $&m3_sat_mv"
+echo "iref_ua = $&iref_ua"
+echo "supply_ma = $&supply_ma"
+echo "pin_v = $&pin_v"
+echo "vb_v = $&vb_v"
+echo "m1_drain_v = $&x"
+echo "m3_drain_v = $&y"
+quit 0
+.endc
+.end
