@@ -2,9 +2,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
-BENCHES := band stability supply wakeup two_tone
+BENCHES := bias band stability supply wakeup two_tone
 
-.PHONY: all deps sim build sizing noise-params unit test signoff readme plots clean
+.PHONY: all deps sim build sizing noise-params unit test signoff readme plots crossings clean
 
 all: sim
 
@@ -41,6 +41,10 @@ readme:
 plots:
 	$(PYTHON) scripts/noise_params.py
 	$(PYTHON) scripts/plot_band.py
+
+# outside CI: block benches at the crossings of the ranges and the wake-up and coil cases, into doc/crossings.md
+crossings: deps
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

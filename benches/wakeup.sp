@@ -3,18 +3,22 @@ SURLY wakeup: -40 dBm tone at 2.44 GHz, enable rising at 100 ns
 .include $ROOT/benches/reference.spice
 .options num_threads=1
 * en_start = 1 for the second run, which starts enabled from its operating point
-.param en_start=0 t_en=100n iref_delay=0
+* crossing runs: ramp > 0 ramps both supplies from 0 with en high, gap_at drops en for 50 ns
+.param en_start=0 t_en=100n iref_delay=0 ramp=0 gap_at=1
+.csparam run_end = {ramp + 1.4u}
 
-Vsupply vdd_src 0 {vdd}
+Vsupply vdd_src 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1n)} {vdd})
 Rsupply vdd_src vdd 0.1
 
-* enable with a 2 ns edge through the driver's 1 kohm
-Ven en_src 0 pwl(0 {vdd*en_start} {t_en} {vdd*en_start} {t_en+2n} {vdd})
+* enable from a gate on the same supply, with a 2 ns edge through the driver's 1 kohm
+Ven_logic en_logic 0 pwl(0 {en_start} {t_en} {en_start} {t_en+2n} 1 {gap_at} 1 {gap_at+2n} 0 {gap_at+50n} 0 {gap_at+52n} 1)
+Ben en_src 0 V = v(vdd_src)*v(en_logic)
 Ren en_src en 1k
 
 * bench reference on its own supply, on with enable or iref_delay after it
-Vref_supply vdd_ref 0 {vdd}
-Iref_set iref_set 0 pwl(0 {iref_set*en_start} {t_en+iref_delay} {iref_set*en_start} {t_en+iref_delay+2n} {iref_set})
+Vref_supply vdd_ref 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1n)} {vdd})
+Iref_set iref_set 0 pwl(0 {iref_set*en_start} {t_en+iref_delay} {iref_set*en_start} {t_en+iref_delay+2n} {iref_set}
++ {gap_at} {iref_set} {gap_at+2n} 0 {gap_at+50n+iref_delay} 0 {gap_at+52n+iref_delay} {iref_set})
 Xref iref iref_set en vdd_ref iref_source
 
 * -40 dBm available from 50 ohm: 6.325 mV EMF amplitude
@@ -28,15 +32,17 @@ Vmixer mixer_drain 0 0.9
 .control
 set wr_vecnames
 set wr_singlescale
-save v(rf_out) v(rf_in) v(en)
-tran 10p 1.4u 0 20p
-wrdata wakeup_run.txt v(rf_out) v(rf_in) v(en)
+save v(rf_out) v(rf_in) v(en) v(vdd_src)
+tran 10p $&run_end 0 20p
+wrdata wakeup_run.txt v(rf_out) v(rf_in) v(en) v(vdd_src)
 destroy all
 alterparam en_start=1
+alterparam ramp=0
+alterparam gap_at=1
 reset
-save v(rf_out) v(rf_in) v(en)
+save v(rf_out) v(rf_in) v(en) v(vdd_src)
 tran 10p 60n 0 20p
-wrdata wakeup_final.txt v(rf_out) v(rf_in) v(en)
+wrdata wakeup_final.txt v(rf_out) v(rf_in) v(en) v(vdd_src)
 quit 0
 .endc
 .end

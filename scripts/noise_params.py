@@ -7,6 +7,7 @@ import concurrent.futures
 import json
 import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -84,8 +85,10 @@ def coil_value(name):
     """Inductance of a coil instance in the top cell, in henry."""
     for line in (ROOT / "cells" / "lna.spice").read_text().splitlines():
         if line.startswith(name + " "):
-            token = [part for part in line.split() if part.startswith("l=")][0]
-            return float(token[2:].rstrip("n")) * 1e-9
+            match = re.search(r"\bl=\{?([0-9.]+)n", line)
+            if not match:
+                raise ValueError(f"no inductance in nH on {name} in cells/lna.spice")
+            return float(match.group(1)) * 1e-9
     raise ValueError(f"no coil {name} in cells/lna.spice")
 
 

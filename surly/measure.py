@@ -207,7 +207,8 @@ def mu_factor(s11, s12, s21, s22, zin1=None, z0=50.0):
 
 # transient
 
-def crossing_time(t, v, level, edge="rise", after=None):
+def crossing_times(t, v, level, edge="rise"):
+    """Every crossing of level on the given edge, interpolated, in order."""
     t, v = _waveform(t, v)
     level = _scalar("level", level)
     if edge not in ("rise", "fall"):
@@ -218,7 +219,11 @@ def crossing_time(t, v, level, edge="rise", after=None):
         below, above = above, below
     segments = np.flatnonzero((below < level) & (above >= level))
     step = v[segments + 1] - v[segments]
-    times = t[segments] + (level - v[segments]) / step * (t[segments + 1] - t[segments])
+    return t[segments] + (level - v[segments]) / step * (t[segments + 1] - t[segments])
+
+
+def crossing_time(t, v, level, edge="rise", after=None):
+    times = crossing_times(t, v, level, edge)
     if after is not None:
         times = times[times >= _scalar("after", after)]
     if times.size == 0:

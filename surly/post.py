@@ -99,14 +99,23 @@ def stability(folder):
     }
 
 
+def wake_start(time, en, supply):
+    """Last rising edge of en, or the end of a supply ramp if that comes later."""
+    edges = measure.crossing_times(time, en, 0.5 * en.max(), edge="rise")
+    if edges.size == 0:
+        raise ValueError("en never rises")
+    settled = 0.999 * supply.max()
+    ramp_end = time[0] if supply[0] >= settled else measure.crossing_time(time, supply, settled, edge="rise")
+    return max(float(edges[-1]), ramp_end)
+
+
 def wakeup(folder):
-    names = ["time", "v(rf_out)", "v(rf_in)", "v(en)"]
+    names = ["time", "v(rf_out)", "v(rf_in)", "v(en)", "v(vdd_src)"]
     run = read_wrdata(folder / "wakeup_run.txt", names)
     final = read_wrdata(folder / "wakeup_final.txt", names)
     time = run["time"].real
-    en = run["v(en)"].real
 
-    t_enable = measure.crossing_time(time, en, 0.5 * en.max(), edge="rise")
+    t_enable = wake_start(time, run["v(en)"].real, run["v(vdd_src)"].real)
     final_time = final["time"].real
     final_amplitude = measure.tone_amplitude(final_time, final["v(rf_out)"].real, TONE_HZ, final_time[-1] - 30e-9, final_time[-1])
     times, amplitudes = measure.envelope(time, run["v(rf_out)"].real, TONE_HZ, t_enable, time[-1])

@@ -190,18 +190,29 @@ def test_stability_short_sweep_fails(tmp_path):
         post.stability(tmp_path)
 
 
-def wakeup_files(folder, tau, gain=10.0, t_en=100e-9):
+WAKEUP_NAMES = ["time", "v(rf_out)", "v(rf_in)", "v(en)", "v(vdd_src)"]
+
+
+def wakeup_files(folder, tau, gain=10.0, t_en=100e-9, gap_at=None, ramp=0.0):
+    """Tone gain rising as 1 - exp(-t/tau) from the wake start: the last en edge, or the ramp's end."""
     step = 1 / (2.44e9 * 40)
-    time = np.arange(0, 1.4e-6, step)
-    en = np.clip((time - t_en) / 2e-9, 0, 1) * 1.8
-    rise = np.where(time > t_en, 1 - np.exp(-(time - t_en) / tau), 0.0)
+    time = np.arange(0, ramp + 1.4e-6, step)
+    supply = 1.8 * np.clip(time / ramp, 0, 1) if ramp else np.full_like(time, 1.8)
+    en = np.clip((time - t_en) / 2e-9, 0, 1)
+    start = t_en
+    if gap_at is not None:
+        en = en - np.clip((time - gap_at) / 2e-9, 0, 1) + np.clip((time - gap_at - 50e-9) / 2e-9, 0, 1)
+        start = gap_at + 50e-9
+    start = max(start, ramp)
+    en = en * supply
+    rise = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
     v_in = 3e-3 * np.sin(2 * np.pi * 2.44e9 * time)
     v_out = gain * rise * v_in
-    write(folder / "wakeup_run.txt", ["time", "v(rf_out)", "v(rf_in)", "v(en)"], [time, v_out, v_in, en])
+    write(folder / "wakeup_run.txt", WAKEUP_NAMES, [time, v_out, v_in, en, supply])
     final_time = np.arange(0, 60e-9, step)
     v_in = 3e-3 * np.sin(2 * np.pi * 2.44e9 * final_time)
-    write(folder / "wakeup_final.txt", ["time", "v(rf_out)", "v(rf_in)", "v(en)"],
-          [final_time, gain * v_in, v_in, np.full_like(final_time, 1.8)])
+    write(folder / "wakeup_final.txt", WAKEUP_NAMES,
+          [final_time, gain * v_in, v_in, np.full_like(final_time, 1.8), np.full_like(final_time, 1.8)])
 
 
 def test_wakeup_known_settling(tmp_path):
@@ -218,6 +229,34 @@ def test_wakeup_factor_of_two_is_seen(tmp_path):
     wakeup_files(tmp_path, 100e-9)
     expected = 50e-9 * math.log(1 / (1 - 10 ** (-0.5 / 20)))
     assert post.wakeup(tmp_path)["settle_ns"] > 1.8 * expected * 1e9
+
+
+def test_wakeup_counts_from_the_last_enable(tmp_path):
+    tau = 50e-9
+    expected = tau * math.log(1 / (1 - 10 ** (-0.5 / 20))) - 1e-9
+    wakeup_files(tmp_path, tau, gap_at=300e-9)
+    assert post.wakeup(tmp_path)["settle_ns"] == pytest.approx(expected * 1e9, abs=0.41)
+
+
+def test_wakeup_counts_from_the_end_of_a_ramp(tmp_path):
+    tau = 50e-9
+    # the wake start is where the supply passes 99.9% of its final value, 2 ns before the ramp ends
+    expected = tau * math.log(1 / (1 - 10 ** (-0.5 / 20))) + 2e-9
+    wakeup_files(tmp_path, tau, t_en=0.0, ramp=2e-6)
+    assert post.wakeup(tmp_path)["settle_ns"] == pytest.approx(expected * 1e9, abs=0.41)
+
+
+def test_wake_start_in_both_orders():
+    time = np.linspace(0, 1e-6, 1001)
+    en = 1.8 * (time > 0.2e-6)
+    flat = np.full_like(time, 1.8)
+    assert post.wake_start(time, en, flat) == pytest.approx(0.2e-6, abs=1e-9)
+    early_ramp = 1.8 * np.clip(time / 0.1e-6, 0, 1)
+    late_ramp = 1.8 * np.clip(time / 0.6e-6, 0, 1)
+    assert post.wake_start(time, en, early_ramp) == pytest.approx(0.2e-6, abs=1e-9)
+    assert post.wake_start(time, en, late_ramp) == pytest.approx(0.5994e-6, abs=1e-9)
+    with pytest.raises(ValueError, match="never rises"):
+        post.wake_start(time, flat, flat)
 
 
 def test_wakeup_never_settles_fails(tmp_path):
