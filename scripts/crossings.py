@@ -37,12 +37,12 @@ CASES = [
 
 
 def row_names():
-    """Row name for each row description, as the sign-off table prints them."""
+    """Row names under each row description, in the order of the configuration, as the sign-off table prints them."""
     names = {}
     for path in ("signoff/lna.limits.toml", "signoff/lna.toml"):
         with open(ROOT / path, "rb") as handle:
             for row in tomllib.load(handle).get("spec", []):
-                names[row.get("about", row["name"])] = row["name"]
+                names.setdefault(row.get("about", row["name"]), []).append(row["name"])
     return names
 
 
@@ -57,15 +57,17 @@ def read_case(folder):
     if not values:
         raise RuntimeError(f"{values_path} holds no values")
 
+    # rows that share a description come in the configuration's order
     names = row_names()
     status = {}
     for line in table_path.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
             raise RuntimeError(f"{table_path}: unexpected line {line!r}")
-        if cells[0] not in names:
+        left = [name for name in names.get(cells[0], []) if name not in status]
+        if not left:
             raise RuntimeError(f"{table_path}: no row is described as {cells[0]!r}")
-        status[names[cells[0]]] = cells[7]
+        status[left[0]] = cells[7]
     return values, status
 
 

@@ -17,7 +17,7 @@ def write_case(folder, table_rows, values="row,where,value,unit,netlist\nnf,tt,1
 
 
 def about(name):
-    return {value: key for key, value in crossings.row_names().items()}[name]
+    return [key for key, names in crossings.row_names().items() if name in names][0]
 
 
 def test_case_reads_values_and_status(tmp_path):
@@ -29,6 +29,17 @@ def test_case_reads_values_and_status(tmp_path):
     assert [row["row"] for row in values] == ["nf", "gain"]
     assert float(values[1]["value"]) == 21.0
     assert status == {"nf": "met on the schematic", "gain": "missed on the schematic"}
+
+
+def test_rows_sharing_a_description_keep_their_order(tmp_path):
+    shared = about("function")
+    assert about("function_typical") == shared
+    write_case(tmp_path, [
+        f"| {shared} | at least 15 | 22 | dB | tt | 22 | 22 | met on the schematic |\n",
+        f"| {shared} | at least 15 | 14 | dB | ff_hot | 14 | 22 | missed on the schematic |\n",
+    ])
+    _, status = crossings.read_case(tmp_path)
+    assert status == {"function_typical": "met on the schematic", "function": "missed on the schematic"}
 
 
 def test_case_without_values_fails(tmp_path):
