@@ -1,7 +1,7 @@
 SURLY design review
 ===================
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. Each finding below was worked as a concrete failing case. The table keeps the case, its severity, what the design does about it and the test or run that covers it now. A second reading of the plan added case 8.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. Each finding below was worked as a concrete failing case. The table keeps the case, its severity, what the design does about it and the test or run that covers it now. Cases 1 to 7 come from the first review, cases 8 to 12 from a reading of the first transistor-level cut, and cases 13 to 17 from a review of the changed bias plan. Cases 18 to 20 come from a second review of the changed bias, made by a reviewer who had only the specification and the plan of the new bias.
 
 .. list-table::
    :header-rows: 1
@@ -48,12 +48,72 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The mismatch rows run 20 fixed-seed samples at tt and at ss_hot.
      - nf_mismatch and gain_mismatch rows
    * - 8
-     - The only configuration is of kind models. Once the core is drawn, a layout that raised NF to 4.3 dB or failed LVS would still be judged on the schematic and pass.
+     - The M4-on-M3 diode stack put the iref pin at 1.60 V at tt and 1.745 V at ss_cold, above the 1.71 V supply, so a pfet reference on vdd could not drive it. The benches fed iref from an ideal current source and no row saw it.
      - high
-     - Not built yet. The drawn core must get a kind analog configuration carrying every locked row, with lna_load and the coils attached, locked before the layout lands.
-     - analog_config in signoff/pending
+     - vcas is now a wide-swing cascode mirror: Rlvl (res_high_po) from the pin to vb, M4 a replica of M2 from vb to M3's drain. The pin sits 431 mV under vdd at ss_cold. Every bench feeds iref from a pfet_01v8 mirror (L 1 um) on its own supply, switched with en.
+     - iref_headroom row (at least 350 mV) at every corner, bias bench, and every locked row with the pfet reference
+   * - 9
+     - The only configuration was of kind models. Once the core is drawn, a layout that raised NF to 4.3 dB or failed LVS would still be judged on the schematic.
+     - high
+     - signoff/lna.toml lists lna_core with its layout key, so every row runs on the extraction. signoff/lna_core.toml (kind analog, its own locked limits) runs DRC in Magic and KLayout, LVS in netgen and the NF row on lna_core alone.
+     - both configurations in CI, and the planted layout fault
+   * - 10
+     - mu was 1.03 at 10 GHz at tt and falling towards the sweep's end. Extraction adds drain-to-gate coupling and could take the row under 1 there.
+     - medium
+     - The stability bench also prints the least mu from 100 MHz to 10 GHz (mu_rf_min) and from 1 to 10 GHz (mu_ghz_min) with their frequencies. The least from 100 MHz lies at 100 MHz (1.0085 at tt on the schematic), where mu is close to 1/abs(S22) because port 2 sees the mixer gate through Cc. That is a passive limit and no loop gain is involved. Above 1 GHz the least is 1.032 at 10 GHz.
+     - mu row on the extracted core at every corner, and the table of schematic against extraction in doc/design_notes.md
+   * - 11
+     - The load peaked at 2.65 GHz, above the band, and extraction moves the peak, so the band edge that limits the gain row can change.
+     - low
+     - The band bench prints the gain peak from a 2.0 to 3.0 GHz sweep (gain_peak_ghz). Ct is set on the extracted core so that the peak lies in the band at tt.
+     - band bench, and the table of schematic against extraction in doc/design_notes.md
+   * - 12
+     - The fitted optimum source reactance of the core is about twice the classical relation's, and no document said why.
+     - low
+     - The datasheet gives both from one run of scripts/noise_params.py and explains the difference (the kit's MOS model carries no induced gate noise).
+     - make noise-params, doc/datasheet.md
+   * - 13
+     - Only Iref charges the bias (12 to 14 pC), and with Iref 50 ns after en the pulse could end before the bias has charged at the fast corners. g would then settle through Riso alone.
+     - high
+     - The one-shot's timer now starts when vb has passed about an nfet threshold (a ratioed inverter on vb), so S1 stays closed until the bias is up whenever Iref arrives. Ccas is 2 pF.
+     - wakeup_late_iref row (Iref 50 ns late) at every corner, and the iref_200ns_late crossing case
+   * - 14
+     - S1 at 2 um conducts weakly at ss_cold, where vb is near 0.85 V.
+     - medium
+     - The new mirror raises vb at ss_cold by 30 mV (0.879 V), which left S1 at 6 um in weak inversion: g lagged vb by 2 mV when S1 opened. S1 is now 24 um in four fingers and its dummy S2 12 um.
+     - oneshot_injection row (0.37 mV at ss_cold), wakeup row
+   * - 15
+     - A level shift sized at ss_cold would leave M1's drain at 0.17 V at ff_hot, so M1 and M3 enter triode.
+     - medium
+     - Rlvl (w 0.35 um, l 2.8 um) gives Iref Rlvl near 0.37 V. M1's drain sits at 0.32 V at ff_hot with VDS - VDSAT of 203 mV (M1) and 148 mV (M3), and the pin 431 mV under vdd at ss_cold.
+     - m1_saturation and m3_saturation rows (at least 50 mV) and iref_headroom row, at every corner and in the crossing runs
+   * - 16
+     - Claimed: lna.toml is of kind models, so its rows would simulate the core's schematic after the layout exists.
+     - reported high, wrong
+     - Checked and wrong. With a layout key on lna_core, signoff extracts the cell in Magic, matches it in netgen and simulates the extraction in every bench of a kind models configuration. values.csv then marks the rows "configured", so the README says which netlist it was.
+     - the runs' cells.spice ("extracted by Magic") and values.csv
+   * - 17
+     - With en already high while vdd ramps over 10 us, no enable edge forms, so S1 never closes and g settles through Riso alone.
+     - medium
+     - Fixed with case 13: the pulse is high from power-up while en is high and ends an RC after the bias is ready.
+     - supply_ramp crossing case in doc/crossings.md
+   * - 18
+     - A wake-up after a short power-down gets a short pulse or none, if the one-shot re-arms slower than the clamps empty g.
+     - medium
+     - N3 clears the timing capacitor within 20 ns of en falling, and the clamp on vb drops the bias-ready signal, so a full pulse follows 50 ns of power-down.
+     - oneshot_refire row, and the en_low_in_pulse crossing case
+   * - 19
+     - A 150 ns pulse floor is too short at ss_cold, where the bias charge (12.5 to 13 pC with caps high) and S1's on-resistance need about 165 ns with Iref 50 ns late.
+     - low
+     - The pulse now ends an RC after the bias is ready, 234 to 376 ns over the corners, and the floor of the own pulse rows is raised to 200 ns.
+     - oneshot_pulse and oneshot_refire rows (200 to 400 ns), wakeup_late_iref row
+   * - 20
+     - Cf drawn as a 33 um square is 1.95 pF with caps low, under the 2 pF it needs to shunt the RF on vb.
+     - low
+     - Cf is a 34 um square, 2.06 pF with caps low.
+     - cells/lna_bias.spice
 
 Noted without a row
 -------------------
 
-A supply ramp with en already high can give a partial pulse, so the bias settles through Riso alone. Slow enable edges could skew the clamp inverter against the one-shot, so the benches drive en with 2 ns edges through 1 kohm. vcas charges from Iref through M4 inside the pulse. The first of these is a crossing run that is not made yet.
+Slow enable edges could skew the clamp inverter against the one-shot, so the benches drive en with 2 ns edges through 1 kohm. The second bias review also checked, and found holding: the pin's headroom under mismatch at ss_cold (mean 431 mV, sigma 10.3 mV over 60 samples), the bias loop's response to a 5 uA step in Iref (monotonic at ff_cold and ss_cold), M1's current under mismatch at tt (sigma 4.6%, 10.4 mW at 3 sigma, inside the 12 mW row) and the g clamp's leakage through Riso at ff_hot (0.5 uV).

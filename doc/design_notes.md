@@ -16,21 +16,31 @@ Fix: Rpin, a 100 kohm res_high_po from g_in to ground in lna_cascode. It sits wh
 
 ## vcas too high for the reference source
 
-The plan expected the iref pin (vcas) at 1.1 to 1.4 V. On this kit M3 needs 0.79 V at 12.5 uA/um and M4 carries the body effect of sitting on vb, so the M4-on-M3 stack puts vcas at 1.60 V at tt and 1.75 V at ss_cold, above the 1.71 V supply. Widening M4 to 24 um (4 uA/um) only brought it down by 0.1 V, and a longer M4 raises it.
+The plan expected the iref pin (vcas) at 1.1 to 1.4 V. On this kit M3 needs 0.79 V at 12.5 uA/um and M4 carries the body effect of sitting on vb, so the M4-on-M3 diode stack put vcas at 1.60 V at tt and 1.75 V at ss_cold, above the 1.71 V supply. Widening M4 to 24 um (4 uA/um) only brought it down by 0.1 V, and a longer M4 raises it. The benches fed iref from an ideal current source, which can drive above vdd, so no row saw it.
 
-Status: open, and listed in signoff/pending as iref_headroom. The benches feed iref from a current source, which can drive above vdd, so no row sees it. A resistor level shift from vb (about 5 kohm at Iref) would put vcas near 1.3 V and M1's drain near 0.4 V, with the mirror ratio set again from the DC run.
+Fix: a wide-swing cascode mirror. Rlvl (res_high_po, w 0.35 um, l 2.8 um) runs from the pin to vb, and M4, a two-finger replica of M2, from vb to M3's drain with its gate at the pin. The pin then sits Iref Rlvl (about 0.37 V) above vb, 431 mV under vdd at ss_cold, and M1's drain follows M3's at 0.32 to 0.35 V. Every bench now feeds iref from a pfet_01v8 mirror on its own supply (benches/reference.spice), and the iref_headroom row holds the pin at least 350 mV under vdd.
 
 ## M1's current off the ratio
 
-With M1 at 400 um (N = 50 by width), M1 carried 4.25 mA, not 5.0 mA, because its drain sits 0.1 V below M3's once M4 is widened, and Ls's 1.4 ohm series loss degenerates it.
-
-Fix: M1 was widened to 476 um (238 fingers), the count that the DC run of the real stack in scripts/size_devices.py gives for 5.0 mA at tt. It carries 4.83 to 5.15 mA over the corners. M2 has half of M1's fingers.
+With the diode stack, M1's drain sat 0.1 V below M3's and Ls's 1.4 ohm loss degenerated it, so M1 at 400 um carried 4.25 mA, not 5.0 mA. The first cut widened M1 to 476 um. With the wide-swing mirror M1's drain follows M3's and the ratio is close to the width ratio, so the DC run of the real stack in scripts/size_devices.py now gives 212 fingers (424 um) for 5.0 mA at tt, 4.93 to 5.07 mA over the corners. M2 has half of M1's fingers. The script stops when cells/lna_cascode.spice draws another count.
 
 ## S1 too weak at ss_cold
 
-With S1 at W = 2 um, g was still 4.9 mV from vb 500 ns after enable at ss_cold, because vb sits near 0.85 V there and S1 has only 0.84 V of gate drive, less its body effect.
+With S1 at W = 2 um, g was still 4.9 mV from vb 500 ns after enable at ss_cold, because vb sits near 0.85 V there and S1 has only 0.84 V of gate drive, less its body effect. S1 went to 6 um. Its release step on g then reached 0.8 mV at ff_hot, so a dummy S2 on g is switched just after S1 opens and returns the charge.
 
-Fix: S1 is W = 6 um. Its release step on g then reached 0.8 mV at ff_hot, so a half-size dummy S2 on g is switched just after S1 opens and returns the charge, which holds the step under 0.3 mV at every corner.
+The wide-swing mirror runs M3 at a drain of 0.3 V, where it needs 30 mV more gate voltage, so vb at ss_cold rose to 0.879 V. S1 at 6 um was then in weak inversion at the end of the pulse, g lagged vb by 2 mV when S1 opened, and the oneshot_injection row read 1.9 mV at ss_cold.
+
+Fix: S1 is 24 um in four fingers and S2 12 um. The step is 0.37 mV at ss_cold and under 0.3 mV elsewhere. The two switches add about 0.07 dB of NF at tt through their junctions and overlaps on g.
+
+## Pulse from the enable edge alone
+
+The first cut's pulse ran a fixed RC from en rising. With Iref 200 ns after en the pulse had ended before the bias charged, and g then settled through Riso alone: the wake-up never reached 0.5 dB within the 1.4 us run at ff_cold or ss_cold. With the supply ramped while en is high, no enable edge forms at all.
+
+Fix: a ratioed inverter on vb (a 2 um nfet against a 0.42/4 um pfet) tells when the bias is up, and the RC timer starts from it. The pulse is high from en rising, or from power-up with en high, until an RC after vb passes about an nfet threshold. R1 went from 370 to 296 um to hold the pulse inside 200 to 400 ns with the added charging time (234 to 376 ns over the corners). Iref 200 ns late now wakes in 434 to 497 ns, and a 10 us supply ramp with en high leaves the tone settled at the ramp's end (doc/crossings.md).
+
+## Band bench lost its noise plot
+
+Adding the 2.0 to 3.0 GHz sweep before the .noise analysis renumbered ngspice's plots, and `setplot noise1` failed. The wide sweep now runs after the noise analysis.
 
 ## Leaky gates in power-down
 
