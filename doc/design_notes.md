@@ -1,6 +1,6 @@
 # SURLY design notes
 
-Each entry is a failure met while building the first transistor-level cut, with its cause and the fix that is now in the netlists. Figures are from schematic runs at the corner named.
+Each entry is a failure met while building the macro, with its cause and the fix that is now in the netlists. Figures are from schematic runs at the corner named unless an entry says otherwise.
 
 ## Mirror device failed the model's parameter check
 
