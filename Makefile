@@ -1,10 +1,13 @@
 # SURLY 2.4 GHz LNA
 
 PYTHON ?= python3
+# a Python with the klayout module, for the layout picture
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/lna.toml
+CORE_CONFIG := signoff/lna_core.toml
 BENCHES := bias band stability supply wakeup two_tone
 
-.PHONY: all deps sim build sizing noise-params unit test signoff readme plots crossings clean
+.PHONY: all deps sim build sizing noise-params unit test signoff layout layout-picture readme plots crossings clean
 
 all: sim
 
@@ -12,8 +15,8 @@ all: sim
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy matplotlib pytest
 
-# the LNA at typical, every bench
-sim: deps
+# the LNA at typical, every bench, on the extracted core
+sim: deps layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 # gm/ID tables, first-cut sizes and the noise parameters, from the kit's models
@@ -29,8 +32,20 @@ noise-params:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
+
+# the drawn core, from the kit's device generators in Magic; Magic exits 0 even when the script stops early
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/lna_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl \
+		</dev/null >build/gds/lna_core.log 2>&1
+	@test -s build/gds/lna_core.gds || { grep -i error build/gds/lna_core.log; echo "layout: no GDS, see build/gds/lna_core.log"; exit 1; }
+
+layout-picture: layout
+	$(KLAYOUT_PYTHON) scripts/layout_picture.py
 
 test: deps build unit signoff
 
@@ -43,7 +58,7 @@ plots:
 	$(PYTHON) scripts/plot_band.py
 
 # outside CI: block benches at the crossings of the ranges and the wake-up and coil cases, into doc/crossings.md
-crossings: deps
+crossings: deps layout
 	$(PYTHON) scripts/crossings.py
 
 clean:

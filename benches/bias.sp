@@ -22,15 +22,15 @@ if abs(i(vsupply)) < 1m
   quit 1
 end
 alter vm1_gate dc = $&v(xdut.xcore.g)
-alter vm1_drain dc = $&v(xdut.xcore.xcascode.x)
+alter vm1_drain dc = $&v(xdut.xcore.x)
 alter vm1_source dc = $&v(xdut.src)
 alter vm3_gate dc = $&v(xdut.xcore.vb)
-alter vm3_drain dc = $&v(xdut.xcore.xbias.y)
+alter vm3_drain dc = $&v(xdut.xcore.y)
 
 * the macro's operating point is unchanged by the finger copies
 op
-let x = v(xdut.xcore.xcascode.x)
-let y = v(xdut.xcore.xbias.y)
+let x = v(xdut.xcore.x)
+let y = v(xdut.xcore.y)
 let m1_sat_mv = 1000*(x - v(xdut.src) - @m.xm1_finger.msky130_fd_pr__nfet_01v8[vdsat])
 let m3_sat_mv = 1000*(y - @m.xm3_finger.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_mv = 1000*(v(vdd) - v(iref))

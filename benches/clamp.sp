@@ -1,5 +1,8 @@
 SURLY power-down clamp bench
 .options num_threads=1
+* the blocks' schematics: the drawn core holds them only as one flat extraction
+.include $ROOT/cells/lna_oneshot.spice
+.include $ROOT/cells/lna_clamp.spice
 
 Vdd vdd 0 {vdd}
 Vdd_oneshot vdd_oneshot 0 {vdd}
@@ -21,7 +24,7 @@ Rcas cas_bias vcas 100k
 Xclamp en g vb vb_mix vcas vdd 0 lna_clamp
 
 * The one-shot has its own supply. Its S1 and S2 sit on g and vb as in the macro, so the node leakages include them.
-Xoneshot en vb g vdd_oneshot 0 lna_oneshot
+Xoneshot en vb g pulse vdd_oneshot 0 lna_oneshot
 
 .control
 set num_threads=1

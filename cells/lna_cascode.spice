@@ -1,21 +1,27 @@
 * Cascode core: M1 common source, M2 cascode, Cb input block
-.subckt lna_cascode g_in g src drain vcas vss
+.subckt lna_cascode g_in g src drain vcas x vss
 
-* input DC block, 5.2 pF (13 ohm at 2.44 GHz, tuned out by Lg)
-Xcb g_in g sky130_fd_pr__cap_mim_m3_1 w=51 l=51
+* input DC block, 5.2 pF (13 ohm at 2.44 GHz, tuned out by Lg), four units of 25.5 um
+Xcb1 g_in g sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+Xcb2 g_in g sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+Xcb3 g_in g sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+Xcb4 g_in g sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 * 100 kohm gives the input pin a DC path to ground, 400 times the 250 ohm that g_in sees
-Xrpin g_in vss vss sky130_fd_pr__res_high_po w=0.35 l=107
+Xrpin1 g_in rpin_1 vss sky130_fd_pr__res_high_po w=0.35 l=26.75
+Xrpin2 rpin_1 rpin_2 vss sky130_fd_pr__res_high_po w=0.35 l=26.75
+Xrpin3 rpin_2 rpin_3 vss sky130_fd_pr__res_high_po w=0.35 l=26.75
+Xrpin4 rpin_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=26.75
 
-* M1: 212 fingers of 2 um, gate contacted at both ends
+* M1: 212 fingers of 2 um, gate contacted at both ends, drawn as two halves either side of M3
 * 5.0 mA at tt from the DC run of the stack, gm/ID 12.8, gm 64 mS, fT 19.6 GHz
-* shared 0.5 um strips inside the array, 0.29 um at the ends
-Xm1 x g src vss sky130_fd_pr__nfet_01v8 L=0.15 W=424 nf=212 ad=106 as=106.16 pd=530 ps=534.16
+Xm1 x g src vss sky130_fd_pr__nfet_01v8 L=0.15 W=424 nf=212 ad=69.96 as=70.46 pd=493.96 ps=498.46
 
 * M2: half of M1's fingers, gm/ID 11, fT 33 GHz, so x adds little noise
-Xm2 drain vcas x vss sky130_fd_pr__nfet_01v8 L=0.15 W=212 nf=106 ad=53 as=53.16 pd=265 ps=269.16
+Xm2 drain vcas x vss sky130_fd_pr__nfet_01v8 L=0.15 W=212 nf=106 ad=34.98 as=35.48 pd=246.98 ps=251.48
 
-* wire loads
-Cw_g g vss 30f
-Cw_x x vss 30f
-Cw_drain drain vss 30f
+* dummies at both ends of M1's and M2's rows, tied to vss
+Xdummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.66 as=1.16 pd=4.66 ps=9.16
+Xdummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.66 as=1.16 pd=4.66 ps=9.16
+Xdummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.66 as=1.16 pd=4.66 ps=9.16
+Xdummy4 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.66 as=1.16 pd=4.66 ps=9.16
 .ends lna_cascode

@@ -1,5 +1,5 @@
 * SURLY gate-bias fast-charge one-shot
-.subckt lna_oneshot en vb g vdd vss
+.subckt lna_oneshot en vb g pulse vdd vss
 
 * input buffer
 XP1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.35 for leakage
@@ -14,8 +14,23 @@ XN9 ready_b vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd
 XP10 ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN10 ready ready_b vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* RC delay from bias ready
-XR1 ready timing vss sky130_fd_pr__res_high_po w=0.35 l=296 $ about 300 kohm
+* RC delay from bias ready, about 300 kohm in 16 segments of 18.5 um
+XR1_1 ready r1_1 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_4 r1_3 r1_4 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_5 r1_4 r1_5 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_6 r1_5 r1_6 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_7 r1_6 r1_7 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_8 r1_7 r1_8 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_9 r1_8 r1_9 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_10 r1_9 r1_10 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_11 r1_10 r1_11 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_12 r1_11 r1_12 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_13 r1_12 r1_13 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_14 r1_13 r1_14 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_15 r1_14 r1_15 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_16 r1_15 timing vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 XC1 timing vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.17 pF, pulse 290 ns at tt
 XN3 timing en_b vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears C1 within 20 ns of en falling
 
@@ -34,19 +49,13 @@ XP8 pulse_late_b pulse vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1 ad=0.29 a
 XN8 pulse_late_b pulse vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bias switch across Riso
-XS1 g pulse vb vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=6 as=6.48 pd=26 ps=38.16 $ wide, because vb at ss_cold leaves it near threshold
+XS1a g pulse vb vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um in all: vb at ss_cold leaves S1 near threshold
+XS1b g pulse vb vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS1c g pulse vb vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS1d g pulse vb vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * S1 feedthrough compensation
 * S2 is switched after S1 has opened, so its gate edge returns the charge that S1 took from g.
-XS2 g pulse_late_b g vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=3 as=3.48 pd=13 ps=25.16 $ dummy of half S1's width
-
-* estimated wire loads
-Cw1 en_b vss 10f
-Cw2 en_buf vss 10f
-Cw3 timing_b vss 10f
-Cw4 pulse_b vss 10f
-Cw5 pulse vss 10f
-Cw6 pulse_late_b vss 10f
-Cw7 ready_b vss 10f
-Cw8 ready vss 10f
+XS2a g pulse_late_b g vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy of half S1's width
+XS2b g pulse_late_b g vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends lna_oneshot

@@ -162,7 +162,7 @@ def device_figures(out, corner):
             ".options num_threads=1", ".control", "op",
             f"print @{device}[gm] @{device}[gds] @{device}[cgg] @{device}[cgd] @{device}[id]",
             f"print @{device}[cgso] @{device}[cgdo] @{device}[cgbo]",
-            "print v(xdut.xcore.g) v(xdut.src) v(xdut.xcore.xcascode.x)", "quit 0", ".endc", ".end"]
+            "print v(xdut.xcore.g) v(xdut.src) v(xdut.xcore.x)", "quit 0", ".endc", ".end"]
     (folder / "op.sp").write_text("\n".join(deck))
     result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
     values = {}

@@ -2,7 +2,7 @@
 
 SURLY is a 2.4 GHz low-noise amplifier hard macro in SKY130 for a duty-cycled short-range receiver. It is an inductively degenerated cascode stage biased by a current mirror from the receiver's 100 uA reference. An RC one-shot charges the gate bias quickly when the macro wakes up, clamps hold every bias node at ground in power-down, and a tuned load drives the gate of the following mixer. The specification asks for a noise figure of 4.0 dB or less over 2.40 to 2.48 GHz from 1.71 to 1.89 V and -40 to 85 C.
 
-Every block is a hand-written SPICE subcircuit in `cells/` using only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The three coils are lumped models outside the core. The core is not drawn yet, so every figure below comes from the schematic.
+Every block is a hand-written SPICE subcircuit in `cells/` using only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The three coils are lumped models outside the core. The core is drawn (see Layout below), but the results table still holds the figures of the last run on the schematic.
 
 ```
             Lg (7.4 nH, Q 15)  Rgate   +------------- lna_core ----------------+
@@ -72,7 +72,9 @@ The project needs ngspice-45, the `signoff` command, the sky130A PDK under `PDK_
 | Command | What it does |
 |---|---|
 | `make` | Simulates the LNA at typical with every bench and prints its figures |
-| `make test` | Builds the gm/ID tables, sizes and noise parameters, runs pytest, then `signoff run signoff/lna.toml` whole |
+| `make test` | Builds the gm/ID tables, sizes and noise parameters, runs pytest, draws the core, then `signoff run` on `signoff/lna_core.toml` and `signoff/lna.toml` whole |
+| `make layout` | Draws the core with Magic into `build/gds/lna_core.gds` |
+| `make layout-picture` | Rewrites `doc/lna_core_layout.png` from that GDS (needs a Python with the klayout module, `KLAYOUT_PYTHON`) |
 | `make sizing` | gm/ID tables of nfet_01v8 and pfet_01v8 (`build/gmid/`) and the device sizes (`build/sizing/sizes.md`) |
 | `make noise-params` | Source-pull of the LNA and of its core at 2.44 GHz, fit of Fmin, Rn and the optimum source reflection |
 | `make readme` | Rewrites the results table above from the last signoff run |
@@ -80,14 +82,32 @@ The project needs ngspice-45, the `signoff` command, the sky130A PDK under `PDK_
 
 While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0`.
 
+## Layout
+
+The core, lna_core, is one cell drawn by `layout/lna_core.tcl` with the kit's device generators in Magic. M1's 214 fingers form one row with M3's four fingers between its two halves, and M2's 107 fingers form the row above with M4 in its middle. Two tied-off dummy fingers end each row. Every finger of M1 has a poly contact at both ends, joined by poly, li and metal1 bars. Cb sits left of the rows, Ccas above them and Cf below, and the one-shot, the clamps, Riso and the other resistors are on the right. The long resistors are straight segments in series, and the MIM capacitors over 30 um are arrays of equal units.
+
+![lna_core](doc/lna_core_layout.png)
+
+| Pin | Layer | Edge |
+|---|---|---|
+| g_in | metal3 | left |
+| src | metal2 | bottom |
+| drain | metal2 | top |
+| vcas, vb_mix, en | metal3 | right |
+| vdd | metal2 | right |
+| vss | metal1 tap ring | all round |
+
+`signoff/lna_core.toml` signs off the drawn core alone: DRC in Magic and KLayout, LVS against `cells/lna_core.spice`, and the noise figure of the extracted core in the whole amplifier at the five corners. `signoff/lna.toml` runs every bench on the same extraction.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | One subcircuit a block: lna_cascode, lna_bias, lna_oneshot, lna_clamp, lna_load, coils, lna_core and the top, lna |
+| layout | The Magic script that draws lna_core |
 | benches | ngspice decks: band, stability, supply, wakeup, two_tone, and the block benches oneshot and clamp |
 | surly | Python measurements (NF, noise floor, mu, settling, IIP3, noise parameters) and the benches' post-processing |
 | scripts | gm/ID sweep, sizing, noise parameters, plots and the results table |
-| signoff | The configuration, the copy of the locked limits and the pending list |
+| signoff | The configurations, the copies of the locked limits and the pending list |
 | tests | pytest tests, own inputs in tests/cases, planted faults in tests/faults |
 | doc | Datasheet, design notes, the review table and plots |

@@ -1,6 +1,6 @@
 # SURLY datasheet
 
-SURLY is a 2.4 GHz low-noise amplifier for SKY130 with a power-down pin and a defined wake-up. It takes a 50 ohm source at rf_in and drives the gate of the following mixer at rf_out. Every figure on this page comes from schematic simulations in ngspice-45 with the kit's models. The core is not drawn yet, so no figure is from an extracted layout.
+SURLY is a 2.4 GHz low-noise amplifier for SKY130 with a power-down pin and a defined wake-up. It takes a 50 ohm source at rf_in and drives the gate of the following mixer at rf_out. Every figure on this page comes from schematic simulations in ngspice-45 with the kit's models. These figures predate the drawn core, so none is from an extracted layout.
 
 ## Operating conditions
 
