@@ -14,7 +14,7 @@ XN9 ready_b vb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd
 XP10 ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN10 ready ready_b vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* RC delay from bias ready, about 300 kohm in 16 segments of 18.5 um
+* RC delay from bias ready, about 270 kohm in 14 segments of 18.5 um
 XR1_1 ready r1_1 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 XR1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 XR1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
@@ -28,9 +28,7 @@ XR1_10 r1_9 r1_10 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 XR1_11 r1_10 r1_11 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 XR1_12 r1_11 r1_12 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 XR1_13 r1_12 r1_13 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
-XR1_14 r1_13 r1_14 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
-XR1_15 r1_14 r1_15 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
-XR1_16 r1_15 timing vss sky130_fd_pr__res_high_po w=0.35 l=18.5
+XR1_14 r1_13 timing vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 XC1 timing vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.17 pF, pulse 290 ns at tt
 XN3 timing en_b vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears C1 within 20 ns of en falling
 

@@ -17,7 +17,7 @@ set rpin_segments {4 26.75}
 set riso_segments {4 17.5}
 set rmix_segments {2 10.5}
 set rlvl_segments {2 0.925}
-set r1_segments {16 18.5}
+set r1_segments {14 18.5}
 
 crashbackups stop
 units internal

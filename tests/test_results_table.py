@@ -11,8 +11,10 @@ spec.loader.exec_module(results_table)
 
 REPORT = {"name": "lna", "version": "x", "verdict": "OPEN",
           "checks": {"spec": {"items": [{"name": "nf", "status": "pass"}, {"name": "gain", "status": "fail"}]}}}
-ROWS = [{"name": "nf", "max": 4.0, "unit": "dB"}, {"name": "gain", "min": 15.0, "unit": "dB"},
-        {"name": "iip3", "min": -10.0, "stretch": True}]
+ROWS = [{"name": "nf", "figure": "band.nf_max_db", "max": 4.0, "unit": "dB"},
+        {"name": "gain", "figure": "band.gain_min_db", "min": 15.0, "unit": "dB"},
+        {"name": "iip3", "figure": "two_tone.iip3_dbm", "min": -10.0, "stretch": True}]
+NETLISTS = {"band": "extracted", "two_tone": "schematic"}
 
 
 def write_values(path, lines):
@@ -27,18 +29,18 @@ def test_worst_per_corner_both_orders(tmp_path):
         "iip3,tt,-12,dBm,schematic",
     ])
     values = results_table.read_values(tmp_path / "values.csv")
-    table = results_table.render(REPORT, ROWS, values, {"lna:spec:gain"}).splitlines()
+    table = results_table.render(REPORT, ROWS, values, {"lna:spec:gain"}, NETLISTS).splitlines()
     nf = next(line for line in table if line.startswith("| nf "))
     gain = next(line for line in table if line.startswith("| gain "))
     iip3 = next(line for line in table if line.startswith("| iip3 "))
-    assert "| 2.1 |" in nf and nf.endswith("| met |")
+    assert "| 2.1 |" in nf and nf.endswith("| extracted | met |")
     assert "| 14 | 13 |" in gain and gain.endswith("| open, pending |")
-    assert iip3.endswith("| stretch, missed |")
+    assert iip3.endswith("| schematic | stretch, missed |")
 
 
 def test_unpending_failure_reads_missed(tmp_path):
     write_values(tmp_path / "values.csv", ["gain,tt,14,dB,schematic"])
-    table = results_table.render(REPORT, ROWS, results_table.read_values(tmp_path / "values.csv"), set())
+    table = results_table.render(REPORT, ROWS, results_table.read_values(tmp_path / "values.csv"), set(), NETLISTS)
     assert next(line for line in table.splitlines() if line.startswith("| gain ")).endswith("| missed |")
 
 
@@ -48,10 +50,33 @@ def test_garbled_value_fails(tmp_path):
         results_table.read_values(tmp_path / "values.csv")
 
 
-def test_extracted_value_is_not_called_schematic(tmp_path):
-    write_values(tmp_path / "values.csv", ["nf,tt,1.6,dB,extracted"])
-    with pytest.raises(ValueError, match="schematic"):
+def test_unknown_netlist_label_fails(tmp_path):
+    write_values(tmp_path / "values.csv", ["nf,tt,1.6,dB,nokit"])
+    with pytest.raises(ValueError, match="unknown netlist"):
         results_table.read_values(tmp_path / "values.csv")
+
+
+def cells(folder, bench, where, extracted):
+    run = folder / bench / where
+    run.mkdir(parents=True)
+    head = "* lna_core, extracted by Magic" if extracted else "* lna_core schematic"
+    (run / "cells.spice").write_text(f"* The cells of bench {bench}\n{head}\n.subckt lna_core a b\n.ends\n")
+
+
+def test_core_netlist_from_the_runs(tmp_path):
+    cells(tmp_path, "band", "tt", True)
+    cells(tmp_path, "band", "ss_hot", True)
+    cells(tmp_path, "clamp", "tt", False)
+    assert results_table.core_netlist(tmp_path, "band") == "extracted"
+    assert results_table.core_netlist(tmp_path, "clamp") == "schematic"
+    assert results_table.core_netlist(tmp_path, "model") == ""
+
+
+def test_core_netlist_mixed_runs_fail(tmp_path):
+    cells(tmp_path, "band", "tt", False)
+    cells(tmp_path, "band", "ss_hot", True)
+    with pytest.raises(ValueError, match="some runs"):
+        results_table.core_netlist(tmp_path, "band")
 
 
 def test_missing_columns_fail(tmp_path):

@@ -1,24 +1,28 @@
 # SURLY
 
-SURLY is a 2.4 GHz low-noise amplifier hard macro in SKY130 for a duty-cycled short-range receiver. It is an inductively degenerated cascode stage biased by a current mirror from the receiver's 100 uA reference. An RC one-shot charges the gate bias quickly when the macro wakes up, clamps hold every bias node at ground in power-down, and a tuned load drives the gate of the following mixer. The specification asks for a noise figure of 4.0 dB or less over 2.40 to 2.48 GHz from 1.71 to 1.89 V and -40 to 85 C.
+SURLY is a 2.4 GHz low-noise amplifier hard macro in SKY130 for a duty-cycled short-range receiver. It is an inductively degenerated cascode stage biased by a wide-swing cascode mirror from the receiver's 100 uA reference. An RC one-shot charges the gate bias quickly when the macro wakes up, clamps hold every bias node at ground in power-down, and a tuned load drives the gate of the following mixer. The specification asks for a noise figure of 4.0 dB or less over 2.40 to 2.48 GHz from 1.71 to 1.89 V and -40 to 85 C.
 
-Every block is a hand-written SPICE subcircuit in `cells/` using only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The three coils are lumped models outside the core. The core is drawn (see Layout below), but the results table still holds the figures of the last run on the schematic.
+Every block is a hand-written SPICE subcircuit in `cells/` using only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The core (cascode, bias, one-shot and clamps) is drawn by script and every sign-off figure comes from its extraction. The three coils, the tuned load and the gate resistance estimate stay schematic outside the core.
 
 ```
-            Lg (7.4 nH, Q 15)  Rgate   +------------- lna_core ----------------+
- rf_in o----LLLL------------- /\/\ ----|--||-- g ---+                          |        Ld (3 nH, Q 10)
+            Lg (5.75 nH, Q 15)  Rgate  +--------------- lna_core ---------------+
+ rf_in o----LLLL------------- /\/\ ----|--||-- g ---+                           |      Ld (3 nH, Q 10)
                                  g_in  |   Cb       |                    drain o--+---LLLL--- vdd
-                                       |  S1 (one-shot) || Riso                   |
+                                       |   S1 (one-shot) || Riso                  |
                                        |            |                    lna_load |
-                                       |   vb ------+-- M3 (diode)       Ct, Rq --+
-                                       |    |  Cf       M4 (diode) on M3   Cc ----+---o rf_out
-                                       |   Rmix -- vb_mix ------------- Rmb ------+   (mixer gate)
-                                       |   iref o--- vcas (M4, Ccas)              |
-                                       |   M1 (CS, 238 x 2 um) -- x -- M2 (cascode, gate vcas)
+                                       |   vb ------+---- M4 (replica of M2)      Ct, Rq --+
+                                       |    |  Cf   |      | y                    Cc, Rc --+---o rf_out
+                                       |   Rlvl     M3 (4 x 2 um, in M1's row)             |   (mixer gate)
+                                       |    |                                              |
+                                       |   iref o--- vcas (Ccas), gate of M2 and M4        |
+                                       |   Rmix --- vb_mix ------------------------- Rmb --+
+                                       |   M1 (CS, 212 x 2 um) -- x -- M2 (cascode)
                                        |   | src     clamps on g, vb, vb_mix, vcas when en is low
-                                       +---|------------------------------------- +
-                                           Ls (0.9 nH, Q 10) -- vss
+                                       +---|----------------------------------------+
+                                           Ls (1.0 nH, Q 10) -- vss
 ```
+
+The reference flows into the pin, through Rlvl to vb and through M4 into M3, so the pin sits Iref Rlvl (about 0.37 V) above vb and M1's drain follows M3's drain. The one-shot closes S1 across Riso from en rising, or from power-up with en high, until an RC delay after vb has come up.
 
 ## Ports
 
@@ -27,7 +31,7 @@ Every block is a hand-written SPICE subcircuit in `cells/` using only nfet_01v8,
 | rf_in | input | RF input for a 50 ohm source, DC-blocked inside the core and held at ground through 100 kohm |
 | rf_out | output | Loaded mixer-gate node, biased at the mirror gate voltage through Rmb |
 | en | input | Enable, 1.8 V CMOS, high for active. Low puts the macro in power-down |
-| iref | input | Bias reference, 100 uA sourced into the pin. It must be on within 50 ns of en rising and may be off in power-down. The pin sits at 1.48 to 1.75 V over the corners (see signoff/pending) |
+| iref | input | Bias reference, 100 uA sourced into the pin. It must be on within 50 ns of en rising and may be off in power-down. The pin sits at least 350 mV under vdd at every corner (422 mV at ss_cold on the extracted core), so a pfet current source on vdd can drive it |
 | vdd | supply | 1.71 to 1.89 V |
 | vss | ground | Substrate and ground |
 
@@ -59,15 +63,15 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict OPEN). Every figure c
 | oneshot_leak | ≤ 0.3 | uA | 1.168e-05 | 2.024e-05 | 1.041e-05 | 4.594e-05 | 1.19e-05 | met |
 <!-- end of results -->
 
-The stability row sits a few ppm above 1 below 1 MHz, where both 50 ohm ports see almost lossless reactances (Cb and the bench's DC blocks). The datasheet in `doc/datasheet.md` has the curves, the noise parameters and the operating points.
+The stability row sits a few ppm above 1 below 1 MHz, where both 50 ohm ports see almost lossless reactances (Cb and the bench's DC blocks). From 100 MHz up, mu stays above 1.02. The datasheet in `doc/datasheet.md` has the curves, the noise parameters and the operating points, and `doc/crossings.md` the runs at the crossings of the ranges.
 
 ## Sign-off
 
-SURLY needs the `signoff` command (read `signoff help`), which runs every bench of `signoff/lna.toml` at the five corners of the locked limits file with fixed-seed mismatch and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names every part of the specification that is not built yet.
+SURLY needs the `signoff` command (read `signoff help`). It is the project's sign-off tool, and it is not part of this repository. `signoff run signoff/lna_core.toml` checks the drawn core alone (DRC in Magic and KLayout, LVS in netgen, and the noise figure of its extraction), and `signoff run signoff/lna.toml` runs every bench on the extracted core at the five corners of the locked limits file with fixed-seed mismatch and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names every part of the specification that is not built yet.
 
 ## Using it
 
-The project needs ngspice-45, the `signoff` command, the sky130A PDK under `PDK_ROOT`, GNU make and Python 3.11. Both commands below install the Python packages they use (numpy, matplotlib, pytest) first, so on a fresh machine `make` runs the main job and `make test` passes the tests. `.ci/run` also installs make and patch and stops with a message when a tool is missing.
+The project needs ngspice-45, Magic, the `signoff` command, the sky130A PDK under `PDK_ROOT`, GNU make and Python 3.11. Both commands below install the Python packages they use (numpy, matplotlib, pytest) first, so on a fresh machine `make` runs the main job and `make test` passes the tests. `.ci/run` also installs make and patch and stops with a message when a tool is missing.
 
 | Command | What it does |
 |---|---|
@@ -79,18 +83,19 @@ The project needs ngspice-45, the `signoff` command, the sky130A PDK under `PDK_
 | `make noise-params` | Source-pull of the LNA and of its core at 2.44 GHz, fit of Fmin, Rn and the optimum source reflection |
 | `make readme` | Rewrites the results table above from the last signoff run |
 | `make plots` | Rewrites the PNG plots in `doc/` from the last signoff run |
+| `make crossings` | Outside CI: each block's bench at the crossings of the ranges and the wake-up and coil cases, written to `doc/crossings.md` |
 
 While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0`.
 
 ## Layout
 
-The core, lna_core, is one cell drawn by `layout/lna_core.tcl` with the kit's device generators in Magic. M1's 214 fingers form one row with M3's four fingers between its two halves, and M2's 107 fingers form the row above with M4 in its middle. Two tied-off dummy fingers end each row. Every finger of M1 has a poly contact at both ends, joined by poly, li and metal1 bars. Cb sits left of the rows, Ccas above them and Cf below, and the one-shot, the clamps, Riso and the other resistors are on the right. The long resistors are straight segments in series, and the MIM capacitors over 30 um are arrays of equal units.
+The core, lna_core, is one cell drawn by `layout/lna_core.tcl` with the kit's device generators in Magic. M1's 212 fingers form one row with M3's four fingers between its two halves, and M2's 106 fingers form the row above with M4 in its middle. Two tied-off dummy fingers end each row. Every finger of M1 has a poly contact at both ends, joined by poly, li and metal1 bars and strapped on metal3 and metal4. Cb sits left of the rows, Ccas above them and Cf below, and the one-shot, the clamps, Riso and the other resistors are on the right. The long resistors are straight segments in series, and the MIM capacitors over 30 um are arrays of equal units. The cell is 15,469 um^2.
 
 ![lna_core](doc/lna_core_layout.png)
 
 | Pin | Layer | Edge |
 |---|---|---|
-| g_in | metal3 | left |
+| g_in | metal4 | left |
 | src | metal2 | bottom |
 | drain | metal2 | top |
 | vcas, vb_mix, en | metal3 | right |
@@ -105,9 +110,9 @@ The core, lna_core, is one cell drawn by `layout/lna_core.tcl` with the kit's de
 |---|---|
 | cells | One subcircuit a block: lna_cascode, lna_bias, lna_oneshot, lna_clamp, lna_load, coils, lna_core and the top, lna |
 | layout | The Magic script that draws lna_core |
-| benches | ngspice decks: band, stability, supply, wakeup, two_tone, and the block benches oneshot and clamp |
+| benches | ngspice decks: bias, band, stability, supply, wakeup, two_tone, the block benches oneshot and clamp, and the bench reference |
 | surly | Python measurements (NF, noise floor, mu, settling, IIP3, noise parameters) and the benches' post-processing |
-| scripts | gm/ID sweep, sizing, noise parameters, plots and the results table |
+| scripts | gm/ID sweep, sizing, noise parameters, crossing runs, plots, the layout picture and the results table |
 | signoff | The configurations, the copies of the locked limits and the pending list |
 | tests | pytest tests, own inputs in tests/cases, planted faults in tests/faults |
 | doc | Datasheet, design notes, the review table and plots |
