@@ -10,7 +10,7 @@
 
 * gate coil, Q 15
 Xlg rf_in lg_out coil l={5.75n*coil_l} q={15*coil_q}
-* M1 gate resistance, which the MOS model and the capacitance-only extraction leave out: 212 fingers
+* M1 gate resistance, which the MOS model and the capacitance-only extraction leave out: 214 fingers
 * of 2 um with a contact at both ends, 48 ohm/sq poly (0.25 ohm), 152 ohm a contact (0.36 ohm), the
 * poly necks to the contact pads (0.08 ohm) and an estimate of the gate straps along the row (0.4 ohm)
 Rgate lg_out g_in 1.1

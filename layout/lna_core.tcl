@@ -1,8 +1,8 @@
 # lna_core: the drawn core of SURLY, built with the kit's device generators
 
 # sizes
-set m1_fingers 212
-set m2_fingers 106
+set m1_fingers 214
+set m2_fingers 107
 set m3_fingers 4
 set m4_fingers 2
 set finger_width 2.0

@@ -103,7 +103,8 @@ def cells_text(gate_resistance=True):
     text = [(ROOT / "cells" / f"{cell}.spice").read_text() for cell in LEAF_CELLS]
     text.append((ROOT / "cells" / "coils.spice").read_text())
     text.append((ROOT / "benches" / "reference.spice").read_text())
-    text.append((ROOT / "cells" / "lna_core.spice").read_text())
+    core = (ROOT / "cells" / "lna_core.spice").read_text()
+    text.append("\n".join(line for line in core.splitlines() if not line.startswith(".include")))
     top = (ROOT / "cells" / "lna.spice").read_text()
     lines = [line for line in top.splitlines() if not line.startswith(".include")]
     if not gate_resistance:

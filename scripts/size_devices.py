@@ -33,19 +33,20 @@ HEADROOM = 0.35
 M1_CURRENT = 5e-3
 M3_FINGERS = 4
 M4_FINGERS = 2
-RLVL = "sky130_fd_pr__res_high_po w=0.35 l=2.8"
+RLVL_SEGMENT = "sky130_fd_pr__res_high_po w=0.35 l=0.925"
 SEARCH_FINGERS = range(100, 401, 2)
 
 # source coil loss, as cells/coils.spice draws it
 F0 = 2.44e9
-LS = 0.9e-9
+LS = 1.0e-9
 LS_Q = 10.0
 LS_LOSS = 2 * math.pi * F0 * LS / LS_Q
 
 S1_WIDTH = 24.0
 S1_FINGERS = 4
 CLAMP_WIDTH = 0.5
-RISO = "sky130_fd_pr__res_high_po w=0.35 l=70"
+RISO_SEGMENT = "sky130_fd_pr__res_high_po w=0.35 l=17.5"
+RISO_SEGMENTS = 4
 CLAMPS = {"N2": "g", "N3": "vb", "N4": "vb_mix", "N5": "vcas"}
 PROBE = 0.01
 
@@ -149,7 +150,8 @@ def stack_body(counts):
     body = [
         "vdd vdd 0 {vdd}",
         f"iref vdd vcas {IREF:g}",
-        f"Xrlvl vcas vb 0 {RLVL}",
+        f"Xrlvl1 vcas rlvl 0 {RLVL_SEGMENT}",
+        f"Xrlvl2 rlvl vb 0 {RLVL_SEGMENT}",
         instance("M4", "vb", "vcas", "y", "0", FINGER * M4_FINGERS, M4_FINGERS),
         instance("M3", "y", "vb", "0", "0", FINGER * M3_FINGERS, M3_FINGERS),
     ]
@@ -288,7 +290,8 @@ def switch_corner(corner, stack):
         f"vriso riso 0 {vb + PROBE:.6g}",
         f"vprobe probe 0 {PROBE:g}",
         instance("S1", "s1", "vdd", "vb", "0", S1_WIDTH, S1_FINGERS),
-        f"Xriso riso vb 0 {RISO}",
+        *[f"Xriso{k} {'riso' if k == 0 else f'riso{k}'} {'vb' if k == RISO_SEGMENTS - 1 else f'riso{k + 1}'} 0 {RISO_SEGMENT}"
+          for k in range(RISO_SEGMENTS)],
         instance("ON", "probe", "vdd", "0", "0", CLAMP_WIDTH),
     ]
     for name, node in CLAMPS.items():
@@ -513,7 +516,7 @@ def report(sizes):
         "## One-shot switch and clamps",
         "",
         f"S1 (W = {S1_WIDTH:g} um) has its gate at vdd, one side at V(vb) of the stack and {PROBE * 1e3:g} mV across it.",
-        f"Riso ({RISO.split()[0]}, {RISO.split(' ', 1)[1]}) is run at the same voltages. The clamps",
+        f"Riso ({RISO_SEGMENTS} segments of {RISO_SEGMENT.split()[0]}, {RISO_SEGMENT.split(' ', 1)[1]}) is run at the same voltages. The clamps",
         f"(W = {CLAMP_WIDTH:g} um) have the gate at vdd and {PROBE * 1e3:g} mV on the drain. S2 carries no DC and is left out.",
         "",
     ]

@@ -165,12 +165,13 @@ def test_diffusion_shares_inner_strips():
 
 
 def test_diffusion_as_drawn():
+    # 0.33 um strips between fingers, 0.29 um at the row's ends
     m1 = sizing.diffusion(472.0, 236)
-    assert math.isclose(m1["ad"], 118.0) and math.isclose(m1["as"], 118.16)
-    assert math.isclose(m1["pd"], 590.0) and math.isclose(m1["ps"], 594.16)
+    assert math.isclose(m1["ad"], 118 * 0.66) and math.isclose(m1["as"], 1.16 + 117 * 0.66)
+    assert math.isclose(m1["pd"], 118 * 4.66) and math.isclose(m1["ps"], 9.16 + 117 * 4.66)
     two = sizing.diffusion(4.0, 2)
-    assert math.isclose(two["ad"], 1.0) and math.isclose(two["as"], 1.16)
-    assert math.isclose(two["pd"], 5.0) and math.isclose(two["ps"], 9.16)
+    assert math.isclose(two["ad"], 0.66) and math.isclose(two["as"], 1.16)
+    assert math.isclose(two["pd"], 4.66) and math.isclose(two["ps"], 9.16)
     single = sizing.diffusion(6.0, 1)
     assert math.isclose(single["ad"], 1.74) and math.isclose(single["as"], 1.74)
     assert math.isclose(single["pd"], 12.58) and math.isclose(single["ps"], 12.58)
@@ -180,9 +181,9 @@ def test_diffusion_as_drawn():
 
 def test_stack_body_draws_m2_at_half_of_m1():
     body = "\n".join(sizing.stack_body([236]))
-    assert "XM1_236 x236 vb src236 0 sky130_fd_pr__nfet_01v8 L=0.15 W=472 nf=236 ad=118 as=118.16" in body
+    assert "XM1_236 x236 vb src236 0 sky130_fd_pr__nfet_01v8 L=0.15 W=472 nf=236 ad=77.88 as=78.38" in body
     assert "XM2_236 drain236 vcas x236 0 sky130_fd_pr__nfet_01v8 L=0.15 W=236 nf=118" in body
-    assert "rls236 src236 0 1.37979" in body
+    assert "rls236 src236 0 1.5331" in body
     with pytest.raises(ValueError):
         sizing.stack_body([237])
 
