@@ -444,6 +444,9 @@ set logic {
     {} {nfet_01v8 0.5 0.15 clamp vss g}
     {} {nfet_01v8 6 0.15 pulse_late_b g g}
     {} {nfet_01v8 6 0.15 pulse_late_b g g}
+    {} {nfet_01v8 6 0.15 pulse_late_b g g}
+    {} {nfet_01v8 6 0.15 pulse vb g}
+    {} {nfet_01v8 6 0.15 pulse vb g}
     {} {nfet_01v8 6 0.15 pulse vb g}
     {} {nfet_01v8 6 0.15 pulse vb g}
     {} {nfet_01v8 6 0.15 pulse vb g}

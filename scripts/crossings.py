@@ -81,9 +81,13 @@ def run_case(case, cores):
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    # signoff sim exits with 1 when a row is missed, and then still writes the table that says so
+    if result.returncode not in (0, 1):
         raise RuntimeError(f"{name}: signoff sim exited with {result.returncode}, see {OUT / (name + '.log')}")
-    return read_case(folder)
+    values, status = read_case(folder)
+    if result.returncode == 1 and all(state.startswith("met") for state in status.values()):
+        raise RuntimeError(f"{name}: signoff sim exited with 1 but its table shows no missed row, see {OUT / (name + '.log')}")
+    return values, status
 
 
 def report(results):

@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from surly import measure, post  # noqa: E402
+from surly.runs import core_netlist  # noqa: E402
 from surly.spice_data import read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
@@ -55,6 +56,9 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    core = {"extracted": "extracted core", "schematic": "schematic", "": "no runs"}
+    band_core = core[core_netlist(runs, "band")]
+    wakeup_core = core[core_netlist(runs, "wakeup")]
     band = band_curves(runs)
     figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.0), dpi=100)
     for corner, (frequency, nf, gain, s11) in band.items():
@@ -72,7 +76,7 @@ def main():
     axes[1].set_ylim(12, 26)
     axes[2].set_ylim(-32, -5)
     axes[0].legend(fontsize=7)
-    figure.suptitle("SURLY band figures, schematic, signoff run at five corners", fontsize=9)
+    figure.suptitle(f"SURLY band figures, {band_core}, signoff run at five corners", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "band.png")
 
@@ -84,7 +88,7 @@ def main():
     axis.set_xlim(-50, 1300)
     axis.set_xlabel("ns from en rising", fontsize=8)
     axis.set_ylabel("rf_out amplitude (mV)", fontsize=8)
-    axis.set_title("Wake-up with a -40 dBm 2.44 GHz tone, schematic, signoff run", fontsize=9)
+    axis.set_title(f"Wake-up with a -40 dBm 2.44 GHz tone, {wakeup_core}, signoff run", fontsize=9)
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)

@@ -42,8 +42,8 @@ LS = 1.0e-9
 LS_Q = 10.0
 LS_LOSS = 2 * math.pi * F0 * LS / LS_Q
 
-S1_WIDTH = 24.0
-S1_FINGERS = 4
+S1_WIDTH = 36.0
+S1_FINGERS = 6
 CLAMP_WIDTH = 0.5
 RISO_SEGMENT = "sky130_fd_pr__res_high_po w=0.35 l=17.5"
 RISO_SEGMENTS = 4

@@ -5,6 +5,8 @@ import pathlib
 
 import pytest
 
+from surly import runs
+
 spec = importlib.util.spec_from_file_location("results_table", pathlib.Path(__file__).parent.parent / "scripts" / "results_table.py")
 results_table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(results_table)
@@ -38,6 +40,16 @@ def test_worst_per_corner_both_orders(tmp_path):
     assert iip3.endswith("| schematic | stretch, missed |")
 
 
+def test_rows_at_parameters_fill_their_corner(tmp_path):
+    rows = [{"name": "wakeup_late_iref", "figure": "wakeup.settle_ns", "max": 1000.0, "unit": "ns"}]
+    write_values(tmp_path / "values.csv", ["wakeup_late_iref,tt iref_delay=50n,300,ns,configured",
+                                            "wakeup_late_iref,ss_hot iref_delay=50n,450,ns,configured"])
+    report = dict(REPORT, checks={"spec": {"items": [{"name": "wakeup_late_iref", "status": "pass"}]}})
+    table = results_table.render(report, rows, results_table.read_values(tmp_path / "values.csv"), set(), {"wakeup": "extracted"})
+    line = next(line for line in table.splitlines() if line.startswith("| wakeup_late_iref "))
+    assert "| 300 | 450 |" in line and line.endswith("| extracted | met |")
+
+
 def test_unpending_failure_reads_missed(tmp_path):
     write_values(tmp_path / "values.csv", ["gain,tt,14,dB,schematic"])
     table = results_table.render(REPORT, ROWS, results_table.read_values(tmp_path / "values.csv"), set(), NETLISTS)
@@ -67,16 +79,16 @@ def test_core_netlist_from_the_runs(tmp_path):
     cells(tmp_path, "band", "tt", True)
     cells(tmp_path, "band", "ss_hot", True)
     cells(tmp_path, "clamp", "tt", False)
-    assert results_table.core_netlist(tmp_path, "band") == "extracted"
-    assert results_table.core_netlist(tmp_path, "clamp") == "schematic"
-    assert results_table.core_netlist(tmp_path, "model") == ""
+    assert runs.core_netlist(tmp_path, "band") == "extracted"
+    assert runs.core_netlist(tmp_path, "clamp") == "schematic"
+    assert runs.core_netlist(tmp_path, "model") == ""
 
 
 def test_core_netlist_mixed_runs_fail(tmp_path):
     cells(tmp_path, "band", "tt", False)
     cells(tmp_path, "band", "ss_hot", True)
     with pytest.raises(ValueError, match="some runs"):
-        results_table.core_netlist(tmp_path, "band")
+        runs.core_netlist(tmp_path, "band")
 
 
 def test_missing_columns_fail(tmp_path):
