@@ -50,7 +50,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 8
      - The M4-on-M3 diode stack put the iref pin at 1.60 V at tt and 1.745 V at ss_cold, above the 1.71 V supply, so a pfet reference on vdd could not drive it. The benches fed iref from an ideal current source and no row saw it.
      - high
-     - vcas is now a wide-swing cascode mirror: Rlvl (res_high_po) from the pin to vb, M4 a replica of M2 from vb to M3's drain. The pin sits 431 mV under vdd at ss_cold. Every bench feeds iref from a pfet_01v8 mirror (L 1 um) on its own supply, switched with en.
+     - vcas is now a wide-swing cascode mirror: Rlvl (res_high_po) from the pin to vb, M4 a replica of M2 from vb to M3's drain. The pin sits 422 mV under vdd at ss_cold on the extracted core. Every bench feeds iref from a pfet_01v8 mirror (L 1 um) on its own supply, switched with en.
      - iref_headroom row (at least 350 mV) at every corner, bias bench, and every locked row with the pfet reference
    * - 9
      - The only configuration was of kind models. Once the core is drawn, a layout that raised NF to 4.3 dB or failed LVS would still be judged on the schematic.
@@ -60,12 +60,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 10
      - mu was 1.03 at 10 GHz at tt and falling towards the sweep's end. Extraction adds drain-to-gate coupling and could take the row under 1 there.
      - medium
-     - The stability bench also prints the least mu from 100 MHz to 10 GHz (mu_rf_min) and from 1 to 10 GHz (mu_ghz_min) with their frequencies. The least from 100 MHz lies at 100 MHz (1.0085 at tt on the schematic), where mu is close to 1/abs(S22) because port 2 sees the mixer gate through Cc. That is a passive limit and no loop gain is involved. Above 1 GHz the least is 1.032 at 10 GHz.
+     - The stability bench also prints the least mu from 100 MHz to 10 GHz (mu_rf_min) and from 1 to 10 GHz (mu_ghz_min) with their frequencies. Extraction took mu at 10 GHz from 1.032 to 1.016. At both ends of the sweep mu equals 1/abs(S22), because port 2 sees an almost lossless output (Cc into Ct at 10 GHz, Cc and the 11 kohm Rmb at 100 MHz), and drain-to-gate coupling in the layout is 0.1 fF. Rc (29 ohm) in series with Cc and Rmb at 4.45 kohm hold mu at 1.021 or more from 100 MHz on.
      - mu row on the extracted core at every corner, and the table of schematic against extraction in doc/design_notes.md
    * - 11
      - The load peaked at 2.65 GHz, above the band, and extraction moves the peak, so the band edge that limits the gain row can change.
      - low
-     - The band bench prints the gain peak from a 2.0 to 3.0 GHz sweep (gain_peak_ghz). Ct is set on the extracted core so that the peak lies in the band at tt.
+     - The band bench prints the gain peak from a 2.0 to 3.0 GHz sweep (gain_peak_ghz). On the extraction the peak had moved to 2.41 GHz with the input detuned; with Lg, Ls and Ct set again on the extraction (Ct 23 um) it sits at 2.42 GHz at tt.
      - band bench, and the table of schematic against extraction in doc/design_notes.md
    * - 12
      - The fitted optimum source reactance of the core is about twice the classical relation's, and no document said why.
@@ -80,12 +80,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 14
      - S1 at 2 um conducts weakly at ss_cold, where vb is near 0.85 V.
      - medium
-     - The new mirror raises vb at ss_cold by 30 mV (0.879 V), which left S1 at 6 um in weak inversion: g lagged vb by 2 mV when S1 opened. S1 is now 24 um in four fingers and its dummy S2 12 um.
-     - oneshot_injection row (0.37 mV at ss_cold), wakeup row
+     - The new mirror raises vb at ss_cold by 30 mV (0.879 V), which left S1 at 6 um in weak inversion: g lagged vb by 2 mV when S1 opened. After the crossing run with slow transistors on low resistors and capacitors at -40 C, S1 is 36 um in six fingers and its dummy S2 18 um.
+     - oneshot_injection row at every corner, the ss_lowrc_cold crossing case (0.69 mV), wakeup row
    * - 15
      - A level shift sized at ss_cold would leave M1's drain at 0.17 V at ff_hot, so M1 and M3 enter triode.
      - medium
-     - Rlvl (w 0.35 um, l 2.8 um) gives Iref Rlvl near 0.37 V. M1's drain sits at 0.32 V at ff_hot with VDS - VDSAT of 203 mV (M1) and 148 mV (M3), and the pin 431 mV under vdd at ss_cold.
+     - Rlvl (3.77 kohm, two res_high_po segments) gives Iref Rlvl near 0.38 V. On the extracted core M1's drain sits at 0.32 V at ff_hot with VDS - VDSAT of 207 mV (M1) and 150 mV (M3), and the pin 422 mV under vdd at ss_cold.
      - m1_saturation and m3_saturation rows (at least 50 mV) and iref_headroom row, at every corner and in the crossing runs
    * - 16
      - Claimed: lna.toml is of kind models, so its rows would simulate the core's schematic after the layout exists.
@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 19
      - A 150 ns pulse floor is too short at ss_cold, where the bias charge (12.5 to 13 pC with caps high) and S1's on-resistance need about 165 ns with Iref 50 ns late.
      - low
-     - The pulse now ends an RC after the bias is ready, 234 to 376 ns over the corners, and the floor of the own pulse rows is raised to 200 ns.
+     - The pulse now ends an RC after the bias is ready, 237 to 374 ns over the corners on the extracted core, and the floor of the own pulse rows is raised to 200 ns.
      - oneshot_pulse and oneshot_refire rows (200 to 400 ns), wakeup_late_iref row
    * - 20
      - Cf drawn as a 33 um square is 1.95 pF with caps low, under the 2 pF it needs to shunt the RF on vb.

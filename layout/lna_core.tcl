@@ -11,6 +11,8 @@ set cf_side 17
 set ccas_side 15.5
 set cmix_side 22
 set c1_side 24
+set s1_fingers 6
+set s2_fingers 3
 
 # resistors as straight segments in series: count and length of each
 set rpin_segments {4 26.75}
@@ -440,17 +442,11 @@ rect via3 [expr {$x_vb - 0.16}] [expr {$vb_low + 0.065}] [expr {$x_vb + 0.16}] [
 # one-shot and clamps: nfets above a channel of metal3 tracks, pfets below it, sources on the rails.
 # Every other pin reaches its track on a metal2 stub, the gates through a metal1 tab beside the device.
 set tracks {g vcas vb vb_mix clamp en en_b en_buf ready_b ready timing timing_b pulse_b stack pulse pulse_late_b}
-set logic {
-    {} {nfet_01v8 0.5 0.15 clamp vss g}
-    {} {nfet_01v8 6 0.15 pulse_late_b g g}
-    {} {nfet_01v8 6 0.15 pulse_late_b g g}
-    {} {nfet_01v8 6 0.15 pulse_late_b g g}
-    {} {nfet_01v8 6 0.15 pulse vb g}
-    {} {nfet_01v8 6 0.15 pulse vb g}
-    {} {nfet_01v8 6 0.15 pulse vb g}
-    {} {nfet_01v8 6 0.15 pulse vb g}
-    {} {nfet_01v8 6 0.15 pulse vb g}
-    {} {nfet_01v8 6 0.15 pulse vb g}
+# S2 and S1 in 6 um fingers, each in a column of its own
+set logic [concat \
+    {{} {nfet_01v8 0.5 0.15 clamp vss g}} \
+    [lrepeat $s2_fingers {} {nfet_01v8 6 0.15 pulse_late_b g g}] \
+    [lrepeat $s1_fingers {} {nfet_01v8 6 0.15 pulse vb g}] {
     {} {nfet_01v8 0.5 0.15 clamp vss vb}
     {} {nfet_01v8 0.5 0.15 clamp vss vb_mix}
     {} {nfet_01v8 0.5 0.15 clamp vss vcas}
@@ -465,7 +461,7 @@ set logic {
     {pfet_01v8 1 0.35 timing_b vdd pulse_b} {nfet_01v8 1 0.35 timing_b stack vss}
     {pfet_01v8 1 0.35 pulse_b vdd pulse} {nfet_01v8 0.5 0.35 pulse_b vss pulse}
     {pfet_01v8 1 0.35 pulse vdd pulse_late_b} {nfet_01v8 0.5 0.35 pulse vss pulse_late_b}
-}
+}]
 set x_riso [expr {$x_join + 3.5 + [lindex $riso_segments 0] * 0.415}]
 set x_logic [expr {$x_riso + [lindex $riso_segments 0] * 0.415 + 2.5}]
 set logic_pitch 2.0

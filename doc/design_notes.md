@@ -22,7 +22,7 @@ Fix: a wide-swing cascode mirror. Rlvl (res_high_po, w 0.35 um, l 2.8 um) runs f
 
 ## M1's current off the ratio
 
-With the diode stack, M1's drain sat 0.1 V below M3's and Ls's 1.4 ohm loss degenerated it, so M1 at 400 um carried 4.25 mA, not 5.0 mA. The first cut widened M1 to 476 um. With the wide-swing mirror M1's drain follows M3's and the ratio is close to the width ratio, so the DC run of the real stack in scripts/size_devices.py now gives 212 fingers (424 um) for 5.0 mA at tt, 4.93 to 5.07 mA over the corners. M2 has half of M1's fingers. The script stops when cells/lna_cascode.spice draws another count.
+With the diode stack, M1's drain sat 0.1 V below M3's and Ls's 1.4 ohm loss degenerated it, so M1 at 400 um carried 4.25 mA, not 5.0 mA. The first cut widened M1 to 476 um. With the wide-swing mirror M1's drain follows M3's and the ratio is close to the width ratio. The DC run of the real stack in scripts/size_devices.py gave 212 fingers for 5.0 mA at tt, and 214 (428 um, 4.92 to 5.07 mA over the corners) once the source coil went to 1 nH. M2 has half of M1's fingers. The script stops when cells/lna_cascode.spice draws another count.
 
 ## S1 too weak at ss_cold
 
@@ -30,17 +30,76 @@ With S1 at W = 2 um, g was still 4.9 mV from vb 500 ns after enable at ss_cold, 
 
 The wide-swing mirror runs M3 at a drain of 0.3 V, where it needs 30 mV more gate voltage, so vb at ss_cold rose to 0.879 V. S1 at 6 um was then in weak inversion at the end of the pulse, g lagged vb by 2 mV when S1 opened, and the oneshot_injection row read 1.9 mV at ss_cold.
 
-Fix: S1 is 24 um in four fingers and S2 12 um. The step is 0.37 mV at ss_cold and under 0.3 mV elsewhere. The two switches add about 0.07 dB of NF at tt through their junctions and overlaps on g.
+Fix: S1 went to 24 um and S2 to 12 um, which held the step at 0.37 mV at ss_cold on the schematic. A crossing run later asked for 36 um (see below).
 
 ## Pulse from the enable edge alone
 
 The first cut's pulse ran a fixed RC from en rising. With Iref 200 ns after en the pulse had ended before the bias charged, and g then settled through Riso alone: the wake-up never reached 0.5 dB within the 1.4 us run at ff_cold or ss_cold. With the supply ramped while en is high, no enable edge forms at all.
 
-Fix: a ratioed inverter on vb (a 2 um nfet against a 0.42/4 um pfet) tells when the bias is up, and the RC timer starts from it. The pulse is high from en rising, or from power-up with en high, until an RC after vb passes about an nfet threshold. R1 went from 370 to 296 um to hold the pulse inside 200 to 400 ns with the added charging time (234 to 376 ns over the corners). Iref 200 ns late now wakes in 434 to 497 ns, and a 10 us supply ramp with en high leaves the tone settled at the ramp's end (doc/crossings.md).
+Fix: a ratioed inverter on vb (a 2 um nfet against a 0.42/4 um pfet) tells when the bias is up, and the RC timer starts from it. The pulse is high from en rising, or from power-up with en high, until an RC after vb passes about an nfet threshold. R1 was shortened to hold the pulse inside 200 to 400 ns with the added charging time. doc/crossings.md records the wake-up with Iref 200 ns late and after a 10 us supply ramp with en high.
 
 ## Band bench lost its noise plot
 
 Adding the 2.0 to 3.0 GHz sweep before the .noise analysis renumbered ngspice's plots, and `setplot noise1` failed. The wide sweep now runs after the noise analysis.
+
+## Schematic against extraction
+
+Band and stability benches at tt and at ss_hot, the corner of least NF margin, on the same netlists: the core blocks' schematics (which carry no wire loads once drawn) against the core as Magic extracts it, capacitance only. The coils, the load and Rgate are the same in both. Both use the coil and load values set on the extraction (Lg 5.75 nH, Ls 1.0 nH, Ct 23 um), so the schematic is slightly off its match. Run with `signoff sim signoff/lna.toml band stability --corner tt,ss_hot --samples 0`, with and without `--schematic`.
+
+| Figure | tt, schematic | tt, extracted | ss_hot, schematic | ss_hot, extracted |
+|---|---|---|---|---|
+| NF, worst in band (dB) | 1.72 | 2.02 | 2.11 | 2.56 |
+| Gain, least in band (dB) | 21.97 | 24.58 | 23.21 | 23.68 |
+| S11, worst in band (dB) | -9.84 | -14.07 | -10.86 | -15.77 |
+| mu, least from 100 MHz (at 100 MHz) | 1.0219 | 1.0221 | 1.0214 | 1.0215 |
+| mu, least from 1 GHz | 1.306 (1.0 GHz) | 1.307 (3.2 GHz) | 1.319 (2.8 GHz) | 1.312 (2.8 GHz) |
+| Gain peak (GHz) | 2.556 | 2.422 | 2.439 | 2.335 |
+
+| Net | Wiring capacitance in the extraction | Largest parts |
+|---|---|---|
+| g | 488 fF | 237 fF to g_in (metal4 over metal3 inside Cb, in parallel with Cb's 5.2 pF), 114 fF to vss, 66 fF to src, 45 fF to x |
+| x | 231 fF | 95 fF to src, 47 fF to drain, 45 fF to g, 25 fF to vcas |
+| drain | 102 fF | 47 fF to x, 28 fF to vcas, 26 fF to vss |
+
+Rgate is 1.1 ohm in both, an explicit resistor in the top cell: 0.25 ohm of poly and 0.36 ohm of contacts for 214 fingers contacted at both ends, 0.08 ohm in the poly necks to the contact pads, and about 0.4 ohm for the gate straps along the 105 um row, which is fed from its Cb end. The capacitance-only extraction carries no resistance, so the last part is an estimate (metal3 and metal4 at about 0.047 ohm/sq, a third of the strap's end-to-end resistance for a load spread along it).
+
+## Extraction detuned the input match
+
+On the first extraction, with the schematic's coils (Lg 7.4 nH, Ls 0.9 nH) and load (Ct 20 um), S11 was -8.10 dB at 2.48 GHz at tt, NF 2.21 dB, and the gain peak sat at 2.41 GHz. The gate node carries about 220 fF of wiring to vss, src and x that the schematic lacks, next to M1's 630 fF, so the input resonance moved down and its real part fell.
+
+Fix: Lg 5.75 nH and Ls 1.0 nH, found by sweeping both on the extraction at tt, ss_hot and ff_cold, and Ct 23 um, which puts the gain peak at 2.42 GHz at tt. The larger Ls loss lowers M1's current at DC, so the DC run of the stack moved M1 from 212 to 214 fingers (M2 107).
+
+## mu near 1 at 10 GHz on the extraction
+
+The first extraction took the least mu from 1 to 10 GHz from 1.032 to 1.016, at 10 GHz, under the 1.02 that the review asks for. Up there mu equals 1/abs(S22) to four digits: port 2 sees Cc into the drain, which Ct holds near vdd, so the output is almost lossless. The drain's 100 fF of wiring made it more so. The same holds at 100 MHz, where mu was 1.0085 on schematic and extraction alike, set by the 11 kohm Rmb as the only loss that port 2 sees.
+
+Fix: Rc, a 29 ohm res_high_po in series with Cc, and Rmb down to 4.45 kohm. mu is now at least 1.021 from 100 MHz to 10 GHz at every corner, for about 0.1 dB of NF at tt and 0.15 dB of gain. The review's case 10 assumed drain-to-gate coupling. The extraction has 0.1 fF from drain to g and 45 fF from g to x, and abs(S12) changed from 0.0015 to 0.0018 at 10 GHz, which does not move mu.
+
+## Inner nets renamed by the extraction
+
+The bias and one-shot benches probed v(xdut.xcore.xcascode.x) and v(xdut.xcore.xoneshot.pulse). The extraction is flat and names those nets xcascode_x and xoneshot_pulse, so the benches failed on the drawn core. signoff does not rename probes.
+
+Fix: lna_core brings M1's drain x, M3's drain y and the one-shot's pulse up to its own level as nets between its blocks, and the benches probe v(xdut.xcore.x) and the like, which both netlists name alike.
+
+## Resistor heads in series segments
+
+Each res_high_po segment carries about 0.95 kohm of contact heads at w = 0.35 um. Rlvl drawn as two 1.4 um segments put the iref pin 90 mV higher than the single 2.8 um resistor of the schematic (headroom 516 mV at tt), and R1 in 16 segments stretched the pulse to 409 ns at ss_hot, over the 400 ns row.
+
+Fix: the schematics now name every segment as drawn. Rlvl is two 0.925 um segments (3.77 kohm, as the single 2.8 um one was), and R1 is 14 segments of 18.5 um (pulse 237 to 374 ns on the extraction).
+
+## One-shot release step at the slow, low-RC crossing
+
+The first crossing run on the extraction gave 1.19 mV for oneshot_injection at ss transistors with resistors and capacitors low at -40 C. vb sits at 0.89 V there, S1 at 24 um is in weak inversion at the end of the pulse, and the low RC ends the pulse after 249 ns with g still lagging vb.
+
+Fix: S1 is 36 um in six fingers of 6 um and S2 18 um. The step is 0.69 mV at that crossing. 48 um gave 0.50 mV but cost 0.13 dB of NF at tt through the switches' junctions and overlaps on g; 36 um costs 0.06 dB.
+
+## Layout trials that were undone
+
+Metal5 over M1's row lowered the gate straps' resistance but added enough capacitance on g to take S11 at ss_hot to -8.08 dB, so it was removed. Turning Cb round, with its bottom plates on g_in, made both S11 and NF worse. The kit's generator places gate contacts on alternate fingers at L = 0.15 um, so the script asks for every finger to be contacted (`min_allc 0`).
+
+## Per-finger extraction
+
+Magic extracts each finger of M1 and M2 as a device of its own (350 nfets in all), where the plan expected one device each. The wakeup bench at tt takes about 190 s on the extraction against 18 s on the schematic. The whole CI run, including both configurations and the planted faults, takes about 8.5 minutes on 8 cores.
 
 ## Leaky gates in power-down
 
