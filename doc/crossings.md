@@ -3,237 +3,237 @@
 
 Each block's shortest bench was run once at the crossings of the ranges, and the wake-up and coil cases
 were run at the corners named, by `make crossings` (`signoff sim scripts/crossings.toml`, one run folder a case under
-build/crossings). Netlist of the core in these runs: schematic. Status is the sign-off
+build/crossings). Each bench names the core it ran on, extracted or schematic, from its runs' cells.spice. Status is the sign-off
 command's own, against the rows of signoff/lna.toml. Mismatch samples were not run.
 
 ## ss_lowrc_cold
 
-Slow transistors, resistors and capacitors low, -40 C, 1.71 V. Benches: bias, band, stability, supply, oneshot, clamp.
+Slow transistors, resistors and capacitors low, -40 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ss_lowrc_cold | 1.343 | dB | met on the schematic |
-| gain | ss_lowrc_cold | 20.05 | dB | met on the schematic |
-| s11 | ss_lowrc_cold | -16.27 | dB | met on the schematic |
-| mu | ss_lowrc_cold | 1 |  | met on the schematic |
-| sleep_current | ss_lowrc_cold | 4.028e-05 | uA | met on the schematic |
-| power | ss_lowrc_cold | 8.536 | mW | met on the schematic |
-| nf_typical | ss_lowrc_cold | 1.343 | dB | met on the schematic (stretch) |
-| iref_headroom | ss_lowrc_cold | 521.6 | mV | met on the schematic |
-| m1_saturation | ss_lowrc_cold | 182.7 | mV | met on the schematic |
-| m3_saturation | ss_lowrc_cold | 146.4 | mV | met on the schematic |
-| oneshot_pulse | ss_lowrc_cold | 247.2 | ns | met on the schematic |
-| oneshot_refire | ss_lowrc_cold | 245.6 | ns | met on the schematic |
-| oneshot_injection | ss_lowrc_cold | 0.7699 | mV | met on the schematic |
-| clamp_leak | ss_lowrc_cold | 1.71e-06 | uA | met on the schematic |
-| oneshot_leak | ss_lowrc_cold | 1.391e-05 | uA | met on the schematic |
+| nf | ss_lowrc_cold | 1.605 | dB | met |
+| gain | ss_lowrc_cold | 23.35 | dB | met |
+| s11 | ss_lowrc_cold | -13.58 | dB | met |
+| mu | ss_lowrc_cold | 1 |  | met |
+| sleep_current | ss_lowrc_cold | 0.0002522 | uA | met |
+| power | ss_lowrc_cold | 8.324 | mW | met |
+| nf_typical | ss_lowrc_cold | 1.605 | dB | met (stretch) |
+| iref_headroom | ss_lowrc_cold | 510.8 | mV | met |
+| m1_saturation | ss_lowrc_cold | 186.1 | mV | met |
+| m3_saturation | ss_lowrc_cold | 150.5 | mV | met |
+| oneshot_pulse | ss_lowrc_cold | 250 | ns | met |
+| oneshot_refire | ss_lowrc_cold | 248 | ns | met |
+| oneshot_injection | ss_lowrc_cold | 0.6923 | mV | met |
+| clamp_leak | ss_lowrc_cold | 1.71e-06 | uA | met |
+| oneshot_leak | ss_lowrc_cold | 1.391e-05 | uA | met |
 
 ## ss_lowrc_hot
 
-Slow transistors, resistors and capacitors low, 85 C, 1.71 V. Benches: bias, band, stability, supply, oneshot, clamp.
+Slow transistors, resistors and capacitors low, 85 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ss_lowrc_hot | 2.147 | dB | met on the schematic |
-| gain | ss_lowrc_hot | 19.55 | dB | met on the schematic |
-| s11 | ss_lowrc_hot | -17.95 | dB | met on the schematic |
-| mu | ss_lowrc_hot | 1 |  | met on the schematic |
-| sleep_current | ss_lowrc_hot | 0.00327 | uA | met on the schematic |
-| power | ss_lowrc_hot | 8.714 | mW | met on the schematic |
-| nf_typical | ss_lowrc_hot | 2.147 | dB | met on the schematic (stretch) |
-| iref_headroom | ss_lowrc_hot | 562.9 | mV | met on the schematic |
-| m1_saturation | ss_lowrc_hot | 147 | mV | met on the schematic |
-| m3_saturation | ss_lowrc_hot | 108 | mV | met on the schematic |
-| oneshot_pulse | ss_lowrc_hot | 249.8 | ns | met on the schematic |
-| oneshot_refire | ss_lowrc_hot | 246.3 | ns | met on the schematic |
-| oneshot_injection | ss_lowrc_hot | 0.3338 | mV | met on the schematic |
-| clamp_leak | ss_lowrc_hot | 3.941e-06 | uA | met on the schematic |
-| oneshot_leak | ss_lowrc_hot | 3.052e-05 | uA | met on the schematic |
+| nf | ss_lowrc_hot | 2.624 | dB | met |
+| gain | ss_lowrc_hot | 22.82 | dB | met |
+| s11 | ss_lowrc_hot | -12.83 | dB | met |
+| mu | ss_lowrc_hot | 1 |  | met |
+| sleep_current | ss_lowrc_hot | 0.003878 | uA | met |
+| power | ss_lowrc_hot | 8.55 | mW | met |
+| nf_typical | ss_lowrc_hot | 2.624 | dB | met (stretch) |
+| iref_headroom | ss_lowrc_hot | 555.4 | mV | met |
+| m1_saturation | ss_lowrc_hot | 147.4 | mV | met |
+| m3_saturation | ss_lowrc_hot | 109 | mV | met |
+| oneshot_pulse | ss_lowrc_hot | 251.9 | ns | met |
+| oneshot_refire | ss_lowrc_hot | 247.4 | ns | met |
+| oneshot_injection | ss_lowrc_hot | 0.2971 | mV | met |
+| clamp_leak | ss_lowrc_hot | 3.941e-06 | uA | met |
+| oneshot_leak | ss_lowrc_hot | 3.052e-05 | uA | met |
 
 ## ff_highrc_cold
 
-Fast transistors, resistors and capacitors high, -40 C, 1.89 V. Benches: bias, band, stability, supply, oneshot, clamp.
+Fast transistors, resistors and capacitors high, -40 C, 1.89 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ff_highrc_cold | 1.236 | dB | met on the schematic |
-| gain | ff_highrc_cold | 23.86 | dB | met on the schematic |
-| s11 | ff_highrc_cold | -20.73 | dB | met on the schematic |
-| mu | ff_highrc_cold | 1 |  | met on the schematic |
-| sleep_current | ff_highrc_cold | 0.0008929 | uA | met on the schematic |
-| power | ff_highrc_cold | 9.312 | mW | met on the schematic |
-| nf_typical | ff_highrc_cold | 1.236 | dB | met on the schematic (stretch) |
-| iref_headroom | ff_highrc_cold | 643.9 | mV | met on the schematic |
-| m1_saturation | ff_highrc_cold | 321.7 | mV | met on the schematic |
-| m3_saturation | ff_highrc_cold | 266 | mV | met on the schematic |
-| oneshot_pulse | ff_highrc_cold | 348.7 | ns | met on the schematic |
-| oneshot_refire | ff_highrc_cold | 346.8 | ns | met on the schematic |
-| oneshot_injection | ff_highrc_cold | 0.08617 | mV | met on the schematic |
-| clamp_leak | ff_highrc_cold | 1.892e-06 | uA | met on the schematic |
-| oneshot_leak | ff_highrc_cold | 1.596e-05 | uA | met on the schematic |
+| nf | ff_highrc_cold | 1.434 | dB | met |
+| gain | ff_highrc_cold | 24.52 | dB | met |
+| s11 | ff_highrc_cold | -17.23 | dB | met |
+| mu | ff_highrc_cold | 1 |  | met |
+| sleep_current | ff_highrc_cold | 0.001549 | uA | met |
+| power | ff_highrc_cold | 9.497 | mW | met |
+| nf_typical | ff_highrc_cold | 1.434 | dB | met (stretch) |
+| iref_headroom | ff_highrc_cold | 645.5 | mV | met |
+| m1_saturation | ff_highrc_cold | 327.2 | mV | met |
+| m3_saturation | ff_highrc_cold | 269.3 | mV | met |
+| oneshot_pulse | ff_highrc_cold | 348.3 | ns | met |
+| oneshot_refire | ff_highrc_cold | 347.2 | ns | met |
+| oneshot_injection | ff_highrc_cold | 0.1216 | mV | met |
+| clamp_leak | ff_highrc_cold | 1.892e-06 | uA | met |
+| oneshot_leak | ff_highrc_cold | 1.596e-05 | uA | met |
 
 ## ff_highrc_hot
 
-Fast transistors, resistors and capacitors high, 85 C, 1.89 V. Benches: bias, band, stability, supply, oneshot, clamp.
+Fast transistors, resistors and capacitors high, 85 C, 1.89 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ff_highrc_hot | 1.935 | dB | met on the schematic |
-| gain | ff_highrc_hot | 23.4 | dB | met on the schematic |
-| s11 | ff_highrc_hot | -22.64 | dB | met on the schematic |
-| mu | ff_highrc_hot | 1 |  | met on the schematic |
-| sleep_current | ff_highrc_hot | 0.005276 | uA | met on the schematic |
-| power | ff_highrc_hot | 9.501 | mW | met on the schematic |
-| nf_typical | ff_highrc_hot | 1.935 | dB | met on the schematic (stretch) |
-| iref_headroom | ff_highrc_hot | 666.9 | mV | met on the schematic |
-| m1_saturation | ff_highrc_hot | 297.2 | mV | met on the schematic |
-| m3_saturation | ff_highrc_hot | 237.1 | mV | met on the schematic |
-| oneshot_pulse | ff_highrc_hot | 372.6 | ns | met on the schematic |
-| oneshot_refire | ff_highrc_hot | 369.6 | ns | met on the schematic |
-| oneshot_injection | ff_highrc_hot | 0.09542 | mV | met on the schematic |
-| clamp_leak | ff_highrc_hot | 1.089e-05 | uA | met on the schematic |
-| oneshot_leak | ff_highrc_hot | 6.331e-05 | uA | met on the schematic |
+| nf | ff_highrc_hot | 2.317 | dB | met |
+| gain | ff_highrc_hot | 23.94 | dB | met |
+| s11 | ff_highrc_hot | -15.38 | dB | met |
+| mu | ff_highrc_hot | 1 |  | met |
+| sleep_current | ff_highrc_hot | 0.006375 | uA | met |
+| power | ff_highrc_hot | 9.673 | mW | met |
+| nf_typical | ff_highrc_hot | 2.317 | dB | met (stretch) |
+| iref_headroom | ff_highrc_hot | 673.2 | mV | met |
+| m1_saturation | ff_highrc_hot | 298.8 | mV | met |
+| m3_saturation | ff_highrc_hot | 236.8 | mV | met |
+| oneshot_pulse | ff_highrc_hot | 370.4 | ns | met |
+| oneshot_refire | ff_highrc_hot | 367.8 | ns | met |
+| oneshot_injection | ff_highrc_hot | 0.1663 | mV | met |
+| clamp_leak | ff_highrc_hot | 1.089e-05 | uA | met |
+| oneshot_leak | ff_highrc_hot | 6.331e-05 | uA | met |
 
 ## ff_hot_low_vdd
 
-Fast transistors, resistors and capacitors low, 85 C, 1.71 V. Benches: bias, band, stability, supply, oneshot, clamp.
+Fast transistors, resistors and capacitors low, 85 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ff_hot_low_vdd | 1.991 | dB | met on the schematic |
-| gain | ff_hot_low_vdd | 20.01 | dB | met on the schematic |
-| s11 | ff_hot_low_vdd | -18.83 | dB | met on the schematic |
-| mu | ff_hot_low_vdd | 1 |  | met on the schematic |
-| sleep_current | ff_hot_low_vdd | 0.005094 | uA | met on the schematic |
-| power | ff_hot_low_vdd | 8.525 | mW | met on the schematic |
-| nf_typical | ff_hot_low_vdd | 1.991 | dB | met on the schematic (stretch) |
-| iref_headroom | ff_hot_low_vdd | 592.2 | mV | met on the schematic |
-| m1_saturation | ff_hot_low_vdd | 194.4 | mV | met on the schematic |
-| m3_saturation | ff_hot_low_vdd | 146.4 | mV | met on the schematic |
-| oneshot_pulse | ff_hot_low_vdd | 245.4 | ns | met on the schematic |
-| oneshot_refire | ff_hot_low_vdd | 244 | ns | met on the schematic |
-| oneshot_injection | ff_hot_low_vdd | 0.2791 | mV | met on the schematic |
-| clamp_leak | ff_hot_low_vdd | 1.01e-05 | uA | met on the schematic |
-| oneshot_leak | ff_hot_low_vdd | 5.916e-05 | uA | met on the schematic |
+| nf | ff_hot_low_vdd | 2.394 | dB | met |
+| gain | ff_hot_low_vdd | 23.14 | dB | met |
+| s11 | ff_hot_low_vdd | -12.49 | dB | met |
+| mu | ff_hot_low_vdd | 1 |  | met |
+| sleep_current | ff_hot_low_vdd | 0.006129 | uA | met |
+| power | ff_hot_low_vdd | 8.681 | mW | met |
+| nf_typical | ff_hot_low_vdd | 2.394 | dB | met (stretch) |
+| iref_headroom | ff_hot_low_vdd | 596 | mV | met |
+| m1_saturation | ff_hot_low_vdd | 198.4 | mV | met |
+| m3_saturation | ff_hot_low_vdd | 148.3 | mV | met |
+| oneshot_pulse | ff_hot_low_vdd | 247.5 | ns | met |
+| oneshot_refire | ff_hot_low_vdd | 246 | ns | met |
+| oneshot_injection | ff_hot_low_vdd | 0.2788 | mV | met |
+| clamp_leak | ff_hot_low_vdd | 1.01e-05 | uA | met |
+| oneshot_leak | ff_hot_low_vdd | 5.916e-05 | uA | met |
 
 ## supply_ramp
 
-Both supplies ramped from 0 over 10 us with en already high, wake-up counted from the ramp's end. Benches: wakeup. Parameters: ramp=10u.
+Both supplies ramped from 0 over 10 us with en already high, wake-up counted from the ramp's end. Benches: wakeup (extracted). Parameters: ramp=10u.
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| wakeup | tt ramp=10u | 0.2049 | ns | met on the schematic |
-| wakeup | ss_cold ramp=10u | 0.2049 | ns | met on the schematic |
-| wakeup | ff_cold ramp=10u | 0.2049 | ns | met on the schematic |
-| function_typical | tt ramp=10u | 22.46 | dB | met on the schematic |
-| function_typical | ss_cold ramp=10u | 24.36 | dB | met on the schematic |
-| function_typical | ff_cold ramp=10u | 21.21 | dB | met on the schematic |
-| function | tt ramp=10u | 22.46 | dB | met on the schematic |
-| function | ss_cold ramp=10u | 24.36 | dB | met on the schematic |
-| function | ff_cold ramp=10u | 21.21 | dB | met on the schematic |
-| wakeup_late_iref | tt iref_delay=50n ramp=10u | 0.2049 | ns | met on the schematic |
-| wakeup_late_iref | ss_cold iref_delay=50n ramp=10u | 0.2049 | ns | met on the schematic |
-| wakeup_late_iref | ff_cold iref_delay=50n ramp=10u | 0.2049 | ns | met on the schematic |
+| wakeup | tt ramp=10u | 0.2049 | ns | met |
+| wakeup | ss_cold ramp=10u | 0.2049 | ns | met |
+| wakeup | ff_cold ramp=10u | 0.2049 | ns | met |
+| function_typical | tt ramp=10u | 24.7 | dB | met |
+| function_typical | ss_cold ramp=10u | 24.49 | dB | met |
+| function_typical | ff_cold ramp=10u | 24.17 | dB | met |
+| function | tt ramp=10u | 24.7 | dB | met |
+| function | ss_cold ramp=10u | 24.49 | dB | met |
+| function | ff_cold ramp=10u | 24.17 | dB | met |
+| wakeup_late_iref | tt iref_delay=50n ramp=10u | 0.2049 | ns | met |
+| wakeup_late_iref | ss_cold iref_delay=50n ramp=10u | 0.2049 | ns | met |
+| wakeup_late_iref | ff_cold iref_delay=50n ramp=10u | 0.2049 | ns | met |
 
 ## iref_200ns_late
 
-The reference arriving 200 ns after en. Benches: wakeup. Parameters: iref_delay=200n.
+The reference arriving 200 ns after en. Benches: wakeup (extracted). Parameters: iref_delay=200n.
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| wakeup | tt iref_delay=200n | 496.5 | ns | met on the schematic |
-| wakeup | ss_cold iref_delay=200n | 442.4 | ns | met on the schematic |
-| wakeup | ff_cold iref_delay=200n | 434 | ns | met on the schematic |
-| function_typical | tt iref_delay=200n | 22.46 | dB | met on the schematic |
-| function_typical | ss_cold iref_delay=200n | 24.36 | dB | met on the schematic |
-| function_typical | ff_cold iref_delay=200n | 21.21 | dB | met on the schematic |
-| function | tt iref_delay=200n | 22.46 | dB | met on the schematic |
-| function | ss_cold iref_delay=200n | 24.36 | dB | met on the schematic |
-| function | ff_cold iref_delay=200n | 21.21 | dB | met on the schematic |
-| wakeup_late_iref | tt iref_delay=200n | 496.5 | ns | met on the schematic |
-| wakeup_late_iref | ss_cold iref_delay=200n | 442.4 | ns | met on the schematic |
-| wakeup_late_iref | ff_cold iref_delay=200n | 434 | ns | met on the schematic |
+| wakeup | tt iref_delay=200n | 497.7 | ns | met |
+| wakeup | ss_cold iref_delay=200n | 387.5 | ns | met |
+| wakeup | ff_cold iref_delay=200n | 437.7 | ns | met |
+| function_typical | tt iref_delay=200n | 24.7 | dB | met |
+| function_typical | ss_cold iref_delay=200n | 24.48 | dB | met |
+| function_typical | ff_cold iref_delay=200n | 24.17 | dB | met |
+| function | tt iref_delay=200n | 24.7 | dB | met |
+| function | ss_cold iref_delay=200n | 24.48 | dB | met |
+| function | ff_cold iref_delay=200n | 24.17 | dB | met |
+| wakeup_late_iref | tt iref_delay=200n | 497.7 | ns | met |
+| wakeup_late_iref | ss_cold iref_delay=200n | 387.5 | ns | met |
+| wakeup_late_iref | ff_cold iref_delay=200n | 437.7 | ns | met |
 
 ## en_low_in_pulse
 
-En low for 50 ns from 100 ns after it rose, inside the pulse, wake-up counted from its second rise. Benches: wakeup. Parameters: gap_at=200n.
+En low for 50 ns from 100 ns after it rose, inside the pulse, wake-up counted from its second rise. Benches: wakeup (extracted). Parameters: gap_at=200n.
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| wakeup | tt gap_at=200n | 294.9 | ns | met on the schematic |
-| wakeup | ss_cold gap_at=200n | 239.2 | ns | met on the schematic |
-| wakeup | ff_cold gap_at=200n | 234 | ns | met on the schematic |
-| function_typical | tt gap_at=200n | 22.46 | dB | met on the schematic |
-| function_typical | ss_cold gap_at=200n | 24.36 | dB | met on the schematic |
-| function_typical | ff_cold gap_at=200n | 21.21 | dB | met on the schematic |
-| function | tt gap_at=200n | 22.46 | dB | met on the schematic |
-| function | ss_cold gap_at=200n | 24.36 | dB | met on the schematic |
-| function | ff_cold gap_at=200n | 21.21 | dB | met on the schematic |
-| wakeup_late_iref | tt gap_at=200n iref_delay=50n | 346.1 | ns | met on the schematic |
-| wakeup_late_iref | ss_cold gap_at=200n iref_delay=50n | 291.6 | ns | met on the schematic |
-| wakeup_late_iref | ff_cold gap_at=200n iref_delay=50n | 284 | ns | met on the schematic |
+| wakeup | tt gap_at=200n | 296 | ns | met |
+| wakeup | ss_cold gap_at=200n | 185 | ns | met |
+| wakeup | ff_cold gap_at=200n | 237.1 | ns | met |
+| function_typical | tt gap_at=200n | 24.7 | dB | met |
+| function_typical | ss_cold gap_at=200n | 24.48 | dB | met |
+| function_typical | ff_cold gap_at=200n | 24.17 | dB | met |
+| function | tt gap_at=200n | 24.7 | dB | met |
+| function | ss_cold gap_at=200n | 24.48 | dB | met |
+| function | ff_cold gap_at=200n | 24.17 | dB | met |
+| wakeup_late_iref | tt gap_at=200n iref_delay=50n | 347.3 | ns | met |
+| wakeup_late_iref | ss_cold gap_at=200n iref_delay=50n | 236.8 | ns | met |
+| wakeup_late_iref | ff_cold gap_at=200n iref_delay=50n | 287.8 | ns | met |
 
 ## coils_l_high
 
-The three coils' L 5% high and their Q 20% low. Benches: band, stability. Parameters: coil_l=1.05, coil_q=0.8.
+The three coils' L 5% high and their Q 20% low. Benches: band (extracted), stability (extracted). Parameters: coil_l=1.05, coil_q=0.8.
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | tt coil_l=1.05 coil_q=0.8 | 1.939 | dB | met on the schematic |
-| nf | ss_hot coil_l=1.05 coil_q=0.8 | 2.377 | dB | met on the schematic |
-| nf | ss_cold coil_l=1.05 coil_q=0.8 | 1.524 | dB | met on the schematic |
-| nf | ff_hot coil_l=1.05 coil_q=0.8 | 2.27 | dB | met on the schematic |
-| nf | ff_cold coil_l=1.05 coil_q=0.8 | 1.477 | dB | met on the schematic |
-| gain | tt coil_l=1.05 coil_q=0.8 | 21.62 | dB | met on the schematic |
-| gain | ss_hot coil_l=1.05 coil_q=0.8 | 22.78 | dB | met on the schematic |
-| gain | ss_cold coil_l=1.05 coil_q=0.8 | 23.29 | dB | met on the schematic |
-| gain | ff_hot coil_l=1.05 coil_q=0.8 | 20.01 | dB | met on the schematic |
-| gain | ff_cold coil_l=1.05 coil_q=0.8 | 20.51 | dB | met on the schematic |
-| s11 | tt coil_l=1.05 coil_q=0.8 | -25.27 | dB | met on the schematic |
-| s11 | ss_hot coil_l=1.05 coil_q=0.8 | -24.09 | dB | met on the schematic |
-| s11 | ss_cold coil_l=1.05 coil_q=0.8 | -24.36 | dB | met on the schematic |
-| s11 | ff_hot coil_l=1.05 coil_q=0.8 | -24.76 | dB | met on the schematic |
-| s11 | ff_cold coil_l=1.05 coil_q=0.8 | -20.41 | dB | met on the schematic |
-| mu | tt coil_l=1.05 coil_q=0.8 | 1 |  | met on the schematic |
-| mu | ss_hot coil_l=1.05 coil_q=0.8 | 1 |  | met on the schematic |
-| mu | ss_cold coil_l=1.05 coil_q=0.8 | 1 |  | met on the schematic |
-| mu | ff_hot coil_l=1.05 coil_q=0.8 | 1 |  | met on the schematic |
-| mu | ff_cold coil_l=1.05 coil_q=0.8 | 1 |  | met on the schematic |
-| nf_typical | tt coil_l=1.05 coil_q=0.8 | 1.939 | dB | met on the schematic (stretch) |
-| nf_typical | ss_hot coil_l=1.05 coil_q=0.8 | 2.377 | dB | met on the schematic (stretch) |
-| nf_typical | ss_cold coil_l=1.05 coil_q=0.8 | 1.524 | dB | met on the schematic (stretch) |
-| nf_typical | ff_hot coil_l=1.05 coil_q=0.8 | 2.27 | dB | met on the schematic (stretch) |
-| nf_typical | ff_cold coil_l=1.05 coil_q=0.8 | 1.477 | dB | met on the schematic (stretch) |
+| nf | tt coil_l=1.05 coil_q=0.8 | 2.268 | dB | met |
+| nf | ss_hot coil_l=1.05 coil_q=0.8 | 2.855 | dB | met |
+| nf | ss_cold coil_l=1.05 coil_q=0.8 | 1.784 | dB | met |
+| nf | ff_hot coil_l=1.05 coil_q=0.8 | 2.655 | dB | met |
+| nf | ff_cold coil_l=1.05 coil_q=0.8 | 1.675 | dB | met |
+| gain | tt coil_l=1.05 coil_q=0.8 | 22.82 | dB | met |
+| gain | ss_hot coil_l=1.05 coil_q=0.8 | 21.55 | dB | met |
+| gain | ss_cold coil_l=1.05 coil_q=0.8 | 22.15 | dB | met |
+| gain | ff_hot coil_l=1.05 coil_q=0.8 | 22.39 | dB | met |
+| gain | ff_cold coil_l=1.05 coil_q=0.8 | 22.99 | dB | met |
+| s11 | tt coil_l=1.05 coil_q=0.8 | -15.91 | dB | met |
+| s11 | ss_hot coil_l=1.05 coil_q=0.8 | -16.95 | dB | met |
+| s11 | ss_cold coil_l=1.05 coil_q=0.8 | -19.83 | dB | met |
+| s11 | ff_hot coil_l=1.05 coil_q=0.8 | -13.71 | dB | met |
+| s11 | ff_cold coil_l=1.05 coil_q=0.8 | -15.04 | dB | met |
+| mu | tt coil_l=1.05 coil_q=0.8 | 1 |  | met |
+| mu | ss_hot coil_l=1.05 coil_q=0.8 | 1 |  | met |
+| mu | ss_cold coil_l=1.05 coil_q=0.8 | 1 |  | met |
+| mu | ff_hot coil_l=1.05 coil_q=0.8 | 1 |  | met |
+| mu | ff_cold coil_l=1.05 coil_q=0.8 | 1 |  | met |
+| nf_typical | tt coil_l=1.05 coil_q=0.8 | 2.268 | dB | met (stretch) |
+| nf_typical | ss_hot coil_l=1.05 coil_q=0.8 | 2.855 | dB | met (stretch) |
+| nf_typical | ss_cold coil_l=1.05 coil_q=0.8 | 1.784 | dB | met (stretch) |
+| nf_typical | ff_hot coil_l=1.05 coil_q=0.8 | 2.655 | dB | met (stretch) |
+| nf_typical | ff_cold coil_l=1.05 coil_q=0.8 | 1.675 | dB | met (stretch) |
 
 ## coils_l_low
 
-The three coils' L 5% low and their Q 20% low. Benches: band, stability. Parameters: coil_l=0.95, coil_q=0.8.
+The three coils' L 5% low and their Q 20% low. Benches: band (extracted), stability (extracted). Parameters: coil_l=0.95, coil_q=0.8.
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | tt coil_l=0.95 coil_q=0.8 | 1.822 | dB | met on the schematic |
-| nf | ss_hot coil_l=0.95 coil_q=0.8 | 2.246 | dB | met on the schematic |
-| nf | ss_cold coil_l=0.95 coil_q=0.8 | 1.422 | dB | met on the schematic |
-| nf | ff_hot coil_l=0.95 coil_q=0.8 | 2.146 | dB | met on the schematic |
-| nf | ff_cold coil_l=0.95 coil_q=0.8 | 1.378 | dB | met on the schematic |
-| gain | tt coil_l=0.95 coil_q=0.8 | 20.08 | dB | met on the schematic |
-| gain | ss_hot coil_l=0.95 coil_q=0.8 | 21.25 | dB | met on the schematic |
-| gain | ss_cold coil_l=0.95 coil_q=0.8 | 21.76 | dB | met on the schematic |
-| gain | ff_hot coil_l=0.95 coil_q=0.8 | 18.6 | dB | met on the schematic |
-| gain | ff_cold coil_l=0.95 coil_q=0.8 | 19.04 | dB | met on the schematic |
-| s11 | tt coil_l=0.95 coil_q=0.8 | -15.72 | dB | met on the schematic |
-| s11 | ss_hot coil_l=0.95 coil_q=0.8 | -17.1 | dB | met on the schematic |
-| s11 | ss_cold coil_l=0.95 coil_q=0.8 | -15.99 | dB | met on the schematic |
-| s11 | ff_hot coil_l=0.95 coil_q=0.8 | -15.47 | dB | met on the schematic |
-| s11 | ff_cold coil_l=0.95 coil_q=0.8 | -14.12 | dB | met on the schematic |
-| mu | tt coil_l=0.95 coil_q=0.8 | 1 |  | met on the schematic |
-| mu | ss_hot coil_l=0.95 coil_q=0.8 | 1 |  | met on the schematic |
-| mu | ss_cold coil_l=0.95 coil_q=0.8 | 1 |  | met on the schematic |
-| mu | ff_hot coil_l=0.95 coil_q=0.8 | 1 |  | met on the schematic |
-| mu | ff_cold coil_l=0.95 coil_q=0.8 | 1 |  | met on the schematic |
-| nf_typical | tt coil_l=0.95 coil_q=0.8 | 1.822 | dB | met on the schematic (stretch) |
-| nf_typical | ss_hot coil_l=0.95 coil_q=0.8 | 2.246 | dB | met on the schematic (stretch) |
-| nf_typical | ss_cold coil_l=0.95 coil_q=0.8 | 1.422 | dB | met on the schematic (stretch) |
-| nf_typical | ff_hot coil_l=0.95 coil_q=0.8 | 2.146 | dB | met on the schematic (stretch) |
-| nf_typical | ff_cold coil_l=0.95 coil_q=0.8 | 1.378 | dB | met on the schematic (stretch) |
+| nf | tt coil_l=0.95 coil_q=0.8 | 2.161 | dB | met |
+| nf | ss_hot coil_l=0.95 coil_q=0.8 | 2.715 | dB | met |
+| nf | ss_cold coil_l=0.95 coil_q=0.8 | 1.68 | dB | met |
+| nf | ff_hot coil_l=0.95 coil_q=0.8 | 2.55 | dB | met |
+| nf | ff_cold coil_l=0.95 coil_q=0.8 | 1.594 | dB | met |
+| gain | tt coil_l=0.95 coil_q=0.8 | 23.31 | dB | met |
+| gain | ss_hot coil_l=0.95 coil_q=0.8 | 23.46 | dB | met |
+| gain | ss_cold coil_l=0.95 coil_q=0.8 | 23.95 | dB | met |
+| gain | ff_hot coil_l=0.95 coil_q=0.8 | 21.61 | dB | met |
+| gain | ff_cold coil_l=0.95 coil_q=0.8 | 22.1 | dB | met |
+| s11 | tt coil_l=0.95 coil_q=0.8 | -13.55 | dB | met |
+| s11 | ss_hot coil_l=0.95 coil_q=0.8 | -14.76 | dB | met |
+| s11 | ss_cold coil_l=0.95 coil_q=0.8 | -15.9 | dB | met |
+| s11 | ff_hot coil_l=0.95 coil_q=0.8 | -12.46 | dB | met |
+| s11 | ff_cold coil_l=0.95 coil_q=0.8 | -12.6 | dB | met |
+| mu | tt coil_l=0.95 coil_q=0.8 | 1 |  | met |
+| mu | ss_hot coil_l=0.95 coil_q=0.8 | 1 |  | met |
+| mu | ss_cold coil_l=0.95 coil_q=0.8 | 1 |  | met |
+| mu | ff_hot coil_l=0.95 coil_q=0.8 | 1 |  | met |
+| mu | ff_cold coil_l=0.95 coil_q=0.8 | 1 |  | met |
+| nf_typical | tt coil_l=0.95 coil_q=0.8 | 2.161 | dB | met (stretch) |
+| nf_typical | ss_hot coil_l=0.95 coil_q=0.8 | 2.715 | dB | met (stretch) |
+| nf_typical | ss_cold coil_l=0.95 coil_q=0.8 | 1.68 | dB | met (stretch) |
+| nf_typical | ff_hot coil_l=0.95 coil_q=0.8 | 2.55 | dB | met (stretch) |
+| nf_typical | ff_cold coil_l=0.95 coil_q=0.8 | 1.594 | dB | met (stretch) |
 
