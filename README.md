@@ -42,27 +42,27 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict OPEN). The netlist co
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| nf | ≤ 4 | dB | 1.953 | 2.472 | 1.513 | 2.314 | 1.431 | extracted | met |
-| gain | ≥ 15 | dB | 24.54 | 23.59 | 24.05 | 23.06 | 23.54 | extracted | met |
-| s11 | ≤ -8 | dB | -15.24 | -17.67 | -19.96 | -13.42 | -13.73 | extracted | met |
-| nf_mismatch | ≤ 4 | dB | 2.015 | 2.547 |  |  |  | extracted | met |
-| gain_mismatch | ≥ 15 | dB | 24.32 | 23.42 |  |  |  | extracted | met |
+| nf | ≤ 4 | dB | 2.016 | 2.556 | 1.567 | 2.381 | 1.475 | extracted | met |
+| gain | ≥ 15 | dB | 24.58 | 23.68 | 24.18 | 23.18 | 23.71 | extracted | met |
+| s11 | ≤ -8 | dB | -14.07 | -15.77 | -17.74 | -12.58 | -13.12 | extracted | met |
+| nf_mismatch | ≤ 4 | dB | 2.086 | 2.639 |  |  |  | extracted | met |
+| gain_mismatch | ≥ 15 | dB | 24.35 | 23.49 |  |  |  | extracted | met |
 | mu | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current | ≤ 2 | uA | 0.00326 | 0.003846 | 0.0002572 | 0.006372 | 0.001881 | extracted | met |
+| sleep_current | ≤ 2 | uA | 0.003252 | 0.003844 | 0.0002544 | 0.006377 | 0.001881 | extracted | met |
 | power | ≤ 12 | mW | 8.993 |  |  |  |  | extracted | met |
-| wakeup | ≤ 1000 | ns | 297.1 | 372.6 | 186.1 | 247.7 | 237.5 | extracted | met |
-| function_typical | ≥ 15 | dB | 24.64 |  |  |  |  | extracted | met |
-| function | ≥ 15 | dB | 24.64 | 23.91 | 24.35 | 23.52 | 24.08 | extracted | met |
+| wakeup | ≤ 1000 | ns | 297.7 | 373.5 | 187.5 | 248.2 | 237.9 | extracted | met |
+| function_typical | ≥ 15 | dB | 24.7 |  |  |  |  | extracted | met |
+| function | ≥ 15 | dB | 24.7 | 24.01 | 24.49 | 23.57 | 24.17 | extracted | met |
 | model_gain | ≤ 0.5 | dB |  |  |  |  |  |  | not built, pending |
-| nf_typical | ≤ 3 | dB | 1.953 |  |  |  |  | extracted | stretch, met |
-| iip3 | ≥ -10 | dBm | 1.013 |  |  |  |  | extracted | stretch, met |
+| nf_typical | ≤ 3 | dB | 2.016 |  |  |  |  | extracted | stretch, met |
+| iip3 | ≥ -10 | dBm | 1.028 |  |  |  |  | extracted | stretch, met |
 | iref_headroom | ≥ 350 | mV | 602.3 | 462.4 | 421.5 | 773.1 | 741 | extracted | met |
 | m1_saturation | ≥ 50 | mV | 234.9 | 230.3 | 264.9 | 207.1 | 240.2 | extracted | met |
 | m3_saturation | ≥ 50 | mV | 186.9 | 188.9 | 226.8 | 150 | 187 | extracted | met |
-| wakeup_late_iref | ≤ 1000 | ns | 347 | 422.6 | 236.1 | 297.7 | 287.4 | extracted | met |
-| oneshot_pulse | ≥ 200 and ≤ 400 | ns | 296.5 | 372.7 | 361.9 | 247.1 | 236.7 | extracted | met |
-| oneshot_refire | ≥ 200 and ≤ 400 | ns | 294.3 | 363.1 | 356.8 | 246 | 236.1 | extracted | met |
-| oneshot_injection | ≤ 1 | mV | 0.2075 | 0.165 | 0.5105 | 0.2924 | 0.2441 | extracted | met |
+| wakeup_late_iref | ≤ 1000 | ns | 347.7 | 423.5 | 237.5 | 298.1 | 287.9 | extracted | met |
+| oneshot_pulse | ≥ 200 and ≤ 400 | ns | 297 | 373.4 | 362.8 | 247.6 | 237.1 | extracted | met |
+| oneshot_refire | ≥ 200 and ≤ 400 | ns | 294.8 | 363.7 | 357.5 | 246.5 | 236.5 | extracted | met |
+| oneshot_injection | ≤ 1 | mV | 0.1906 | 0.1306 | 0.3242 | 0.3232 | 0.2434 | extracted | met |
 | clamp_leak | ≤ 0.3 | uA | 1.958e-06 | 3.941e-06 | 1.71e-06 | 1.089e-05 | 1.892e-06 | schematic | met |
 | oneshot_leak | ≤ 0.3 | uA | 1.571e-05 | 3.052e-05 | 1.391e-05 | 6.331e-05 | 1.596e-05 | schematic | met |
 <!-- end of results -->
@@ -89,7 +89,7 @@ The project needs ngspice-45, Magic, the `signoff` command, the sky130A PDK unde
 | `make plots` | Rewrites the PNG plots in `doc/` from the last signoff run |
 | `make crossings` | Outside CI: each block's bench at the crossings of the ranges and the wake-up and coil cases, written to `doc/crossings.md` |
 
-While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0`.
+While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0`. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, both sign-off configurations with their planted faults) took 7.3 minutes on 8 cores in a clean clone with HOME unset.
 
 ## Layout
 

@@ -25,38 +25,38 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict OPEN). The netlist co
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| nf | ≤ 4 | dB | 1.953 | 2.472 | 1.513 | 2.314 | 1.431 | extracted | met |
-| gain | ≥ 15 | dB | 24.54 | 23.59 | 24.05 | 23.06 | 23.54 | extracted | met |
-| s11 | ≤ -8 | dB | -15.24 | -17.67 | -19.96 | -13.42 | -13.73 | extracted | met |
-| nf_mismatch | ≤ 4 | dB | 2.015 | 2.547 |  |  |  | extracted | met |
-| gain_mismatch | ≥ 15 | dB | 24.32 | 23.42 |  |  |  | extracted | met |
+| nf | ≤ 4 | dB | 2.016 | 2.556 | 1.567 | 2.381 | 1.475 | extracted | met |
+| gain | ≥ 15 | dB | 24.58 | 23.68 | 24.18 | 23.18 | 23.71 | extracted | met |
+| s11 | ≤ -8 | dB | -14.07 | -15.77 | -17.74 | -12.58 | -13.12 | extracted | met |
+| nf_mismatch | ≤ 4 | dB | 2.086 | 2.639 |  |  |  | extracted | met |
+| gain_mismatch | ≥ 15 | dB | 24.35 | 23.49 |  |  |  | extracted | met |
 | mu | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current | ≤ 2 | uA | 0.00326 | 0.003846 | 0.0002572 | 0.006372 | 0.001881 | extracted | met |
+| sleep_current | ≤ 2 | uA | 0.003252 | 0.003844 | 0.0002544 | 0.006377 | 0.001881 | extracted | met |
 | power | ≤ 12 | mW | 8.993 |  |  |  |  | extracted | met |
-| wakeup | ≤ 1000 | ns | 297.1 | 372.6 | 186.1 | 247.7 | 237.5 | extracted | met |
-| function_typical | ≥ 15 | dB | 24.64 |  |  |  |  | extracted | met |
-| function | ≥ 15 | dB | 24.64 | 23.91 | 24.35 | 23.52 | 24.08 | extracted | met |
+| wakeup | ≤ 1000 | ns | 297.7 | 373.5 | 187.5 | 248.2 | 237.9 | extracted | met |
+| function_typical | ≥ 15 | dB | 24.7 |  |  |  |  | extracted | met |
+| function | ≥ 15 | dB | 24.7 | 24.01 | 24.49 | 23.57 | 24.17 | extracted | met |
 | model_gain | ≤ 0.5 | dB |  |  |  |  |  |  | not built, pending |
-| nf_typical | ≤ 3 | dB | 1.953 |  |  |  |  | extracted | stretch, met |
-| iip3 | ≥ -10 | dBm | 1.013 |  |  |  |  | extracted | stretch, met |
+| nf_typical | ≤ 3 | dB | 2.016 |  |  |  |  | extracted | stretch, met |
+| iip3 | ≥ -10 | dBm | 1.028 |  |  |  |  | extracted | stretch, met |
 | iref_headroom | ≥ 350 | mV | 602.3 | 462.4 | 421.5 | 773.1 | 741 | extracted | met |
 | m1_saturation | ≥ 50 | mV | 234.9 | 230.3 | 264.9 | 207.1 | 240.2 | extracted | met |
 | m3_saturation | ≥ 50 | mV | 186.9 | 188.9 | 226.8 | 150 | 187 | extracted | met |
-| wakeup_late_iref | ≤ 1000 | ns | 347 | 422.6 | 236.1 | 297.7 | 287.4 | extracted | met |
-| oneshot_pulse | ≥ 200 and ≤ 400 | ns | 296.5 | 372.7 | 361.9 | 247.1 | 236.7 | extracted | met |
-| oneshot_refire | ≥ 200 and ≤ 400 | ns | 294.3 | 363.1 | 356.8 | 246 | 236.1 | extracted | met |
-| oneshot_injection | ≤ 1 | mV | 0.2075 | 0.165 | 0.5105 | 0.2924 | 0.2441 | extracted | met |
+| wakeup_late_iref | ≤ 1000 | ns | 347.7 | 423.5 | 237.5 | 298.1 | 287.9 | extracted | met |
+| oneshot_pulse | ≥ 200 and ≤ 400 | ns | 297 | 373.4 | 362.8 | 247.6 | 237.1 | extracted | met |
+| oneshot_refire | ≥ 200 and ≤ 400 | ns | 294.8 | 363.7 | 357.5 | 246.5 | 236.5 | extracted | met |
+| oneshot_injection | ≤ 1 | mV | 0.1906 | 0.1306 | 0.3242 | 0.3232 | 0.2434 | extracted | met |
 | clamp_leak | ≤ 0.3 | uA | 1.958e-06 | 3.941e-06 | 1.71e-06 | 1.089e-05 | 1.892e-06 | schematic | met |
 | oneshot_leak | ≤ 0.3 | uA | 1.571e-05 | 3.052e-05 | 1.391e-05 | 6.331e-05 | 1.596e-05 | schematic | met |
 <!-- end of results -->
 
-The noise floor for a 2 MHz channel is -174 dBm + NF + 10 log(2 MHz). With the worst NF of the band at tt (1.95 dB) it is -109.0 dBm, and at ss_hot (2.47 dB) -108.5 dBm. The band bench prints it as floor_2mhz_dbm.
+The noise floor for a 2 MHz channel is -174 dBm + NF + 10 log(2 MHz). With the worst NF of the band at tt (2.02 dB) it is -109.0 dBm, and at ss_hot (2.56 dB) -108.4 dBm. The band bench prints it as floor_2mhz_dbm.
 
 ![Band figures at the five corners](band.png)
 
 ## Noise match
 
-The input was noise-matched with the noise-parameter method. `scripts/noise_params.py` simulates the LNA's schematic at nine source impedances around 50 ohm at 2.44 GHz and tt, and fits Fmin, Rn and the optimum source reflection. The coils were then retuned on the extracted core (Lg 5.75 nH, Ls 1.0 nH), where the gate node carries about 220 fF of wiring that the schematic lacks, so the extracted NF at 50 ohm is 1.95 dB.
+The input was noise-matched with the noise-parameter method. `scripts/noise_params.py` simulates the LNA's schematic at nine source impedances around 50 ohm at 2.44 GHz and tt, and fits Fmin, Rn and the optimum source reflection. The coils were then retuned on the extracted core (Lg 5.75 nH, Ls 1.0 nH), where the gate node carries about 220 fF of wiring that the schematic lacks, so the extracted NF at 50 ohm is 2.02 dB at the band's top edge.
 
 | Figure (tt, 2.44 GHz) | Value |
 |---|---|
@@ -74,7 +74,7 @@ For the core alone, driven at g_in, the fit gives an optimum source impedance of
 
 With en low, the clamps pull g, vb, vb_mix and vcas to ground and M1 and M2 are off. The bench reference is switched off with en and its current is not counted. The macro then draws under 7 nA on the extracted core at every corner.
 
-When en rises, the one-shot shorts Riso so that the gate follows the mirror node directly. The pulse lasts until an RC delay after vb has passed about an nfet threshold, 237 to 373 ns from en over the corners, so a reference that arrives late or a supply ramp with en already high still gets a full pulse. While it is closed the gain is lower, because S1 ties g to vb's 2.3 pF, and the tone steps up to its final level when S1 opens. A full pulse comes again after en was low for 50 ns.
+When en rises, the one-shot shorts Riso so that the gate follows the mirror node directly. The pulse lasts until an RC delay after vb has passed about an nfet threshold, 237 to 373 ns from en over the corners on the extracted core, so a reference that arrives late or a supply ramp with en already high still gets a full pulse. While it is closed the gain is lower, because S1 ties g to vb's 2.3 pF, and the tone steps up to its final level when S1 opens. A full pulse comes again after en was low for 50 ns.
 
 ![Wake-up envelope at the five corners](wakeup.png)
 
