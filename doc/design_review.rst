@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 19
      - A 150 ns pulse floor is too short at ss_cold, where the bias charge (12.5 to 13 pC with caps high) and S1's on-resistance need about 165 ns with Iref 50 ns late.
      - low
-     - The pulse now ends an RC after the bias is ready, 237 to 374 ns over the corners on the extracted core, and the floor of the own pulse rows is raised to 200 ns.
+     - The pulse now ends an RC after the bias is ready, 237 to 373 ns over the corners on the extracted core, and the floor of the own pulse rows is raised to 200 ns.
      - oneshot_pulse and oneshot_refire rows (200 to 400 ns), wakeup_late_iref row
    * - 20
      - Cf drawn as a 33 um square is 1.95 pF with caps low, under the 2 pF it needs to shunt the RF on vb.

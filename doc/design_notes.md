@@ -85,7 +85,7 @@ Fix: lna_core brings M1's drain x, M3's drain y and the one-shot's pulse up to i
 
 Each res_high_po segment carries about 0.95 kohm of contact heads at w = 0.35 um. Rlvl drawn as two 1.4 um segments put the iref pin 90 mV higher than the single 2.8 um resistor of the schematic (headroom 516 mV at tt), and R1 in 16 segments stretched the pulse to 409 ns at ss_hot, over the 400 ns row.
 
-Fix: the schematics now name every segment as drawn. Rlvl is two 0.925 um segments (3.77 kohm, as the single 2.8 um one was), and R1 is 14 segments of 18.5 um (pulse 237 to 374 ns on the extraction).
+Fix: the schematics now name every segment as drawn. Rlvl is two 0.925 um segments (3.77 kohm, as the single 2.8 um one was), and R1 is 14 segments of 18.5 um (pulse 237 to 373 ns on the extraction).
 
 ## One-shot release step at the slow, low-RC crossing
 
