@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 1
      - With vcas at vdd, M1's drain sits 0.4 to 0.6 V above M3's. At L = 0.15 um the mirror then carries 20 to 50% more than N times Iref, so power can pass 12 mW and every gm budget moves with vdd.
      - high
-     - vcas comes from the M4-on-M3 diode stack, so M1's drain follows M3's. M1's width (238 fingers) is set from a DC run of the real stack for 5.0 mA at tt.
-     - supply bench at every corner (power_mw, and m1_share, the supply current over 50 Iref), power row at tt, scripts/size_devices.py
+     - M1's drain follows M3's through a cascode replica (first an M4-on-M3 diode stack, now the wide-swing mirror of case 8). M1's width (214 fingers) is set from a DC run of the real stack for 5.0 mA at tt.
+     - supply bench at every corner (power_mw), bias bench (supply_ma and iref_ua), power row at tt, scripts/size_devices.py
    * - 2
      - A source resistor given temp=16.85 in ngspice-45 makes the noise of 317 K, not 290 K, at every corner, so NF reads about 0.2 dB high at tt and can read low at -40 C.
      - high
@@ -25,13 +25,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 3
      - A DC-coupled 50 ohm port on rf_out in the stability bench sinks V(vb)/Rmb from the reference, so M1 runs near 2 mA and mu is judged at half the gm.
      - medium
-     - Both ports are AC-coupled by the bench, the mixer-gate load stays on rf_out, Cf on vb is 2.2 pF, and rf_out's bias comes through a separate RC tap (Rmix, Cmix).
+     - Both ports are AC-coupled by the bench, the mixer-gate load stays on rf_out, Cf on vb is 2.3 pF, and rf_out's bias comes through a separate RC tap (Rmix, Cmix).
      - stability bench prints supply_ma, equal to the band bench's supply_ma at the same corner
    * - 4
      - The kit's MOS model has no gate resistance and a capacitance extraction adds none, so no NF figure would include M1's gate resistance.
      - medium
-     - Gates are contacted at both finger ends. The estimate (0.22 ohm of poly and 0.32 ohm of contacts over 238 fingers) is Rgate, in series with the gate path in the top cell, so it stays after extraction.
-     - band bench, and scripts/noise_params.py with and without Rgate (0.044 dB at tt)
+     - Gates are contacted at both finger ends in the layout. The estimate (0.25 ohm of poly, 0.36 ohm of contacts and 0.08 ohm of poly necks over 214 fingers, and about 0.4 ohm for the gate straps along the row) is Rgate, 1.1 ohm in series with the gate path in the top cell, so it stays after extraction.
+     - band bench, and scripts/noise_params.py with and without Rgate (0.09 dB at tt)
    * - 5
      - Riso with Cb and Cgs puts a pole near 600 kHz, below a 1 MHz sweep, and at DC Cb makes abs(S11) = 1 and mu 0/0.
      - low
