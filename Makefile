@@ -7,7 +7,7 @@ CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 BENCHES := bias band stability supply wakeup two_tone
 
-.PHONY: all deps sim build sizing noise-params unit test signoff layout layout-picture readme plots crossings clean
+.PHONY: all deps sim build sizing noise-params unit test signoff layout layout-picture model readme plots crossings clean
 
 all: sim
 
@@ -16,7 +16,7 @@ deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy matplotlib pytest
 
 # the LNA at typical, every bench, on the extracted core
-sim: deps layout
+sim: deps layout model
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 # gm/ID tables, first-cut sizes and the noise parameters, from the kit's models
@@ -32,7 +32,7 @@ noise-params:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
@@ -43,6 +43,13 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl \
 		</dev/null >build/gds/lna_core.log 2>&1
 	@test -s build/gds/lna_core.gds || { grep -i error build/gds/lna_core.log; echo "layout: no GDS, see build/gds/lna_core.log"; exit 1; }
+
+# the behavioural model, loaded by every signoff simulation through [spice] osdi
+model: build/models/lna.osdi
+
+build/models/lna.osdi: models/lna.va
+	mkdir -p build/models
+	openvaf models/lna.va -o $@
 
 layout-picture: layout
 	$(KLAYOUT_PYTHON) scripts/layout_picture.py
@@ -58,7 +65,7 @@ plots:
 	$(PYTHON) scripts/plot_band.py
 
 # outside CI: block benches at the crossings of the ranges and the wake-up and coil cases, into doc/crossings.md
-crossings: deps layout
+crossings: deps layout model
 	$(PYTHON) scripts/crossings.py
 
 clean:

@@ -22,13 +22,11 @@ Xmixer mixer_drain rf_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=24 ad=6.96 
 Vmixer mixer_drain 0 0.9
 
 .control
-save i(vsupply) v(vdd_src) v(en) v(xdut.xcore.g) v(xdut.xcore.vb)
+save i(vsupply) v(vdd_src) v(en)
 tran 2n 6u
 meas tran active_a avg i(vsupply) from=1.0u to=1.4u
 meas tran sleep_a avg i(vsupply) from=5.0u to=6.0u
 meas tran vdd_volts avg v(vdd_src) from=1.0u to=1.4u
-meas tran g_active avg v(xdut.xcore.g) from=1.0u to=1.4u
-meas tran g_sleep avg v(xdut.xcore.g) from=5.0u to=6.0u
 if length(active_a) = 0 or length(sleep_a) = 0
   echo "supply: a measure did not run"
   quit 1
@@ -39,12 +37,8 @@ if abs(active_a) < 1m
 end
 let power_mw = -1000*vdd_volts*active_a
 let sleep_ua = -1e6*sleep_a
-let g_active_mv = 1000*g_active
-let g_sleep_mv = 1000*g_sleep
 echo "power_mw = $&power_mw"
 echo "sleep_ua = $&sleep_ua"
-echo "g_active_mv = $&g_active_mv"
-echo "g_sleep_mv = $&g_sleep_mv"
 quit 0
 .endc
 .end

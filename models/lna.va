@@ -1,0 +1,77 @@
+// SURLY behavioural model: the LNA macro between rf_in and the mixer gate at rf_out
+`include "constants.vams"
+`include "disciplines.vams"
+
+module surly_lna(rf_in, rf_out, en, iref, vdd, vss);
+    inout rf_in, rf_out, en, iref, vdd, vss;
+    electrical rf_in, rf_out, en, iref, vdd, vss;
+    electrical in_mid, gate, drain, coil_mid, coupled, awake;
+    branch (in_mid, gate) input_coil;
+    branch (coil_mid, vdd) drain_coil;
+
+    // input: series R, L and C of the matched gate, from rf_in to vss
+    parameter real r_in = 50 from (0:inf);
+    parameter real l_in = 6e-9 from (0:inf);
+    parameter real c_in = 0.7e-12 from (0:inf);
+
+    // drain current per volt across c_in
+    parameter real gm = 0.1 from (0:inf);
+
+    // drain node: core output and tank capacitance and conductance, Ld with its loss
+    parameter real g_drain = 2e-3 from [0:inf);
+    parameter real c_drain = 1e-12 from (0:inf);
+    parameter real l_drain = 3e-9 from (0:inf);
+    parameter real r_drain = 4.6 from (0:inf);
+
+    // coupling to the mixer gate, and the rf_out shunt with its bias from vb_mix
+    parameter real c_couple = 2e-12 from (0:inf);
+    parameter real r_couple = 30 from (0:inf);
+    parameter real c_out = 20e-15 from [0:inf);
+    parameter real r_bias = 4.5e3 from (0:inf);
+    parameter real v_bias = 0.8 from [0:inf);
+
+    // output noise current at the drain, A^2/Hz, set from the transistors' NF
+    parameter real noise_drain = 1e-22 from [0:inf);
+
+    // supply, reference pin and enable
+    parameter real i_active = 5e-3 from [0:inf);
+    parameter real i_sleep = 1e-9 from [0:inf);
+    parameter real r_iref = 12e3 from (0:inf);
+    parameter real g_clamp = 1e-3 from (0:inf);
+    parameter real tau_wake = 100e-9 from (0:inf);
+    parameter real en_width = 0.03 from (0:inf);
+
+    real target, on;
+
+    analog begin
+        // enable: a logistic threshold at half the supply, then an RC on the node awake
+        target = 1 / (1 + exp(-(V(en, vss) - 0.5 * V(vdd, vss)) / en_width));
+        I(awake, vss) <+ (V(awake, vss) - target) / 1e3;
+        I(awake, vss) <+ ddt(tau_wake / 1e3 * V(awake, vss));
+        on = V(awake, vss);
+
+        // input network
+        I(rf_in, in_mid) <+ V(rf_in, in_mid) / r_in;
+        V(input_coil) <+ l_in * ddt(I(input_coil));
+        I(gate, vss) <+ ddt(c_in * V(gate, vss));
+
+        // transconductance and its noise
+        I(drain, vss) <+ on * gm * V(gate, vss);
+        I(drain, vss) <+ white_noise(noise_drain, "drain");
+
+        // tuned drain node
+        I(drain, vdd) <+ g_drain * V(drain, vdd) + ddt(c_drain * V(drain, vdd));
+        I(drain, coil_mid) <+ V(drain, coil_mid) / r_drain;
+        V(drain_coil) <+ l_drain * ddt(I(drain_coil));
+
+        // coupling to the mixer gate
+        I(drain, coupled) <+ ddt(c_couple * V(drain, coupled));
+        I(coupled, rf_out) <+ V(coupled, rf_out) / r_couple;
+        I(rf_out, vss) <+ (V(rf_out, vss) - on * v_bias) / r_bias + ddt(c_out * V(rf_out, vss));
+
+        // supply current and the reference pin, clamped to vss in power-down
+        I(vdd, vss) <+ i_sleep + on * i_active;
+        I(iref, vss) <+ V(iref, vss) * (on / r_iref + (1 - on) * g_clamp);
+        I(en, vss) <+ 1e-12 * V(en, vss);
+    end
+endmodule

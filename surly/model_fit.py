@@ -1,0 +1,174 @@
+"""Parameters of models/lna.va from block Y-parameters, supply figures and the wake-up time."""
+
+import math
+
+import numpy as np
+
+from surly.spice_data import read_wrdata
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+SOURCE_OHMS = 50.0
+NOISE_HZ = 2.44e9
+# gain within 0.5 dB when the RC state reaches 10^(-0.5/20) of its final value
+SETTLE_FRACTION = 10 ** (-0.5 / 20)
+# the model's reference pin in power-down: the clamp on vcas, not fitted
+CLAMP_SIEMENS = 1e-3
+
+FRONT_VECTORS = ["frequency", "i(vin1)", "i(vdrain1)", "i(vin2)", "i(vdrain2)"]
+LOAD_VECTORS = ["frequency", "i(vdrain1)", "i(vout1)", "i(vdrain2)", "i(vout2)", "i(vcoil)"]
+
+
+class FitError(ValueError):
+    pass
+
+
+def _omega(frequency):
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 3 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise FitError("the fit needs at least three increasing positive frequencies")
+    return 2 * np.pi * frequency
+
+
+def _complex(name, values, size):
+    values = np.asarray(values, dtype=complex)
+    if values.shape != (size,):
+        raise FitError(f"{name} has {values.size} points, the sweep {size}")
+    if not np.all(np.isfinite(values)):
+        raise FitError(f"{name} holds a NaN or infinite point")
+    return values
+
+
+def _positive(name, value):
+    if not math.isfinite(value) or value <= 0:
+        raise FitError(f"fitted {name} is {value:.4g}, not a positive value")
+    return float(value)
+
+
+def series_rlc(frequency, impedance):
+    """R, L and C of a series RLC from its impedance: mean real part, least squares on the reactance."""
+    omega = _omega(frequency)
+    z = _complex("impedance", impedance, omega.size)
+    # reactance in omega / omega_mid and its inverse, so both columns are near 1
+    omega_mid = np.sqrt(omega[0] * omega[-1])
+    basis = np.column_stack([omega / omega_mid, -omega_mid / omega])
+    (x_inductor, x_capacitor), *_ = np.linalg.lstsq(basis, z.imag, rcond=None)
+    return (_positive("series R", z.real.mean()), _positive("series L", x_inductor / omega_mid),
+            1 / (omega_mid * _positive("series 1/(omega C)", x_capacitor)))
+
+
+def series_rl(frequency, impedance):
+    omega = _omega(frequency)
+    z = _complex("impedance", impedance, omega.size)
+    return _positive("series R", z.real.mean()), _positive("series L", np.dot(omega, z.imag) / np.dot(omega, omega))
+
+
+def series_rc(frequency, impedance):
+    omega = _omega(frequency)
+    z = _complex("impedance", impedance, omega.size)
+    elastance = -np.dot(z.imag, 1 / omega) / np.dot(1 / omega, 1 / omega)
+    return _positive("series R", z.real.mean()), 1 / _positive("series 1/C", elastance)
+
+
+def shunt_gc(frequency, admittance):
+    """G and C of a shunt admittance; G may be zero but not negative."""
+    omega = _omega(frequency)
+    y = _complex("admittance", admittance, omega.size)
+    conductance = float(y.real.mean())
+    if conductance < -1e-9 * np.abs(y).max():
+        raise FitError(f"fitted shunt G is {conductance:.4g} S, negative")
+    return max(conductance, 0.0), _positive("shunt C", np.dot(omega, y.imag) / np.dot(omega, omega))
+
+
+def input_impedance(params, frequency):
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    return params["r_in"] + 1j * omega * params["l_in"] + 1 / (1j * omega * params["c_in"])
+
+
+def transconductance(frequency, y11, y21, r_in, l_in, c_in):
+    """gm from the voltage across c_in, fitted to |Y21| through the fitted input network."""
+    omega = _omega(frequency)
+    y21 = _complex("Y21", y21, omega.size)
+    _complex("Y11", y11, omega.size)
+    model_zin = r_in + 1j * omega * l_in + 1 / (1j * omega * c_in)
+    per_gm = 1 / np.abs(1j * omega * c_in * model_zin)
+    return _positive("gm", np.dot(np.abs(y21), per_gm) / np.dot(per_gm, per_gm))
+
+
+def two_port(i_port1_drive1, i_port2_drive1, i_port1_drive2, i_port2_drive2):
+    """Y11, Y21, Y12, Y22 from the currents of 1 V port sources; a source's current flows out of the port."""
+    return -np.asarray(i_port1_drive1), -np.asarray(i_port2_drive1), -np.asarray(i_port1_drive2), -np.asarray(i_port2_drive2)
+
+
+def drain_noise(nf_db, params, frequency=NOISE_HZ, source_ohms=SOURCE_OHMS):
+    """Drain noise current density that gives the model nf_db from a source of source_ohms at frequency."""
+    if not math.isfinite(nf_db) or nf_db <= 0:
+        raise FitError(f"the transistors' NF is {nf_db}, not a positive figure")
+    omega = 2 * np.pi * frequency
+    zin = complex(input_impedance(params, frequency))
+    drain_per_emf = params["gm"] / abs(1j * omega * params["c_in"] * (source_ohms + zin))
+    return (10 ** (nf_db / 10) - 1) * 4 * BOLTZMANN * T0 * source_ohms * drain_per_emf ** 2
+
+
+def wake_tau(settle_s):
+    if not math.isfinite(settle_s) or settle_s <= 0:
+        raise FitError(f"the transistors' wake-up time is {settle_s}, not a positive figure")
+    return settle_s / math.log(1 / (1 - SETTLE_FRACTION))
+
+
+def fit(front, load, operating, supply, settle_s, nf_db):
+    """Every parameter of models/lna.va.
+
+    front and load map the vector names of FRONT_VECTORS and LOAD_VECTORS to arrays. operating holds the
+    front run's iref_pin_v and vb_mix_v, supply the supply bench's vdd, power_mw and sleep_ua.
+    """
+    frequency = np.asarray(front["frequency"]).real
+    load_frequency = np.asarray(load["frequency"]).real
+    if load_frequency.shape != frequency.shape or np.any(np.abs(load_frequency - frequency) > 1.0):
+        raise FitError("the front and load sweeps are on different frequencies")
+
+    y11, y21, _, y22 = two_port(front["i(vin1)"], front["i(vdrain1)"], front["i(vin2)"], front["i(vdrain2)"])
+    r_in, l_in, c_in = series_rlc(frequency, 1 / _complex("Y11", y11, frequency.size))
+    gm = transconductance(frequency, y11, y21, r_in, l_in, c_in)
+    g_core, c_core = shunt_gc(frequency, y22)
+
+    l11, l21, l12, l22 = two_port(load["i(vdrain1)"], load["i(vout1)"], load["i(vdrain2)"], load["i(vout2)"])
+    if np.max(np.abs(l12 - l21)) > 1e-3 * np.max(np.abs(l12)):
+        raise FitError("lna_load's Y12 and Y21 differ: it is not a passive reciprocal network")
+    r_couple, c_couple = series_rc(frequency, -1 / _complex("Y12", l12, frequency.size))
+    g_tank, c_tank = shunt_gc(frequency, l11 + l12)
+    g_out, c_out = shunt_gc(frequency, l22 + l12)
+    r_drain, l_drain = series_rl(frequency, 1 / -_complex("coil current", load["i(vcoil)"], frequency.size))
+
+    vdd = _positive("vdd", supply["vdd"])
+    params = {
+        "r_in": r_in, "l_in": l_in, "c_in": c_in, "gm": gm,
+        "g_drain": g_core + g_tank, "c_drain": c_core + c_tank,
+        "l_drain": l_drain, "r_drain": r_drain,
+        "c_couple": c_couple, "r_couple": r_couple,
+        "c_out": c_out, "r_bias": 1 / _positive("rf_out shunt G", g_out),
+        "v_bias": _positive("vb_mix", operating["vb_mix_v"]),
+        "i_active": _positive("active current", supply["power_mw"] * 1e-3 / vdd),
+        "i_sleep": _positive("sleep current", supply["sleep_ua"] * 1e-6),
+        "r_iref": _positive("iref pin", operating["iref_pin_v"]) / 100e-6,
+        "g_clamp": CLAMP_SIEMENS,
+        "tau_wake": wake_tau(settle_s),
+    }
+    params["noise_drain"] = drain_noise(nf_db, params)
+    return params
+
+
+def read_front(path):
+    return read_wrdata(path, FRONT_VECTORS)
+
+
+def read_load(path):
+    return read_wrdata(path, LOAD_VECTORS)
+
+
+def model_card(params, name="surly_lna_fit"):
+    """The .model card and the lna subcircuit that wraps it, so benches run the model in the macro's place."""
+    lines = [f".model {name} surly_lna"]
+    lines += [f"+ {key}={value:.8g}" for key, value in params.items()]
+    lines += [".subckt lna rf_in rf_out en iref vdd vss", f"Nlna rf_in rf_out en iref vdd vss {name}", ".ends lna"]
+    return "\n".join(lines) + "\n"

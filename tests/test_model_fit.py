@@ -1,0 +1,201 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from surly import model_bench, model_fit
+
+FREQUENCY = np.linspace(2.3e9, 2.6e9, 31)
+OMEGA = 2 * np.pi * FREQUENCY
+
+# element values of a synthetic macro, in the units of models/lna.va
+ELEMENTS = {
+    "r_in": 35.0, "l_in": 4.9e-9, "c_in": 0.81e-12, "gm": 0.041,
+    "g_core": 0.8e-3, "c_core": 0.25e-12,
+    "g_tank": 1.9e-3, "c_tank": 1.08e-12,
+    "r_couple": 29.0, "c_couple": 1.27e-12,
+    "g_out": 1 / 4100.0, "c_out": 15e-15,
+    "r_drain": 4.6, "l_drain": 3.0e-9,
+}
+OPERATING = {"iref_pin_v": 1.2, "vb_mix_v": 0.82}
+SUPPLY = {"vdd": 1.8, "power_mw": 9.0, "sleep_ua": 0.004}
+
+
+def synthetic(elements):
+    """Port currents that the model's blocks give with 1 V sources, as the decks write them."""
+    e = elements
+    y11 = 1 / (e["r_in"] + 1j * OMEGA * e["l_in"] + 1 / (1j * OMEGA * e["c_in"]))
+    y21 = e["gm"] * y11 / (1j * OMEGA * e["c_in"])
+    y22 = e["g_core"] + 1j * OMEGA * e["c_core"]
+    couple = -1 / (e["r_couple"] + 1 / (1j * OMEGA * e["c_couple"]))
+    load11 = e["g_tank"] + 1j * OMEGA * e["c_tank"] - couple
+    load22 = e["g_out"] + 1j * OMEGA * e["c_out"] - couple
+    coil = 1 / (e["r_drain"] + 1j * OMEGA * e["l_drain"])
+    front = {"frequency": FREQUENCY, "i(vin1)": -y11, "i(vdrain1)": -y21, "i(vin2)": 0 * y11, "i(vdrain2)": -y22}
+    load = {"frequency": FREQUENCY, "i(vdrain1)": -load11, "i(vout1)": -couple, "i(vdrain2)": -couple,
+            "i(vout2)": -load22, "i(vcoil)": -coil}
+    return front, load
+
+
+def fitted(elements, settle_s=300e-9, nf_db=2.0):
+    front, load = synthetic(elements)
+    return model_fit.fit(front, load, OPERATING, SUPPLY, settle_s, nf_db)
+
+
+def expected(elements):
+    e = elements
+    return {
+        "r_in": e["r_in"], "l_in": e["l_in"], "c_in": e["c_in"], "gm": e["gm"],
+        "g_drain": e["g_core"] + e["g_tank"], "c_drain": e["c_core"] + e["c_tank"],
+        "l_drain": e["l_drain"], "r_drain": e["r_drain"],
+        "c_couple": e["c_couple"], "r_couple": e["r_couple"],
+        "c_out": e["c_out"], "r_bias": 1 / e["g_out"],
+    }
+
+
+def test_synthetic_network_recovered():
+    params = fitted(ELEMENTS)
+    for name, value in expected(ELEMENTS).items():
+        assert params[name] == pytest.approx(value, rel=1e-6, abs=0), name
+    assert params["v_bias"] == 0.82
+    assert params["i_active"] == pytest.approx(5e-3, rel=1e-9, abs=0)
+    assert params["i_sleep"] == pytest.approx(4e-9, rel=1e-9, abs=0)
+    assert params["r_iref"] == pytest.approx(12e3, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("element", sorted(ELEMENTS))
+def test_factor_of_two_in_any_element_is_caught(element):
+    doubled = dict(ELEMENTS, **{element: 2 * ELEMENTS[element]})
+    before = fitted(ELEMENTS)
+    after = fitted(doubled)
+    changed = {name for name in expected(ELEMENTS) if after[name] != pytest.approx(before[name], rel=0.05, abs=0)}
+    assert changed, element
+    for name in changed:
+        assert after[name] == pytest.approx(expected(doubled)[name], rel=1e-6, abs=0), name
+
+
+def test_series_rlc_known_answer():
+    impedance = 50 + 1j * OMEGA * 6e-9 + 1 / (1j * OMEGA * 0.7e-12)
+    r, l, c = model_fit.series_rlc(FREQUENCY, impedance)
+    assert r == pytest.approx(50, rel=1e-9)
+    assert l == pytest.approx(6e-9, rel=1e-9, abs=0)
+    assert c == pytest.approx(0.7e-12, rel=1e-9, abs=0)
+
+
+def test_capacitive_shunt_with_a_negative_sign_fails():
+    with pytest.raises(model_fit.FitError):
+        model_fit.shunt_gc(FREQUENCY, 1e-3 - 1j * OMEGA * 1e-12)
+
+
+def test_drain_noise_known_answer():
+    # at the input's resonance Zin = r_in = 50 ohm, so the drain current per EMF volt is gm / (omega C 100 ohm)
+    omega = 2 * math.pi * 2.44e9
+    params = {"r_in": 50.0, "l_in": 5e-9, "c_in": 1 / (omega ** 2 * 5e-9), "gm": 0.04}
+    per_emf = params["gm"] / (omega * params["c_in"] * 100)
+    density = model_fit.drain_noise(10 * math.log10(2), params)
+    assert density == pytest.approx(4 * model_fit.BOLTZMANN * 290 * 50 * per_emf ** 2, rel=1e-9, abs=0)
+    assert model_fit.drain_noise(10 * math.log10(3), params) == pytest.approx(2 * density, rel=1e-9, abs=0)
+
+
+def test_wake_tau_known_answer():
+    # 0.5 dB is 94.4% of the final gain, which a first-order RC reaches after 2.884 tau
+    assert model_fit.wake_tau(288.4e-9) == pytest.approx(100e-9, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0, -1e-9])
+def test_bad_wake_time_fails(bad):
+    with pytest.raises(model_fit.FitError):
+        model_fit.wake_tau(bad)
+
+
+def test_nan_point_fails():
+    front, load = synthetic(ELEMENTS)
+    front["i(vdrain1)"] = front["i(vdrain1)"].copy()
+    front["i(vdrain1)"][4] = np.nan
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit(front, load, OPERATING, SUPPLY, 300e-9, 2.0)
+
+
+def test_short_sweep_fails():
+    front, load = synthetic(ELEMENTS)
+    load = {name: values[:-1] for name, values in load.items()}
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit(front, load, OPERATING, SUPPLY, 300e-9, 2.0)
+
+
+def test_missing_operating_point_fails():
+    front, load = synthetic(ELEMENTS)
+    with pytest.raises(KeyError):
+        model_fit.fit(front, load, {"iref_pin_v": 1.2}, SUPPLY, 300e-9, 2.0)
+
+
+def write_front(path, rows):
+    header = "frequency " + " ".join(f"{name} {name}" for name in model_fit.FRONT_VECTORS[1:])
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def test_front_file_read(tmp_path):
+    rows = [f"{f:.6e} " + " ".join(["1e-3 2e-3"] * 4) for f in FREQUENCY[:3]]
+    write_front(tmp_path / "front.txt", rows)
+    data = model_fit.read_front(tmp_path / "front.txt")
+    assert data["i(vin1)"][0] == pytest.approx(1e-3 + 2e-3j)
+
+
+def test_garbled_front_file_fails(tmp_path):
+    rows = [f"{f:.6e} " + " ".join(["1e-3 2e-3"] * 4) for f in FREQUENCY[:3]]
+    rows[1] = rows[1].replace("2e-3", "2e-3x", 1)
+    write_front(tmp_path / "front.txt", rows)
+    with pytest.raises(ValueError):
+        model_fit.read_front(tmp_path / "front.txt")
+
+
+def test_missing_front_file_fails(tmp_path):
+    with pytest.raises((ValueError, OSError)):
+        model_fit.read_front(tmp_path / "front.txt")
+
+
+def test_model_card_lists_every_parameter():
+    card = model_fit.model_card(fitted(ELEMENTS))
+    for name in expected(ELEMENTS):
+        assert f"+ {name}=" in card
+    assert ".subckt lna rf_in rf_out en iref vdd vss" in card
+
+
+def test_top_netlist_leaves_out_the_schematic_core():
+    root = pathlib.Path(__file__).resolve().parent.parent
+    text = model_bench.top_netlist(root)
+    assert "lna_core.spice" not in text
+    assert ".subckt lna_front rf_in drain iref vb_mix en vdd vss" in text
+    front = text.split(".subckt lna_front")[1].split(".ends")[0]
+    assert [line.split()[0] for line in front.strip().splitlines()[1:]] == ["Xlg", "Rgate", "Xcore", "Xls"]
+
+
+def test_deck_puts_includes_after_the_title(tmp_path):
+    bench = "TITLE\n.include $ROOT/cells/lna.spice\n.include $ROOT/benches/enabled.spice\nR1 a 0 1\n.end\n"
+    text = model_bench.deck(bench, ["h.spice", "n.spice"], root=tmp_path)
+    lines = text.splitlines()
+    assert lines[:3] == ["TITLE", ".include h.spice", ".include n.spice"]
+    assert "cells/lna.spice" not in text
+    assert f".include {tmp_path}/benches/enabled.spice" in lines
+
+
+def curves(gain):
+    frequency = np.array([2.40e9, 2.44e9, 2.48e9])
+    return {"frequency": frequency, "gain_db": np.array(gain), "s11_db": np.array([-14.0, -14.5, -15.0]),
+            "nf_db": np.array([2.0, 2.1, 2.2])}
+
+
+@pytest.mark.parametrize("model_gain, worst", [([24.3, 24.0, 23.8], 0.3), ([23.5, 24.0, 24.5], 0.5)])
+def test_gain_error_is_the_largest_difference_either_sign(model_gain, worst):
+    transistors = {"band": curves([24.0, 24.0, 24.0]), "sleep_ua": 0.004, "settle_ns": 300.0}
+    model = {"band": curves(model_gain), "sleep_ua": 0.004, "settle_ns": 296.0}
+    figures = model_bench.compare(transistors, model)
+    assert figures["gain_error_db"] == pytest.approx(worst)
+    assert figures["settle_error_ns"] == pytest.approx(4.0)
+    assert figures["nf_error_db"] == 0.0
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main() == 2
