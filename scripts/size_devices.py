@@ -9,14 +9,13 @@ import re
 import sys
 import time
 
-HERE = pathlib.Path(__file__).resolve().parent
-ROOT = HERE.parent
-for path in (ROOT, HERE):
-    if str(path) not in sys.path:
-        sys.path.insert(0, str(path))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
-from surly import kit  # noqa: E402
-import gmid_sweep as gmid  # noqa: E402
+from surly import gmid, kit, ngspice  # noqa: E402
+from surly.gmid import OP_VALUES, TableError  # noqa: E402
+from surly.ngspice import SimulationError  # noqa: E402
 
 GENERATOR = "scripts/size_devices.py"
 OUT = ROOT / "build" / "sizing"
@@ -35,6 +34,8 @@ M3_FINGERS = 4
 M4_FINGERS = 2
 RLVL_SEGMENT = "sky130_fd_pr__res_high_po w=0.35 l=0.925"
 SEARCH_FINGERS = range(100, 401, 2)
+# a .spiceinit that keeps a home one out and sets no compatibility mode, for the binning check
+NO_COMPATIBILITY = "* no compatibility mode\n"
 
 # source coil loss, as cells/coils.spice draws it
 F0 = 2.44e9
@@ -49,8 +50,6 @@ RISO_SEGMENT = "sky130_fd_pr__res_high_po w=0.35 l=17.5"
 RISO_SEGMENTS = 4
 CLAMPS = {"N2": "g", "N3": "vb", "N4": "vb_mix", "N5": "vcas"}
 PROBE = 0.01
-
-OP_VALUES = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo")
 
 
 # deck pieces
@@ -78,24 +77,16 @@ def instance(name, drain, gate, source, body, width, nf=1):
 
 
 def parse_prints(log, names):
-    """Values of 'print' lines in an ngspice log, raising when one is missing."""
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
-        if match:
-            values[match.group(1).lower()] = match.group(2)
+    """Values of 'print' lines in an ngspice log, raising when one is missing or not a finite number."""
+    printed = {name.lower(): value for name, value in ngspice.printed_values(log).items()}
     result = {}
     for name in names:
-        text = values.get(name.lower())
-        if text is None:
-            raise gmid.SimulationError(f"value {name} missing from the ngspice log")
-        try:
-            number = float(text)
-        except ValueError as error:
-            raise gmid.SimulationError(f"value {name} is {text}") from error
-        if not math.isfinite(number):
-            raise gmid.SimulationError(f"value {name} is {text}")
-        result[name] = number
+        if name.lower() not in printed:
+            shown = [line.strip() for line in log.splitlines() if line.split("=")[0].strip().lower() == name.lower()]
+            if shown:
+                raise SimulationError(f"value {name} is not a finite number: {shown[-1]}")
+            raise SimulationError(f"value {name} missing from the ngspice log")
+        result[name] = printed[name.lower()]
     return result
 
 
@@ -107,20 +98,20 @@ def run_op(folder, title, corner, body, names, hsa=True, commands=()):
         + list(commands)
         + [".endc", ".end", ""]
     )
-    log = gmid.run_ngspice(folder, "op.cir", deck, hsa=hsa)
+    log = ngspice.run(folder, "op.cir", deck, init=ngspice.HSA if hsa else NO_COMPATIBILITY)
 
     # A failed operating point falls back to a transient one without stopping the run.
     if "transient op" in log.lower():
-        raise gmid.SimulationError(f"{folder}: operating point needed the transient fallback")
+        raise SimulationError(f"{folder}: operating point needed the transient fallback")
     return parse_prints(log, names), log
 
 
 def op_names(*devices):
-    return [f"{gmid.inner(device, NFET)}[{value}]" for device in devices for value in OP_VALUES]
+    return [f"{ngspice.inner(device, NFET)}[{value}]" for device in devices for value in OP_VALUES]
 
 
 def device_values(name, log_values):
-    prefix = gmid.inner(name, NFET)
+    prefix = ngspice.inner(name, NFET)
     values = {value: log_values[f"{prefix}[{value}]"] for value in OP_VALUES}
     cgg, cgs, cgd = gmid.gate_capacitances(*(values[key] for key in ("cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo")))
     values.update(cgg_total=float(cgg), cgs_total=float(cgs), cgd_total=float(cgd))
@@ -129,7 +120,7 @@ def device_values(name, log_values):
 
 def on_resistance(voltage, current):
     if not current > 0:
-        raise gmid.SimulationError(f"{current:g} A with {voltage:g} V across: the device conducts the wrong way")
+        raise SimulationError(f"{current:g} A with {voltage:g} V across: the device conducts the wrong way")
     return voltage / current
 
 
@@ -199,7 +190,7 @@ def run_stack(corner, count):
 
     m1 = device_values(devices["M1"], values)
     if abs(m1["id"] - current) > 1e-3 * current:
-        raise gmid.SimulationError(f"stack {corner}: M1 carries {m1['id']:.4g} A but the supply gives {current:.4g} A")
+        raise SimulationError(f"stack {corner}: M1 carries {m1['id']:.4g} A but the supply gives {current:.4g} A")
 
     terminals = {"M1": (vb - src, x - src), "M2": (vcas - x, vdd - x), "M3": (vb, y), "M4": (vcas - y, vb - y)}
     fingers = {"M1": count, "M2": count // 2, "M3": M3_FINGERS, "M4": M4_FINGERS}
@@ -237,7 +228,7 @@ def run_stack(corner, count):
 
 
 def run_stacks(count):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=gmid.MAX_JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=ngspice.MAX_JOBS) as pool:
         futures = {corner: pool.submit(run_stack, corner, count) for corner in kit.corners()}
         return {corner: future.result() for corner, future in futures.items()}
 
@@ -251,9 +242,9 @@ def load_tables():
         meta = table["meta"]
         missing = [key for key in ("w_um", "l_um", "vds_v") if key not in meta]
         if missing:
-            raise gmid.TableError(f"nfet_01v8 {corner} table lacks {', '.join(missing)}")
+            raise TableError(f"nfet_01v8 {corner} table lacks {', '.join(missing)}")
         if float(meta["l_um"]) != LENGTH:
-            raise gmid.TableError(f"nfet_01v8 {corner} table is for L = {meta['l_um']} um")
+            raise TableError(f"nfet_01v8 {corner} table is for L = {meta['l_um']} um")
         tables[corner] = table
     return tables
 
@@ -296,12 +287,12 @@ def switch_corner(corner, stack):
     ]
     for name, node in CLAMPS.items():
         body += [f"v{name} off{name} 0 {off_voltages[node]:.6g}", instance(name, f"off{name}", "0", "0", "0", CLAMP_WIDTH)]
-    names = ["i(vs1)", "i(vriso)", f"{gmid.inner('ON', NFET)}[id]"] + [f"i(v{name})" for name in CLAMPS]
+    names = ["i(vs1)", "i(vriso)", f"{ngspice.inner('ON', NFET)}[id]"] + [f"i(v{name})" for name in CLAMPS]
     values, _ = run_op(RUNS / f"switch_{corner}", f"one-shot switch and clamps {corner}", corner, body, names)
 
     riso = on_resistance(PROBE, -values["i(vriso)"])
     s1 = on_resistance(PROBE, -values["i(vs1)"])
-    clamp = on_resistance(PROBE, values[f"{gmid.inner('ON', NFET)}[id]"])
+    clamp = on_resistance(PROBE, values[f"{ngspice.inner('ON', NFET)}[id]"])
     leakage = {
         name: {"node": node, "v_node_v": off_voltages[node], "leak_a": -values[f"i(v{name})"]}
         for name, node in CLAMPS.items()
@@ -310,14 +301,14 @@ def switch_corner(corner, stack):
 
 
 def run_switches(stacks):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=gmid.MAX_JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=ngspice.MAX_JOBS) as pool:
         futures = {corner: pool.submit(switch_corner, corner, stack) for corner, stack in stacks.items()}
         return {corner: future.result() for corner, future in futures.items()}
 
 
 # binning of multi-finger devices
 
-def binning_check(vgs, count):
+def binning_check(vgs, count, vds):
     """M1 as one multi-finger device against its fingers as separate devices, with and without ngbehavior=hsa."""
     single = diffusion(FINGER, 1)
     names = []
@@ -329,32 +320,32 @@ def binning_check(vgs, count):
     }
     for name, (area, perimeter) in cases.items():
         body += [
-            f"vd{name} d{name} 0 {gmid.VDS:g}",
+            f"vd{name} d{name} 0 {vds:g}",
             f"X{name} d{name} g 0 0 {NFET} L={LENGTH:g} W={FINGER * count:g} nf={count} "
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}",
         ]
-    body.append(f"vdP dP 0 {gmid.VDS:g}")
+    body.append(f"vdP dP 0 {vds:g}")
     for index in range(count):
         body.append(instance(f"P{index}", "dP", "g", "0", "0", FINGER))
 
     for name in ("A", "B", "P0"):
-        prefix = gmid.inner(name, NFET)
+        prefix = ngspice.inner(name, NFET)
         names += [f"{prefix}[{value}]" for value in ("gm", "cgg", "cgso", "cgdo", "cgbo", "capbd", "capbs")]
     names += ["i(vdA)", "i(vdB)", "i(vdP)"]
 
     results = {}
     for hsa in (False, True):
         mode = "hsa" if hsa else "none"
-        show = [f"show {gmid.inner(name, NFET)[1:]} : model" for name in ("A", "B", "P0")]
+        show = [f"show {ngspice.inner(name, NFET)[1:]} : model" for name in ("A", "B", "P0")]
         values, log = run_op(RUNS / f"binning_{mode}", "multi-finger binning", "tt", body, names, hsa=hsa, commands=show)
         rows = [line for line in log.splitlines() if line.strip().startswith("model ")]
         bins = dict(pair for row in rows for pair in re.findall(r"\b(x\w+):(nshort_model\.\d+)", row))
         if sorted(bins) != ["xa", "xb", "xp0"]:
-            raise gmid.SimulationError(f"model bins missing from the binning log: {bins}")
+            raise SimulationError(f"model bins missing from the binning log: {bins}")
 
         devices = {}
         for name, copies, current in (("A", 1, "i(vdA)"), ("B", 1, "i(vdB)"), ("P0", count, "i(vdP)")):
-            prefix = gmid.inner(name, NFET)
+            prefix = ngspice.inner(name, NFET)
             device = {value: values[f"{prefix}[{value}]"] * copies for value in ("gm", "cgg", "cgso", "cgdo", "cgbo", "capbd", "capbs")}
             devices[name] = {
                 "id_a": -values[current],
@@ -364,7 +355,7 @@ def binning_check(vgs, count):
                 "capbs_f": device["capbs"],
             }
         results[mode] = {"devices": devices, "bins": bins}
-    return {"vgs_v": vgs, "vds_v": gmid.VDS, "fingers": count, "modes": results}
+    return {"vgs_v": vgs, "vds_v": vds, "fingers": count, "modes": results}
 
 
 def binning_findings(binning):
@@ -585,14 +576,15 @@ def size_all():
     if drawn != count:
         raise ValueError(f"cells/lna_cascode.spice draws M1 with {drawn} fingers, the stack asks for {count}")
     stacks = run_stacks(count)
+    points = table_points(tables, FINGER * count)
     sizes = {
         "generator": GENERATOR,
         "length_um": LENGTH,
         "search": search,
         "stacks": stacks,
-        "tables": table_points(tables, FINGER * count),
+        "tables": points,
         "switches": run_switches(stacks),
-        "binning": binning_check(stacks["tt"]["vb_v"], count),
+        "binning": binning_check(stacks["tt"]["vb_v"], count, points["vds_v"]),
     }
     sizes["binning"]["findings"] = binning_findings(sizes["binning"])
     return sizes
@@ -602,7 +594,7 @@ def main():
     start = time.monotonic()
     try:
         sizes = size_all()
-    except (gmid.SimulationError, gmid.TableError, ValueError, RuntimeError) as error:
+    except (SimulationError, TableError, ValueError, RuntimeError) as error:
         print(f"size_devices: {error}", file=sys.stderr)
         return 1
 

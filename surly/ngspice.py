@@ -1,17 +1,28 @@
-"""One batch ngspice run in its own folder, with the log checked for the failures that exit 0."""
+"""Batch ngspice runs for the scripts: one run in its own folder, its log checked for the failures that exit 0,
+and the values it printed."""
 
+import math
 import pathlib
 import subprocess
 
+from surly.spice_data import NUMBER
+
 # ngspice can print these and still exit 0
 FAILURE_MARKERS = ("Error", "error:", "could not find a valid modelname", "Timestep too small")
+
+# the default .spiceinit: with ngbehavior=hsa a multi-finger device is binned by its finger width W/nf,
+# as the kit's own spinit asks for
+HSA = "set ngbehavior=hsa\n"
+
+# at most this many ngspice runs at once: runs are limited by count, never by wall-clock time
+MAX_JOBS = 3
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def run(folder, deck_name, text=None, init="set ngbehavior=hsa\n"):
+def run(folder, deck_name, text=None, init=HSA):
     """Run folder/deck_name (written from text when given) and return the log.
 
     init is written as the folder's .spiceinit, which keeps a home one out. With init=None the folder
@@ -47,17 +58,26 @@ def run(folder, deck_name, text=None, init="set ngbehavior=hsa\n"):
 
 
 def printed_values(log):
-    """name = number lines of a log, as floats; a name printed twice keeps its last value."""
+    """name = number lines of a log, as floats; a name printed twice keeps its last value.
+
+    Names are kept as printed (ngspice prints them in lower case). A line whose value is not one finite
+    number (nan, inf, 0.8.1, a complex pair, trailing text) is left out, not read as a number.
+    """
     values = {}
     for line in log.splitlines():
         if line.count("=") != 1:
             continue
         name, _, text = line.partition("=")
         name = name.strip()
-        if not name or " " in name:
+        tokens = text.split()
+        if not name or " " in name or len(tokens) != 1 or not NUMBER.fullmatch(tokens[0]):
             continue
-        try:
-            values[name] = float(text.split()[0])
-        except (ValueError, IndexError):
-            continue
+        value = float(tokens[0])
+        if math.isfinite(value):
+            values[name] = value
     return values
+
+
+def inner(name, model):
+    """ngspice's name for the device of a subcircuit instance X<name> of a model, for @...[param] vectors."""
+    return f"@m.x{name.lower()}.m{model}"
