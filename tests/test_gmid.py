@@ -248,3 +248,25 @@ def test_parse_prints_needs_every_value():
     with pytest.raises(SimulationError):
         sizing.parse_prints("v(x) = 0.8.1\n", ["v(x)"])
 
+
+def test_drawn_fingers_reads_the_cell():
+    assert sizing.drawn_fingers(sizing.CELL, sizing.M1_DEVICE) % 2 == 0
+    with pytest.raises(ValueError):
+        sizing.drawn_fingers(sizing.CELL, "Xnone")
+
+
+def test_sizing_stops_when_cells_differ(monkeypatch, tmp_path, capsys):
+    # no simulation: the tables and the finger search are stood in for, with one count more than cells/ draws
+    drawn = sizing.drawn_fingers(sizing.CELL, sizing.M1_DEVICE)
+    monkeypatch.setattr(sizing, "OUT", tmp_path)
+    monkeypatch.setattr(sizing, "load_tables", lambda: {})
+    monkeypatch.setattr(sizing, "search_m1", lambda: {"m1_fingers": drawn + 2})
+
+    def no_corners(count):
+        raise AssertionError("the corners ran although cells/ differs from the DC run")
+
+    monkeypatch.setattr(sizing, "run_stacks", no_corners)
+    (tmp_path / "sizes.md").write_text("an earlier report\n")
+    assert sizing.main() != 0
+    assert "draws M1 with" in capsys.readouterr().err
+    assert not (tmp_path / "sizes.md").exists()
