@@ -7,8 +7,15 @@ import subprocess
 
 from surly.spice_data import NUMBER
 
-# ngspice can print these and still exit 0
-FAILURE_MARKERS = ("Error", "error:", "could not find a valid modelname", "Timestep too small")
+# ngspice can print these and still exit 0; an R, C or L line with too few fields is dropped with a
+# warning ("... is not a valid resistor instance line, ignored!") and the rest of the circuit simulated
+FAILURE_MARKERS = (
+    "Error",
+    "error:",
+    "could not find a valid modelname",
+    "Timestep too small",
+    "instance line, ignored",
+)
 
 # the default .spiceinit: with ngbehavior=hsa a multi-finger device is binned by its finger width W/nf,
 # as the kit's own spinit asks for
