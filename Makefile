@@ -7,7 +7,7 @@ CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 BENCHES := bias band stability supply wakeup two_tone
 
-.PHONY: all deps sim build sizing noise-params unit test signoff layout layout-picture model readme plots crossings clean
+.PHONY: all deps sim build sizing noise-params unit test signoff layout layout-picture model duty readme plots crossings clean
 
 all: sim
 
@@ -56,9 +56,15 @@ layout-picture: layout
 
 test: deps build unit signoff
 
-# refresh the README's results from the last signoff run, and the committed plots
+# refresh the README's results, the fitted model cards and the plots from the last signoff run
 readme:
 	$(PYTHON) scripts/results_table.py
+	$(PYTHON) scripts/model_cards.py
+	$(PYTHON) scripts/plot_band.py
+
+# outside CI: the model over 100 slots of the link's rhythm, recorded in the datasheet
+duty: deps model
+	$(PYTHON) scripts/duty_cycle.py
 
 plots:
 	$(PYTHON) scripts/noise_params.py

@@ -27,6 +27,12 @@ setplot noise1
 wrdata band_noise.txt onoise_spectrum
 ac lin 201 2.0g 3.0g
 wrdata band_wide.txt v(rf_out) v(rf_in)
+* curves for the datasheet, 2.3 to 2.6 GHz
+ac lin 61 2.3g 2.6g
+wrdata band_curve_ac.txt v(rf_out) v(rf_in) i(vin_sense)
+noise v(rf_out) vrf lin 61 2.3g 2.6g
+setplot noise3
+wrdata band_curve_noise.txt onoise_spectrum
 quit 0
 .endc
 .end

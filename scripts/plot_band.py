@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves from the last signoff run: band figures and the wake-up envelope at every corner."""
+"""Datasheet curves from the last signoff run: band figures and the wake-up envelope at every corner, with the model."""
 
 import argparse
 import math
@@ -18,31 +18,32 @@ from surly.spice_data import read_wrdata  # noqa: E402
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 
 
+def curves_in(folder):
+    """NF, gain and S11 from 2.3 to 2.6 GHz in one band run's folder."""
+    ac = read_wrdata(folder / "band_curve_ac.txt", ["frequency", "v(rf_out)", "v(rf_in)", "i(vin_sense)"])
+    noise = read_wrdata(folder / "band_curve_noise.txt", ["frequency", "onoise_spectrum"])
+    return (
+        ac["frequency"].real / 1e9,
+        measure.noise_figure_db(np.abs(noise["onoise_spectrum"]) ** 2, ac["v(rf_out)"]),
+        20 * np.log10(np.abs(ac["v(rf_out)"] / ac["v(rf_in)"])),
+        measure.s11_db(ac["v(rf_in)"] / ac["i(vin_sense)"]),
+    )
+
+
 def band_curves(runs):
-    curves = {}
-    for corner in CORNERS:
-        folder = runs / "band" / corner
-        ac = read_wrdata(folder / "band_ac.txt", ["frequency", "v(rf_out)", "v(rf_in)", "i(vin_sense)"])
-        noise = read_wrdata(folder / "band_noise.txt", ["frequency", "onoise_spectrum"])
-        frequency = ac["frequency"].real / 1e9
-        curves[corner] = (
-            frequency,
-            measure.noise_figure_db(np.abs(noise["onoise_spectrum"]) ** 2, ac["v(rf_out)"]),
-            20 * np.log10(np.abs(ac["v(rf_out)"] / ac["v(rf_in)"])),
-            measure.s11_db(ac["v(rf_in)"] / ac["i(vin_sense)"]),
-        )
-    return curves
+    return {corner: curves_in(runs / "band" / corner) for corner in CORNERS}
+
+
+def envelope_in(path):
+    run = read_wrdata(path, ["time", "v(rf_out)", "v(rf_in)", "v(en)", "v(vdd_src)"])
+    time = run["time"].real
+    t_enable = measure.crossing_time(time, run["v(en)"].real, 0.5 * run["v(en)"].real.max())
+    times, amplitudes = measure.envelope(time, run["v(rf_out)"].real, post.TONE_HZ, time[0], time[-1])
+    return (times - t_enable) * 1e9, 1e3 * amplitudes
 
 
 def wakeup_curves(runs):
-    curves = {}
-    for corner in CORNERS:
-        run = read_wrdata(runs / "wakeup" / corner / "wakeup_run.txt", ["time", "v(rf_out)", "v(en)"])
-        time = run["time"].real
-        t_enable = measure.crossing_time(time, run["v(en)"].real, 0.5 * run["v(en)"].real.max())
-        times, amplitudes = measure.envelope(time, run["v(rf_out)"].real, post.TONE_HZ, time[0], time[-1])
-        curves[corner] = ((times - t_enable) * 1e9, 1e3 * amplitudes)
-    return curves
+    return {corner: envelope_in(runs / "wakeup" / corner / "wakeup_run.txt") for corner in CORNERS}
 
 
 def main():
@@ -60,11 +61,15 @@ def main():
     band_core = core[core_netlist(runs, "band")]
     wakeup_core = core[core_netlist(runs, "wakeup")]
     band = band_curves(runs)
-    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.0), dpi=100)
+    model = curves_in(runs / "model" / "tt" / "model" / "band")
+    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.2), dpi=100)
     for corner, (frequency, nf, gain, s11) in band.items():
         axes[0].plot(frequency, nf, label=corner)
         axes[1].plot(frequency, gain, label=corner)
         axes[2].plot(frequency, s11, label=corner)
+    for axis, values in zip(axes, model[1:]):
+        axis.plot(model[0], values, color="black", linestyle=":", linewidth=1.2, label="model, tt")
+        axis.axvspan(2.40, 2.48, color="grey", alpha=0.12)
     limits = [(4.0, "NF (dB)"), (15.0, "gain, rf_in to rf_out (dB)"), (-8.0, "S11 (dB)")]
     for axis, (limit, title) in zip(axes, limits):
         axis.axhline(limit, color="red", linewidth=0.8, linestyle="--")
@@ -76,7 +81,7 @@ def main():
     axes[1].set_ylim(12, 26)
     axes[2].set_ylim(-32, -5)
     axes[0].legend(fontsize=7)
-    figure.suptitle(f"SURLY band figures, {band_core}, signoff run at five corners", fontsize=9)
+    figure.suptitle(f"SURLY band figures, {band_core} at five corners and the fitted model at tt, signoff run", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "band.png")
 
@@ -84,6 +89,8 @@ def main():
     figure, axis = plt.subplots(figsize=(6.0, 3.0), dpi=100)
     for corner, (time, amplitude) in wakeup.items():
         axis.plot(time, amplitude, label=corner, linewidth=0.9)
+    time, amplitude = envelope_in(runs / "model" / "tt" / "model" / "wakeup" / "wakeup_run.txt")
+    axis.plot(time, amplitude, color="black", linestyle=":", linewidth=1.2, label="model, tt")
     axis.axvline(1000, color="red", linewidth=0.8, linestyle="--")
     axis.set_xlim(-50, 1300)
     axis.set_xlabel("ns from en rising", fontsize=8)
