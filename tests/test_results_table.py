@@ -95,3 +95,43 @@ def test_missing_columns_fail(tmp_path):
     (tmp_path / "values.csv").write_text("row,value\nnf,1.6\n")
     with pytest.raises(ValueError):
         results_table.read_values(tmp_path / "values.csv")
+
+
+def test_noise_floor_known_answer():
+    # the specification's example: -107.0 dBm for 4.0 dB in a 2 MHz channel
+    assert results_table.noise_floor_dbm(4.0) == pytest.approx(-106.99, abs=0.01)
+    assert results_table.noise_floor_dbm(2.0) == pytest.approx(-108.99, abs=0.01)
+
+
+def test_floor_block_needs_every_corner():
+    values = {"nf": {corner: 2.0 for corner in results_table.CORNERS}}
+    assert "| Noise floor, 2 MHz channel (dBm) | -109.0 |" in results_table.floor_block(values)
+    del values["nf"]["ss_hot"]
+    with pytest.raises(ValueError):
+        results_table.floor_block(values)
+
+
+def write_model_logs(folder, skip=None):
+    for corner in results_table.CORNERS:
+        run = folder / "model" / corner
+        run.mkdir(parents=True)
+        lines = [f"{name} = 1.5" for _, names in results_table.MODEL_FIGURES for name in names if name != skip]
+        (run / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_model_block_reads_every_corner(tmp_path):
+    write_model_logs(tmp_path)
+    block = results_table.model_block(tmp_path)
+    assert "| Power-down current, model / transistors (nA) | 1.5e+03 / 1.5e+03 |" in block
+    assert "| Gain, largest difference over 2.40 to 2.48 GHz (dB) | 1.5 |" in block
+
+
+def test_model_block_missing_figure_fails(tmp_path):
+    write_model_logs(tmp_path, skip="settle_model_ns")
+    with pytest.raises(ValueError):
+        results_table.model_block(tmp_path)
+
+
+def test_replace_block_without_markers_fails():
+    with pytest.raises(ValueError):
+        results_table.replace_block("text\n", results_table.FLOOR_START, results_table.END, "x", "datasheet.md")
