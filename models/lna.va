@@ -5,7 +5,7 @@
 module surly_lna(rf_in, rf_out, en, iref, vdd, vss);
     inout rf_in, rf_out, en, iref, vdd, vss;
     electrical rf_in, rf_out, en, iref, vdd, vss;
-    electrical in_mid, gate, drain, coil_mid, coupled, awake;
+    electrical in_mid, gate, lagged, drain, coil_mid, coupled, awake;
     branch (in_mid, gate) input_coil;
     branch (coil_mid, vdd) drain_coil;
 
@@ -14,8 +14,13 @@ module surly_lna(rf_in, rf_out, en, iref, vdd, vss);
     parameter real l_in = 6e-9 from (0:inf);
     parameter real c_in = 0.7e-12 from (0:inf);
 
-    // drain current per volt across c_in
+    // drain current per volt across c_in, lagging by a first-order all-pass of delay t_gm
     parameter real gm = 0.1 from (0:inf);
+    parameter real t_gm = 0 from [0:inf);
+
+    // drain back to the gate node, through Cgd and the cascode
+    parameter real g_reverse = 0;
+    parameter real c_reverse = 0;
 
     // drain node: core output and tank capacitance and conductance, Ld with its loss
     parameter real g_drain = 2e-3 from [0:inf);
@@ -55,9 +60,14 @@ module surly_lna(rf_in, rf_out, en, iref, vdd, vss);
         V(input_coil) <+ l_in * ddt(I(input_coil));
         I(gate, vss) <+ ddt(c_in * V(gate, vss));
 
-        // transconductance and its noise
-        I(drain, vss) <+ on * gm * V(gate, vss);
+        // all-pass (1 - s t_gm / 2) / (1 + s t_gm / 2) from gate to lagged, then the transconductance and its noise
+        I(lagged, vss) <+ (V(lagged, vss) - V(gate, vss)) / 1e3;
+        I(lagged, vss) <+ ddt(0.5 * t_gm / 1e3 * (V(lagged, vss) + V(gate, vss)));
+        I(drain, vss) <+ on * gm * V(lagged, vss);
         I(drain, vss) <+ white_noise(noise_drain, "drain");
+
+        // reverse transfer
+        I(gate, vss) <+ g_reverse * V(drain, vdd) + ddt(c_reverse * V(drain, vdd));
 
         // tuned drain node
         I(drain, vdd) <+ g_drain * V(drain, vdd) + ddt(c_drain * V(drain, vdd));

@@ -70,11 +70,13 @@ def series_rc(frequency, impedance):
     return _positive("series R", z.real.mean()), 1 / _positive("series 1/C", elastance)
 
 
-def shunt_gc(frequency, admittance):
-    """G and C of a shunt admittance; G may be zero but not negative."""
+def shunt_gc(frequency, admittance, negative_ok=False):
+    """G and C of a shunt admittance; G may be negative only where negative_ok says so."""
     omega = _omega(frequency)
     y = _complex("admittance", admittance, omega.size)
     conductance = float(y.real.mean())
+    if negative_ok:
+        return conductance, _positive("shunt C", np.dot(omega, y.imag) / np.dot(omega, omega))
     if conductance < -1e-9 * np.abs(y).max():
         raise FitError(f"fitted shunt G is {conductance:.4g} S, negative")
     return max(conductance, 0.0), _positive("shunt C", np.dot(omega, y.imag) / np.dot(omega, omega))
@@ -93,6 +95,40 @@ def transconductance(frequency, y11, y21, r_in, l_in, c_in):
     model_zin = r_in + 1j * omega * l_in + 1 / (1j * omega * c_in)
     per_gm = 1 / np.abs(1j * omega * c_in * model_zin)
     return _positive("gm", np.dot(np.abs(y21), per_gm) / np.dot(per_gm, per_gm))
+
+
+def allpass_delay(frequency, y11, y21, c_in):
+    """Delay of the all-pass (1 - s T/2) / (1 + s T/2) that gives the phase of Y21 against the voltage across c_in."""
+    omega = _omega(frequency)
+    ratio = _complex("Y21", y21, omega.size) * 1j * omega * c_in / _complex("Y11", y11, omega.size)
+    phase = np.angle(ratio)
+    if np.any(phase > 1e-6) or np.any(phase < -np.pi * 0.95):
+        raise FitError("the transconductance's phase is outside what one all-pass gives")
+    return max(float(np.mean(2 * np.tan(-phase / 2) / omega)), 0.0)
+
+
+def reverse(frequency, y12, r_in, l_in, c_in):
+    """G and C of the drain-to-gate transfer, from Y12 through the fitted input network; either may be negative."""
+    omega = _omega(frequency)
+    y12 = _complex("Y12", y12, omega.size)
+    # current into rf_in per amp injected at the gate node, with rf_in shorted
+    share = 1 / (1 + 1j * omega * c_in * (r_in + 1j * omega * l_in))
+    basis = np.column_stack([share, 1j * omega * share])
+    scale = np.abs(basis).max(axis=0)
+    stacked = np.vstack([(basis / scale).real, (basis / scale).imag])
+    solution, *_ = np.linalg.lstsq(stacked, np.concatenate([y12.real, y12.imag]), rcond=None)
+    conductance, capacitance = solution / scale
+    return float(conductance), float(capacitance)
+
+
+def reverse_loop(frequency, params):
+    """Drain admittance that the model's own loop adds (drain to gate through the reverse transfer, back through
+    gm), which a measured Y22 already holds and the model's drain shunt must leave out."""
+    omega = _omega(frequency)
+    series = params["r_in"] + 1j * omega * params["l_in"]
+    gate = 1 / (1j * omega * params["c_in"] + 1 / series)
+    allpass = (1 - 0.5j * omega * params["t_gm"]) / (1 + 0.5j * omega * params["t_gm"])
+    return -params["gm"] * allpass * (params["g_reverse"] + 1j * omega * params["c_reverse"]) * gate
 
 
 def two_port(i_port1_drive1, i_port2_drive1, i_port1_drive2, i_port2_drive2):
@@ -127,10 +163,16 @@ def fit(front, load, operating, supply, settle_s, nf_db):
     if load_frequency.shape != frequency.shape or np.any(np.abs(load_frequency - frequency) > 1.0):
         raise FitError("the front and load sweeps are on different frequencies")
 
-    y11, y21, _, y22 = two_port(front["i(vin1)"], front["i(vdrain1)"], front["i(vin2)"], front["i(vdrain2)"])
+    y11, y21, y12, y22 = two_port(front["i(vin1)"], front["i(vdrain1)"], front["i(vin2)"], front["i(vdrain2)"])
     r_in, l_in, c_in = series_rlc(frequency, 1 / _complex("Y11", y11, frequency.size))
     gm = transconductance(frequency, y11, y21, r_in, l_in, c_in)
-    g_core, c_core = shunt_gc(frequency, y22)
+    t_gm = allpass_delay(frequency, y11, y21, c_in)
+    g_reverse, c_reverse = reverse(frequency, y12, r_in, l_in, c_in)
+    front_params = {"r_in": r_in, "l_in": l_in, "c_in": c_in, "gm": gm, "t_gm": t_gm,
+                    "g_reverse": g_reverse, "c_reverse": c_reverse}
+    # the core's own output conductance is what is left of Re Y22 after the loop, and can come out a little negative
+    g_core, c_core = shunt_gc(frequency, _complex("Y22", y22, frequency.size) - reverse_loop(frequency, front_params),
+                              negative_ok=True)
 
     l11, l21, l12, l22 = two_port(load["i(vdrain1)"], load["i(vout1)"], load["i(vdrain2)"], load["i(vout2)"])
     if np.max(np.abs(l12 - l21)) > 1e-3 * np.max(np.abs(l12)):
@@ -142,8 +184,8 @@ def fit(front, load, operating, supply, settle_s, nf_db):
 
     vdd = _positive("vdd", supply["vdd"])
     params = {
-        "r_in": r_in, "l_in": l_in, "c_in": c_in, "gm": gm,
-        "g_drain": g_core + g_tank, "c_drain": c_core + c_tank,
+        **front_params,
+        "g_drain": _positive("drain G", g_core + g_tank), "c_drain": c_core + c_tank,
         "l_drain": l_drain, "r_drain": r_drain,
         "c_couple": c_couple, "r_couple": r_couple,
         "c_out": c_out, "r_bias": 1 / _positive("rf_out shunt G", g_out),

@@ -11,7 +11,8 @@ OMEGA = 2 * np.pi * FREQUENCY
 
 # element values of a synthetic macro, in the units of models/lna.va
 ELEMENTS = {
-    "r_in": 35.0, "l_in": 4.9e-9, "c_in": 0.81e-12, "gm": 0.041,
+    "r_in": 35.0, "l_in": 4.9e-9, "c_in": 0.81e-12, "gm": 0.041, "t_gm": 52e-12,
+    "g_reverse": 9e-5, "c_reverse": -11e-15,
     "g_core": 0.8e-3, "c_core": 0.25e-12,
     "g_tank": 1.9e-3, "c_tank": 1.08e-12,
     "r_couple": 29.0, "c_couple": 1.27e-12,
@@ -25,14 +26,20 @@ SUPPLY = {"vdd": 1.8, "power_mw": 9.0, "sleep_ua": 0.004}
 def synthetic(elements):
     """Port currents that the model's blocks give with 1 V sources, as the decks write them."""
     e = elements
-    y11 = 1 / (e["r_in"] + 1j * OMEGA * e["l_in"] + 1 / (1j * OMEGA * e["c_in"]))
-    y21 = e["gm"] * y11 / (1j * OMEGA * e["c_in"])
-    y22 = e["g_core"] + 1j * OMEGA * e["c_core"]
+    series = e["r_in"] + 1j * OMEGA * e["l_in"]
+    y11 = 1 / (series + 1 / (1j * OMEGA * e["c_in"]))
+    allpass = (1 - 0.5j * OMEGA * e["t_gm"]) / (1 + 0.5j * OMEGA * e["t_gm"])
+    y21 = e["gm"] * allpass * y11 / (1j * OMEGA * e["c_in"])
+    reverse = e["g_reverse"] + 1j * OMEGA * e["c_reverse"]
+    y12 = reverse / (1 + 1j * OMEGA * e["c_in"] * series)
+    # the loop through the reverse transfer and gm, written out here apart from model_fit.reverse_loop
+    gate = -reverse / (1j * OMEGA * e["c_in"] + 1 / series)
+    y22 = e["g_core"] + 1j * OMEGA * e["c_core"] + e["gm"] * allpass * gate
     couple = -1 / (e["r_couple"] + 1 / (1j * OMEGA * e["c_couple"]))
     load11 = e["g_tank"] + 1j * OMEGA * e["c_tank"] - couple
     load22 = e["g_out"] + 1j * OMEGA * e["c_out"] - couple
     coil = 1 / (e["r_drain"] + 1j * OMEGA * e["l_drain"])
-    front = {"frequency": FREQUENCY, "i(vin1)": -y11, "i(vdrain1)": -y21, "i(vin2)": 0 * y11, "i(vdrain2)": -y22}
+    front = {"frequency": FREQUENCY, "i(vin1)": -y11, "i(vdrain1)": -y21, "i(vin2)": -y12, "i(vdrain2)": -y22}
     load = {"frequency": FREQUENCY, "i(vdrain1)": -load11, "i(vout1)": -couple, "i(vdrain2)": -couple,
             "i(vout2)": -load22, "i(vcoil)": -coil}
     return front, load
@@ -46,7 +53,8 @@ def fitted(elements, settle_s=300e-9, nf_db=2.0):
 def expected(elements):
     e = elements
     return {
-        "r_in": e["r_in"], "l_in": e["l_in"], "c_in": e["c_in"], "gm": e["gm"],
+        "r_in": e["r_in"], "l_in": e["l_in"], "c_in": e["c_in"], "gm": e["gm"], "t_gm": e["t_gm"],
+        "g_reverse": e["g_reverse"], "c_reverse": e["c_reverse"],
         "g_drain": e["g_core"] + e["g_tank"], "c_drain": e["c_core"] + e["c_tank"],
         "l_drain": e["l_drain"], "r_drain": e["r_drain"],
         "c_couple": e["c_couple"], "r_couple": e["r_couple"],
