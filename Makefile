@@ -6,8 +6,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 BENCHES := bias band stability supply wakeup two_tone
+# the core as the last signoff run extracted it, the same at every corner
+EXTRACTED_CORE := build/signoff/lna/spec/band/tt/cells.spice
+NOISE_CORNERS := tt ss_hot
 
-.PHONY: all deps sim build sizing noise-params unit test signoff layout layout-picture model duty readme plots crossings clean
+.PHONY: all deps sim build sizing noise-params noise-corners unit test signoff layout layout-picture model duty readme plots crossings clean
 
 all: sim
 
@@ -28,6 +31,15 @@ sizing: deps
 
 noise-params:
 	$(PYTHON) scripts/noise_params.py --plot build/noise_params/noise_circles.png
+
+# outside CI, after a signoff run: the noise parameters on the extracted core at tt and the worst noise corner
+noise-corners: deps
+	@test -f $(EXTRACTED_CORE) || { echo "noise-corners: $(EXTRACTED_CORE) is missing, run make signoff first"; exit 1; }
+	@for corner in $(NOISE_CORNERS); do \
+		echo "== $$corner"; \
+		$(PYTHON) scripts/noise_params.py --corner $$corner --core-netlist $(EXTRACTED_CORE) \
+			--out build/noise_params/$$corner --plot doc/noise_circles_$$corner.png || exit 1; \
+	done
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -85,6 +85,7 @@ The project needs ngspice-45, Magic, the `signoff` command, the sky130A PDK unde
 | `make layout-picture` | Rewrites `doc/lna_core_layout.png` from that GDS (needs a Python with the klayout module, `KLAYOUT_PYTHON`) |
 | `make sizing` | gm/ID tables of nfet_01v8 and pfet_01v8 (`build/gmid/`) and the device sizes (`build/sizing/sizes.md`) |
 | `make noise-params` | Source-pull of the LNA and of its core at 2.44 GHz, fit of Fmin, Rn and the optimum source reflection |
+| `make noise-corners` | The same on the core that the last `make signoff` extracted, at tt and ss_hot, into `build/noise_params/` and the plots `doc/noise_circles_tt.png` and `doc/noise_circles_ss_hot.png` |
 | `make readme` | Rewrites the results table above from the last signoff run |
 | `make plots` | Rewrites the PNG plots in `doc/` from the last signoff run |
 | `make crossings` | Outside CI: each block's bench at the crossings of the ranges and the wake-up and coil cases, written to `doc/crossings.md` |

@@ -1,6 +1,6 @@
 # SURLY datasheet
 
-SURLY is a 2.4 GHz low-noise amplifier for SKY130 with a power-down pin and a defined wake-up. It takes a 50 ohm source at rf_in and drives the gate of the following mixer at rf_out. Figures come from ngspice-45 with the kit's models. Those of the results table, the band, wake-up and linearity come from the last `signoff run signoff/lna.toml`, on the core as Magic extracts it (capacitance only) with the tuned load, the coils and the gate resistance estimate from the schematic. The noise parameters and the operating point come from schematic runs of the scripts named, whose core blocks carry no wiring.
+SURLY is a 2.4 GHz low-noise amplifier for SKY130 with a power-down pin and a defined wake-up. It takes a 50 ohm source at rf_in and drives the gate of the following mixer at rf_out. Figures come from ngspice-45 with the kit's models. Those of the results table, the band, wake-up and linearity come from the last `signoff run signoff/lna.toml`, on the core as Magic extracts it (capacitance only) with the tuned load, the coils and the gate resistance estimate from the schematic. The operating point comes from a schematic run of the script named, whose core blocks carry no wiring, and the noise parameters from the schematic and from the extraction of that sign-off run.
 
 ## Operating conditions
 
@@ -56,19 +56,29 @@ The noise floor for a 2 MHz channel is -174 dBm + NF + 10 log(2 MHz). With the w
 
 ## Noise match
 
-The input was noise-matched with the noise-parameter method. `scripts/noise_params.py` simulates the LNA's schematic at nine source impedances around 50 ohm at 2.44 GHz and tt, and fits Fmin, Rn and the optimum source reflection. The coils were then retuned on the extracted core (Lg 5.75 nH, Ls 1.0 nH), where the gate node carries about 220 fF of wiring that the schematic lacks, so the extracted NF at 50 ohm is 2.02 dB at the band's top edge.
+The input was noise-matched with the noise-parameter method. `scripts/noise_params.py` simulates the LNA at eleven source impedances around 50 ohm at 2.44 GHz and fits Fmin, Rn and the optimum source reflection. It does the same for the core alone, driven at g_in, around the 57.0 + j88.2 ohm that a 50 ohm source presents there through Lg, its loss and the gate resistance. `make noise-params` runs it on the schematic at tt, as CI does. `make noise-corners` runs it on the lna_core that Magic extracted in the last sign-off run, with the coils, Rgate and lna_load from the schematic, at tt and at ss_hot, the corner with the highest NF.
 
-| Figure (tt, 2.44 GHz) | Value |
-|---|---|
-| Fmin | 1.56 dB |
-| NF with a 50 ohm source | 1.70 dB |
-| NF with a 50 ohm source, M1's gate resistance left out | 1.61 dB |
-| Rn | 13.5 ohm |
-| Optimum source reflection | 0.197 + j0.152 (70.2 + j22.7 ohm) |
+| Figure at 2.44 GHz | Schematic, tt | Extracted, tt | Extracted, ss_hot |
+|---|---|---|---|
+| Fmin | 1.60 dB | 1.97 dB | 2.48 dB |
+| NF with a 50 ohm source | 1.71 dB | 1.98 dB | 2.51 dB |
+| NF with a 50 ohm source, M1's gate resistance left out | 1.62 dB | 1.88 dB | 2.40 dB |
+| Rn | 13.3 ohm | 10.9 ohm | 13.6 ohm |
+| Optimum source reflection | 0.228 at 38.0 deg | 0.071 at -104.1 deg | 0.093 at -121.6 deg |
+| Optimum source impedance | 68.4 + j20.3 ohm | 47.9 - j6.6 ohm | 44.8 - j7.2 ohm |
+| Core alone, optimum source impedance at g_in | 41.7 + j108.4 ohm | 24.7 + j81.6 ohm | 23.7 + j81.0 ohm |
 
-For the core alone, driven at g_in, the fit gives an optimum source impedance of 42.8 + j110.9 ohm, against 57.0 + j88.2 ohm that the 50 ohm source presents through Lg, its loss and the gate resistance. The classical relation for the optimum source resistance (Noise in Integrated Circuits, sections on noise in MOS transistors and on noise figure), with gamma 2/3, delta 4/3, c 0.395, M1's simulated gm/gd0 and Cgg + Cgd of 632 fF, gives 31.7 ohm, or 30.6 ohm with the 1.1 ohm gate resistance in series. The real parts agree within 20%. The simulated reactance is about twice the relation's because the kit's MOS model carries no induced gate noise, which leaves the optimum near 1/(omega Cgs).
+The coils were retuned on the extracted core (Lg 5.75 nH, Ls 1.0 nH), where the gate node carries 251 fF of wiring to other nets that the schematic lacks. On the extraction the optimum therefore lies close to 50 ohm, and the NF at 50 ohm is within 0.03 dB of Fmin at both corners. The extracted NF at 50 ohm matches the sign-off band bench at 2.44 GHz (1.98 dB at tt, 2.51 dB at ss_hot). The bench's worst NF over the band, 2.02 dB at tt, is at the band's top edge.
 
-![Constant-noise circles at 2.44 GHz, tt](noise_circles.png)
+![Constant-noise circles at 2.44 GHz, schematic, tt](noise_circles.png)
+
+![Constant-noise circles at 2.44 GHz, extracted core, tt](noise_circles_tt.png)
+
+![Constant-noise circles at 2.44 GHz, extracted core, ss_hot](noise_circles_ss_hot.png)
+
+The classical relation for the optimum source impedance (Noise in Integrated Circuits, sections on noise in MOS transistors and on noise figure) needs M1's small-signal figures. The extraction renames the devices, so the script always takes them from the schematic's M1 at the corner of the run. With gamma 2/3, delta 4/3, c 0.395, M1's simulated gm/gd0 (1.02) and Cgg + Cgd of 632 fF at tt, the relation gives 31.7 + j67.3 ohm. With the 1.1 ohm gate resistance in series the optimum resistance rises to 40.1 ohm, because the resistor's own noise favours a larger source resistance. On extracted runs the script also adds the 251 fF of gate wiring to Cgs, which gives 28.7 + j48.2 ohm with the gate resistance.
+
+The fitted reactance of the core is well above the relation's, 108.4 against 67.3 ohm on the schematic and 81.6 against 48.2 ohm on the extraction. It sits near 1/(omega C) of the gate node instead, which is 103 ohm for the schematic's 632 fF and 74 ohm with the wiring. The relation's reactance is 0.65/(omega C) because induced gate noise, partly correlated with the drain noise, pulls the optimum down. M1 in the kit's MOS model behaves as if it had no such gate noise. A separate source-pull of M1 alone at tt, with its drain at AC ground, put its optimum reactance at 118 ohm, about 5% under 1/(omega Cgg) for its 525 fF. The circuit around M1 moves the optimum much less. In the same separate runs the cascode node lowered it by 4 ohm and Ls by 5 ohm, and Cb in series raised it by 12 ohm. The rest of the schematic core (the bias network, the one-shot and clamp devices on g, and the tuned load in place of an AC ground) took 13 ohm off, and the extraction's gate wiring a further 27 ohm (the schematic core with the extracted capacitances on g added gives 26.1 + j82.3 ohm). Counting Cgd twice for the cascode node's gain, as the relation does, overstates the cascode's effect. The gate resistance lies outside the core and, being real, leaves the optimum reactance alone. These step-by-step runs are not part of the scripts.
 
 ## Power-down and wake-up
 
