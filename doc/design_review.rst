@@ -65,13 +65,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 11
      - The load peaked at 2.65 GHz, above the band, and extraction moves the peak, so the band edge that limits the gain row can change.
      - low
-     - The band bench prints the gain peak from a 2.0 to 3.0 GHz sweep (gain_peak_ghz). On the extraction the peak had moved to 2.41 GHz with the input detuned; with Lg, Ls and Ct set again on the extraction (Ct 23 um) it sits at 2.42 GHz at tt.
-     - band bench, and the table of schematic against extraction in doc/design_notes.md
+     - The band bench prints the gain peak from a 2.0 to 3.0 GHz sweep (gain_peak_ghz). On the extraction the peak had moved to 2.41 GHz with the input detuned; with Lg, Ls and Ct set again on the extraction (Ct 23 um) it sits at 2.42 GHz at tt. The own row gain_peak holds it within 2.30 to 2.60 GHz at every corner, and the planted Ct slip must fail that row.
+     - gain_peak row of the band bench, fault tests/faults/ct_width_slip.patch
    * - 12
      - The fitted optimum source reactance of the core is about twice the classical relation's, and no document said why.
      - low
-     - The datasheet gives both from one run of scripts/noise_params.py and explains the difference (the kit's MOS model carries no induced gate noise).
-     - make noise-params, doc/datasheet.md
+     - The datasheet gives both from one run of scripts/noise_params.py at tt and ss_hot on the extracted core (81.6 against 48.2 ohm at tt, a ratio of 1.7, and 1.6 on the schematic) and explains the difference: the fit sits near 1/(omega C) of the gate node, while the relation's correlated induced gate noise pulls its optimum to 0.65/(omega C), and the kit's MOS model behaves as if it had no induced gate noise.
+     - make noise-params, make noise-corners, doc/datasheet.md
    * - 13
      - Only Iref charges the bias (12 to 14 pC), and with Iref 50 ns after en the pulse could end before the bias has charged at the fast corners. g would then settle through Riso alone.
      - high

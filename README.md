@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit in `cells/` using only nfet_01v8,
                                        |    |                                              |
                                        |   iref o--- vcas (Ccas), gate of M2 and M4        |
                                        |   Rmix --- vb_mix ------------------------- Rmb --+
-                                       |   M1 (CS, 212 x 2 um) -- x -- M2 (cascode)
+                                       |   M1 (CS, 214 x 2 um) -- x -- M2 (cascode)
                                        |   | src     clamps on g, vb, vb_mix, vcas when en is low
                                        +---|----------------------------------------+
                                            Ls (1.0 nH, Q 10) -- vss
@@ -75,7 +75,7 @@ SURLY needs the `signoff` command (read `signoff help`). It is the project's sig
 
 ## Using it
 
-The project needs ngspice-45, Magic, the `signoff` command, the sky130A PDK under `PDK_ROOT`, GNU make and Python 3.11. Both commands below install the Python packages they use (numpy, matplotlib, pytest) first, so on a fresh machine `make` runs the main job and `make test` passes the tests. `.ci/run` also installs make and patch and stops with a message when a tool is missing.
+The project needs ngspice-45, OpenVAF, Magic, netgen, KLayout, the `signoff` command, the sky130A PDK under `PDK_ROOT`, GNU make and Python 3.11. Both commands below install the Python packages they use (numpy, matplotlib, pytest) first, so on a fresh machine `make` runs the main job and `make test` passes the tests. `.ci/run` also installs make and patch and stops with a message when a tool is missing.
 
 | Command | What it does |
 |---|---|
@@ -86,8 +86,10 @@ The project needs ngspice-45, Magic, the `signoff` command, the sky130A PDK unde
 | `make sizing` | gm/ID tables of nfet_01v8 and pfet_01v8 (`build/gmid/`) and the device sizes (`build/sizing/sizes.md`) |
 | `make noise-params` | Source-pull of the LNA and of its core at 2.44 GHz, fit of Fmin, Rn and the optimum source reflection |
 | `make noise-corners` | The same on the core that the last `make signoff` extracted, at tt and ss_hot, into `build/noise_params/` and the plots `doc/noise_circles_tt.png` and `doc/noise_circles_ss_hot.png` |
-| `make readme` | Rewrites the results table above from the last signoff run |
-| `make plots` | Rewrites the PNG plots in `doc/` from the last signoff run |
+| `make model` | Compiles the behavioural model `models/lna.va` with OpenVAF into `build/models/lna.osdi` |
+| `make readme` | Rewrites the results tables here and in the datasheet, the fitted model cards in `models/fitted/` and the band and wake-up plots from the last signoff run |
+| `make plots` | Rewrites the noise circles (schematic) and the band and wake-up plots (last signoff run) in `doc/` |
+| `make duty` | Outside CI: the model over 100 slots of the link's rhythm, recorded in the datasheet |
 | `make crossings` | Outside CI: each block's bench at the crossings of the ranges and the wake-up and coil cases, written to `doc/crossings.md` |
 
 While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0`. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, both sign-off configurations with their planted faults) took 7.3 minutes on 8 cores in a clean clone with HOME unset.
@@ -109,15 +111,20 @@ The core, lna_core, is one cell drawn by `layout/lna_core.tcl` with the kit's de
 
 `signoff/lna_core.toml` signs off the drawn core alone: DRC in Magic and KLayout, LVS against `cells/lna_core.spice`, and the noise figure of the extracted core in the whole amplifier at the five corners. `signoff/lna.toml` runs every bench on the same extraction.
 
+## Behavioural model
+
+`models/lna.va` describes the whole macro for OpenVAF: the input as a series RLC with the transconductance and a reverse transfer, the tuned drain node coupled to rf_out, white drain noise set by the NF, the supply current on and off, and the enable response as an RC. The model bench fits it at every corner from block runs on the extracted core (the Y-parameters of the input stage and of the load, the supply and the wake-up) and holds it to the transistors on gain (model_gain, at most 0.5 dB over the band), NF, S11, power-down current and wake-up time. The datasheet says how to use it in a receiver simulation.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | One subcircuit a block: lna_cascode, lna_bias, lna_oneshot, lna_clamp, lna_load, coils, lna_core and the top, lna |
 | layout | The Magic script that draws lna_core |
-| benches | ngspice decks: bias, band, stability, supply, wakeup, two_tone, the block benches oneshot and clamp, and the bench reference |
-| surly | Python measurements (NF, noise floor, mu, settling, IIP3, noise parameters) and the benches' post-processing |
-| scripts | gm/ID sweep, sizing, noise parameters, crossing runs, plots, the layout picture and the results table |
+| benches | ngspice decks: bias, band, stability, supply, wakeup, two_tone, the block benches oneshot and clamp, the model fit's block decks, the duty-cycled run, and the bench reference |
+| models | The Verilog-A model and the cards fitted at each corner by the last signoff run |
+| surly | Python measurements (NF, noise floor, mu, settling, IIP3, noise parameters), the benches' post-processing, the ngspice runner, and the model's fit and bench |
+| scripts | gm/ID sweep, sizing, noise parameters, crossing runs, the duty-cycled run, plots, the layout picture, the model cards and the results table |
 | signoff | The configurations, the copies of the locked limits and the pending list |
 | tests | pytest tests, own inputs in tests/cases, planted faults in tests/faults |
 | doc | Datasheet, design notes, the review table and plots |

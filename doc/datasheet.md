@@ -1,6 +1,29 @@
 # SURLY datasheet
 
-SURLY is a 2.4 GHz low-noise amplifier for SKY130 with a power-down pin and a defined wake-up. It takes a 50 ohm source at rf_in and drives the gate of the following mixer at rf_out. Figures come from ngspice-45 with the kit's models. Those of the results table, the band, wake-up and linearity come from the last `signoff run signoff/lna.toml`, on the core as Magic extracts it (capacitance only) with the tuned load, the coils and the gate resistance estimate from the schematic. The operating point comes from a schematic run of the script named, whose core blocks carry no wiring, and the noise parameters from the schematic and from the extraction of that sign-off run.
+SURLY is a 2.4 GHz low-noise amplifier hard macro for SKY130. It takes a 50 ohm antenna-side source at rf_in and drives the gate of the following mixer at rf_out, with a noise figure of 2.6 dB or less over 2.40 to 2.48 GHz at every corner. A power-down pin cuts the supply current to a few nA, and the macro is back to within 0.5 dB of its gain 190 to 375 ns after enable, so it suits a receiver that sleeps between packets.
+
+Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the behavioural model. "Extracted" means the drawn lna_core as Magic extracts it (capacitance only), with the tuned load, the three coils and the gate resistance estimate from the schematic in cells/lna.spice. Simulations use ngspice-45 with the kit's models.
+
+## Design
+
+The amplifier is an inductively degenerated cascode. M1 (214 fingers of 2 um at L = 0.15 um) is the input device, with Lg (5.75 nH, Q 15) in series with its gate and Ls (1.0 nH, Q 10) in its source, so that the input is a 50 ohm real impedance in the band. M2, half of M1, is the cascode that isolates the input from the tuned load. The load is Ld (3 nH, Q 10) resonated by Ct, the drain and the mixer gate, with Rq across it to set the gain. Cc and a 29 ohm resistor couple the drain to rf_out, and Rmb biases the mixer gate from vb_mix.
+
+The bias is a wide-swing cascode mirror. The 100 uA reference flows into the iref pin, through Rlvl to vb and through M4 into M3, so M1 carries about 50 times the reference. M4 replicates M2 over M3, so M1's drain follows M3's and the ratio holds over supply. The gate node g is fed from vb through Riso (73 kohm at tt), which keeps the mirror's noise out of the input. The pin sits Iref Rlvl (about 0.37 V) above vb and at least 350 mV under vdd, so the receiver's reference can be a pfet current source on vdd.
+
+When en rises, an RC one-shot closes S1 across Riso, so g charges with vb in tens of nanoseconds in place of a 0.3 us time constant. The pulse starts timing once vb is up, so a reference that arrives late, or a supply that ramps with en already high, still gets a full pulse. When en falls, clamps pull g, vb, vb_mix and vcas to ground, so M1 and M2 carry no current.
+
+The core (cascode, bias, one-shot and clamps) is one drawn cell, because M3 must sit among M1's fingers for the ratio to hold. The coils, the load and the gate resistance stay outside it.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf_in | input | RF input for a 50 ohm source, DC-blocked inside the core and held at ground through 100 kohm |
+| rf_out | output | Loaded mixer-gate node, biased at the mirror gate voltage (0.82 V at tt) through Rmb |
+| en | input | Enable, 1.8 V CMOS, high for active. Low puts the macro in power-down |
+| iref | input | Bias reference, 100 uA sourced into the pin. It must be on within 50 ns of en rising and may be off in power-down |
+| vdd | supply | 1.71 to 1.89 V |
+| vss | ground | Substrate and ground |
 
 ## Operating conditions
 
@@ -13,12 +36,13 @@ SURLY is a 2.4 GHz low-noise amplifier for SKY130 with a power-down pin and a de
 | iref pin voltage (the reference source must drive it) | 1.12 | 1.20 | 1.29 | V |
 | Delay from en rising to iref on | | | 50 | ns |
 | en high level | 0.9 vdd | vdd | | V |
+| Load at rf_out | | mixer gate, nfet 48 / 0.15 um | | |
 
-The iref pin sits 422 mV under vdd at ss_cold and more elsewhere (bias bench, extracted core), so a pfet current source on vdd can drive it. The benches feed it from a pfet_01v8 mirror of L = 1 um on its own supply.
+The iref pin sits 422 mV under vdd at ss_cold and more elsewhere (bias bench, extracted), so a pfet current source on vdd can drive it. The benches feed it from a pfet_01v8 mirror of L = 1 um on its own supply.
 
 ## Results over corners
 
-The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C) and ff_cold (1.89 V, -40 C), with slow transistors on high resistors and capacitors and fast ones on low.
+The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C) and ff_cold (1.89 V, -40 C), with slow transistors on high resistors and capacitors and fast ones on low. The mismatch rows run 20 fixed-seed samples of the band bench at tt and at ss_hot, the corner with the least noise margin.
 
 <!-- results: generated by scripts/results_table.py from the last signoff run -->
 From `signoff run signoff/lna.toml` (signoff 1.6c, verdict OPEN). The netlist column says how each row's runs simulated the core, read from the cells.spice of every run: extracted (the drawn lna_core extracted by Magic, capacitance only) or schematic. lna_load, the coils and Rgate are schematic in every run. Mismatch rows give the worst of 20 fixed-seed samples at tt and ss_hot.
@@ -50,9 +74,16 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict OPEN). The netlist co
 | oneshot_leak | ≤ 0.3 | uA | 1.571e-05 | 3.052e-05 | 1.391e-05 | 6.331e-05 | 1.596e-05 | schematic | met |
 <!-- end of results -->
 
-The noise floor for a 2 MHz channel is -174 dBm + NF + 10 log(2 MHz). With the worst NF of the band at tt (2.02 dB) it is -109.0 dBm, and at ss_hot (2.56 dB) -108.4 dBm. The band bench prints it as floor_2mhz_dbm.
+## Band
 
-![Band figures at the five corners](band.png)
+The curves come from the band bench of the last signoff run, extracted, at the five corners, with the model fitted at tt dotted. The band is shaded. The tank's peak moves from 2.33 GHz at the slow corners to 2.51 GHz at the fast ones with the MIM capacitance, and the gain_peak row holds it within 2.30 to 2.60 GHz.
+
+![NF, gain and S11 from 2.3 to 2.6 GHz at the five corners](band.png)
+
+The noise floor for a 2 MHz channel is -174 dBm + NF + 10 log(2 MHz), with the worst NF of the band at each corner (band bench, extracted). At the specification's 4.0 dB it would be -107.0 dBm.
+
+<!-- floor: generated by scripts/results_table.py from the last signoff run -->
+<!-- end of results -->
 
 ## Noise match
 
@@ -82,15 +113,53 @@ The fitted reactance of the core is well above the relation's, 108.4 against 67.
 
 ## Power-down and wake-up
 
-With en low, the clamps pull g, vb, vb_mix and vcas to ground and M1 and M2 are off. The bench reference is switched off with en and its current is not counted. The macro then draws under 7 nA on the extracted core at every corner.
+With en low, the clamps pull g, vb, vb_mix and vcas to ground and M1 and M2 are off. The bench reference is switched off with en and its current is not counted. The macro then draws under 7 nA at every corner (supply bench, extracted, sleep_current row above).
 
-When en rises, the one-shot shorts Riso so that the gate follows the mirror node directly. The pulse lasts until an RC delay after vb has passed about an nfet threshold, 237 to 373 ns from en over the corners on the extracted core, so a reference that arrives late or a supply ramp with en already high still gets a full pulse. While it is closed the gain is lower, because S1 ties g to vb's 2.3 pF, and the tone steps up to its final level when S1 opens. A full pulse comes again after en was low for 50 ns.
+When en rises, the one-shot shorts Riso so that the gate follows the mirror node directly. The pulse lasts until an RC delay after vb has passed about an nfet threshold, 237 to 373 ns from en over the corners (oneshot bench, extracted). The bias itself is settled well before the pulse ends: at tt the gate node is within 5 mV of its final value 182 ns after en, and the supply current within 5% after 188 ns (a transient of the extracted macro without the tone, run once by hand with the model bench's decks, not part of CI). While S1 is closed, though, it ties the RF gate node g to vb and its 2.3 pF decoupling through S1's on-resistance. That loads the input, and the tone at rf_out stays under its final level by an amount that follows S1's on-resistance: 8.7 dB at ff_cold, 7.4 dB at ff_hot, 5.1 dB at tt, 2.2 dB at ss_hot and 0.3 dB at ss_cold, just before the pulse ends (wakeup bench, extracted). When S1 opens, the tone steps up to its final amplitude within a few RF periods, and the injected charge moves g by less than 0.4 mV (oneshot_injection row). The wake-up time is therefore the pulse length at every corner but ss_cold, where the gain is already within 0.5 dB about 190 ns after en. A full pulse comes again after en was low for 50 ns (oneshot_refire row).
 
-![Wake-up envelope at the five corners](wakeup.png)
+![Wake-up envelope at the five corners, extracted, with the model at tt](wakeup.png)
 
 ## Linearity
 
-IIP3 is +1.0 dBm at tt from two tones of -25 dBm at 2.435 and 2.445 GHz (two_tone bench on the extracted core), well past the -10 dBm stretch row.
+<!-- iip3: generated by scripts/record_iip3.py -->
+<!-- iip3 end -->
+
+## Duty-cycled operation
+
+The link listens in slots: en is high for 200 us every 2 ms, a duty cycle of 10%. Over such a rhythm the average supply current is the enabled current times the duty cycle, plus the wake-up ramps and the power-down current between slots. The record below is too long for the transistors (100 slots, 200 ms), so `make duty` runs it on the model fitted at tt in the last signoff run, with the benches' pfet reference and the mixer-gate load.
+
+<!-- duty: generated by scripts/duty_cycle.py -->
+<!-- duty end -->
+
+## Layout
+
+The core is drawn by layout/lna_core.tcl with the kit's device generators in Magic (`make layout`). M3's fingers sit in the middle of M1's row with dummies at both ends, and M4 sits the same way in M2's row. Every M1 finger is contacted at both ends. The MIM capacitors are arrays of units around the transistors, and the RF nets g and drain are kept short and wide. The cell measures 263.5 by 58.6 um (15,428 um2). It has no DRC error in Magic or KLayout and matches its schematic in netgen (signoff run signoff/lna_core.toml).
+
+![lna_core layout](lna_core_layout.png)
+
+## Behavioural model
+
+models/lna.va is a Verilog-A model of the whole macro for OpenVAF, with the macro's pins. It is a small linear network whose elements are fitted per corner:
+- the input as series R, L and C from rf_in to ground, with the drain current set by the voltage across C through a transconductance that lags by a first-order all-pass, and a reverse transfer from the drain back to the gate node;
+- the drain node as the core's output conductance and capacitance, Ct and Rq, and Ld with its loss, coupled to rf_out through Cc and Rc, with Rmb biasing rf_out from the vb_mix voltage;
+- white drain noise set so that the model's own .noise gives the transistors' NF at 2.44 GHz;
+- the supply current, enabled and in power-down, and the iref pin as a resistor to ground, clamped in power-down;
+- the enable response as an RC on an internal node (ddt only), whose time constant gives the transistors' wake-up time to 0.5 dB.
+
+The model bench (`python3 -m surly.model_bench`, run by signoff at every corner) simulates the extracted macro's band, supply and wakeup benches and two block decks: the Y-parameters of the input stage (Lg, Rgate, lna_core and Ls, with the drain held at vdd) and of lna_load with Ld. It fits the model from those blocks alone, never from the gain curve that it is then compared with, and runs the band, supply and wakeup benches again with the model in the macro's place. The table is from the last signoff run, model against extracted transistors.
+
+<!-- model: generated by scripts/results_table.py from the last signoff run -->
+<!-- end of results -->
+
+To use the model in a receiver simulation, compile it and load it in ngspice, then include a fitted card. The card defines a subcircuit named lna with the macro's pins, so it drops into a testbench in place of the transistor-level macro:
+
+```
+* .spiceinit or a .control block: osdi build/models/lna.osdi   (make model compiles it)
+.include models/fitted/tt.spice
+Xlna rf_in rf_out en iref vdd 0 lna
+```
+
+models/fitted/ holds the cards that the last signoff run fitted at each corner (`make readme` copies them). The model is linear, so it gives gain, match, noise, supply current and the wake-up envelope, but no compression or intermodulation. It also leaves out the input's dependence on a detuned load beyond the fitted reverse transfer, and the step in gain when S1 opens, which it replaces by a smooth RC.
 
 ## Operating point at tt
 

@@ -110,3 +110,23 @@ Fix: every logic gate in lna_oneshot and lna_clamp uses L = 0.35 um. The whole m
 ## IIP3 window
 
 The first two-tone measurement refused the 2.435 and 2.445 GHz tones because 2.435 GHz is not a whole multiple of the 10 MHz spacing. Their common period is 200 ns (5 MHz), which the measurement now finds by itself.
+
+## Model fit: an input inductance below zero
+
+The first fit of the input network solved for L and 1/C in one least-squares step with the columns omega and 1/omega, about 1e20 apart. The solver dropped the small singular value and returned L = -0.25 nH at tt.
+
+Fix: both columns are scaled by the band's mid frequency, so they sit near 1. The fit gives 4.93 nH and 0.81 pF at tt.
+
+## Model S11 without the reverse transfer
+
+With the input fitted with the drain held at vdd, the model's gain stayed within 0.21 dB of the extracted macro at every corner, but its S11 was up to 3.8 dB off (ss_cold). With the cascode, the input still sees the load: Y12 of the input stage is about 0.45 mS against 28 mS for Y11, and Y21 is 94 mS, so the loop through a load of a few mS moves the input admittance by tens of percent, and more where the tank is detuned from the band. The planted Ct slip showed it plainly, with the transistors' S11 at -20.1 dB against the model's -14.1 dB. The transconductance also lags the voltage across the input capacitance by 41 to 46 degrees over 2.3 to 2.6 GHz, close to a 52 ps delay, which sets the loop's phase.
+
+Fix: the model has a reverse transfer from the drain to the gate node (G and C, fitted to Y12 through the input network) and a first-order all-pass of 52 ps before the transconductance. A first try with both added made the gain worse (1.65 dB off at tt), because the measured Y22 already holds the loop through the reverse transfer and gm, which the model then counted twice. The fit now takes the model's own loop out of Y22 before fitting the drain's G and C, and the core's conductance left over may come out a little negative (about -4 uS at ss_hot). The gain error is then 0.03 to 0.10 dB and the S11 error 0.16 to 0.27 dB over the corners, from the same transistor runs.
+
+## Model runs need benches without inner probes
+
+The model bench runs the band, supply and wakeup decks on the transistors and again on the model. The supply deck saved and measured v(xdut.xcore.g), which the model does not have, so ngspice stopped on the model. Those two figures were not used by any row, and the supply deck no longer prints them.
+
+## OpenVAF output is not byte-for-byte repeatable
+
+Two compiles of models/lna.va gave .osdi files that differ, so the model bench cannot check by content that the file loaded through [spice] osdi is the one it compiles. It compiles the source itself, so that a compile error fails the bench, and fails when build/models/lna.osdi is older than models/lna.va.
