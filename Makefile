@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
-BENCHES := bias band stability supply wakeup two_tone
+BENCHES := bias band stability supply wakeup two_tone model
 # the core as the last signoff run extracted it, the same at every corner
 EXTRACTED_CORE := build/signoff/lna/spec/band/tt/cells.spice
 NOISE_CORNERS := tt ss_hot
