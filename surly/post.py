@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from surly import measure
+from surly import measure, twoport
 from surly.spice_data import read_wrdata
 
 BAND_EDGES_HZ = (2.40e9, 2.48e9)
@@ -140,7 +140,18 @@ def two_tone(folder):
     return {"iip3_dbm": worst, "iip3_lower_dbm": lower, "iip3_upper_dbm": upper}
 
 
-BENCHES = {"band": band, "stability": stability, "wakeup": wakeup, "two_tone": two_tone}
+def sparams(folder):
+    frequency, s = twoport.read_run(folder)
+    at_tone = twoport.value_at(frequency, s, TONE_HZ)
+    return {
+        "s11_db": float(twoport.db(at_tone[0, 0])),
+        "s21_db": float(twoport.db(at_tone[1, 0])),
+        "s12_db": float(twoport.db(at_tone[0, 1])),
+        "s22_db": float(twoport.db(at_tone[1, 1])),
+    }
+
+
+BENCHES = {"band": band, "stability": stability, "wakeup": wakeup, "two_tone": two_tone, "sparams": sparams}
 
 
 def main(argv):
