@@ -5,18 +5,18 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
-BENCHES := bias band stability supply wakeup two_tone model
+BENCHES := bias band stability supply wakeup two_tone model sparams
 # the core as the last signoff run extracted it, the same at every corner
 EXTRACTED_CORE := build/signoff/lna/spec/band/tt/cells.spice
 NOISE_CORNERS := tt ss_hot
 
-.PHONY: all deps sim build sizing noise-params noise-corners unit test signoff layout layout-picture model duty readme plots crossings clean
+.PHONY: all deps sim build sizing noise-params noise-corners unit test signoff layout layout-picture model duty readme plots crossings touchstone clean
 
 all: sim
 
 # Python packages the scripts import; pip leaves installed ones alone
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy matplotlib pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy matplotlib pytest scikit-rf
 
 # the LNA at typical, every bench, on the extracted core
 sim: deps layout model
@@ -85,6 +85,10 @@ plots:
 # outside CI: block benches at the crossings of the ranges and the wake-up and coil cases, into doc/crossings.md
 crossings: deps layout model
 	$(PYTHON) scripts/crossings.py
+
+# S-parameters of the macro on the extracted core, a .s2p a corner in build/touchstone/, and doc/s11_smith.png from tt
+touchstone: deps layout model
+	$(PYTHON) scripts/touchstone.py
 
 clean:
 	rm -rf build

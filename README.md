@@ -69,13 +69,19 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict OPEN). The netlist co
 
 The stability row sits a few ppm above 1 below 1 MHz, where both 50 ohm ports see almost lossless reactances (Cb and the bench's DC blocks). From 100 MHz up, mu stays above 1.02. The datasheet in `doc/datasheet.md` has the curves, the noise parameters and the operating points, and `doc/crossings.md` the runs at the crossings of the ranges.
 
+## S-parameters
+
+The sparams bench drives rf_in and rf_out in turn from 50 ohm, with the macro enabled and fed as in the other benches, and senses both ports at the pins. Port 2 takes the place of the mixer gate and reaches rf_out through a DC block, which drops out of the result because the waves are computed at the pins. `make touchstone` writes the result from 1 to 4 GHz in 10 MHz steps, one file a corner. Note that S11 there differs from the band bench's, which loads rf_out with the mixer gate. At 2.44 GHz and tt on the extracted core, the sparams bench gives -16.2 dB and the band bench -14.3 dB. The band bench's value follows from the Touchstone data through S12, S21 and S22 with the mixer gate as the load.
+
+![S11 at tt](doc/s11_smith.png)
+
 ## Sign-off
 
 SURLY needs the `signoff` command (read `signoff help`). It is the project's sign-off tool, and it is not part of this repository. `signoff run signoff/lna_core.toml` checks the drawn core alone (DRC in Magic and KLayout, LVS in netgen, and the noise figure of its extraction), and `signoff run signoff/lna.toml` runs every bench on the extracted core at the five corners of the locked limits file with fixed-seed mismatch and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names every part of the specification that is not built yet.
 
 ## Using it
 
-The project needs ngspice-45, OpenVAF, Magic, netgen, KLayout, the `signoff` command, the sky130A PDK under `PDK_ROOT`, GNU make and Python 3.11. Both commands below install the Python packages they use (numpy, matplotlib, pytest) first, so on a fresh machine `make` runs the main job and `make test` passes the tests. `.ci/run` also installs make and patch and stops with a message when a tool is missing.
+The project needs ngspice-45, OpenVAF, Magic, netgen, KLayout, the `signoff` command, the sky130A PDK under `PDK_ROOT`, GNU make and Python 3.11. Both commands below install the Python packages first, so on a fresh machine `make` runs the main job and `make test` passes the tests. `.ci/run` also installs make and patch and stops with a message when a tool is missing.
 
 | Command | What it does |
 |---|---|
@@ -91,8 +97,13 @@ The project needs ngspice-45, OpenVAF, Magic, netgen, KLayout, the `signoff` com
 | `make plots` | Rewrites the noise circles (schematic) and the band and wake-up plots (last signoff run) in `doc/` |
 | `make duty` | Outside CI: the model over 100 slots of the link's rhythm, recorded in the datasheet |
 | `make crossings` | Outside CI: each block's bench at the crossings of the ranges and the wake-up and coil cases, written to `doc/crossings.md` |
+| `make touchstone` | S-parameters of the macro on the extracted core at every corner, written to `build/touchstone/lna_CORNER.s2p`, and `doc/s11_smith.png` from the tt file |
 
 While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0`. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, both sign-off configurations with their planted faults) took 7.3 minutes on 8 cores in a clean clone with HOME unset.
+
+### Python packages
+
+The scripts and tests use four packages from PyPI, which `make deps` installs with pip. numpy carries every measurement in `surly/`, from the noise figure to the S-parameters and IIP3. matplotlib draws the plots in `doc/`, and pytest runs `tests/`. scikit-rf (imported as skrf) writes and reads the Touchstone files and draws the Smith chart, and only `scripts/touchstone.py` imports it. The conversion from port voltages and currents to S-parameters stays in `surly/twoport.py` beside the other measurements, so the benches' post-processing needs numpy alone.
 
 ## Layout
 
@@ -121,10 +132,10 @@ The core, lna_core, is one cell drawn by `layout/lna_core.tcl` with the kit's de
 |---|---|
 | cells | One subcircuit a block: lna_cascode, lna_bias, lna_oneshot, lna_clamp, lna_load, coils, lna_core and the top, lna |
 | layout | The Magic script that draws lna_core |
-| benches | ngspice decks: bias, band, stability, supply, wakeup, two_tone, the block benches oneshot and clamp, the model fit's block decks, the duty-cycled run, and the bench reference |
+| benches | ngspice decks: bias, band, stability, sparams, supply, wakeup, two_tone, the block benches oneshot and clamp, the model fit's block decks, the duty-cycled run, the bench reference and the enabled feed |
 | models | The Verilog-A model and the cards fitted at each corner by the last signoff run |
-| surly | Python measurements (NF, noise floor, mu, settling, IIP3, noise parameters), the benches' post-processing, the ngspice runner, and the model's fit and bench |
-| scripts | gm/ID sweep, sizing, noise parameters, crossing runs, the duty-cycled run, plots, the layout picture, the model cards and the results table |
+| surly | Python measurements (NF, noise floor, mu, S-parameters, settling, IIP3, noise parameters), the benches' post-processing, the ngspice runner, and the model's fit and bench |
+| scripts | gm/ID sweep, sizing, noise parameters, crossing runs, the duty-cycled run, plots, the layout picture, the model cards, the results table and the Touchstone files |
 | signoff | The configurations, the copies of the locked limits and the pending list |
 | tests | pytest tests, own inputs in tests/cases, planted faults in tests/faults |
 | doc | Datasheet, design notes, the review table and plots |
