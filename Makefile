@@ -10,7 +10,7 @@ BENCHES := bias band stability supply wakeup two_tone model sparams
 EXTRACTED_CORE := build/signoff/lna/spec/band/tt/cells.spice
 NOISE_CORNERS := tt ss_hot
 
-.PHONY: all deps sim build sizing noise-params noise-corners unit test signoff layout layout-picture model duty readme plots crossings touchstone clean
+.PHONY: all deps sim build sizing noise-params noise-corners unit test signoff layout layout-picture model duty readme plots crossings touchstone iip3 clean
 
 all: sim
 
@@ -89,6 +89,12 @@ crossings: deps layout model
 # S-parameters of the macro on the extracted core, a .s2p a corner in build/touchstone/, and doc/s11_smith.png from tt
 touchstone: deps layout model
 	$(PYTHON) scripts/touchstone.py
+
+# the two-tone bench at tt on the extracted core, recorded in the datasheet's Linearity section
+iip3: deps layout model
+	rm -rf build/iip3
+	signoff sim $(CONFIG) two_tone --corner tt --samples 0 --out build/iip3
+	$(PYTHON) scripts/record_iip3.py build/iip3 --date $$(date -u +%F)
 
 clean:
 	rm -rf build

@@ -98,6 +98,7 @@ The project needs ngspice-45, OpenVAF, Magic, netgen, KLayout, the `signoff` com
 | `make duty` | Outside CI: the model over 100 slots of the link's rhythm, recorded in the datasheet |
 | `make crossings` | Outside CI: each block's bench at the crossings of the ranges and the wake-up and coil cases, written to `doc/crossings.md` |
 | `make touchstone` | S-parameters of the macro on the extracted core at every corner, written to `build/touchstone/lna_CORNER.s2p`, and `doc/s11_smith.png` from the tt file |
+| `make iip3` | The two_tone bench at tt on the extracted core, with its IIP3 written into the Linearity section of `doc/datasheet.md` |
 
 While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0`. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, both sign-off configurations with their planted faults) took 7.3 minutes on 8 cores in a clean clone with HOME unset.
 
@@ -135,7 +136,7 @@ The core, lna_core, is one cell drawn by `layout/lna_core.tcl` with the kit's de
 | benches | ngspice decks: bias, band, stability, sparams, supply, wakeup, two_tone, the block benches oneshot and clamp, the model fit's block decks, the duty-cycled run, the bench reference and the enabled feed |
 | models | The Verilog-A model and the cards fitted at each corner by the last signoff run |
 | surly | Python measurements (NF, noise floor, mu, S-parameters, settling, IIP3, noise parameters), the benches' post-processing, the ngspice runner, and the model's fit and bench |
-| scripts | gm/ID sweep, sizing, noise parameters, crossing runs, the duty-cycled run, plots, the layout picture, the model cards, the results table and the Touchstone files |
+| scripts | gm/ID sweep, sizing, noise parameters, crossing runs, the duty-cycled run, plots, the layout picture, the model cards, the results table, the Touchstone files and the IIP3 record |
 | signoff | The configurations, the copies of the locked limits and the pending list |
 | tests | pytest tests, own inputs in tests/cases, planted faults in tests/faults |
 | doc | Datasheet, design notes, the review table and plots |
