@@ -130,6 +130,20 @@ IIP3 is +1.0 dBm at tt on the extracted core, the worse of the two sides below. 
 | Upper | 2.455 GHz | +1.06 |
 <!-- iip3 end -->
 
+## S-parameters
+
+`make touchstone` writes the macro's two-port S-parameters from 1 to 4 GHz at every corner into build/touchstone/, with 50 ohm at rf_in and at rf_out in place of the mixer gate (sparams bench, extracted, run on 2026-12-24). With 50 ohm at rf_out the gain is much lower than into the mixer gate, and the input match changes through S12, so use these files for system work with a 50 ohm load and the band figures above for the macro as it is used.
+
+| Corner | S11 (dB) | S21 (dB) | S12 (dB) | S22 (dB) |
+|---|---|---|---|---|
+| tt | -16.23 | 9.21 | -37.32 | -4.45 |
+| ss_hot | -15.58 | 8.25 | -38.87 | -3.42 |
+| ss_cold | -16.71 | 9.16 | -38.48 | -3.54 |
+| ff_hot | -15.84 | 9.27 | -36.17 | -6.01 |
+| ff_cold | -16.38 | 10.13 | -36.01 | -6.19 |
+
+![S11 at tt, 1 to 4 GHz](s11_smith.png)
+
 ## Duty-cycled operation
 
 The link listens in slots: en is high for 200 us every 2 ms, a duty cycle of 10%. Over such a rhythm the average supply current is the enabled current times the duty cycle, plus the wake-up ramps and the power-down current between slots. The record below is too long for the transistors (100 slots, 200 ms), so `make duty` runs it on the model fitted at tt in the last signoff run, with the benches' pfet reference and the mixer-gate load.
