@@ -134,7 +134,7 @@ IIP3 is +1.0 dBm at tt on the extracted core, the worse of the two sides below. 
 
 `make touchstone` writes the macro's two-port S-parameters from 1 to 4 GHz at every corner into build/touchstone/, with 50 ohm at rf_in and at rf_out in place of the mixer gate (sparams bench, extracted, run on 2026-12-24). With 50 ohm at rf_out the gain is much lower than into the mixer gate, and the input match changes through S12, so use these files for system work with a 50 ohm load and the band figures above for the macro as it is used.
 
-| Corner | S11 (dB) | S21 (dB) | S12 (dB) | S22 (dB) |
+| Corner, 2.44 GHz | S11 (dB) | S21 (dB) | S12 (dB) | S22 (dB) |
 |---|---|---|---|---|
 | tt | -16.23 | 9.21 | -37.32 | -4.45 |
 | ss_hot | -15.58 | 8.25 | -38.87 | -3.42 |
