@@ -95,7 +95,7 @@ def main():
     axis.set_xlim(-50, 1300)
     axis.set_xlabel("ns from en rising", fontsize=8)
     axis.set_ylabel("rf_out amplitude (mV)", fontsize=8)
-    axis.set_title(f"Wake-up with a -40 dBm 2.44 GHz tone, {wakeup_core}, signoff run", fontsize=9)
+    axis.set_title(f"Wake-up with a -40 dBm 2.44 GHz tone, {wakeup_core} and the model at tt, signoff run", fontsize=9)
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)

@@ -99,7 +99,7 @@ Metal5 over M1's row lowered the gate straps' resistance but added enough capaci
 
 ## Per-finger extraction
 
-Magic extracts each finger of M1 and M2 as a device of its own (350 nfets in all), where the plan expected one device each. The wakeup bench at tt takes about 190 s on the extraction against 18 s on the schematic. The whole CI run, including both configurations and the planted faults, takes about 8.5 minutes on 8 cores.
+Magic extracts each finger of M1 and M2 as a device of its own (350 nfets in all), where the plan expected one device each. The wakeup bench at tt takes about 190 s on the extraction against 18 s on the schematic. The whole CI run, including both configurations, the model bench and the planted faults, took 7.5 minutes on 8 cores in its last run.
 
 ## Leaky gates in power-down
 
