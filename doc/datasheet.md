@@ -181,7 +181,7 @@ models/lna.va is a Verilog-A model of the whole macro for OpenVAF, with the macr
 - the drain node as the core's output conductance and capacitance, Ct and Rq, and Ld with its loss, coupled to rf_out through Cc and Rc, with Rmb biasing rf_out from the vb_mix voltage;
 - white drain noise set so that the model's own .noise gives the transistors' NF at 2.44 GHz;
 - the supply current, enabled and in power-down, and the iref pin as a resistor to ground, clamped in power-down;
-- the enable response as an RC on an internal node (ddt only), whose time constant gives the transistors' wake-up time to 0.5 dB.
+- the enable response as an RC on an internal node (ddt only). Its time constant comes from the transistors' wake-up time to 0.5 dB and is scaled once by a wake-up run of the model, because the reverse loop makes the gain grow faster than the RC state.
 
 The model bench (`python3 -m surly.model_bench`, run by signoff at every corner) simulates the extracted macro's band, supply and wakeup benches and two block decks: the Y-parameters of the input stage (Lg, Rgate, lna_core and Ls, with the drain held at vdd) and of lna_load with Ld. It fits the model from those blocks alone, never from the gain curve that it is then compared with, and runs the band, supply and wakeup benches again with the model in the macro's place. The table is from the last signoff run, model against extracted transistors.
 
