@@ -21,7 +21,7 @@ Xccas2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 Xccas3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 Xccas4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
-* Riso 71 kohm at tt (61 to 80 kohm), far above the 250 ohm that g sees, so its noise share is small
+* Riso 73.5 kohm at tt (63 to 84 kohm), far above the 250 ohm that g sees, so its noise share is small
 Xriso1 vb riso_1 vss sky130_fd_pr__res_high_po w=0.35 l=17.5
 Xriso2 riso_1 riso_2 vss sky130_fd_pr__res_high_po w=0.35 l=17.5
 Xriso3 riso_2 riso_3 vss sky130_fd_pr__res_high_po w=0.35 l=17.5

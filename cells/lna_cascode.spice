@@ -13,7 +13,7 @@ Xrpin3 rpin_2 rpin_3 vss sky130_fd_pr__res_high_po w=0.35 l=26.75
 Xrpin4 rpin_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=26.75
 
 * M1: 214 fingers of 2 um, gate contacted at both ends, drawn as two halves either side of M3
-* 5.0 mA at tt from the DC run of the stack, gm/ID 12.8, gm 64 mS, fT 19.6 GHz
+* 5.0 mA at tt from the DC run of the stack, gm/ID 12.9, gm 64 mS, fT 19.5 GHz
 Xm1 x g src vss sky130_fd_pr__nfet_01v8 L=0.15 W=428 nf=214 ad=70.62 as=71.12 pd=498.62 ps=503.12
 
 * M2: half of M1's fingers, gm/ID 11, fT 33 GHz, so x adds little noise
