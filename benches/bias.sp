@@ -4,7 +4,7 @@ SURLY bias: operating point with the bench reference, pin headroom and saturatio
 .options sparse num_threads=1
 
 Rs rf_in 0 50
-Xdut rf_in rf_out en iref vdd 0 lna
+Xdut rf_in rf_out en gain_lo iref vdd 0 lna
 
 * one finger of M1 and of M3, driven at their devices' terminal voltages after the first operating point
 Vm1_gate m1_gate 0 0

@@ -2,6 +2,7 @@ SURLY one-shot bench, gate bias fast charge at wake-up
 .include $ROOT/cells/lna.spice
 .include $ROOT/benches/reference.spice
 .options num_threads=1
+.param gain_lo=0
 .csparam half = {vdd/2}
 .param iref_delay=0
 
@@ -12,6 +13,10 @@ Rsupply vdd_src vdd 0.1
 Ven en_source 0 PWL(0 0 100n 0 102n {vdd} 700n {vdd} 702n 0 750n 0 752n {vdd})
 Ren en_source en 1k
 
+* gain step from a gate on the same supply
+Vgain_lo gain_lo_src 0 {gain_lo*vdd}
+Rgain_lo gain_lo_src gain_lo 1k
+
 * bench reference, on with enable or iref_delay after it
 Vref_supply vdd_ref 0 {vdd}
 Iref_set iref_set 0 PWL(0 0 {100n+iref_delay} 0 {102n+iref_delay} {iref_set} 700n {iref_set} 702n 0 {750n+iref_delay} 0 {752n+iref_delay} {iref_set})
@@ -19,7 +24,7 @@ Xref iref iref_set en vdd_ref iref_source
 
 * no RF: the source's 50 ohm on the input, the mixer gate on the output
 Rs rf_in 0 50
-Xdut rf_in rf_out en iref vdd 0 lna
+Xdut rf_in rf_out en gain_lo iref vdd 0 lna
 Xmixer mixer_drain rf_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=24 ad=6.96 as=7.25 pd=60 ps=62
 Vmixer mixer_drain 0 0.9
 

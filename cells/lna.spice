@@ -6,7 +6,7 @@
 * coil tolerances, 1 at nominal: inductance and Q scale factors for crossing runs
 .param coil_l=1 coil_q=1
 
-.subckt lna rf_in rf_out en iref vdd vss
+.subckt lna rf_in rf_out en gain_lo iref vdd vss
 
 * gate coil, Q 15
 Xlg rf_in lg_out coil l={5.75n*coil_l} q={15*coil_q}
@@ -22,5 +22,5 @@ Xls src vss coil l={1n*coil_l} q={10*coil_q}
 * drain coil, Q 10
 Xld vdd drain coil l={3n*coil_l} q={10*coil_q}
 
-Xload drain rf_out vb_mix vdd vss lna_load
+Xload drain rf_out vb_mix en gain_lo vdd vss lna_load
 .ends lna

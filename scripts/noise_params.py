@@ -48,7 +48,7 @@ Xref iref iref_set en vdd_ref iref_source
 LNA_BENCH = REFERENCE + """
 Vsupply vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
-Xdut source rf_out en iref vdd 0 lna
+Xdut source rf_out en 0 iref vdd 0 lna
 Xmixer mixer_drain rf_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=24 ad=6.96 as=7.25 pd=60 ps=62
 Vmixer mixer_drain 0 0.9
 """
@@ -61,7 +61,7 @@ Rdc source 0 100k noisy=0
 Xcore source src drain iref vb_mix en vdd 0 lna_core
 Xls src 0 coil l={ls} q=10
 Xld vdd drain coil l={ld} q=10
-Xload drain rf_out vb_mix vdd 0 lna_load
+Xload drain rf_out vb_mix en 0 vdd 0 lna_load
 Xmixer mixer_drain rf_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=24 ad=6.96 as=7.25 pd=60 ps=62
 Vmixer mixer_drain 0 0.9
 """
@@ -211,7 +211,7 @@ def device_figures(out, corner):
     folder = out / "device"
     deck = ["* M1 operating point", kit.header(corner), cells_text(schematic_core()),
             REFERENCE.format(), "Vsupply vdd 0 {vdd}\nVen en 0 {vdd}\nRs rf_in 0 50",
-            "Xdut rf_in rf_out en iref vdd 0 lna",
+            "Xdut rf_in rf_out en 0 iref vdd 0 lna",
             "Xmixer md rf_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=24 ad=6.96 as=7.25 pd=60 ps=62\nVmd md 0 0.9",
             ".options num_threads=1", ".control", "op",
             f"print @{M1}[gm] @{M1}[gds] @{M1}[cgg] @{M1}[cgd] @{M1}[id]",
