@@ -1,16 +1,24 @@
 # SURLY 2.4 GHz LNA
 
 PYTHON ?= python3
+
+# Magic crashes (segmentation fault) when HOME is unset, so every tool started here gets one
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p $(HOME))
+endif
+
 # a Python with the klayout module, for the layout picture
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 BENCHES := bias band stability supply wakeup two_tone model sparams
+SIM_RUNS := $(addprefix sim-,$(BENCHES))
 # the core as the last signoff run extracted it, the same at every corner
 EXTRACTED_CORE := build/signoff/lna/spec/band/tt/cells.spice
 NOISE_CORNERS := tt ss_hot
 
-.PHONY: all deps sim build sizing noise-params noise-corners unit test signoff layout layout-picture model duty readme plots crossings touchstone iip3 clean
+.PHONY: all deps sim $(SIM_RUNS) build sizing noise-params noise-corners unit test signoff layout layout-picture model duty readme plots crossings touchstone iip3 clean
 
 all: sim
 
@@ -18,9 +26,12 @@ all: sim
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy matplotlib pytest scikit-rf
 
-# the LNA at typical, every bench, on the extracted core
+# the LNA at typical, every bench side by side on the extracted cells, each in its own folder
 sim: deps layout model
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+	@$(MAKE) --no-print-directory -j $(words $(BENCHES)) -O $(SIM_RUNS)
+
+$(SIM_RUNS): sim-%:
+	@signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/sim/$*
 
 # gm/ID tables, first-cut sizes and the noise parameters, from the kit's models
 build: sizing noise-params

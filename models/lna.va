@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module surly_lna(rf_in, rf_out, en, iref, vdd, vss);
-    inout rf_in, rf_out, en, iref, vdd, vss;
-    electrical rf_in, rf_out, en, iref, vdd, vss;
+module surly_lna(rf_in, rf_out, en, gain_lo, iref, vdd, vss);
+    inout rf_in, rf_out, en, gain_lo, iref, vdd, vss;
+    electrical rf_in, rf_out, en, gain_lo, iref, vdd, vss;
     electrical in_mid, gate, lagged, drain, coil_mid, coupled, awake;
     branch (in_mid, gate) input_coil;
     branch (coil_mid, vdd) drain_coil;
@@ -28,6 +28,10 @@ module surly_lna(rf_in, rf_out, en, iref, vdd, vss);
     parameter real l_drain = 3e-9 from (0:inf);
     parameter real r_drain = 4.6 from (0:inf);
 
+    // low-gain shunt across the tank: switch, Rlo and the blocking capacitor as one G and C
+    parameter real g_low = 0.025 from [0:inf);
+    parameter real c_low = 0.6e-12 from [0:inf);
+
     // coupling to the mixer gate, and the rf_out shunt with its bias from vb_mix
     parameter real c_couple = 2e-12 from (0:inf);
     parameter real r_couple = 30 from (0:inf);
@@ -35,8 +39,9 @@ module surly_lna(rf_in, rf_out, en, iref, vdd, vss);
     parameter real r_bias = 4.5e3 from (0:inf);
     parameter real v_bias = 0.8 from [0:inf);
 
-    // output noise current at the drain, A^2/Hz, set from the transistors' NF
+    // output noise current at the drain in each mode, A^2/Hz, set from the transistors' NF
     parameter real noise_drain = 1e-22 from [0:inf);
+    parameter real noise_low = 3e-22 from [0:inf);
 
     // supply, reference pin and enable
     parameter real i_active = 5e-3 from [0:inf);
@@ -46,7 +51,7 @@ module surly_lna(rf_in, rf_out, en, iref, vdd, vss);
     parameter real tau_wake = 100e-9 from (0:inf);
     parameter real en_width = 0.03 from (0:inf);
 
-    real target, on;
+    real target, on, low;
 
     analog begin
         // enable: a logistic threshold at half the supply, then an RC on the node awake
@@ -54,6 +59,9 @@ module surly_lna(rf_in, rf_out, en, iref, vdd, vss);
         I(awake, vss) <+ (V(awake, vss) - target) / 1e3;
         I(awake, vss) <+ ddt(tau_wake / 1e3 * V(awake, vss));
         on = V(awake, vss);
+
+        // gain mode: the switch follows en and gain_lo within nanoseconds, not the bias's RC
+        low = target / (1 + exp(-(V(gain_lo, vss) - 0.5 * V(vdd, vss)) / en_width));
 
         // input network
         I(rf_in, in_mid) <+ V(rf_in, in_mid) / r_in;
@@ -64,13 +72,14 @@ module surly_lna(rf_in, rf_out, en, iref, vdd, vss);
         I(lagged, vss) <+ (V(lagged, vss) - V(gate, vss)) / 1e3;
         I(lagged, vss) <+ ddt(0.5 * t_gm / 1e3 * (V(lagged, vss) + V(gate, vss)));
         I(drain, vss) <+ on * gm * V(lagged, vss);
-        I(drain, vss) <+ white_noise(noise_drain, "drain");
+        I(drain, vss) <+ white_noise(on * ((1 - low) * noise_drain + low * noise_low), "drain");
 
         // reverse transfer
         I(gate, vss) <+ g_reverse * V(drain, vdd) + ddt(c_reverse * V(drain, vdd));
 
-        // tuned drain node
+        // tuned drain node, and the low-gain shunt across it
         I(drain, vdd) <+ g_drain * V(drain, vdd) + ddt(c_drain * V(drain, vdd));
+        I(drain, vdd) <+ low * g_low * V(drain, vdd) + ddt(low * c_low * V(drain, vdd));
         I(drain, coil_mid) <+ V(drain, coil_mid) / r_drain;
         V(drain_coil) <+ l_drain * ddt(I(drain_coil));
 
@@ -83,5 +92,6 @@ module surly_lna(rf_in, rf_out, en, iref, vdd, vss);
         I(vdd, vss) <+ i_sleep + on * i_active;
         I(iref, vss) <+ V(iref, vss) * (on / r_iref + (1 - on) * g_clamp);
         I(en, vss) <+ 1e-12 * V(en, vss);
+        I(gain_lo, vss) <+ 1e-12 * V(gain_lo, vss);
     end
 endmodule

@@ -130,3 +130,9 @@ The model bench runs the band, supply and wakeup decks on the transistors and ag
 ## OpenVAF output is not byte-for-byte repeatable
 
 Two compiles of models/lna.va gave .osdi files that differ, so the model bench cannot check by content that the file loaded through [spice] osdi is the one it compiles. It compiles the source itself, so that a compile error fails the bench, and fails when build/models/lna.osdi is older than models/lna.va.
+
+## Switch driver leaked in power-down
+
+The first cut of lna_load drove the low-gain switch's gate from an inverter of minimum length (pfet 4 um, nfet 2 um, L 0.15 um), so that the 160 um switch would turn on in about 1 ns. In power-down its pfet sits off with its source at vdd, and at ff_hot it leaked 155 nA, which raised the macro's power-down current from 6.4 to 162 nA (supply bench, extracted core with the schematic load). The row was still met, but the clamps, switches and logic together have a budget of 0.3 uA.
+
+Fix: the driver is L 0.35 um like the rest of the enable logic (pfet 2 um, nfet 1 um). The switch gate then charges in a few nanoseconds, far inside the 100 ns that a mode change may take, and the power-down current is back at 6.4 nA at ff_hot with gain_lo high or low.
