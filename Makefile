@@ -12,7 +12,8 @@ endif
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
-BENCHES := bias band stability supply wakeup two_tone model sparams
+LOAD_CONFIG := signoff/lna_load.toml
+BENCHES := bias band stability supply wakeup two_tone model sparams gain_step compression mode_change
 SIM_RUNS := $(addprefix sim-,$(BENCHES))
 # the core as the last signoff run extracted it, the same at every corner
 EXTRACTED_CORE := build/signoff/lna/spec/band/tt/cells.spice
@@ -57,15 +58,19 @@ unit:
 
 signoff: layout model
 	signoff run $(CORE_CONFIG)
+	signoff run $(LOAD_CONFIG)
 	signoff run $(CONFIG)
 
-# the drawn core, from the kit's device generators in Magic; Magic exits 0 even when the script stops early
+# the drawn core and tuned load, from the kit's device generators in Magic; Magic exits 0 even when a script stops early
 layout:
 	mkdir -p build/gds
-	rm -f build/gds/lna_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl \
-		</dev/null >build/gds/lna_core.log 2>&1
-	@test -s build/gds/lna_core.gds || { grep -i error build/gds/lna_core.log; echo "layout: no GDS, see build/gds/lna_core.log"; exit 1; }
+	@for cell in lna_core lna_load; do \
+		echo "magic layout/$$cell.tcl"; \
+		rm -f build/gds/$$cell.gds; \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl \
+			</dev/null >build/gds/$$cell.log 2>&1 || { echo "layout: Magic failed on $$cell, see build/gds/$$cell.log"; exit 1; }; \
+		test -s build/gds/$$cell.gds || { grep -i error build/gds/$$cell.log; echo "layout: no GDS for $$cell, see build/gds/$$cell.log"; exit 1; }; \
+	done
 
 # the behavioural model, loaded by every signoff simulation through [spice] osdi
 model: build/models/lna.osdi
@@ -75,7 +80,8 @@ build/models/lna.osdi: models/lna.va
 	openvaf models/lna.va -o $@
 
 layout-picture: layout
-	$(KLAYOUT_PYTHON) scripts/layout_picture.py
+	$(KLAYOUT_PYTHON) scripts/layout_picture.py lna_core
+	$(KLAYOUT_PYTHON) scripts/layout_picture.py lna_load
 
 test: deps build unit signoff
 

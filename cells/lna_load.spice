@@ -2,16 +2,16 @@
 .subckt lna_load drain rf_out vb_mix en gain_lo vdd vss
 
 * tank trim, resonates Ld with the drain, the off switch and the mixer gate
-Xct drain vdd sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7
+Xct drain vdd sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
 * Rq across the tank sets the gain, about 525 ohm
 Xrq drain vdd vss sky130_fd_pr__res_high_po w=2.85 l=3.35
 
 * coupling to the mixer gate, large against its 80 fF
 Xcc drain coupled sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* Rc, about 34 ohm, damps the output where Cc and Ct leave it almost lossless (mu near 1 at 10 GHz)
-Xrc1 coupled rf_out vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-Xrc2 coupled rf_out vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-Xrc3 coupled rf_out vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* Rc, about 32 ohm, damps the output where Cc and Ct leave it almost lossless (mu near 1 at 10 GHz)
+Xrc1 coupled rf_out vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+Xrc2 coupled rf_out vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+Xrc3 coupled rf_out vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 * Rmb biases the mixer gate from vb_mix; 4.5 kohm also holds mu above 1.02 at 100 MHz
 Xrmb vb_mix rf_out vss sky130_fd_pr__res_high_po w=0.35 l=3.5
 

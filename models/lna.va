@@ -68,7 +68,8 @@ module surly_lna(rf_in, rf_out, en, gain_lo, iref, vdd, vss);
         V(input_coil) <+ l_in * ddt(I(input_coil));
         I(gate, vss) <+ ddt(c_in * V(gate, vss));
 
-        // all-pass (1 - s t_gm / 2) / (1 + s t_gm / 2) from gate to lagged, then the transconductance and its noise
+        // all-pass (1 - s t_gm / 2) / (1 + s t_gm / 2) from gate to lagged, then the transconductance and its noise;
+        // both follow the enable state, so a sleeping model is quiet
         I(lagged, vss) <+ (V(lagged, vss) - V(gate, vss)) / 1e3;
         I(lagged, vss) <+ ddt(0.5 * t_gm / 1e3 * (V(lagged, vss) + V(gate, vss)));
         I(drain, vss) <+ on * gm * V(lagged, vss);

@@ -145,8 +145,10 @@ def gate_wiring(core_text):
 
 
 def cells_text(core, gate_resistance=True):
-    text = [(ROOT / "cells" / "lna_load.spice").read_text(), (ROOT / "cells" / "coils.spice").read_text(),
-            (ROOT / "benches" / "reference.spice").read_text(), core]
+    # a sign-off run's cells.spice may bring the extracted lna_load with the core
+    defines_load = any(line.split()[:2] == [".subckt", "lna_load"] for line in core.splitlines())
+    text = [] if defines_load else [(ROOT / "cells" / "lna_load.spice").read_text()]
+    text += [(ROOT / "cells" / "coils.spice").read_text(), (ROOT / "benches" / "reference.spice").read_text(), core]
     lines = without_includes((ROOT / "cells" / "lna.spice").read_text()).splitlines()
     if not gate_resistance:
         lines = [("Rgate lg_out g_in 1e-6" if line.startswith("Rgate ") else line) for line in lines]

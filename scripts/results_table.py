@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from surly.ngspice import printed_values  # noqa: E402
-from surly.runs import core_netlist  # noqa: E402
+from surly.runs import netlist_label  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "lna"
 CONFIGS = [ROOT / "signoff" / "lna.limits.toml", ROOT / "signoff" / "lna.toml"]
@@ -31,6 +31,9 @@ MODEL_FIGURES = [
     ("S11, worst over the band, model / transistors (dB)", ["s11_model_db", "s11_transistors_db"]),
     ("Power-down current, model / transistors (nA)", ["sleep_model_ua", "sleep_transistors_ua"]),
     ("Wake-up to 0.5 dB, model / transistors (ns)", ["settle_model_ns", "settle_transistors_ns"]),
+    ("Low gain: gain, largest difference over the band (dB)", ["gain_error_lo_db"]),
+    ("Low gain: NF at 2.44 GHz, model / transistors (dB)", ["nf_model_lo_db", "nf_transistors_lo_db"]),
+    ("Low gain: S11, worst over the band, model / transistors (dB)", ["s11_model_lo_db", "s11_transistors_lo_db"]),
 ]
 
 
@@ -97,9 +100,11 @@ def render(report, rows, values, pending, netlists):
     status = statuses(report)
     out = [
         f"From `signoff run signoff/lna.toml` (signoff {report['version']}, verdict {report['verdict']}). "
-        "The netlist column says how each row's runs simulated the core, read from the cells.spice of every run: "
-        "extracted (the drawn lna_core extracted by Magic, capacitance only) or schematic. lna_load, the coils and Rgate "
-        "are schematic in every run. Mismatch rows give the worst of 20 fixed-seed samples at tt and ss_hot.",
+        "The netlist column says how each row's runs simulated the two drawn cells, read from the cells.spice of every run: "
+        "extracted (lna_core and lna_load as Magic extracts them, capacitance only), schematic, or each cell's own. "
+        "The coils, Rgate and the drain wire between the cells are schematic in every run. Rows at gain_lo = 1 run in the "
+        "low-gain mode, every other row in the high-gain mode with the switch present and off. "
+        "Mismatch rows give the worst of 20 fixed-seed samples at tt and ss_hot.",
         "",
         "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist | Status |",
         "|---|---|---|" + "---|" * len(CORNERS) + "---|---|",
@@ -181,7 +186,7 @@ def main():
         if report.get("name") != "lna":
             raise ValueError("report.json is not of the lna configuration")
         rows = spec_rows()
-        netlists = {bench: core_netlist(RUN / "spec", bench) for bench in {row["figure"].split(".")[0] for row in rows}}
+        netlists = {bench: netlist_label(RUN / "spec", bench) for bench in {row["figure"].split(".")[0] for row in rows}}
         block = render(report, rows, read_values(RUN / "spec" / "values.csv"), pending_rows(), netlists)
         values = read_values(RUN / "spec" / "values.csv")
         for target in TARGETS:

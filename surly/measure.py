@@ -291,6 +291,71 @@ def settle_time(times, amplitudes, final_amplitude, t_start, tolerance_db=0.5):
     return float(times[last] + fraction * (times[last + 1] - times[last]) - t_start)
 
 
+def settle_after_edge(t, v, frequency, t_edge, t_stop, final_amplitude, tolerance_db=0.5):
+    """Time from t_edge until the tone at frequency stays within +-tolerance_db of final_amplitude."""
+    times, amplitudes = envelope(t, v, frequency, t_edge, t_stop)
+    return settle_time(times, amplitudes, final_amplitude, t_edge, tolerance_db)
+
+
+def peak_difference(t, v_high, v_low, t_start, t_stop):
+    """Largest |v_high - v_low| over the window, the window's ends interpolated."""
+    t, v_high = _waveform(t, v_high)
+    _, v_low = _waveform(t, v_low)
+    t_start, t_stop = _window(t, t_start, t_stop)
+    inside = (t > t_start) & (t < t_stop)
+    ends = np.interp([t_start, t_stop], t, v_high) - np.interp([t_start, t_stop], t, v_low)
+    return float(np.max(np.abs(np.concatenate([ends, v_high[inside] - v_low[inside]]))))
+
+
+def average(t, v, t_start, t_stop):
+    """Time average of v over the window, by the trapezoidal rule on the simulator's own points."""
+    t, v = _waveform(t, v)
+    t_start, t_stop = _window(t, t_start, t_stop)
+    inside = (t > t_start) & (t < t_stop)
+    grid = np.concatenate([[t_start], t[inside], [t_stop]])
+    values = np.interp(grid, t, v)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (t_stop - t_start))
+
+
+# level sweeps
+
+def first_reach(levels, values, limit):
+    """Lowest level at which values rise to limit, interpolated linearly between the two levels around it.
+
+    levels must increase. A limit already reached at the first level, or never reached, is not
+    bracketed by the sweep and raises, because the answer would be an extrapolation.
+    """
+    levels = _series("levels", levels, minimum=2)
+    values = _series("values", values, minimum=2)
+    _same_shape(levels=levels, values=values)
+    limit = _scalar("limit", limit)
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("levels are not increasing")
+    if values[0] >= limit:
+        raise ValueError(f"{values[0]:.4g} at the first level {levels[0]:.4g} already reaches {limit:.4g}")
+    above = np.flatnonzero(values >= limit)
+    if above.size == 0:
+        raise ValueError(f"{limit:.4g} is not reached up to the last level {levels[-1]:.4g} (largest {values.max():.4g})")
+    index = int(above[0])
+    fraction = (limit - values[index - 1]) / (values[index] - values[index - 1])
+    return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
+
+
+def compression_point(levels_dbm, gains_db, compression_db=1.0):
+    """Input level at which the gain has fallen compression_db under its value at the lowest level.
+
+    The share of voltage gain lost is interpolated against input power, in which a cubic
+    nonlinearity is linear, so that levels a few dB apart still give the point within 0.05 dB.
+    """
+    levels = _series("levels_dbm", levels_dbm, minimum=2)
+    gains = _series("gains_db", gains_db, minimum=2)
+    _same_shape(levels_dbm=levels, gains_db=gains)
+    compression_db = _scalar("compression_db", compression_db, positive=True)
+    loss = 1 - 10 ** ((gains - gains[0]) / 20)
+    power_mw = first_reach(10 ** (levels / 10), loss, 1 - 10 ** (-compression_db / 20))
+    return 10 * math.log10(power_mw)
+
+
 def iip3_dbm(t, vout, f1, f2, p_in_dbm, t_start, t_stop):
     """Input IP3 from two tones of p_in_dbm available power each.
 

@@ -1,4 +1,4 @@
-"""Parameters of models/lna.va from block Y-parameters, supply figures and the wake-up time."""
+"""Parameters of models/lna.va from block Y-parameters in both gain modes, supply figures and the wake-up time."""
 
 import math
 
@@ -14,9 +14,13 @@ NOISE_HZ = 2.44e9
 SETTLE_FRACTION = 10 ** (-0.5 / 20)
 # the model's reference pin in power-down: the clamp on vcas, not fitted
 CLAMP_SIEMENS = 1e-3
+# the low-gain mode may change lna_load's output side by this share of it (coupling in an extraction), no more
+OUTPUT_SHARE = 1e-2
 
+LNA_PORTS = "rf_in rf_out en gain_lo iref vdd vss"
 FRONT_VECTORS = ["frequency", "i(vin1)", "i(vdrain1)", "i(vin2)", "i(vdrain2)"]
-LOAD_VECTORS = ["frequency", "i(vdrain1)", "i(vout1)", "i(vdrain2)", "i(vout2)", "i(vcoil)"]
+LOAD_VECTORS = ["frequency", "i(vdrain1)", "i(vout1)", "i(vdrain2)", "i(vout2)",
+                "i(vdrain_low1)", "i(vout_low1)", "i(vdrain_low2)", "i(vout_low2)", "i(vcoil)"]
 
 
 class FitError(ValueError):
@@ -136,6 +140,17 @@ def two_port(i_port1_drive1, i_port2_drive1, i_port1_drive2, i_port2_drive2):
     return -np.asarray(i_port1_drive1), -np.asarray(i_port2_drive1), -np.asarray(i_port1_drive2), -np.asarray(i_port2_drive2)
 
 
+def load_two_port(load, suffix, size, mode):
+    """lna_load's Y11, Y21, Y12, Y22 in one gain mode, from its copies with sources vdrain{suffix}1, vout{suffix}1
+    and vdrain{suffix}2, vout{suffix}2, checked reciprocal."""
+    currents = [load[f"i(v{port}{suffix}{copy})"] for copy in (1, 2) for port in ("drain", "out")]
+    names = [f"lna_load's {mode} Y{pair}" for pair in ("11", "21", "12", "22")]
+    y11, y21, y12, y22 = (_complex(name, values, size) for name, values in zip(names, two_port(*currents)))
+    if np.max(np.abs(y12 - y21)) > 1e-3 * np.max(np.abs(y12)):
+        raise FitError(f"lna_load's {mode} Y12 and Y21 differ: it is not a passive reciprocal network")
+    return y11, y21, y12, y22
+
+
 def drain_noise(nf_db, params, frequency=NOISE_HZ, source_ohms=SOURCE_OHMS):
     """Drain noise current density that gives the model nf_db from a source of source_ohms at frequency."""
     if not math.isfinite(nf_db) or nf_db <= 0:
@@ -152,12 +167,17 @@ def wake_tau(settle_s):
     return settle_s / math.log(1 / (1 - SETTLE_FRACTION))
 
 
-def fit(front, load, operating, supply, settle_s, nf_db):
+def fit(front, load, operating, supply, settle_s, nf_db, nf_low_db):
     """Every parameter of models/lna.va.
 
     front and load map the vector names of FRONT_VECTORS and LOAD_VECTORS to arrays. operating holds the
-    front run's iref_pin_v and vb_mix_v, supply the supply bench's vdd, power_mw and sleep_ua.
+    front run's iref_pin_v and vb_mix_v, supply the supply bench's vdd, power_mw and sleep_ua. nf_db and
+    nf_low_db are the transistors' NF at NOISE_HZ in the high-gain and the low-gain mode.
     """
+    for name, data, vectors in (("front", front, FRONT_VECTORS), ("load", load, LOAD_VECTORS)):
+        missing = [vector for vector in vectors if vector not in data]
+        if missing:
+            raise FitError(f"the {name} run has no {', '.join(missing)}")
     frequency = np.asarray(front["frequency"]).real
     load_frequency = np.asarray(load["frequency"]).real
     if load_frequency.shape != frequency.shape or np.any(np.abs(load_frequency - frequency) > 1.0):
@@ -174,12 +194,17 @@ def fit(front, load, operating, supply, settle_s, nf_db):
     g_core, c_core = shunt_gc(frequency, _complex("Y22", y22, frequency.size) - reverse_loop(frequency, front_params),
                               negative_ok=True)
 
-    l11, l21, l12, l22 = two_port(load["i(vdrain1)"], load["i(vout1)"], load["i(vdrain2)"], load["i(vout2)"])
-    if np.max(np.abs(l12 - l21)) > 1e-3 * np.max(np.abs(l12)):
-        raise FitError("lna_load's Y12 and Y21 differ: it is not a passive reciprocal network")
-    r_couple, c_couple = series_rc(frequency, -1 / _complex("Y12", l12, frequency.size))
+    l11, l21, l12, l22 = load_two_port(load, "", frequency.size, "high-gain")
+    r_couple, c_couple = series_rc(frequency, -1 / l12)
     g_tank, c_tank = shunt_gc(frequency, l11 + l12)
     g_out, c_out = shunt_gc(frequency, l22 + l12)
+
+    # the low-gain mode adds a shunt at the drain and leaves the coupling and rf_out as they are
+    low11, _, low12, low22 = load_two_port(load, "_low", frequency.size, "low-gain")
+    for name, low, high in (("Y12", low12, l12), ("Y22", low22, l22)):
+        if np.max(np.abs(low - high)) > OUTPUT_SHARE * np.max(np.abs(high)):
+            raise FitError(f"the low-gain mode changes lna_load's {name}, which the model holds the same in both modes")
+    g_low, c_low = shunt_gc(frequency, (low11 + low12) - (l11 + l12))
     r_drain, l_drain = series_rl(frequency, 1 / -_complex("coil current", load["i(vcoil)"], frequency.size))
 
     vdd = _positive("vdd", supply["vdd"])
@@ -187,6 +212,7 @@ def fit(front, load, operating, supply, settle_s, nf_db):
         **front_params,
         "g_drain": _positive("drain G", g_core + g_tank), "c_drain": c_core + c_tank,
         "l_drain": l_drain, "r_drain": r_drain,
+        "g_low": _positive("low-gain shunt G", g_low), "c_low": c_low,
         "c_couple": c_couple, "r_couple": r_couple,
         "c_out": c_out, "r_bias": 1 / _positive("rf_out shunt G", g_out),
         "v_bias": _positive("vb_mix", operating["vb_mix_v"]),
@@ -197,6 +223,9 @@ def fit(front, load, operating, supply, settle_s, nf_db):
         "tau_wake": wake_tau(settle_s),
     }
     params["noise_drain"] = drain_noise(nf_db, params)
+    params["noise_low"] = drain_noise(nf_low_db, params)
+    if params["noise_low"] <= params["noise_drain"]:
+        raise FitError(f"the low-gain NF ({nf_low_db} dB) is not above the high-gain NF ({nf_db} dB)")
     return params
 
 
@@ -208,9 +237,18 @@ def read_load(path):
     return read_wrdata(path, LOAD_VECTORS)
 
 
+def wrapper_ports(card_text):
+    """Ports of the lna subcircuit in a model card, or None when it has none."""
+    for line in card_text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "lna"]:
+            return " ".join(words[2:])
+    return None
+
+
 def model_card(params, name="surly_lna_fit"):
     """The .model card and the lna subcircuit that wraps it, so benches run the model in the macro's place."""
     lines = [f".model {name} surly_lna"]
     lines += [f"+ {key}={value:.8g}" for key, value in params.items()]
-    lines += [".subckt lna rf_in rf_out en iref vdd vss", f"Nlna rf_in rf_out en iref vdd vss {name}", ".ends lna"]
+    lines += [f".subckt lna {LNA_PORTS}", f"Nlna {LNA_PORTS} {name}", ".ends lna"]
     return "\n".join(lines) + "\n"

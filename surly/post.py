@@ -64,6 +64,31 @@ def band(folder):
     }
 
 
+def gain_step(folder):
+    names = ["frequency", "v(rf_out)", "v(rf_in)"]
+    high = read_wrdata(folder / "gain_step_high.txt", names)
+    low = read_wrdata(folder / "gain_step_low.txt", names)
+    frequency = high["frequency"].real
+    _band_grid(frequency)
+    if low["frequency"].shape != frequency.shape or np.any(np.abs(low["frequency"] - frequency) > 1.0):
+        raise ValueError("the two modes are swept on different frequencies")
+
+    gain_high = 20 * np.log10(np.abs(high["v(rf_out)"] / high["v(rf_in)"]))
+    gain_low = 20 * np.log10(np.abs(low["v(rf_out)"] / low["v(rf_in)"]))
+    step = gain_high - gain_low
+    step_min, min_where = measure.worst_min(step, frequency)
+    step_max, max_where = measure.worst_max(step, frequency)
+    return {
+        "gain_step_min_db": step_min,
+        "gain_step_min_ghz": min_where / 1e9,
+        "gain_step_max_db": step_max,
+        "gain_step_max_ghz": max_where / 1e9,
+        "gain_high_min_db": float(gain_high.min()),
+        "gain_low_min_db": float(gain_low.min()),
+        "gain_low_max_db": float(gain_low.max()),
+    }
+
+
 def stability(folder):
     names = ["frequency", "v(p1)", "i(vsense1)", "v(p2)"]
     forward = read_wrdata(folder / "stability_port1.txt", names)
@@ -140,6 +165,147 @@ def two_tone(folder):
     return {"iip3_dbm": worst, "iip3_lower_dbm": lower, "iip3_upper_dbm": upper}
 
 
+# Levels of the compression deck's two sweeps, in dBm available from 50 ohm; the deck must run each.
+COMPRESSION_LEVELS_DBM = {"high": (-30, -20, -16, -14, -12, -10, -8, -6), "low": (-30, -16, -12, -10, -8, -6, -3)}
+COMPRESSION_RUN_S = 20e-9
+# the figures come from the last 24 periods, about 10 ns; each half must agree within SETTLED_DB
+COMPRESSION_PERIODS = 24
+SETTLED_DB = 0.05
+COMPRESSION_NAMES = ["time", "v(emf)", "v(rf_in)", "v(rf_out)", "v(xdut.xcore.g)", "v(xdut.xcore.x)", "v(xdut.src)",
+                     "v(xdut.drain)", "v(iref)", "v(xdut.xload.sw_node)", "v(xdut.xload.sw_gate)", "i(vsupply)"]
+# drain and the node it is held against; the switch's source is vss, the bench's ground
+STRESSES = {
+    "m1_vds": ("v(xdut.xcore.x)", "v(xdut.src)"),
+    "m1_vdg": ("v(xdut.xcore.x)", "v(xdut.xcore.g)"),
+    "m2_vds": ("v(xdut.drain)", "v(xdut.xcore.x)"),
+    "m2_vdg": ("v(xdut.drain)", "v(iref)"),
+    "switch_vds": ("v(xdut.xload.sw_node)", None),
+    "switch_vdg": ("v(xdut.xload.sw_node)", "v(xdut.xload.sw_gate)"),
+}
+STRESS_LIMIT_V = 1.98
+LOGIC_THRESHOLD_V = 0.9
+MODE_SHORT = {"high": "hi", "low": "lo"}
+
+
+def _emf_amplitude(level_dbm):
+    return math.sqrt(8 * Z0 * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def _switch_on(time, gate, start, stop):
+    return measure.average(time, gate, start, stop) > LOGIC_THRESHOLD_V
+
+
+def compression_level(path, level_dbm, switch_on):
+    """Tone amplitudes, stress peaks and the switch's node and gate means over the last window of one level's run.
+
+    The switch's mean current is not printed: a sense source would have to sit inside lna_load, and an
+    extraction renumbers the device whose current ngspice could report. sw_node's mean shows rectification
+    instead, as a trend only, because the divider with Cblk (about 26 kohm and 5 pF) is far slower than a run.
+    """
+    run = read_wrdata(path, COMPRESSION_NAMES)
+    time = run["time"].real
+    if abs(time[-1] - COMPRESSION_RUN_S) > 1e-12:
+        raise ValueError(f"{path.name}: the run ends at {time[-1]:.4g} s, not {COMPRESSION_RUN_S:.4g} s")
+    if -run["i(vsupply)"][0] < 1e-3:
+        raise ValueError(f"{path.name}: the operating point draws {-run['i(vsupply)'][0]:.3g} A, the core is off")
+    window = (time[-1] - COMPRESSION_PERIODS / TONE_HZ, time[-1])
+    if _switch_on(time, run["v(xdut.xload.sw_gate)"], *window) != switch_on:
+        raise ValueError(f"{path.name}: the switch is {'off' if switch_on else 'on'} in the {'low' if switch_on else 'high'}-gain mode")
+
+    emf = measure.tone_amplitude(time, run["v(emf)"], TONE_HZ, *window)
+    expected = _emf_amplitude(level_dbm)
+    if abs(20 * math.log10(emf / expected)) > 0.05:
+        raise ValueError(f"{path.name}: the source is {emf:.4g} V, not the {expected:.4g} V of {level_dbm} dBm")
+    middle = time[-1] - 0.5 * COMPRESSION_PERIODS / TONE_HZ
+    halves = [measure.tone_amplitude(time, run["v(rf_out)"], TONE_HZ, *part) for part in ((window[0], middle), (middle, window[1]))]
+    if abs(20 * math.log10(halves[1] / halves[0])) > SETTLED_DB:
+        raise ValueError(f"{path.name}: rf_out's tone moves from {halves[0]:.4g} to {halves[1]:.4g} V within the last window")
+    level = {
+        "emf": emf,
+        "rf_in": measure.tone_amplitude(time, run["v(rf_in)"], TONE_HZ, *window),
+        "rf_out": measure.tone_amplitude(time, run["v(rf_out)"], TONE_HZ, *window),
+        "sw_node_mean": measure.average(time, run["v(xdut.xload.sw_node)"], *window),
+        "sw_gate_mean": measure.average(time, run["v(xdut.xload.sw_gate)"], *window),
+    }
+    for name, (drain, other) in STRESSES.items():
+        reference = np.zeros_like(time) if other is None else run[other]
+        level[name] = measure.peak_difference(time, run[drain], reference, *window)
+    return level
+
+
+def max_input(levels_dbm, peaks, limit=STRESS_LIMIT_V):
+    """Lowest input level at which any stress peak reaches limit, and that stress's name."""
+    crossings = {}
+    for name, values in peaks.items():
+        values = np.asarray(values, dtype=float)
+        if values[0] >= limit:
+            raise ValueError(f"{name} is {values[0]:.3f} V already at {levels_dbm[0]} dBm, over {limit} V")
+        if values.max() >= limit:
+            crossings[name] = measure.first_reach(levels_dbm, values, limit)
+    if not crossings:
+        raise ValueError(f"no peak reaches {limit} V up to {levels_dbm[-1]} dBm")
+    name = min(crossings, key=crossings.get)
+    return crossings[name], name
+
+
+def compression(folder):
+    figures = {}
+    for mode, levels_dbm in COMPRESSION_LEVELS_DBM.items():
+        if -10 not in levels_dbm:
+            raise ValueError(f"the {mode}-gain sweep has no -10 dBm level")
+        short = MODE_SHORT[mode]
+        runs = [compression_level(folder / f"compression_{mode}_{level}.txt", level, mode == "low") for level in levels_dbm]
+        at_10 = runs[levels_dbm.index(-10)]
+        gains = np.array([20 * math.log10(run["rf_out"] / run["emf"]) for run in runs])
+
+        figures[f"p1db_{short}_dbm"] = measure.compression_point(levels_dbm, gains, 1.0)
+        figures[f"tone_gain_{short}_db"] = 20 * math.log10(runs[0]["rf_out"] / runs[0]["rf_in"])
+        figures[f"compression_{short}_10dbm_db"] = float(gains[0] - gains[levels_dbm.index(-10)])
+        figures[f"rf_out_{short}_10dbm_v"] = at_10["rf_out"]
+        figures[f"sw_node_mean_{short}_{-levels_dbm[0]}dbm_v"] = runs[0]["sw_node_mean"]
+        figures[f"sw_node_mean_{short}_10dbm_v"] = at_10["sw_node_mean"]
+        figures[f"sw_gate_mean_{short}_10dbm_v"] = at_10["sw_gate_mean"]
+        for name in STRESSES:
+            figures[f"{name}_{short}_10dbm_v"] = at_10[name]
+
+        if mode == "high":
+            peaks = {name: [run[name] for run in runs] for name in STRESSES}
+            level, _ = max_input(levels_dbm, peaks)
+            figures["max_input_hi_dbm"] = level
+            for name, values in peaks.items():
+                figures[f"{name}_hi_max_input_v"] = float(np.interp(level, levels_dbm, values))
+    return figures
+
+
+def mode_change(folder):
+    names = ["time", "v(rf_out)", "v(gain_lo)", "v(xdut.xload.sw_gate)"]
+    run = read_wrdata(folder / "mode_change_run.txt", names)
+    time = run["time"].real
+    gain_lo = run["v(gain_lo)"].real
+    level = 0.5 * gain_lo.max()
+    rises = measure.crossing_times(time, gain_lo, level, edge="rise")
+    falls = measure.crossing_times(time, gain_lo, level, edge="fall")
+    if rises.size != 1 or falls.size != 1 or not falls[0] > rises[0]:
+        raise ValueError(f"gain_lo should rise once and then fall once, it rises {rises.size} and falls {falls.size} times")
+    t_down, t_up = float(rises[0]), float(falls[0])
+
+    final = {}
+    for mode, switch_on in ((0, False), (1, True)):
+        data = read_wrdata(folder / f"mode_change_final_{mode}.txt", names)
+        final_time = data["time"].real
+        window = (final_time[-1] - 30e-9, final_time[-1])
+        if _switch_on(final_time, data["v(xdut.xload.sw_gate)"].real, *window) != switch_on:
+            raise ValueError(f"the final run with gain_lo = {mode} has the switch {'off' if switch_on else 'on'}")
+        final[mode] = measure.tone_amplitude(final_time, data["v(rf_out)"].real, TONE_HZ, *window)
+
+    rf_out = run["v(rf_out)"].real
+    return {
+        "mode_down_ns": measure.settle_after_edge(time, rf_out, TONE_HZ, t_down, t_up, final[1]) * 1e9,
+        "mode_up_ns": measure.settle_after_edge(time, rf_out, TONE_HZ, t_up, time[-1], final[0]) * 1e9,
+        "tone_step_db": 20 * math.log10(final[0] / final[1]),
+    }
+
+
 def sparams(folder):
     frequency, s = twoport.read_run(folder)
     at_tone = twoport.value_at(frequency, s, TONE_HZ)
@@ -151,7 +317,8 @@ def sparams(folder):
     }
 
 
-BENCHES = {"band": band, "stability": stability, "wakeup": wakeup, "two_tone": two_tone, "sparams": sparams}
+BENCHES = {"band": band, "stability": stability, "wakeup": wakeup, "two_tone": two_tone, "sparams": sparams,
+           "gain_step": gain_step, "compression": compression, "mode_change": mode_change}
 
 
 def main(argv):

@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 
 import duty_cycle  # noqa: E402
+from surly import model_fit  # noqa: E402
 
 VALUES = {"average_ua": 499.6, "active_ma": 4.996, "sleep_ua": 0.00325, "rhythm": (200e-6, 2e-3, 100)}
 
@@ -32,3 +33,16 @@ def test_record_replaces_only_the_marked_block():
 def test_record_without_markers_fails():
     with pytest.raises(ValueError):
         duty_cycle.record("no markers\n", VALUES, "tt", "model.spice")
+
+
+def test_card_with_the_gain_lo_pin_is_taken():
+    duty_cycle.check_card(model_fit.model_card({"gm": 0.04, "g_low": 0.025}))
+
+
+@pytest.mark.parametrize("card", [
+    ".model m surly_lna\n.subckt lna rf_in rf_out en iref vdd vss\nNlna rf_in rf_out en iref vdd vss m\n.ends lna\n",
+    ".model m surly_lna\n+ gm=0.04\n",
+])
+def test_card_without_the_gain_lo_pin_fails(card):
+    with pytest.raises(ValueError):
+        duty_cycle.check_card(card)

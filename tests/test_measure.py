@@ -411,6 +411,203 @@ def test_envelope_rejects_single_period():
         measure.envelope(t, np.sin(2 * np.pi * RF * t), RF, 1e-9, 1e-9 + 1.5 / RF)
 
 
+# settling after an edge
+
+EDGE = 60e-9
+
+
+def stepped_tone(t, before, after, tau, edge=EDGE):
+    """Tone whose amplitude moves from before to after as 1 - exp(-(t - edge)/tau) from edge on."""
+    share = np.where(t > edge, 1 - np.exp(-(t - edge) / tau), 0.0)
+    return 0.9 + (before + (after - before) * share) * np.sin(2 * np.pi * RF * t + 0.3)
+
+
+def settled_in(before, after, tau, tolerance_db=0.5):
+    """Exact time for an exponential from before to stay within tolerance_db of after."""
+    ratio = 10 ** ((tolerance_db if before > after else -tolerance_db) / 20)
+    return tau * math.log((before - after) / (after * ratio - after))
+
+
+@pytest.mark.parametrize("before, after", [(0.8, 0.13), (0.13, 0.8)])
+def test_settle_after_edge_both_ways(before, after):
+    t = nonuniform_time(260e-9)
+    for tau in (4e-9, 8e-9):
+        settle = measure.settle_after_edge(t, stepped_tone(t, before, after, tau), RF, EDGE, 250e-9, after)
+        assert abs(settle - settled_in(before, after, tau)) < 1 / RF
+
+
+def test_settle_after_edge_counts_from_the_edge():
+    t = nonuniform_time(260e-9)
+    v = stepped_tone(t, 0.8, 0.13, 5e-9)
+    early = measure.settle_after_edge(t, v, RF, EDGE - 20e-9, 250e-9, 0.13)
+    late = measure.settle_after_edge(t, v, RF, EDGE, 250e-9, 0.13)
+    assert abs(early - late - 20e-9) < 1 / RF
+
+
+def test_settle_after_edge_rejects_a_wrong_final_or_a_short_window():
+    t = nonuniform_time(260e-9)
+    v = stepped_tone(t, 0.8, 0.13, 5e-9)
+    with pytest.raises(ValueError, match="never settles"):
+        measure.settle_after_edge(t, v, RF, EDGE, 250e-9, 0.26)
+    with pytest.raises(ValueError, match="never settles"):
+        measure.settle_after_edge(t, stepped_tone(t, 0.8, 0.13, 200e-9), RF, EDGE, 250e-9, 0.13)
+    with pytest.raises(ValueError):
+        measure.settle_after_edge(t, v, RF, EDGE, 300e-9, 0.13)
+
+
+@pytest.mark.parametrize("damage, final", [("nan", 0.13), ("short", 0.13), (None, 0.0), (None, np.nan)])
+def test_settle_after_edge_rejects_garbled_input(damage, final):
+    t = nonuniform_time(260e-9)
+    v = stepped_tone(t, 0.8, 0.13, 5e-9)
+    if damage == "nan":
+        v[len(v) // 2] = np.nan
+    elif damage == "short":
+        v = v[:-1]
+    with pytest.raises(ValueError):
+        measure.settle_after_edge(t, v, RF, EDGE, 250e-9, final)
+
+
+# peaks and averages over a window
+
+def test_peak_difference_of_two_tones():
+    t = nonuniform_time(10e-9)
+    high = 1.8 + 0.7 * np.sin(2 * np.pi * RF * t)
+    low = 0.4 - 0.2 * np.sin(2 * np.pi * RF * t)
+    assert abs(measure.peak_difference(t, high, low, 2e-9, 9e-9) - 2.3) < 1e-3
+    assert abs(measure.peak_difference(t, low, high, 2e-9, 9e-9) - 2.3) < 1e-3
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_peak_difference_takes_the_larger_side_in_both_orders(sign):
+    t = nonuniform_time(10e-9)
+    # half-wave unequal: +1.2 one way and -0.5 the other
+    wave = np.sin(2 * np.pi * RF * t)
+    v = sign * np.where(wave > 0, 1.2 * wave, 0.5 * wave)
+    assert abs(measure.peak_difference(t, v, np.zeros_like(t), 1e-9, 9e-9) - 1.2) < 1e-3
+
+
+def test_peak_difference_keeps_to_the_window():
+    t = np.linspace(0.0, 10.0, 101)
+    ramp = 0.3 * t
+    assert abs(measure.peak_difference(t, ramp, np.zeros_like(t), 2.0, 5.05) - 1.515) < 1e-12
+    assert abs(measure.peak_difference(t, -ramp, np.zeros_like(t), 0.0, 3.0) - 0.9) < 1e-12
+
+
+@pytest.mark.parametrize("t, high, low, start, stop", [
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], [0.0, 0.0, 0.0], 0.0, 2.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], [0.0, 0.0], 0.0, 2.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], [0.0, 0.0, 0.0], 0.5, 3.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], [0.0, 0.0, 0.0], 1.5, 1.0),
+    ([], [], [], 0.0, 1.0),
+])
+def test_peak_difference_rejects_garbled_input(t, high, low, start, stop):
+    with pytest.raises(ValueError):
+        measure.peak_difference(t, high, low, start, stop)
+
+
+def test_average_of_offset_tone_and_ramp():
+    t = nonuniform_time(10e-9)
+    v = 0.84 + 0.9 * np.sin(2 * np.pi * RF * t + 0.2)
+    assert abs(measure.average(t, v, 1e-9, 1e-9 + 20 / RF) - 0.84) < 1e-4
+    ramp = np.linspace(0.0, 10.0, 11)
+    assert abs(measure.average(ramp, 2 * ramp, 2.5, 7.5) - 10.0) < 1e-12
+    assert abs(measure.average(ramp, 2 * ramp, 0.0, 2.0) - 2.0) < 1e-12
+
+
+@pytest.mark.parametrize("t, v, start, stop", [
+    ([0.0, 1.0, 2.0], [0.0, np.inf, 1.0], 0.0, 2.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], 0.0, 2.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], -1.0, 2.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 1.0, 1.0),
+    ([2.0, 1.0, 0.0], [0.0, 1.0, 2.0], 0.0, 2.0),
+])
+def test_average_rejects_garbled_input(t, v, start, stop):
+    with pytest.raises(ValueError):
+        measure.average(t, v, start, stop)
+
+
+# level sweeps and compression
+
+def test_first_reach_interpolates():
+    levels = [-30.0, -20.0, -10.0, 0.0]
+    assert abs(measure.first_reach(levels, [0.5, 1.0, 2.0, 4.0], 1.5) - (-15.0)) < 1e-12
+    assert abs(measure.first_reach(levels, [0.5, 1.0, 2.0, 4.0], 1.0) - (-20.0)) < 1e-12
+    # the first crossing counts, not a later one after a dip
+    assert abs(measure.first_reach(levels, [0.5, 2.5, 1.0, 3.0], 2.0) - (-30.0 + 10 * 0.75)) < 1e-12
+
+
+def test_first_reach_refuses_to_extrapolate():
+    levels = [-30.0, -20.0, -10.0]
+    with pytest.raises(ValueError, match="not reached"):
+        measure.first_reach(levels, [0.1, 0.4, 0.9], 1.0)
+    with pytest.raises(ValueError, match="already reaches"):
+        measure.first_reach(levels, [1.2, 1.4, 1.9], 1.0)
+
+
+@pytest.mark.parametrize("levels, values, limit", [
+    ([-30.0, -20.0, -10.0], [0.1, np.nan, 2.0], 1.0),
+    ([-30.0, -20.0, -10.0], [0.1, 2.0], 1.0),
+    ([-10.0, -20.0, -30.0], [0.1, 0.5, 2.0], 1.0),
+    ([-30.0, -30.0, -10.0], [0.1, 0.5, 2.0], 1.0),
+    ([-30.0], [2.0], 1.0),
+    ([-30.0, -20.0], [0.1, 2.0], np.nan),
+])
+def test_first_reach_rejects_garbled_input(levels, values, limit):
+    with pytest.raises(ValueError):
+        measure.first_reach(levels, values, limit)
+
+
+def cubic_gains_db(levels_dbm, a1, a3):
+    """Fundamental gain of y = a1 x - a3 x^3 for a tone of each available power behind 50 ohm."""
+    amplitude = np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.asarray(levels_dbm) / 10))
+    return 20 * np.log10(a1 - 0.75 * a3 * amplitude ** 2)
+
+
+def cubic_p1db_dbm(a1, a3, lowest_dbm):
+    """Level at which the cubic's gain is 1 dB under its gain at lowest_dbm."""
+    slope = 0.75 * a3 * 8 * Z0 * 1e-3
+    lowest_gain = a1 - slope * 10 ** (lowest_dbm / 10)
+    return 10 * math.log10((a1 - 10 ** (-1 / 20) * lowest_gain) / slope)
+
+
+@pytest.mark.parametrize("a3", [40.0, 10.0])
+def test_compression_point_of_cubic(a3):
+    a1 = 10.0
+    expected = cubic_p1db_dbm(a1, a3, -30.0)
+    levels = np.arange(-30.0, expected + 6, 1.0)
+    assert abs(measure.compression_point(levels, cubic_gains_db(levels, a1, a3)) - expected) < 0.01
+    # a 2 dB point is 2.2 dB further up for a cubic, so a swapped limit is seen
+    assert measure.compression_point(levels, cubic_gains_db(levels, a1, a3), 2.0) > expected + 1.5
+    coarse = np.array([-30.0, -20.0, expected - 3.3, expected - 1.1, expected + 1.3, expected + 3.0])
+    assert abs(measure.compression_point(coarse, cubic_gains_db(coarse, a1, a3)) - expected) < 0.01
+
+
+def test_compression_point_of_a_measured_cubic():
+    # fundamental taken from the waveform, as the compression bench does
+    a1, a3 = 8.0, 25.0
+    t = nonuniform_time(6e-9)
+    levels = np.arange(-24.0, -2.0, 2.0)
+    gains = []
+    for level in levels:
+        emf = math.sqrt(8 * Z0 * 1e-3 * 10 ** (level / 10))
+        x = emf * np.sin(2 * np.pi * RF * t)
+        gains.append(20 * math.log10(measure.tone_amplitude(t, 0.6 + a1 * x - a3 * x ** 3, RF, 1e-9, 6e-9) / emf))
+    assert abs(measure.compression_point(levels, gains) - cubic_p1db_dbm(a1, a3, -24.0)) < 0.02
+
+
+def test_compression_point_counts_from_the_lowest_level():
+    levels = [-30.0, -20.0, -10.0, 0.0]
+    # an expanding gain first: the 1 dB point is still against the lowest level's gain
+    loss = 1 - 10 ** (-np.array([0.5, 1.0, 3.0]) / 20)
+    power_mw = 0.1 + 0.9 * (loss[1] - loss[0]) / (loss[2] - loss[0])
+    assert abs(measure.compression_point(levels, [20.0, 20.5, 19.5, 17.0]) - 10 * math.log10(power_mw)) < 1e-9
+    with pytest.raises(ValueError, match="not reached"):
+        measure.compression_point(levels, [20.0, 19.9, 19.5, 19.2])
+    assert abs(measure.compression_point(levels, [20.0, 19.9, 19.5, 19.2], 0.5) - (-10.0)) < 1e-12
+    with pytest.raises(ValueError):
+        measure.compression_point(levels, [20.0, 19.9, 19.5, 19.2], 0.0)
+
+
 # two-tone intercept
 
 F1 = 2.44e9

@@ -1,10 +1,16 @@
 import math
 import pathlib
+import sys
 
 import numpy as np
 import pytest
 
 from surly import model_bench, model_fit
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import model_cards  # noqa: E402
 
 FREQUENCY = np.linspace(2.3e9, 2.6e9, 31)
 OMEGA = 2 * np.pi * FREQUENCY
@@ -15,6 +21,7 @@ ELEMENTS = {
     "g_reverse": 9e-5, "c_reverse": -11e-15,
     "g_core": 0.8e-3, "c_core": 0.25e-12,
     "g_tank": 1.9e-3, "c_tank": 1.08e-12,
+    "g_low": 24e-3, "c_low": 0.55e-12,
     "r_couple": 29.0, "c_couple": 1.27e-12,
     "g_out": 1 / 4100.0, "c_out": 15e-15,
     "r_drain": 4.6, "l_drain": 3.0e-9,
@@ -40,14 +47,16 @@ def synthetic(elements):
     load22 = e["g_out"] + 1j * OMEGA * e["c_out"] - couple
     coil = 1 / (e["r_drain"] + 1j * OMEGA * e["l_drain"])
     front = {"frequency": FREQUENCY, "i(vin1)": -y11, "i(vdrain1)": -y21, "i(vin2)": -y12, "i(vdrain2)": -y22}
+    low11 = load11 + e["g_low"] + 1j * OMEGA * e["c_low"]
     load = {"frequency": FREQUENCY, "i(vdrain1)": -load11, "i(vout1)": -couple, "i(vdrain2)": -couple,
-            "i(vout2)": -load22, "i(vcoil)": -coil}
+            "i(vout2)": -load22, "i(vdrain_low1)": -low11, "i(vout_low1)": -couple, "i(vdrain_low2)": -couple,
+            "i(vout_low2)": -load22, "i(vcoil)": -coil}
     return front, load
 
 
-def fitted(elements, settle_s=300e-9, nf_db=2.0):
+def fitted(elements, settle_s=300e-9, nf_db=2.0, nf_low_db=3.5):
     front, load = synthetic(elements)
-    return model_fit.fit(front, load, OPERATING, SUPPLY, settle_s, nf_db)
+    return model_fit.fit(front, load, OPERATING, SUPPLY, settle_s, nf_db, nf_low_db)
 
 
 def expected(elements):
@@ -57,6 +66,7 @@ def expected(elements):
         "g_reverse": e["g_reverse"], "c_reverse": e["c_reverse"],
         "g_drain": e["g_core"] + e["g_tank"], "c_drain": e["c_core"] + e["c_tank"],
         "l_drain": e["l_drain"], "r_drain": e["r_drain"],
+        "g_low": e["g_low"], "c_low": e["c_low"],
         "c_couple": e["c_couple"], "r_couple": e["r_couple"],
         "c_out": e["c_out"], "r_bias": 1 / e["g_out"],
     }
@@ -122,20 +132,118 @@ def test_nan_point_fails():
     front["i(vdrain1)"] = front["i(vdrain1)"].copy()
     front["i(vdrain1)"][4] = np.nan
     with pytest.raises(model_fit.FitError):
-        model_fit.fit(front, load, OPERATING, SUPPLY, 300e-9, 2.0)
+        model_fit.fit(front, load, OPERATING, SUPPLY, 300e-9, 2.0, 3.5)
 
 
 def test_short_sweep_fails():
     front, load = synthetic(ELEMENTS)
     load = {name: values[:-1] for name, values in load.items()}
     with pytest.raises(model_fit.FitError):
-        model_fit.fit(front, load, OPERATING, SUPPLY, 300e-9, 2.0)
+        model_fit.fit(front, load, OPERATING, SUPPLY, 300e-9, 2.0, 3.5)
 
 
 def test_missing_operating_point_fails():
     front, load = synthetic(ELEMENTS)
     with pytest.raises(KeyError):
-        model_fit.fit(front, load, {"iref_pin_v": 1.2}, SUPPLY, 300e-9, 2.0)
+        model_fit.fit(front, load, {"iref_pin_v": 1.2}, SUPPLY, 300e-9, 2.0, 3.5)
+
+
+def test_low_gain_noise_known_answer():
+    # F - 1 three times the high-gain mode's gives three times its drain noise
+    nf_db = 10 * math.log10(1.5)
+    params = fitted(ELEMENTS, nf_db=nf_db, nf_low_db=10 * math.log10(2.5))
+    assert params["noise_low"] == pytest.approx(3 * params["noise_drain"], rel=1e-9, abs=0)
+    assert params["noise_drain"] == pytest.approx(model_fit.drain_noise(nf_db, params), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("nf_db, nf_low_db", [(3.5, 2.0), (2.0, 2.0), (2.0, float("nan")), (float("nan"), 3.5)])
+def test_swapped_equal_or_missing_noise_figures_fail(nf_db, nf_low_db):
+    with pytest.raises(model_fit.FitError):
+        fitted(ELEMENTS, nf_db=nf_db, nf_low_db=nf_low_db)
+
+
+@pytest.mark.parametrize("vector", [name for name in model_fit.LOAD_VECTORS if "_low" in name])
+def test_missing_low_gain_vector_fails(vector):
+    front, load = synthetic(ELEMENTS)
+    del load[vector]
+    with pytest.raises(model_fit.FitError, match="has no"):
+        model_fit.fit(front, load, OPERATING, SUPPLY, 300e-9, 2.0, 3.5)
+
+
+@pytest.mark.parametrize("vector", [name for name in model_fit.LOAD_VECTORS if "_low" in name])
+def test_nan_in_a_low_gain_vector_fails(vector):
+    front, load = synthetic(ELEMENTS)
+    load[vector] = load[vector].copy()
+    load[vector][7] = np.nan
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit(front, load, OPERATING, SUPPLY, 300e-9, 2.0, 3.5)
+
+
+def test_low_gain_run_with_the_switch_open_fails():
+    front, load = synthetic(dict(ELEMENTS, g_low=0.0, c_low=0.0))
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit(front, load, OPERATING, SUPPLY, 300e-9, 2.0, 3.5)
+
+
+def test_modes_swapped_fail():
+    front, load = synthetic(ELEMENTS)
+    for copy in ("1", "2"):
+        for port in ("drain", "out"):
+            high, low = f"i(v{port}{copy})", f"i(v{port}_low{copy})"
+            load[high], load[low] = load[low], load[high]
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit(front, load, OPERATING, SUPPLY, 300e-9, 2.0, 3.5)
+
+
+def test_low_gain_shunt_on_the_output_side_fails():
+    # the same shunt at rf_out instead of the drain, which the model cannot hold
+    front, load = synthetic(ELEMENTS)
+    shunt = ELEMENTS["g_low"] + 1j * OMEGA * ELEMENTS["c_low"]
+    load["i(vdrain_low1)"] = load["i(vdrain1)"]
+    load["i(vout_low2)"] = load["i(vout2)"] - shunt
+    with pytest.raises(model_fit.FitError, match="Y22"):
+        model_fit.fit(front, load, OPERATING, SUPPLY, 300e-9, 2.0, 3.5)
+
+
+def test_low_gain_copies_not_reciprocal_fail():
+    front, load = synthetic(ELEMENTS)
+    load["i(vout_low1)"] = 1.01 * load["i(vout_low1)"]
+    with pytest.raises(model_fit.FitError, match="low-gain"):
+        model_fit.fit(front, load, OPERATING, SUPPLY, 300e-9, 2.0, 3.5)
+
+
+def write_load(path, rows):
+    header = "frequency " + " ".join(f"{name} {name}" for name in model_fit.LOAD_VECTORS[1:])
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def load_rows():
+    columns = len(model_fit.LOAD_VECTORS) - 1
+    return [f"{f:.6e} " + " ".join(f"{index}e-3 -{index}e-4" for index in range(1, columns + 1)) for f in FREQUENCY[:3]]
+
+
+def test_load_file_read_in_both_modes(tmp_path):
+    write_load(tmp_path / "load.txt", load_rows())
+    data = model_fit.read_load(tmp_path / "load.txt")
+    low = model_fit.LOAD_VECTORS.index("i(vdrain_low1)")
+    assert data["i(vdrain_low1)"][0] == pytest.approx(low * (1e-3 - 1e-4j))
+    assert data["i(vdrain1)"][0] == pytest.approx(1e-3 - 1e-4j)
+
+
+def test_garbled_low_gain_column_fails(tmp_path):
+    rows = load_rows()
+    rows[2] = rows[2].replace(" 6e-3 ", " 6e-3e ", 1)
+    write_load(tmp_path / "load.txt", rows)
+    with pytest.raises(ValueError):
+        model_fit.read_load(tmp_path / "load.txt")
+
+
+def test_load_file_without_low_gain_columns_fails(tmp_path):
+    header = "frequency " + " ".join(f"{name} {name}" for name in ["i(vdrain1)", "i(vout1)", "i(vdrain2)", "i(vout2)", "i(vcoil)"])
+    rows = [f"{f:.6e} " + " ".join(["1e-3 2e-3"] * 5) for f in FREQUENCY[:3]]
+    (tmp_path / "load.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+    with pytest.raises(ValueError):
+        model_fit.read_load(tmp_path / "load.txt")
 
 
 def write_front(path, rows):
@@ -167,13 +275,52 @@ def test_model_card_lists_every_parameter():
     card = model_fit.model_card(fitted(ELEMENTS))
     for name in expected(ELEMENTS):
         assert f"+ {name}=" in card
-    assert ".subckt lna rf_in rf_out en iref vdd vss" in card
+    assert ".subckt lna rf_in rf_out en gain_lo iref vdd vss" in card
+    assert "Nlna rf_in rf_out en gain_lo iref vdd vss surly_lna_fit" in card
 
 
-def test_top_netlist_leaves_out_the_schematic_core():
-    root = pathlib.Path(__file__).resolve().parent.parent
-    text = model_bench.top_netlist(root)
+def test_wrapper_ports_of_a_card():
+    assert model_fit.wrapper_ports(model_fit.model_card(fitted(ELEMENTS))) == model_fit.LNA_PORTS
+    assert model_fit.wrapper_ports(".subckt lna rf_in rf_out en iref vdd vss\n") == "rf_in rf_out en iref vdd vss"
+    assert model_fit.wrapper_ports(".model m surly_lna\n") is None
+
+
+def signoff_cards(runs, card):
+    for corner in model_cards.CORNERS:
+        folder = runs / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "model.spice").write_text(f"* generated by surly/model_bench.py at {corner}\n" + card)
+
+
+def test_model_cards_copied_from_a_signoff_run(tmp_path):
+    signoff_cards(tmp_path / "spec", model_fit.model_card(fitted(ELEMENTS)))
+    assert model_cards.main(["--runs", str(tmp_path / "spec"), "--out", str(tmp_path / "fitted")]) == 0
+    text = (tmp_path / "fitted" / "ss_hot.spice").read_text()
+    assert text.startswith("* generated by scripts/model_cards.py from the model bench of the last signoff run at ss_hot")
+    assert "surly/model_bench.py" not in text
+    assert "+ g_low=" in text and "+ noise_low=" in text
+    assert sorted(path.name for path in (tmp_path / "fitted").iterdir()) == sorted(f"{c}.spice" for c in model_cards.CORNERS)
+
+
+def test_model_cards_refuse_a_card_without_gain_lo(tmp_path):
+    card = model_fit.model_card(fitted(ELEMENTS)).replace(" gain_lo", "")
+    signoff_cards(tmp_path / "spec", card)
+    assert model_cards.main(["--runs", str(tmp_path / "spec"), "--out", str(tmp_path / "fitted")]) == 1
+    assert not (tmp_path / "fitted").exists()
+
+
+def test_model_cards_need_every_corner(tmp_path):
+    signoff_cards(tmp_path / "spec", model_fit.model_card(fitted(ELEMENTS)))
+    (tmp_path / "spec" / "model" / "ff_cold" / "model.spice").unlink()
+    assert model_cards.main(["--runs", str(tmp_path / "spec"), "--out", str(tmp_path / "fitted")]) == 1
+    assert not (tmp_path / "fitted").exists()
+
+
+def test_top_netlist_leaves_out_the_drawn_cells():
+    text = model_bench.top_netlist(ROOT)
     assert "lna_core.spice" not in text
+    assert "lna_load.spice" not in text
+    assert "coils.spice" in text
     assert ".subckt lna_front rf_in drain iref vb_mix en vdd vss" in text
     front = text.split(".subckt lna_front")[1].split(".ends")[0]
     assert [line.split()[0] for line in front.strip().splitlines()[1:]] == ["Xlg", "Rgate", "Xcore", "Xls"]
@@ -188,19 +335,48 @@ def test_deck_puts_includes_after_the_title(tmp_path):
     assert f".include {tmp_path}/benches/enabled.spice" in lines
 
 
-def curves(gain):
+def test_deck_sets_parameters_after_the_defaults(tmp_path):
+    bench = "TITLE\n.include $ROOT/benches/enabled.spice\n.param gain_lo=0\n.control\nop\n.endc\n.end\n"
+    lines = model_bench.deck(bench, ["h.spice"], root=tmp_path, params={"gain_lo": 1}).splitlines()
+    assert lines[-2:] == [".param gain_lo=1", ".end"]
+    assert lines.index(".param gain_lo=0") < lines.index(".param gain_lo=1")
+
+
+def test_deck_without_an_end_line_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model_bench.deck("TITLE\nR1 a 0 1\n", ["h.spice"], root=tmp_path, params={"gain_lo": 1})
+
+
+def curves(gain, nf=(2.0, 2.1, 2.2)):
     frequency = np.array([2.40e9, 2.44e9, 2.48e9])
     return {"frequency": frequency, "gain_db": np.array(gain), "s11_db": np.array([-14.0, -14.5, -15.0]),
-            "nf_db": np.array([2.0, 2.1, 2.2])}
+            "nf_db": np.array(nf)}
 
 
 @pytest.mark.parametrize("model_gain, worst", [([24.3, 24.0, 23.8], 0.3), ([23.5, 24.0, 24.5], 0.5)])
 def test_gain_error_is_the_largest_difference_either_sign(model_gain, worst):
-    transistors = {"band": curves([24.0, 24.0, 24.0]), "sleep_ua": 0.004, "settle_ns": 300.0}
-    model = {"band": curves(model_gain), "sleep_ua": 0.004, "settle_ns": 296.0}
+    transistors = {"band": curves([24.0, 24.0, 24.0]), "band_low": curves([9.0, 9.0, 9.0]),
+                   "sleep_ua": 0.004, "settle_ns": 300.0}
+    model = {"band": curves(model_gain), "band_low": curves([9.0, 9.0, 9.0]), "sleep_ua": 0.004, "settle_ns": 296.0}
     figures = model_bench.compare(transistors, model)
     assert figures["gain_error_db"] == pytest.approx(worst)
+    assert figures["gain_error_lo_db"] == 0.0
     assert figures["settle_error_ns"] == pytest.approx(4.0)
+    assert figures["nf_error_db"] == 0.0
+
+
+@pytest.mark.parametrize("model_gain, worst", [([9.2, 9.0, 8.9], 0.2), ([8.6, 9.0, 9.1], 0.4)])
+def test_low_gain_errors_come_from_the_low_gain_runs(model_gain, worst):
+    transistors = {"band": curves([24.0, 24.0, 24.0]), "band_low": curves([9.0, 9.0, 9.0], nf=(3.4, 3.6, 3.9)),
+                   "sleep_ua": 0.004, "settle_ns": 300.0}
+    model = {"band": curves([24.0, 24.0, 24.0]), "band_low": curves(model_gain, nf=(3.4, 3.7, 3.9)),
+             "sleep_ua": 0.004, "settle_ns": 300.0}
+    figures = model_bench.compare(transistors, model)
+    assert figures["gain_error_lo_db"] == pytest.approx(worst)
+    assert figures["gain_error_db"] == 0.0
+    assert figures["nf_transistors_lo_db"] == 3.6
+    assert figures["nf_model_lo_db"] == 3.7
+    assert figures["nf_error_lo_db"] == pytest.approx(0.1)
     assert figures["nf_error_db"] == 0.0
 
 

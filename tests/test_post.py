@@ -283,6 +283,266 @@ def test_two_tone_known_intercept(tmp_path):
     assert post.two_tone(tmp_path)["iip3_dbm"] == pytest.approx(expected, abs=0.2)
 
 
+def gain_step_files(folder, step_db, high_db=24.0, frequency=None):
+    frequency = np.linspace(2.40e9, 2.48e9, 17) if frequency is None else frequency
+    v_in = np.full(frequency.size, 0.45 - 0.04j)
+    for mode, gain_db in (("high", high_db), ("low", high_db - np.asarray(step_db))):
+        v_out = v_in * 10 ** (gain_db / 20) * np.exp(-1j * np.linspace(0, 2, frequency.size))
+        write(folder / f"gain_step_{mode}.txt", ["frequency", "v(rf_out)", "v(rf_in)"], [frequency, v_out, v_in])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_gain_step_least_and_largest_in_both_orders(tmp_path, reverse):
+    step = np.linspace(13.0, 16.5, 17)
+    frequency = np.linspace(2.40e9, 2.48e9, 17)
+    gain_step_files(tmp_path, step[::-1] if reverse else step)
+    figures = post.gain_step(tmp_path)
+    assert figures["gain_step_min_db"] == pytest.approx(13.0, abs=1e-6)
+    assert figures["gain_step_max_db"] == pytest.approx(16.5, abs=1e-6)
+    low_end, high_end = frequency[0] / 1e9, frequency[-1] / 1e9
+    assert figures["gain_step_min_ghz"] == pytest.approx(high_end if reverse else low_end)
+    assert figures["gain_step_max_ghz"] == pytest.approx(low_end if reverse else high_end)
+    assert figures["gain_high_min_db"] == pytest.approx(24.0, abs=1e-6)
+    assert figures["gain_low_max_db"] == pytest.approx(11.0, abs=1e-6)
+
+
+def test_gain_step_fails_on_missing_or_mismatched_runs(tmp_path):
+    gain_step_files(tmp_path, 15.0)
+    (tmp_path / "gain_step_low.txt").unlink()
+    with pytest.raises(ValueError):
+        post.gain_step(tmp_path)
+
+    gain_step_files(tmp_path, 15.0)
+    high = (tmp_path / "gain_step_high.txt").read_text()
+    gain_step_files(tmp_path, 15.0, frequency=np.linspace(2.40e9, 2.48e9, 33))
+    (tmp_path / "gain_step_high.txt").write_text(high)
+    with pytest.raises(ValueError, match="different frequencies"):
+        post.gain_step(tmp_path)
+
+    gain_step_files(tmp_path, 15.0, frequency=np.linspace(2.30e9, 2.48e9, 17))
+    with pytest.raises(ValueError, match="not over the band"):
+        post.gain_step(tmp_path)
+
+    gain_step_files(tmp_path, 15.0)
+    text = (tmp_path / "gain_step_low.txt").read_text().splitlines()
+    text[3] = text[3].replace("e", "q", 1)
+    (tmp_path / "gain_step_low.txt").write_text("\n".join(text))
+    with pytest.raises(ValueError):
+        post.gain_step(tmp_path)
+
+
+# compression: a cubic amplifier behind each mode, with stress nodes that grow with the source
+
+CUBIC = {"high": (10.0, 40.0), "low": (2.0, 4.0)}
+HOLD_V = 0.84
+
+
+def emf_amplitude(level_dbm):
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def cubic_p1db_dbm(a1, a3, lowest_dbm):
+    """Level at which y = a1 x - a3 x^3 has lost 1 dB of the gain it has at lowest_dbm."""
+    slope = 0.75 * a3 * 8 * 50 * 1e-3
+    lowest_gain = a1 - slope * 10 ** (lowest_dbm / 10)
+    return 10 * math.log10((a1 - 10 ** (-1 / 20) * lowest_gain) / slope)
+
+
+def compression_files(folder, cubic=CUBIC, drain_slope=6.9, switch_slope=9.0, skip=None, end=20e-9,
+                      switch_gate=None, level_offset_db=0.0, settle_tau=0.0):
+    for mode, levels in post.COMPRESSION_LEVELS_DBM.items():
+        a1, a3 = cubic[mode]
+        low_mode = mode == "low"
+        for level in levels:
+            if (mode, level) == skip:
+                continue
+            time = np.linspace(0, end, int(end * 2.44e9 * 64) + 1)
+            emf = emf_amplitude(level + level_offset_db)
+            phase = 2 * np.pi * 2.44e9 * time
+            x = emf * np.sin(phase)
+            rise = 1 - np.exp(-time / settle_tau) if settle_tau else 1.0
+            rf_out = 0.9 + rise * (a1 * x - a3 * x ** 3)
+            swing = np.sin(phase + np.pi)
+            drain = 1.8 + (0.2 if low_mode else drain_slope) * emf * swing
+            sw_node = 0.01 * swing if low_mode else HOLD_V + switch_slope * emf * swing
+            gate = np.full_like(time, 1.8 if low_mode else 0.0) if switch_gate is None else np.full_like(time, switch_gate)
+            columns = [time, x, x / 2, rf_out, 0.8 + 2 * x, 0.37 + 0.05 * swing, np.zeros_like(time), drain,
+                       np.full_like(time, 1.1), sw_node, gate, np.full_like(time, -5e-3)]
+            write(folder / f"compression_{mode}_{level}.txt", post.COMPRESSION_NAMES, columns)
+
+
+def expected_max_input(peaks_of):
+    levels = post.COMPRESSION_LEVELS_DBM["high"]
+    values = [peaks_of(emf_amplitude(level)) for level in levels]
+    return measure.first_reach(levels, values, post.STRESS_LIMIT_V)
+
+
+def test_compression_known_answers(tmp_path):
+    compression_files(tmp_path)
+    figures = post.compression(tmp_path)
+    assert figures["p1db_hi_dbm"] == pytest.approx(cubic_p1db_dbm(*CUBIC["high"], -30.0), abs=0.02)
+    assert figures["p1db_lo_dbm"] == pytest.approx(cubic_p1db_dbm(*CUBIC["low"], -30.0), abs=0.02)
+    assert figures["tone_gain_hi_db"] == pytest.approx(20 * math.log10(20.0), abs=0.02)
+
+    a1, a3 = CUBIC["low"]
+    emf = emf_amplitude(-10)
+    out_10 = a1 * emf - 0.75 * a3 * emf ** 3
+    out_30 = a1 * emf_amplitude(-30) - 0.75 * a3 * emf_amplitude(-30) ** 3
+    assert figures["rf_out_lo_10dbm_v"] == pytest.approx(out_10, rel=2e-3)
+    assert figures["compression_lo_10dbm_db"] == pytest.approx(
+        20 * math.log10(out_30 / emf_amplitude(-30)) - 20 * math.log10(out_10 / emf), abs=0.005)
+
+    # x swings 50 mV with the drain, and g with the source, against x
+    assert figures["m2_vds_hi_10dbm_v"] == pytest.approx(1.43 + 6.9 * emf - 0.05, abs=2e-3)
+    assert figures["m2_vdg_hi_10dbm_v"] == pytest.approx(0.7 + 6.9 * emf, abs=2e-3)
+    assert figures["switch_vds_hi_10dbm_v"] == pytest.approx(HOLD_V + 9.0 * emf, abs=2e-3)
+    assert figures["switch_vdg_lo_10dbm_v"] == pytest.approx(1.81, abs=2e-3)
+    assert figures["m1_vdg_hi_10dbm_v"] == pytest.approx(0.48 + 2 * emf, abs=2e-3)
+    assert figures["sw_node_mean_hi_10dbm_v"] == pytest.approx(HOLD_V, abs=1e-4)
+    assert figures["sw_node_mean_lo_10dbm_v"] == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("drain_slope, switch_slope, limiter", [(6.9, 9.0, "m2_vds"), (6.9, 14.0, "switch_vds")])
+def test_compression_max_input_takes_the_first_stress_in_both_orders(tmp_path, drain_slope, switch_slope, limiter):
+    compression_files(tmp_path, drain_slope=drain_slope, switch_slope=switch_slope)
+    figures = post.compression(tmp_path)
+    drain = expected_max_input(lambda emf: 1.43 + drain_slope * emf - 0.05)
+    switch = expected_max_input(lambda emf: HOLD_V + switch_slope * emf)
+    assert figures["max_input_hi_dbm"] == pytest.approx(min(drain, switch), abs=0.02)
+    assert figures[f"{limiter}_hi_max_input_v"] == pytest.approx(post.STRESS_LIMIT_V, abs=1e-6)
+    other = "switch_vds" if limiter == "m2_vds" else "m2_vds"
+    assert figures[f"{other}_hi_max_input_v"] < post.STRESS_LIMIT_V
+
+
+def test_max_input_refuses_to_extrapolate():
+    levels = (-30, -20, -10)
+    with pytest.raises(ValueError, match="no peak reaches"):
+        post.max_input(levels, {"m2_vds": [1.5, 1.7, 1.9], "switch_vds": [0.9, 1.2, 1.6]})
+    with pytest.raises(ValueError, match="already"):
+        post.max_input(levels, {"m2_vds": [1.5, 1.7, 1.9], "switch_vds": [2.0, 2.2, 2.6]})
+    level, name = post.max_input(levels, {"m2_vds": [1.5, 1.7, 2.1], "switch_vds": [0.9, 1.2, 1.6]})
+    assert name == "m2_vds" and level == pytest.approx(-20 + 10 * 0.28 / 0.4)
+
+
+def test_compression_not_bracketed_fails(tmp_path):
+    compression_files(tmp_path, cubic={"high": (10.0, 1.0), "low": CUBIC["low"]})
+    with pytest.raises(ValueError, match="not reached"):
+        post.compression(tmp_path)
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"skip": ("high", -12)}, "compression_high_-12"),
+    ({"skip": ("low", -3)}, "compression_low_-3"),
+    ({"end": 15e-9}, "the run ends"),
+    ({"switch_gate": 1.8}, "the switch is on"),
+    ({"switch_gate": 0.0}, "the switch is off"),
+    ({"level_offset_db": 1.0}, "the source is"),
+    ({"settle_tau": 5e-9}, "moves"),
+])
+def test_compression_bad_runs_fail(tmp_path, change, match):
+    compression_files(tmp_path, **change)
+    with pytest.raises(ValueError, match=match):
+        post.compression(tmp_path)
+
+
+def test_compression_garbled_level_fails(tmp_path):
+    compression_files(tmp_path)
+    path = tmp_path / "compression_high_-10.txt"
+    text = path.read_text().splitlines()
+    text[40] = text[40].replace("e", "nan", 1)
+    path.write_text("\n".join(text))
+    with pytest.raises(ValueError):
+        post.compression(tmp_path)
+
+
+def test_compression_core_off_fails(tmp_path):
+    compression_files(tmp_path)
+    path = tmp_path / "compression_low_-30.txt"
+    names = post.COMPRESSION_NAMES
+    data = np.loadtxt(path, skiprows=1)
+    data[:, names.index("i(vsupply)")] = -1e-6
+    write(path, names, list(data.T))
+    with pytest.raises(ValueError, match="core is off"):
+        post.compression(tmp_path)
+
+
+# mode change: a tone that steps down after gain_lo rises and back up after it falls
+
+MODE_NAMES = ["time", "v(rf_out)", "v(gain_lo)", "v(xdut.xload.sw_gate)"]
+HIGH_V, LOW_V = 0.137, 0.0232
+
+
+def settled_in(before, after, tau, tolerance_db=0.5):
+    ratio = 10 ** ((tolerance_db if before > after else -tolerance_db) / 20)
+    return tau * math.log((before - after) / (after * ratio - after))
+
+
+def mode_change_files(folder, tau_down, tau_up, t_down=40e-9, t_up=170e-9, extra_rise=None, skip=None, final_gates=(0.0, 1.8)):
+    time = np.arange(0, 300e-9, 1 / (2.44e9 * 32))
+    logic = np.clip((time - t_down) / 2e-9, 0, 1) - np.clip((time - t_up) / 2e-9, 0, 1)
+    if extra_rise is not None:
+        logic = logic + np.clip((time - extra_rise) / 2e-9, 0, 1) - np.clip((time - extra_rise - 10e-9) / 2e-9, 0, 1)
+    gain_lo = 1.8 * logic
+    # the pin crosses half-supply 1 ns into each edge
+    down, up = t_down + 1e-9, t_up + 1e-9
+    amplitude = np.where(time > down, LOW_V + (HIGH_V - LOW_V) * np.exp(-(time - down) / tau_down), HIGH_V)
+    amplitude = np.where(time > up, HIGH_V + (amplitude[np.searchsorted(time, up)] - HIGH_V) * np.exp(-(time - up) / tau_up), amplitude)
+    rf_out = 0.9 + amplitude * np.sin(2 * np.pi * 2.44e9 * time)
+    write(folder / "mode_change_run.txt", MODE_NAMES, [time, rf_out, gain_lo, gain_lo])
+    final_time = np.arange(0, 40e-9, 1 / (2.44e9 * 32))
+    for mode, amplitude in ((0, HIGH_V), (1, LOW_V)):
+        if mode == skip:
+            continue
+        tone = 0.9 + amplitude * np.sin(2 * np.pi * 2.44e9 * final_time)
+        gate = np.full_like(final_time, final_gates[mode])
+        write(folder / f"mode_change_final_{mode}.txt", MODE_NAMES, [final_time, tone, gate, gate])
+
+
+@pytest.mark.parametrize("tau_down, tau_up", [(3e-9, 8e-9), (8e-9, 3e-9)])
+def test_mode_change_known_settling_both_ways(tmp_path, tau_down, tau_up):
+    mode_change_files(tmp_path, tau_down, tau_up)
+    figures = post.mode_change(tmp_path)
+    assert figures["mode_down_ns"] == pytest.approx(settled_in(HIGH_V, LOW_V, tau_down) * 1e9, abs=0.41)
+    assert figures["mode_up_ns"] == pytest.approx(settled_in(LOW_V, HIGH_V, tau_up) * 1e9, abs=0.41)
+    assert figures["tone_step_db"] == pytest.approx(20 * math.log10(HIGH_V / LOW_V), abs=0.01)
+
+
+def test_mode_change_counts_from_each_edge(tmp_path):
+    mode_change_files(tmp_path, 5e-9, 5e-9, t_down=60e-9, t_up=150e-9)
+    figures = post.mode_change(tmp_path)
+    assert figures["mode_down_ns"] == pytest.approx(settled_in(HIGH_V, LOW_V, 5e-9) * 1e9, abs=0.41)
+    assert figures["mode_up_ns"] == pytest.approx(settled_in(LOW_V, HIGH_V, 5e-9) * 1e9, abs=0.41)
+
+
+def test_mode_change_never_settling_fails(tmp_path):
+    mode_change_files(tmp_path, 3e-9, 200e-9)
+    with pytest.raises(ValueError, match="never settles"):
+        post.mode_change(tmp_path)
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"skip": 0}, "mode_change_final_0"),
+    ({"skip": 1}, "mode_change_final_1"),
+    ({"extra_rise": 250e-9}, "rise once"),
+    ({"final_gates": (1.8, 1.8)}, "switch on"),
+    ({"final_gates": (0.0, 0.0)}, "switch off"),
+])
+def test_mode_change_bad_runs_fail(tmp_path, change, match):
+    mode_change_files(tmp_path, 3e-9, 3e-9, **change)
+    with pytest.raises(ValueError, match=match):
+        post.mode_change(tmp_path)
+
+
+def test_mode_change_garbled_run_fails(tmp_path):
+    mode_change_files(tmp_path, 3e-9, 3e-9)
+    path = tmp_path / "mode_change_run.txt"
+    text = path.read_text().splitlines()
+    text[100] = " ".join(text[100].split()[:-1])
+    path.write_text("\n".join(text))
+    with pytest.raises(ValueError, match="columns"):
+        post.mode_change(tmp_path)
+
+
 def test_main_needs_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["post", "band"]) == 2

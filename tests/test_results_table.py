@@ -68,11 +68,13 @@ def test_unknown_netlist_label_fails(tmp_path):
         results_table.read_values(tmp_path / "values.csv")
 
 
-def cells(folder, bench, where, extracted):
+def cells(folder, bench, where, extracted, load_extracted=False):
     run = folder / bench / where
     run.mkdir(parents=True)
     head = "* lna_core, extracted by Magic" if extracted else "* lna_core schematic"
-    (run / "cells.spice").write_text(f"* The cells of bench {bench}\n{head}\n.subckt lna_core a b\n.ends\n")
+    load = "* lna_load, extracted by Magic" if load_extracted else "* lna_load"
+    (run / "cells.spice").write_text(f"* The cells of bench {bench}\n{head}\n.subckt lna_core a b\n.ends\n"
+                                     f"{load}\n.subckt lna_load a b\n.ends\n")
 
 
 def test_core_netlist_from_the_runs(tmp_path):
@@ -89,6 +91,25 @@ def test_core_netlist_mixed_runs_fail(tmp_path):
     cells(tmp_path, "band", "ss_hot", True)
     with pytest.raises(ValueError, match="some runs"):
         runs.core_netlist(tmp_path, "band")
+
+
+def test_netlist_label_names_each_drawn_cell(tmp_path):
+    cells(tmp_path, "band", "tt", True, load_extracted=True)
+    cells(tmp_path, "stability", "tt", True)
+    cells(tmp_path, "clamp", "tt", False)
+    cells(tmp_path, "sparams", "tt", False, load_extracted=True)
+    assert runs.netlist_label(tmp_path, "band") == "extracted"
+    assert runs.netlist_label(tmp_path, "stability") == "lna_core extracted, lna_load schematic"
+    assert runs.netlist_label(tmp_path, "sparams") == "lna_core schematic, lna_load extracted"
+    assert runs.netlist_label(tmp_path, "clamp") == "schematic"
+    assert runs.netlist_label(tmp_path, "model") == ""
+
+
+def test_load_netlist_mixed_runs_fail(tmp_path):
+    cells(tmp_path, "band", "tt", True, load_extracted=True)
+    cells(tmp_path, "band", "ss_hot", True)
+    with pytest.raises(ValueError, match="lna_load in some runs"):
+        runs.netlist_label(tmp_path, "band")
 
 
 def test_missing_columns_fail(tmp_path):

@@ -1,0 +1,64 @@
+import pathlib
+import subprocess
+
+import pytest
+
+from surly import ngspice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+NOISE_DRAIN = 7e-22
+NOISE_LOW = 2e-21
+
+# the model between a noisy 50 ohm source and a noisy load, en and gain_lo through 1 kohm
+DECK = """model noise against the enable state
+.options num_threads=1 sparse
+.model card surly_lna noise_drain={noise_drain} noise_low={noise_low}
+Vsupply vdd 0 1.8
+Ven en_src 0 {en}
+Ren en_src en 1k
+Vgain_lo gain_lo_src 0 {gain_lo}
+Rgain_lo gain_lo_src gain_lo 1k
+Viref iref 0 0
+Vrf emf 0 dc 0 ac 1
+Rs emf rf_in 50
+Rload rf_out 0 10k
+Nlna rf_in rf_out en gain_lo iref vdd 0 card
+.control
+noise v(rf_out) vrf lin 3 2.40g 2.48g
+print onoise_total
+quit 0
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    """models/lna.va compiled as make model does, here, because pytest runs before make model in CI."""
+    folder = tmp_path_factory.mktemp("model")
+    result = subprocess.run(["openvaf", str(ROOT / "models" / "lna.va"), "-o", str(folder / "lna.osdi")],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert result.returncode == 0, result.stdout
+    return folder / "lna.osdi"
+
+
+def output_noise(folder, osdi, en, gain_lo, noise_drain=0.0, noise_low=0.0):
+    text = DECK.format(noise_drain=noise_drain, noise_low=noise_low, en=1.8 * en, gain_lo=1.8 * gain_lo)
+    log = ngspice.run(folder, "noise.sp", text, init=f"osdi {osdi}\n")
+    return ngspice.printed_values(log)["onoise_total"]
+
+
+@pytest.mark.parametrize("gain_lo", [0, 1])
+def test_sleeping_model_is_quiet(tmp_path, osdi, gain_lo):
+    passive = output_noise(tmp_path / "passive", osdi, 0, gain_lo)
+    asleep = output_noise(tmp_path / "asleep", osdi, 0, gain_lo, NOISE_DRAIN, NOISE_LOW)
+    assert passive > 0
+    assert asleep == pytest.approx(passive, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("gain_lo, own, other", [(0, "noise_drain", "noise_low"), (1, "noise_low", "noise_drain")])
+def test_enabled_model_makes_its_mode_noise_alone(tmp_path, osdi, gain_lo, own, other):
+    passive = output_noise(tmp_path / "passive", osdi, 1, gain_lo)
+    assert output_noise(tmp_path / "own", osdi, 1, gain_lo, **{own: NOISE_LOW}) > 1.02 * passive
+    assert output_noise(tmp_path / "other", osdi, 1, gain_lo, **{other: NOISE_LOW}) == pytest.approx(passive, rel=1e-6, abs=0)
