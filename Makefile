@@ -90,6 +90,7 @@ readme:
 	$(PYTHON) scripts/results_table.py
 	$(PYTHON) scripts/model_cards.py
 	$(PYTHON) scripts/plot_band.py
+	$(PYTHON) scripts/plot_compression.py
 
 # outside CI: the model over 100 slots of the link's rhythm, recorded in the datasheet
 duty: deps model
@@ -98,6 +99,7 @@ duty: deps model
 plots:
 	$(PYTHON) scripts/noise_params.py
 	$(PYTHON) scripts/plot_band.py
+	$(PYTHON) scripts/plot_compression.py
 
 # outside CI: block benches at the crossings of the ranges and the wake-up and coil cases, into doc/crossings.md
 crossings: deps layout model

@@ -1,7 +1,7 @@
 SURLY design review
 ===================
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. Each finding below was worked as a concrete failing case. The table keeps the case, its severity, what the design does about it and the test or run that covers it now. Cases 1 to 7 come from the first review, cases 8 to 12 from a reading of the first transistor-level cut, and cases 13 to 17 from a review of the changed bias plan. Cases 18 to 20 come from a second review of the changed bias, made by a reviewer who had only the specification and the plan of the new bias.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. Each finding below was worked as a concrete failing case. The table keeps the case, its severity, what the design does about it and the test or run that covers it now. Cases 1 to 7 come from the first review, cases 8 to 12 from a reading of the first transistor-level cut, and cases 13 to 17 from a review of the changed bias plan. Cases 18 to 20 come from a second review of the changed bias, made by a reviewer who had only the specification and the plan of the new bias. Cases 21 to 25 come from a review of the plan for the low-gain mode and the drawn load, made by a reviewer who had the specification, the plan and the landed cells and figures.
 
 .. list-table::
    :header-rows: 1
@@ -112,8 +112,35 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - Cf is a 34 um square, 2.06 pF with caps low.
      - cells/lna_bias.spice
+   * - 21
+     - The tank alone is 166 to 195 ohm at resonance, so a 100 to 150 ohm shunt gives a step of only 6 to 10 dB and rf_out stays near 0.5 V at -10 dBm in the low-gain mode.
+     - high
+     - The shunt is Rlo (four 5.73 by 0.8 um res_high_po segments in parallel, about 30 ohm) in series with a 160 um nfet switch of about 5 ohm and a 5 pF blocking MIM, about 36 ohm in all. The switch is a small share, so the step holds over corners.
+     - gain_step_min and gain_step_max rows (12 to 18 dB), rf_out_low_gain and nf_low_gain rows, the rlo_one_segment fault
+   * - 22
+     - The off switch adds capacitance to the drain and detunes the high-gain tank below the gain_peak row at the slow corners.
+     - high
+     - Ct went from 23 um to 20.1 um square, retrimmed on both extractions with the switch present and off, where the drawn load also adds about 150 fF of wiring behind Cblk and on the drain.
+     - every specification row and gain_peak at gain_lo = 0 on both extractions, the ct_width_slip fault
+   * - 23
+     - An off pfet switch with its gate and n-well at vdd rectifies when the drain swings 1.3 V above vdd, which costs 4.5 dB of input compression and risks latch-up.
+     - high
+     - The switch is an nfet to vss behind the blocking MIM. Its node is held at about 0.84 V by a 53 + 53 kohm divider fed only in the high-gain mode, so at -10 dBm it swings from about -0.4 to 2.1 V without turning the switch on. The logic holds the switch off and the divider unfed in power-down, whatever gain_lo is.
+     - compression bench (p1db_high_gain row, switch node and peak voltages), iip3 row with the switch present, sleep_current_low_gain row
+   * - 24
+     - The model's output noise is set from the high-gain NF, so its low-gain NF would be wrong, and its noise stays on in power-down.
+     - medium
+     - models/lna.va has a second drain conductance, capacitance and output noise for the low-gain mode, fitted from low-gain block runs, and its noise is scaled by the enable state.
+     - model_gain_low, model_nf_low and model_s11_low rows, tests/test_model_fit.py and tests/test_model_noise.py
+   * - 25
+     - Rq (w = 2 um) and Rc (w = 20 um) have widths that Magic's res_high_po generator does not draw, so the drawn load could not match its schematic.
+     - medium
+     - Every resistor of lna_load is 0.35, 2.85 or 5.73 um wide. Rq is one 2.85 by 3.35 um segment and Rc three 5.73 by 0.51 um segments in parallel, because the generator draws a 5.73 um body 0.16 um short and Magic's DRC needs 0.35 um of body.
+     - LVS of lna_load in signoff/lna_load.toml, and both configurations' extraction
 
 Noted without a row
 -------------------
 
 Slow enable edges could skew the clamp inverter against the one-shot, so the benches drive en with 2 ns edges through 1 kohm. The second bias review also checked, and found holding: the pin's headroom under mismatch at ss_cold (mean 431 mV, sigma 10.3 mV over 60 samples), the bias loop's response to a 5 uA step in Iref (monotonic at ff_cold and ss_cold), M1's current under mismatch at tt (sigma 4.6%, 10.4 mW at 3 sigma, inside the 12 mW row) and the g clamp's leakage through Riso at ff_hot (0.5 uV).
+
+The review of the low-gain mode also noted that the high-gain mode already overstresses M2 at -10 dBm (its drain reaches about 3.1 V). That is why the mode exists. The compression bench prints the peak drain-source and drain-gate voltages of M1, M2 and the switch, and the datasheet states the high-gain mode's maximum input, the level at which the first of them reaches 1.98 V.

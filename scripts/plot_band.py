@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves from the last signoff run: band figures and the wake-up envelope at every corner, with the model."""
+"""Datasheet curves from the last signoff run: band figures in both modes and the wake-up envelope at every corner, with the model."""
 
 import argparse
 import math
@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from surly import measure, post  # noqa: E402
-from surly.runs import core_netlist  # noqa: E402
+from surly.runs import netlist_label  # noqa: E402
 from surly.spice_data import read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
@@ -30,8 +30,8 @@ def curves_in(folder):
     )
 
 
-def band_curves(runs):
-    return {corner: curves_in(runs / "band" / corner) for corner in CORNERS}
+def band_curves(runs, suffix=""):
+    return {corner: curves_in(runs / "band" / f"{corner}{suffix}") for corner in CORNERS}
 
 
 def envelope_in(path):
@@ -57,31 +57,38 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    core = {"extracted": "extracted core", "schematic": "schematic", "": "no runs"}
-    band_core = core[core_netlist(runs, "band")]
-    wakeup_core = core[core_netlist(runs, "wakeup")]
+    cells = {"extracted": "extracted cells", "schematic": "schematic", "": "no runs"}
+    band_cells = cells.get(netlist_label(runs, "band"), netlist_label(runs, "band"))
+    wakeup_cells = cells.get(netlist_label(runs, "wakeup"), netlist_label(runs, "wakeup"))
     band = band_curves(runs)
+    low = band_curves(runs, "_gain_lo_1")
     model = curves_in(runs / "model" / "tt" / "model" / "band")
-    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.2), dpi=100)
+    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.4), dpi=100)
+    colours = dict(zip(CORNERS, plt.rcParams["axes.prop_cycle"].by_key()["color"]))
     for corner, (frequency, nf, gain, s11) in band.items():
-        axes[0].plot(frequency, nf, label=corner)
-        axes[1].plot(frequency, gain, label=corner)
-        axes[2].plot(frequency, s11, label=corner)
+        axes[0].plot(frequency, nf, color=colours[corner], label=corner)
+        axes[1].plot(frequency, gain, color=colours[corner], label=corner)
+        axes[2].plot(frequency, s11, color=colours[corner], label=corner)
+    for corner, (frequency, nf, gain, s11) in low.items():
+        for axis, values in zip(axes, (nf, gain, s11)):
+            axis.plot(frequency, values, color=colours[corner], linestyle="--", linewidth=0.9)
     for axis, values in zip(axes, model[1:]):
         axis.plot(model[0], values, color="black", linestyle=":", linewidth=1.2, label="model, tt")
         axis.axvspan(2.40, 2.48, color="grey", alpha=0.12)
-    limits = [(4.0, "NF (dB)"), (15.0, "gain, rf_in to rf_out (dB)"), (-8.0, "S11 (dB)")]
-    for axis, (limit, title) in zip(axes, limits):
-        axis.axhline(limit, color="red", linewidth=0.8, linestyle="--")
+    limits = [((4.0, 6.0), "NF (dB)"), ((15.0,), "gain, rf_in to rf_out (dB)"), ((-8.0,), "S11 (dB)")]
+    for axis, (lines, title) in zip(axes, limits):
+        for limit in lines:
+            axis.axhline(limit, color="red", linewidth=0.8, linestyle="--")
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("GHz", fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
-    axes[0].set_ylim(0, 4.5)
-    axes[1].set_ylim(12, 26)
+    axes[0].set_ylim(0, 6.5)
+    axes[1].set_ylim(4, 27)
     axes[2].set_ylim(-32, -5)
     axes[0].legend(fontsize=7)
-    figure.suptitle(f"SURLY band figures, {band_core} at five corners and the fitted model at tt, signoff run", fontsize=9)
+    figure.suptitle(f"SURLY band figures, {band_cells} at five corners (solid high gain, dashed low gain) "
+                    "and the fitted model at tt, signoff run", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "band.png")
 
@@ -95,7 +102,7 @@ def main():
     axis.set_xlim(-50, 1300)
     axis.set_xlabel("ns from en rising", fontsize=8)
     axis.set_ylabel("rf_out amplitude (mV)", fontsize=8)
-    axis.set_title(f"Wake-up with a -40 dBm 2.44 GHz tone, {wakeup_core} and the model at tt, signoff run", fontsize=9)
+    axis.set_title(f"Wake-up with a -40 dBm 2.44 GHz tone, {wakeup_cells} and the model at tt, signoff run", fontsize=9)
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
