@@ -11,14 +11,14 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from surly.runs import core_netlist  # noqa: E402
+from surly.runs import netlist_label  # noqa: E402
 
 CONFIG = "scripts/crossings.toml"
 OUT = ROOT / "build" / "crossings"
 REPORT = ROOT / "doc" / "crossings.md"
 GENERATOR = "scripts/crossings.py"
 
-BLOCK_BENCHES = ["bias", "band", "stability", "supply", "oneshot", "clamp"]
+BLOCK_BENCHES = ["bias", "band", "stability", "supply", "oneshot", "clamp", "gain_step"]
 CROSSING_CORNERS = ["ss_lowrc_cold", "ss_lowrc_hot", "ff_highrc_cold", "ff_highrc_hot", "ff_hot_low_vdd"]
 WAKE_CORNERS = ["tt", "ss_cold", "ff_cold"]
 ALL_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
@@ -101,14 +101,14 @@ def report(results):
         "",
         "Each block's shortest bench was run once at the crossings of the ranges, and the wake-up and coil cases",
         f"were run at the corners named, by `make crossings` (`signoff sim {CONFIG}`, one run folder a case under",
-        "build/crossings). Each bench names the core it ran on, extracted or schematic, from its runs' cells.spice. Status is the sign-off",
+        "build/crossings). Each bench names the cells it ran on, extracted or schematic, from its runs' cells.spice. Status is the sign-off",
         "command's own, against the rows of signoff/lna.toml. Mismatch samples were not run.",
         "",
     ]
     for case in CASES:
         name, description, benches, corners, parameters = case
         values, status = results[name]
-        cores = [f"{bench} ({core_netlist(OUT / name / 'spec', bench) or 'no runs'})" for bench in benches]
+        cores = [f"{bench} ({netlist_label(OUT / name / 'spec', bench) or 'no runs'})" for bench in benches]
         lines += [f"## {name}", "", f"{description[0].upper()}{description[1:]}. Benches: {', '.join(cores)}."
                   + (f" Parameters: {', '.join(parameters)}." if parameters else ""), ""]
         lines += ["| Row | Where | Value | Unit | Status |", "|---|---|---|---|---|"]

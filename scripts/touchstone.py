@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Touchstone files of the macro on the extracted core at every corner, and the Smith chart of S11 at tt."""
+"""Touchstone files of the macro on the extracted cells at every corner, high-gain mode, and the Smith chart of S11 at tt."""
 
 import argparse
 import os
@@ -18,7 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from surly import kit, twoport  # noqa: E402
-from surly.runs import core_netlist  # noqa: E402
+from surly.runs import netlist_label  # noqa: E402
 
 CONFIG = "signoff/lna.toml"
 BENCH = "sparams"
@@ -109,9 +109,9 @@ def simulate(corner_name, out):
     if result.returncode != 0:
         raise RuntimeError(f"{' '.join(command)} exited with {result.returncode}")
     folder = out / "spec" / BENCH / corner_name
-    netlist = core_netlist(out / "spec", BENCH)
+    netlist = netlist_label(out / "spec", BENCH)
     if netlist != "extracted":
-        raise RuntimeError(f"the {corner_name} run simulated the {netlist or 'missing'} core, not the extracted one")
+        raise RuntimeError(f"the {corner_name} run simulated {netlist or 'no'} cells, not both extracted ones")
     return folder
 
 
@@ -133,7 +133,7 @@ def main(argv):
               f" at 2.44 GHz, {os.path.relpath(written[name])}")
 
     if "tt" in written:
-        smith(written["tt"], SMITH, "S11 at tt, extracted core, 50 ohm at both ports (sparams bench)")
+        smith(written["tt"], SMITH, "S11 at tt, extracted cells, high gain, 50 ohm at both ports (sparams bench)")
         print(f"tt: {os.path.relpath(SMITH)}")
     return 0
 

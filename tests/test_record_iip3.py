@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from surly import kit
-from surly.runs import EXTRACTED
+BOTH_EXTRACTED = "* lna_core, extracted by Magic\n* lna_load, extracted by Magic"
 
 sys.path.insert(0, str(kit.ROOT / "scripts"))
 import record_iip3 as record  # noqa: E402
@@ -16,7 +16,7 @@ POST_LOG = "iip3_dbm = 1.028391\niip3_lower_dbm = 1.028391\niip3_upper_dbm = 1.2
 DATASHEET = f"# Datasheet\n\n## Linearity\n\n{record.START}\nold words\n{record.END}\n\n## Operating point at tt\n\nkept\n"
 
 
-def make_run(folder, post_log=POST_LOG, deck=None, netlist=EXTRACTED):
+def make_run(folder, post_log=POST_LOG, deck=None, netlist=BOTH_EXTRACTED):
     run = folder / "spec" / "two_tone" / "tt"
     run.mkdir(parents=True)
     if post_log is not None:
@@ -110,7 +110,7 @@ def test_block_goes_between_the_markers(tmp_path):
     assert "old words" not in text
     assert text.startswith("# Datasheet\n\n## Linearity\n\n")
     assert text.endswith(f"{record.END}\n\n## Operating point at tt\n\nkept\n")
-    assert "IIP3 is +1.0 dBm at tt on the extracted core" in text
+    assert "IIP3 is +1.0 dBm at tt on the extracted cells, in the high-gain mode" in text
     assert "two_tone bench run by `make iip3` on 2000-01-01" in text
     assert "-25.0 dBm available power each at 2.435 and 2.445 GHz from a 50 ohm source" in text
     assert "| Lower | 2.425 GHz | +1.03 |" in text
@@ -118,9 +118,15 @@ def test_block_goes_between_the_markers(tmp_path):
 
 
 def test_schematic_run_says_so(tmp_path):
-    status, text = record_into(tmp_path, netlist="* lna_core")
+    status, text = record_into(tmp_path, netlist="* lna_core\n* lna_load")
     assert status == 0
-    assert "on the schematic core" in text
+    assert "on the schematic, in the high-gain mode" in text
+
+
+def test_one_extracted_cell_says_which(tmp_path):
+    status, text = record_into(tmp_path, netlist="* lna_core, extracted by Magic\n* lna_load")
+    assert status == 0
+    assert "on lna_core extracted, lna_load schematic," in text
 
 
 def test_run_without_iip3_leaves_the_datasheet(tmp_path):

@@ -156,3 +156,39 @@ def test_model_block_missing_figure_fails(tmp_path):
 def test_replace_block_without_markers_fails():
     with pytest.raises(ValueError):
         results_table.replace_block("text\n", results_table.FLOOR_START, results_table.END, "x", "datasheet.md")
+
+
+def write_mode_logs(folder, skip=None):
+    names = {bench: [] for _, bench, _, _ in results_table.MODE_FIGURES}
+    for _, bench, figures, _ in results_table.MODE_FIGURES:
+        names[bench] += [figures] if isinstance(figures, str) else list(figures)
+    for bench, figures in names.items():
+        for index, corner in enumerate(results_table.CORNERS):
+            run = folder / bench / corner
+            run.mkdir(parents=True)
+            lines = [f"{name} = {index + 0.25}" for name in figures if name != skip]
+            (run / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_modes_block_reads_each_corner_in_order(tmp_path):
+    write_mode_logs(tmp_path)
+    block = results_table.modes_block(tmp_path)
+    line = next(row for row in block.splitlines() if row.startswith("| Input 1 dB compression, high gain"))
+    assert line == "| Input 1 dB compression, high gain (dBm) | 0.2 | 1.2 | 2.2 | 3.2 | 4.2 |"
+    pair = next(row for row in block.splitlines() if row.startswith("| Mode change"))
+    assert "| 0.2 / 0.2 | 1.2 / 1.2 |" in pair
+
+
+def test_modes_block_missing_figure_fails(tmp_path):
+    write_mode_logs(tmp_path, skip="mode_up_ns")
+    with pytest.raises(ValueError, match="mode_up_ns"):
+        results_table.modes_block(tmp_path)
+
+
+def test_modes_block_missing_corner_fails(tmp_path):
+    write_mode_logs(tmp_path)
+    for path in (tmp_path / "compression" / "ff_cold").iterdir():
+        path.unlink()
+    (tmp_path / "compression" / "ff_cold").rmdir()
+    with pytest.raises(ValueError, match="no run at ff_cold"):
+        results_table.modes_block(tmp_path)

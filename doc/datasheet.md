@@ -1,18 +1,20 @@
 # SURLY datasheet
 
-SURLY is a 2.4 GHz low-noise amplifier hard macro for SKY130. It takes a 50 ohm antenna-side source at rf_in and drives the gate of the following mixer at rf_out, with a noise figure of 2.6 dB or less over 2.40 to 2.48 GHz at every corner. A power-down pin cuts the supply current to a few nA, and the macro is back to within 0.5 dB of its gain 190 to 375 ns after enable, so it suits a receiver that sleeps between packets.
+SURLY is a 2.4 GHz low-noise amplifier hard macro for SKY130. It takes a 50 ohm antenna-side source at rf_in and drives the gate of the following mixer at rf_out, with a noise figure of 2.6 dB or less over 2.40 to 2.48 GHz at every corner. A power-down pin cuts the supply current to a few nA, and the macro is back to within 0.5 dB of its gain 205 to 375 ns after enable, so it suits a receiver that sleeps between packets. A gain_lo pin lowers the gain by about 15 dB for strong signals, so that a -10 dBm input leaves the mixer gate with about 0.22 V and no device over its rating.
 
-Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the behavioural model. "Extracted" means the drawn lna_core as Magic extracts it (capacitance only), with the tuned load, the three coils and the gate resistance estimate from the schematic in cells/lna.spice. Simulations use ngspice-45 with the kit's models.
+Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the behavioural model. "Extracted" means the two drawn cells, lna_core and lna_load, as Magic extracts them (capacitance only), with the three coils, the gate resistance estimate and the drain wire between the cells from the schematic in cells/lna.spice. Simulations use ngspice-45 with the kit's models.
 
 ## Design
 
-The amplifier is an inductively degenerated cascode. M1 (214 fingers of 2 um at L = 0.15 um) is the input device, with Lg (5.75 nH, Q 15) in series with its gate and Ls (1.0 nH, Q 10) in its source, so that the input is a 50 ohm real impedance in the band. M2, half of M1, is the cascode that isolates the input from the tuned load. The load is Ld (3 nH, Q 10) resonated by Ct, the drain and the mixer gate, with Rq across it to set the gain. Cc and a 29 ohm resistor couple the drain to rf_out, and Rmb biases the mixer gate from vb_mix.
+The amplifier is an inductively degenerated cascode. M1 (214 fingers of 2 um at L = 0.15 um) is the input device, with Lg (5.75 nH, Q 15) in series with its gate and Ls (1.0 nH, Q 10) in its source, so that the input is a 50 ohm real impedance in the band. M2, half of M1, is the cascode that isolates the input from the tuned load. The load is Ld (3 nH, Q 10) resonated by Ct, the drain and the mixer gate, with Rq across it to set the gain. Cc and Rc (about 32 ohm) couple the drain to rf_out, and Rmb biases the mixer gate from vb_mix.
 
 The bias is a wide-swing cascode mirror. The 100 uA reference flows into the iref pin, through Rlvl to vb and through M4 into M3, so M1 carries about 50 times the reference. M4 replicates M2 over M3, so M1's drain follows M3's and the ratio holds over supply. The gate node g is fed from vb through Riso (73 kohm at tt), which keeps the mirror's noise out of the input. The pin sits Iref Rlvl (about 0.37 V) above vb and at least 350 mV under vdd, so the receiver's reference can be a pfet current source on vdd.
 
 When en rises, an RC one-shot closes S1 across Riso, so g charges with vb in tens of nanoseconds in place of a 0.3 us time constant. The pulse starts timing once vb is up, so a reference that arrives late, or a supply that ramps with en already high, still gets a full pulse. When en falls, clamps pull g, vb, vb_mix and vcas to ground, so M1 and M2 carry no current.
 
-The core (cascode, bias, one-shot and clamps) is one drawn cell, because M3 must sit among M1's fingers for the ratio to hold. The coils, the load and the gate resistance stay outside it.
+The low-gain mode lives in the load. A 5 pF blocking MIM (Cblk), Rlo (four 5.73 by 0.8 um res_high_po segments in parallel, about 30 ohm) and an nfet switch (80 fingers of 2 um, about 5 ohm on) run in series from the drain to vss. With en and gain_lo both high the switch closes, and the 36 ohm or so of the shunt in parallel with the 170 to 195 ohm tank lowers the gain by 15 dB. The switch is a small share of the shunt, so the step stays within 14.2 to 15.5 dB over the band and the corners (gain_step bench, extracted). With the switch open its node is held at 0.79 to 0.89 V over the corners by a 53 + 53 kohm divider that is fed only in the high-gain mode, so the drain's swing neither forward-biases the switch's junction nor turns it on from below. In power-down the logic holds the switch open and the divider unfed, whatever gain_lo is, so the mode costs no current there. Ct was trimmed with the switch present and open, so every row of the specification holds in the high-gain mode.
+
+The core (cascode, bias, one-shot and clamps) is one drawn cell, because M3 must sit among M1's fingers for the ratio to hold. The load is a second drawn cell. The coils and the gate resistance stay outside both.
 
 ## Pins
 
@@ -21,6 +23,7 @@ The core (cascode, bias, one-shot and clamps) is one drawn cell, because M3 must
 | rf_in | input | RF input for a 50 ohm source, DC-blocked inside the core and held at ground through 100 kohm |
 | rf_out | output | Loaded mixer-gate node, biased at the mirror gate voltage (0.82 V at tt) through Rmb |
 | en | input | Enable, 1.8 V CMOS, high for active. Low puts the macro in power-down |
+| gain_lo | input | Gain step, 1.8 V CMOS, high for the low-gain mode. It may change at any time, enabled or not |
 | iref | input | Bias reference, 100 uA sourced into the pin. It must be on within 50 ns of en rising and may be off in power-down |
 | vdd | supply | 1.71 to 1.89 V |
 | vss | ground | Substrate and ground |
@@ -36,52 +39,67 @@ The core (cascode, bias, one-shot and clamps) is one drawn cell, because M3 must
 | iref pin voltage (the reference source must drive it) | 1.12 | 1.20 | 1.29 | V |
 | Delay from en rising to iref on | | | 50 | ns |
 | en high level | 0.9 vdd | vdd | | V |
+| gain_lo high level | 0.9 vdd | vdd | | V |
 | Load at rf_out | | mixer gate, nfet 48 / 0.15 um | | |
 
 The iref pin sits 422 mV under vdd at ss_cold and more elsewhere (bias bench, extracted), so a pfet current source on vdd can drive it. The benches feed it from a pfet_01v8 mirror of L = 1 um on its own supply.
 
 ## Results over corners
 
-The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C) and ff_cold (1.89 V, -40 C), with slow transistors on high resistors and capacitors and fast ones on low. The mismatch rows run 20 fixed-seed samples of the band bench at tt and at ss_hot, the corner with the least noise margin.
+The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C) and ff_cold (1.89 V, -40 C), with slow transistors on high resistors and capacitors and fast ones on low. The mismatch rows run 20 fixed-seed samples of the band bench at tt and at ss_hot, the corner with the least noise margin. Rows named low_gain run at gain_lo = 1, the others in the high-gain mode with the switch present and open.
 
 <!-- results: generated by scripts/results_table.py from the last signoff run -->
-From `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS). The netlist column says how each row's runs simulated the core, read from the cells.spice of every run: extracted (the drawn lna_core extracted by Magic, capacitance only) or schematic. lna_load, the coils and Rgate are schematic in every run. Mismatch rows give the worst of 20 fixed-seed samples at tt and ss_hot.
+From `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS). The netlist column says how each row's runs simulated the two drawn cells, read from the cells.spice of every run: extracted (lna_core and lna_load as Magic extracts them, capacitance only), schematic, or each cell's own. The coils, Rgate and the drain wire between the cells are schematic in every run. Rows at gain_lo = 1 run in the low-gain mode, every other row in the high-gain mode with the switch present and off. Mismatch rows give the worst of 20 fixed-seed samples at tt and ss_hot.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| nf | ≤ 4 | dB | 2.016 | 2.556 | 1.567 | 2.381 | 1.475 | extracted | met |
-| gain | ≥ 15 | dB | 24.58 | 23.68 | 24.18 | 23.18 | 23.71 | extracted | met |
-| s11 | ≤ -8 | dB | -14.07 | -15.77 | -17.74 | -12.58 | -13.12 | extracted | met |
-| nf_mismatch | ≤ 4 | dB | 2.086 | 2.639 |  |  |  | extracted | met |
-| gain_mismatch | ≥ 15 | dB | 24.35 | 23.49 |  |  |  | extracted | met |
+| nf | ≤ 4 | dB | 2.032 | 2.576 | 1.581 | 2.398 | 1.487 | extracted | met |
+| gain | ≥ 15 | dB | 24.19 | 23.58 | 24.08 | 23.02 | 23.5 | extracted | met |
+| s11 | ≤ -8 | dB | -14.14 | -15.27 | -17 | -12.81 | -13.36 | extracted | met |
+| nf_mismatch | ≤ 4 | dB | 2.103 | 2.659 |  |  |  | extracted | met |
+| gain_mismatch | ≥ 15 | dB | 23.99 | 23.4 |  |  |  | extracted | met |
 | mu | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current | ≤ 2 | uA | 0.003252 | 0.003844 | 0.0002544 | 0.006377 | 0.001881 | extracted | met |
-| power | ≤ 12 | mW | 8.993 |  |  |  |  | extracted | met |
-| wakeup | ≤ 1000 | ns | 297.7 | 373.5 | 187.5 | 248.2 | 237.9 | extracted | met |
-| function_typical | ≥ 15 | dB | 24.7 |  |  |  |  | extracted | met |
-| function | ≥ 15 | dB | 24.7 | 24.01 | 24.49 | 23.57 | 24.17 | extracted | met |
-| model_gain | ≤ 0.5 | dB | 0.06644 | 0.03182 | 0.04221 | 0.07895 | 0.1021 | extracted | met |
-| nf_typical | ≤ 3 | dB | 2.016 |  |  |  |  | extracted | stretch, met |
-| iip3 | ≥ -10 | dBm | 1.028 |  |  |  |  | extracted | stretch, met |
-| model_nf | ≤ 0.05 | dB | 0.0001328 | 0.0001303 | 9.034e-05 | 0.0002144 | 0.000145 | extracted | met |
-| model_s11 | ≤ 1 | dB | 0.1937 | 0.1631 | 0.274 | 0.1596 | 0.2283 | extracted | met |
-| model_sleep | ≤ 1 | % | 0 | 0.0002602 | 0.0007861 | 0 | 0 | extracted | met |
-| model_settle | ≤ 10 | ns | 0.1262 | 0.268 | 0.2737 | 0.1228 | 0.2346 | extracted | met |
-| gain_peak | ≥ 2.3 and ≤ 2.6 | GHz | 2.422 | 2.335 | 2.337 | 2.499 | 2.509 | extracted | met |
+| sleep_current | ≤ 2 | uA | 0.003261 | 0.003861 | 0.0002652 | 0.006402 | 0.001889 | extracted | met |
+| power | ≤ 12 | mW | 9.022 |  |  |  |  | extracted | met |
+| wakeup | ≤ 1000 | ns | 297.7 | 373.5 | 204.4 | 248.4 | 237.8 | extracted | met |
+| function_typical | ≥ 15 | dB | 24.3 |  |  |  |  | extracted | met |
+| function | ≥ 15 | dB | 24.3 | 23.87 | 24.34 | 23.33 | 23.89 | extracted | met |
+| model_gain | ≤ 0.5 | dB | 0.06442 | 0.03167 | 0.04391 | 0.07722 | 0.09943 | extracted | met |
+| nf_typical | ≤ 3 | dB | 2.032 |  |  |  |  | extracted | stretch, met |
+| iip3 | ≥ -10 | dBm | 1.334 |  |  |  |  | extracted | stretch, met |
+| model_nf | ≤ 0.05 | dB | 0.0001391 | 0.0001344 | 9.385e-05 | 0.0002155 | 0.0001471 | extracted | met |
+| model_s11 | ≤ 1 | dB | 0.1953 | 0.1619 | 0.266 | 0.1624 | 0.2326 | extracted | met |
+| model_sleep | ≤ 1 | % | 0 | 0.000259 | 0.001508 | 0 | 0 | extracted | met |
+| model_settle | ≤ 10 | ns | 0.1143 | 0.1952 | 0.3193 | 0.02431 | 0.2576 | extracted | met |
+| model_gain_low | ≤ 0.5 | dB | 0.05513 | 0.04614 | 0.06008 | 0.04957 | 0.06521 | extracted | met |
+| model_nf_low | ≤ 0.05 | dB | 0.002403 | 0.002265 | 0.001882 | 0.002924 | 0.002378 | extracted | met |
+| model_s11_low | ≤ 1 | dB | 0.1507 | 0.1176 | 0.1774 | 0.1267 | 0.1694 | extracted | met |
+| gain_peak | ≥ 2.3 and ≤ 2.6 | GHz | 2.423 | 2.349 | 2.353 | 2.486 | 2.497 | extracted | met |
 | iref_headroom | ≥ 350 | mV | 602.3 | 462.4 | 421.5 | 773.1 | 741 | extracted | met |
 | m1_saturation | ≥ 50 | mV | 234.9 | 230.3 | 264.9 | 207.1 | 240.2 | extracted | met |
 | m3_saturation | ≥ 50 | mV | 186.9 | 188.9 | 226.8 | 150 | 187 | extracted | met |
-| wakeup_late_iref | ≤ 1000 | ns | 347.7 | 423.5 | 237.5 | 298.1 | 287.9 | extracted | met |
-| oneshot_pulse | ≥ 200 and ≤ 400 | ns | 297 | 373.4 | 362.8 | 247.6 | 237.1 | extracted | met |
-| oneshot_refire | ≥ 200 and ≤ 400 | ns | 294.8 | 363.7 | 357.5 | 246.5 | 236.5 | extracted | met |
-| oneshot_injection | ≤ 1 | mV | 0.1906 | 0.1306 | 0.3242 | 0.3232 | 0.2434 | extracted | met |
+| wakeup_late_iref | ≤ 1000 | ns | 347.7 | 423.5 | 251.1 | 298.3 | 287.8 | extracted | met |
+| oneshot_pulse | ≥ 200 and ≤ 400 | ns | 297.1 | 373.4 | 362.8 | 247.7 | 237.3 | extracted | met |
+| oneshot_refire | ≥ 200 and ≤ 400 | ns | 294.8 | 363.6 | 357.6 | 246.5 | 236.7 | extracted | met |
+| oneshot_injection | ≤ 1 | mV | 0.212 | 0.147 | 0.3494 | 0.3514 | 0.2702 | extracted | met |
 | clamp_leak | ≤ 0.3 | uA | 1.958e-06 | 3.941e-06 | 1.71e-06 | 1.089e-05 | 1.892e-06 | schematic | met |
 | oneshot_leak | ≤ 0.3 | uA | 1.571e-05 | 3.052e-05 | 1.391e-05 | 6.331e-05 | 1.596e-05 | schematic | met |
+| nf_low_gain | ≤ 6 | dB | 3.801 | 4.481 | 3.032 | 4.392 | 2.962 | extracted | met |
+| s11_low_gain | ≤ -8 | dB | -14.94 | -14.74 | -15.2 | -14.77 | -14.44 | extracted | met |
+| mu_low_gain | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
+| sleep_current_low_gain | ≤ 2 | uA | 0.003256 | 0.003857 | 0.0002638 | 0.006393 | 0.001883 | extracted | met |
+| gain_step_min | ≥ 12 | dB | 15.25 | 14.17 | 14.51 | 14.57 | 14.95 | extracted | met |
+| gain_step_max | ≤ 18 | dB | 15.34 | 14.78 | 15.15 | 15.15 | 15.5 | extracted | met |
+| rf_out_low_gain | ≤ 0.35 | V | 0.2157 | 0.2256 | 0.2361 | 0.1988 | 0.2091 | extracted | met |
+| compression_low_gain | ≤ 1 | dB | 0.7294 | 0.7447 | 0.6956 | 0.7345 | 0.7202 | extracted | met |
+| p1db_high_gain | ≥ -12 | dBm | -9.977 | -9.936 | -9.708 | -10.39 | -10.14 | extracted | met |
+| mode_change_down | ≤ 100 | ns | 3.784 | 4.638 | 4.991 | 3.028 | 3.017 | extracted | met |
+| mode_change_up | ≤ 100 | ns | 3.659 | 4.557 | 4.068 | 3.069 | 2.827 | extracted | met |
 <!-- end of results -->
 
 ## Band
 
-The curves come from the band bench of the last signoff run, extracted, at the five corners, with the model fitted at tt dotted. The band is shaded. The tank's peak moves from 2.33 GHz at the slow corners to 2.51 GHz at the fast ones with the MIM capacitance, and the gain_peak row holds it within 2.30 to 2.60 GHz.
+The curves come from the band bench of the last signoff run, extracted, at the five corners in the high-gain mode (solid) and the low-gain mode (dashed), with the model fitted at tt dotted. The band is shaded. The tank's peak moves from 2.33 GHz at the slow corners to 2.51 GHz at the fast ones with the MIM capacitance, and the gain_peak row holds it within 2.30 to 2.60 GHz.
 
 ![NF, gain and S11 from 2.3 to 2.6 GHz at the five corners](band.png)
 
@@ -90,25 +108,25 @@ The noise floor for a 2 MHz channel is -174 dBm + NF + 10 log(2 MHz), with the w
 <!-- floor: generated by scripts/results_table.py from the last signoff run -->
 | Corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Worst NF over the band (dB) | 2.02 | 2.56 | 1.57 | 2.38 | 1.48 |
+| Worst NF over the band (dB) | 2.03 | 2.58 | 1.58 | 2.40 | 1.49 |
 | Noise floor, 2 MHz channel (dBm) | -109.0 | -108.4 | -109.4 | -108.6 | -109.5 |
 <!-- end of results -->
 
 ## Noise match
 
-The input was noise-matched with the noise-parameter method. `scripts/noise_params.py` simulates the LNA at eleven source impedances around 50 ohm at 2.44 GHz and fits Fmin, Rn and the optimum source reflection. It does the same for the core alone, driven at g_in, around the 57.0 + j88.2 ohm that a 50 ohm source presents there through Lg, its loss and the gate resistance. `make noise-params` runs it on the schematic at tt, as CI does. `make noise-corners` runs it on the lna_core that Magic extracted in the last sign-off run, with the coils, Rgate and lna_load from the schematic, at tt and at ss_hot, the corner with the highest NF.
+The input was noise-matched with the noise-parameter method. `scripts/noise_params.py` simulates the LNA at eleven source impedances around 50 ohm at 2.44 GHz and fits Fmin, Rn and the optimum source reflection. It does the same for the core alone, driven at g_in, around the 57.0 + j88.2 ohm that a 50 ohm source presents there through Lg, its loss and the gate resistance. `make noise-params` runs it on the schematic at tt, as CI does. `make noise-corners` runs it on lna_core and lna_load as Magic extracted them in the last sign-off run, with the coils and Rgate from the schematic, at tt and at ss_hot, the corner with the highest NF. All three columns are in the high-gain mode.
 
 | Figure at 2.44 GHz | Schematic, tt | Extracted, tt | Extracted, ss_hot |
 |---|---|---|---|
-| Fmin | 1.60 dB | 1.97 dB | 2.48 dB |
-| NF with a 50 ohm source | 1.71 dB | 1.98 dB | 2.51 dB |
-| NF with a 50 ohm source, M1's gate resistance left out | 1.62 dB | 1.88 dB | 2.40 dB |
-| Rn | 13.3 ohm | 10.9 ohm | 13.6 ohm |
-| Optimum source reflection | 0.228 at 38.0 deg | 0.071 at -104.1 deg | 0.093 at -121.6 deg |
-| Optimum source impedance | 68.4 + j20.3 ohm | 47.9 - j6.6 ohm | 44.8 - j7.2 ohm |
-| Core alone, optimum source impedance at g_in | 41.7 + j108.4 ohm | 24.7 + j81.6 ohm | 23.7 + j81.0 ohm |
+| Fmin | 1.63 dB | 1.99 dB | 2.50 dB |
+| NF with a 50 ohm source | 1.75 dB | 2.00 dB | 2.53 dB |
+| NF with a 50 ohm source, M1's gate resistance left out | 1.66 dB | 1.90 dB | 2.41 dB |
+| Rn | 13.5 ohm | 11.0 ohm | 13.6 ohm |
+| Optimum source reflection | 0.229 at 38.7 deg | 0.070 at -105.1 deg | 0.093 at -122.2 deg |
+| Optimum source impedance | 68.2 + j20.6 ohm | 47.8 - j6.5 ohm | 44.7 - j7.1 ohm |
+| Core alone, optimum source impedance at g_in | 41.9 + j108.8 ohm | 24.8 + j81.6 ohm | 23.7 + j81.0 ohm |
 
-The coils were retuned on the extracted core (Lg 5.75 nH, Ls 1.0 nH), where the gate node carries 251 fF of wiring to other nets that the schematic lacks. On the extraction the optimum therefore lies close to 50 ohm, and the NF at 50 ohm is within 0.03 dB of Fmin at both corners. The extracted NF at 50 ohm matches the sign-off band bench at 2.44 GHz (1.98 dB at tt, 2.51 dB at ss_hot). The bench's worst NF over the band, 2.02 dB at tt, is at the band's top edge.
+The coils were retuned on the extracted core (Lg 5.75 nH, Ls 1.0 nH), where the gate node carries 251 fF of wiring to other nets that the schematic lacks. On the extraction the optimum therefore lies close to 50 ohm, and the NF at 50 ohm is within 0.03 dB of Fmin at both corners. The extracted NF at 50 ohm matches the sign-off band bench at 2.44 GHz (2.00 dB at tt, 2.53 dB at ss_hot). The bench's worst NF over the band, 2.03 dB at tt, is at the band's top edge.
 
 ![Constant-noise circles at 2.44 GHz, schematic, tt](noise_circles.png)
 
@@ -118,81 +136,120 @@ The coils were retuned on the extracted core (Lg 5.75 nH, Ls 1.0 nH), where the 
 
 The classical relation for the optimum source impedance (Noise in Integrated Circuits, sections on noise in MOS transistors and on noise figure) needs M1's small-signal figures. The extraction renames the devices, so the script always takes them from the schematic's M1 at the corner of the run. With gamma 2/3, delta 4/3, c 0.395, M1's simulated gm/gd0 (1.02) and Cgg + Cgd of 632 fF at tt, the relation gives 31.7 + j67.3 ohm. With the 1.1 ohm gate resistance in series the optimum resistance rises to 40.1 ohm, because the resistor's own noise favours a larger source resistance. On extracted runs the script also adds the 251 fF of gate wiring to Cgs, which gives 28.7 + j48.2 ohm with the gate resistance.
 
-The fitted reactance of the core is well above the relation's, 108.4 against 67.3 ohm on the schematic and 81.6 against 48.2 ohm on the extraction. It sits near 1/(omega C) of the gate node instead, which is 103 ohm for the schematic's 632 fF and 74 ohm with the wiring. The relation's reactance is 0.65/(omega C) because induced gate noise, partly correlated with the drain noise, pulls the optimum down. M1 in the kit's MOS model behaves as if it had no such gate noise. A separate source-pull of M1 alone at tt, with its drain at AC ground, put its optimum reactance at 118 ohm, about 5% under 1/(omega Cgg) for its 525 fF. The circuit around M1 moves the optimum much less. In the same separate runs the cascode node lowered it by 4 ohm and Ls by 5 ohm, and Cb in series raised it by 12 ohm. The rest of the schematic core (the bias network, the one-shot and clamp devices on g, and the tuned load in place of an AC ground) took 13 ohm off, and the extraction's gate wiring a further 27 ohm (the schematic core with the extracted capacitances on g added gives 26.1 + j82.3 ohm). Counting Cgd twice for the cascode node's gain, as the relation does, overstates the cascode's effect. The gate resistance lies outside the core and, being real, leaves the optimum reactance alone. These step-by-step runs are not part of the scripts.
+The fitted reactance of the core is well above the relation's, 108.8 against 67.3 ohm on the schematic and 81.6 against 48.2 ohm on the extraction. It sits near 1/(omega C) of the gate node instead, which is 103 ohm for the schematic's 632 fF and 74 ohm with the wiring. The relation's reactance is 0.65/(omega C) because induced gate noise, partly correlated with the drain noise, pulls the optimum down. M1 in the kit's MOS model behaves as if it had no such gate noise. A separate source-pull of M1 alone at tt, with its drain at AC ground, put its optimum reactance at 118 ohm, about 5% under 1/(omega Cgg) for its 525 fF. The circuit around M1 moves the optimum much less. In the same separate runs the cascode node lowered it by 4 ohm and Ls by 5 ohm, and Cb in series raised it by 12 ohm. The rest of the schematic core (the bias network, the one-shot and clamp devices on g, and the tuned load in place of an AC ground) took 13 ohm off, and the extraction's gate wiring a further 27 ohm (the schematic core with the extracted capacitances on g added gives 26.1 + j82.3 ohm). Counting Cgd twice for the cascode node's gain, as the relation does, overstates the cascode's effect. The gate resistance lies outside the core and, being real, leaves the optimum reactance alone. These step-by-step runs are not part of the scripts.
 
 ## Power-down and wake-up
 
-With en low, the clamps pull g, vb, vb_mix and vcas to ground and M1 and M2 are off. The bench reference is switched off with en and its current is not counted. The macro then draws under 7 nA at every corner (supply bench, extracted, sleep_current row above).
+With en low, the clamps pull g, vb, vb_mix and vcas to ground and M1 and M2 are off. The bench reference is switched off with en and its current is not counted. The macro then draws under 7 nA at every corner, with gain_lo low or high (supply bench, extracted, sleep_current and sleep_current_low_gain rows above). The load's mode logic holds the switch open and its divider unfed in power-down.
 
-When en rises, the one-shot shorts Riso so that the gate follows the mirror node directly. The pulse lasts until an RC delay after vb has passed about an nfet threshold, 237 to 373 ns from en over the corners (oneshot bench, extracted). The bias itself is settled well before the pulse ends: at tt the gate node is within 5 mV of its final value 182 ns after en, and the supply current within 5% after 188 ns (a transient of the extracted macro without the tone, run once by hand with the model bench's decks, not part of CI). While S1 is closed, though, it ties the RF gate node g to vb and its 2.3 pF decoupling through S1's on-resistance. That loads the input, and the tone at rf_out stays under its final level by an amount that follows S1's on-resistance: 8.7 dB at ff_cold, 7.4 dB at ff_hot, 5.1 dB at tt, 2.2 dB at ss_hot and 0.3 dB at ss_cold, just before the pulse ends (wakeup bench, extracted). When S1 opens, the tone steps up to its final amplitude within a few RF periods, and the injected charge moves g by less than 0.4 mV (oneshot_injection row). The wake-up time is therefore the pulse length at every corner but ss_cold, where the gain is already within 0.5 dB about 190 ns after en. A full pulse comes again after en was low for 50 ns (oneshot_refire row).
+When en rises, the one-shot shorts Riso so that the gate follows the mirror node directly. The pulse lasts until an RC delay after vb has passed about an nfet threshold, 237 to 373 ns from en over the corners (oneshot bench, extracted). The bias itself is settled well before the pulse ends: at tt the gate node is within 5 mV of its final value 182 ns after en, and the supply current within 5% after 188 ns (a transient of the extracted macro without the tone, run once by hand with the model bench's decks, not part of CI). While S1 is closed, though, it ties the RF gate node g to vb and its 2.3 pF decoupling through S1's on-resistance. That loads the input, and the tone at rf_out stays under its final level by an amount that follows S1's on-resistance: 8.7 dB at ff_cold, 7.4 dB at ff_hot, 5.1 dB at tt, 2.2 dB at ss_hot and 0.3 dB at ss_cold, just before the pulse ends (wakeup bench, extracted). When S1 opens, the tone steps up to its final amplitude within a few RF periods, and the injected charge moves g by less than 0.4 mV (oneshot_injection row). The wake-up time is therefore the pulse length at every corner but ss_cold, where the gain is already within 0.5 dB about 205 ns after en. A full pulse comes again after en was low for 50 ns (oneshot_refire row).
 
 ![Wake-up envelope at the five corners, extracted, with the model at tt](wakeup.png)
+
+## Low-gain mode and large inputs
+
+With gain_lo high the macro's gain drops by the step in the table below, while the input match, the stability and the supply current stay as they are, because M2 isolates the input from the load. The low-gain rows in the results above are the band, stability and supply benches run at gain_lo = 1. The noise figure rises to 3.0 to 4.5 dB, because Rlo and the switch add their noise at the drain, where the gain after them is 15 dB lower.
+
+The compression bench drives a 2.44 GHz tone from 50 ohm at 8 levels in the high-gain mode and 7 in the low-gain mode, each a 20 ns run from the operating point, and reads the tone and the peak voltages over the last 24 periods. The mode_change bench switches gain_lo with a 2 ns edge under a -30 dBm tone and times rf_out's tone to within 0.5 dB of its new amplitude. The table is from the last signoff run, extracted.
+
+<!-- modes: generated by scripts/results_table.py from the last signoff run -->
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Input 1 dB compression, high gain (dBm) | -10.0 | -9.9 | -9.7 | -10.4 | -10.1 |
+| Input 1 dB compression, low gain (dBm) | -8.7 | -8.8 | -8.3 | -8.8 | -8.6 |
+| Small-signal tone gain at -30 dBm, high / low gain (dB) | 24.3 / 9.0 | 24.1 / 9.6 | 24.5 / 9.7 | 23.3 / 8.3 | 23.8 / 8.5 |
+| rf_out amplitude at -10 dBm, high / low gain (V) | 1.214 / 0.216 | 1.227 / 0.226 | 1.337 / 0.236 | 1.003 / 0.199 | 1.091 / 0.209 |
+| Compression at -10 dBm, high / low gain (dB) | 0.99 / 0.73 | 0.98 / 0.74 | 0.89 / 0.70 | 1.12 / 0.73 | 1.04 / 0.72 |
+| High gain: maximum input, first peak at 1.98 V (dBm) | -17.3 | -15.5 | -16.5 | -17.6 | -18.5 |
+| Low gain at -10 dBm: M1 peak VDS / VDG (V) | 0.47 / 0.78 | 0.48 / 0.77 | 0.49 / 0.84 | 0.45 / 0.74 | 0.46 / 0.79 |
+| Low gain at -10 dBm: M2 peak VDS / VDG (V) | 1.52 / 0.77 | 1.41 / 0.64 | 1.44 / 0.61 | 1.62 / 0.92 | 1.65 / 0.90 |
+| Low gain at -10 dBm: switch peak VDS / VDG (V) | 0.03 / 1.82 | 0.04 / 1.73 | 0.03 / 1.73 | 0.03 / 1.91 | 0.02 / 1.90 |
+| High gain at -10 dBm: M2 / switch peak VDS (V) | 2.54 / 2.11 | 2.42 / 2.05 | 2.54 / 2.17 | 2.45 / 1.94 | 2.57 / 2.04 |
+| Gain step over the band, least / largest (dB) | 15.2 / 15.3 | 14.2 / 14.8 | 14.5 / 15.2 | 14.6 / 15.2 | 15.0 / 15.5 |
+| Mode change to 0.5 dB, to low / to high gain (ns) | 3.8 / 3.7 | 4.6 / 4.6 | 5.0 / 4.1 | 3.0 / 3.1 | 3.0 / 2.8 |
+<!-- end of results -->
+
+![rf_out tone and gain compression against input level in both modes, five corners](compression.png)
+
+In the high-gain mode the input compresses by 1 dB at about -10 dBm, but M2 reaches 1.98 V across drain and source (the 1.8 V devices at 10% over) at a much lower level, shown as the maximum input above. That level, -17.3 dBm at tt and -15.5 to -18.5 dBm over the corners, is the largest input for the high-gain mode. A receiver that can see more should switch to the low-gain mode, where at -10 dBm rf_out swings 0.20 to 0.24 V around its bias and every peak stays under 1.98 V. In the low-gain mode it is the input stage, not the load, that compresses first. M1's gate swing sets the 1 dB point at -8.3 to -8.8 dBm there, only 1.5 dB above the high-gain mode's although the drain swings far less, so the low-gain mode is already 0.7 dB into compression at -10 dBm (the compression_low_gain row).
+
+The switch's average current cannot be read directly on the extraction, because its source is vss and the extracted device has no name that ngspice could report. Its node shows the rectification instead. At -10 dBm in the high-gain mode at tt its mean fell by 2.4 mV over the 20 ns run (compression bench, extracted), which with the 5 pF of Cblk is an average of under 1 uA through the open switch and its junction. The node swings from about -0.4 to 2.1 V there, so it stays short of forward-biasing the junction or turning the switch on.
 
 ## Linearity
 
 <!-- iip3: generated by scripts/record_iip3.py -->
-IIP3 is +1.0 dBm at tt on the extracted core, the worse of the two sides below. It comes from the two_tone bench run by `make iip3` on 2026-12-24, with two tones of -25.0 dBm available power each at 2.435 and 2.445 GHz from a 50 ohm source. Each side pairs its third-order product with the nearer tone.
+IIP3 is +1.3 dBm at tt on the extracted cells, in the high-gain mode with the low-gain switch present and open, the worse of the two sides below. It comes from the two_tone bench run by `make iip3` on 2026-12-24, with two tones of -25.0 dBm available power each at 2.435 and 2.445 GHz from a 50 ohm source. Each side pairs its third-order product with the nearer tone.
 
 | Side | Product | IIP3 (dBm) |
 |---|---|---|
-| Lower | 2.425 GHz | +1.03 |
-| Upper | 2.455 GHz | +1.06 |
+| Lower | 2.425 GHz | +1.33 |
+| Upper | 2.455 GHz | +1.33 |
 <!-- iip3 end -->
 
 ## S-parameters
 
-`make touchstone` writes the macro's two-port S-parameters from 1 to 4 GHz at every corner into build/touchstone/, with 50 ohm at rf_in and at rf_out in place of the mixer gate (sparams bench, extracted, run on 2026-12-24). With 50 ohm at rf_out the gain is much lower than into the mixer gate, and the input match changes through S12, so use these files for system work with a 50 ohm load and the band figures above for the macro as it is used.
+`make touchstone` writes the macro's two-port S-parameters from 1 to 4 GHz at every corner into build/touchstone/, with 50 ohm at rf_in and at rf_out in place of the mixer gate, in the high-gain mode (sparams bench, extracted cells, run on 2026-12-24). With 50 ohm at rf_out the gain is much lower than into the mixer gate, and the input match changes through S12, so use these files for system work with a 50 ohm load and the band figures above for the macro as it is used.
 
 | Corner, 2.44 GHz | S11 (dB) | S21 (dB) | S12 (dB) | S22 (dB) |
 |---|---|---|---|---|
-| tt | -16.23 | 9.21 | -37.32 | -4.45 |
-| ss_hot | -15.58 | 8.25 | -38.87 | -3.42 |
-| ss_cold | -16.71 | 9.16 | -38.48 | -3.54 |
-| ff_hot | -15.84 | 9.27 | -36.17 | -6.01 |
-| ff_cold | -16.38 | 10.13 | -36.01 | -6.19 |
+| tt | -16.12 | 8.96 | -37.57 | -4.57 |
+| ss_hot | -15.49 | 8.09 | -39.03 | -3.64 |
+| ss_cold | -16.63 | 8.99 | -38.65 | -3.77 |
+| ff_hot | -15.74 | 8.96 | -36.47 | -5.88 |
+| ff_cold | -16.26 | 9.81 | -36.33 | -6.07 |
 
 ![S11 at tt, 1 to 4 GHz](s11_smith.png)
 
 ## Duty-cycled operation
 
-The link listens in slots: en is high for 200 us every 2 ms, a duty cycle of 10%. Over such a rhythm the average supply current is the enabled current times the duty cycle, plus the wake-up ramps and the power-down current between slots. The record below is too long for the transistors (100 slots, 200 ms), so `make duty` runs it on the model fitted at tt in the last signoff run, with the benches' pfet reference and the mixer-gate load.
+The link listens in slots: en is high for 200 us every 2 ms, a duty cycle of 10%. Over such a rhythm the average supply current is the enabled current times the duty cycle, plus the wake-up ramps and the power-down current between slots. The record below is too long for the transistors (100 slots, 200 ms), so `make duty` runs it on the model fitted at tt in the last signoff run, with the benches' pfet reference, the mixer-gate load and gain_lo held low.
 
 <!-- duty: generated by scripts/duty_cycle.py -->
 | Figure | Model at tt |
 |---|---|
 | Link rhythm | en high for 200 us every 2.0 ms, 100 slots |
-| Average supply current | 499.6 uA |
-| Current in a slot | 4.996 mA |
-| Current between slots | 3.25 nA |
+| Average supply current | 501.2 uA |
+| Current in a slot | 5.012 mA |
+| Current between slots | 3.26 nA |
 
 Run: `make duty` on 2026-12-24, benches/duty.sp on the model fitted at tt (build/signoff/lna/spec/model/tt/model.spice), 200 ms of simulated time.
 <!-- duty end -->
 
 ## Layout
 
-The core is drawn by layout/lna_core.tcl with the kit's device generators in Magic (`make layout`). M3's fingers sit in the middle of M1's row with dummies at both ends, and M4 sits the same way in M2's row. Every M1 finger is contacted at both ends. The MIM capacitors are arrays of units around the transistors, and the RF nets g and drain are kept short and wide. The cell measures 263.5 by 58.6 um (15,428 um2). It has no DRC error in Magic or KLayout and matches its schematic in netgen (signoff run signoff/lna_core.toml).
+The core is drawn by layout/lna_core.tcl with the kit's device generators in Magic (`make layout`). M3's fingers sit in the middle of M1's row with dummies at both ends, and M4 sits the same way in M2's row. Every M1 finger is contacted at both ends. The MIM capacitors are arrays of units around the transistors, and the RF nets g and drain are kept short and wide. The cell measures 269.4 by 58.6 um (15,779 um2). It has no DRC error in Magic or KLayout and matches its schematic in netgen (signoff run signoff/lna_core.toml).
 
 ![lna_core layout](lna_core_layout.png)
+
+The load is drawn by layout/lna_load.tcl in the same way. Ct and Cc form the bottom row and the four Cblk units sit above them, all with their top plates on one metal4 sheet, which is the drain net. Rlo's four segments and the switch's 80 fingers (a dummy at each end) sit above the array, the divider and the mode logic at the top right, Rc and Rmb at the bottom right. The cell measures 84.4 by 106.5 um (8,983 um2). It has no DRC error in Magic or KLayout and matches its schematic in netgen (signoff run signoff/lna_load.toml). Its extraction adds about 150 fF to the tank in the high-gain mode (drain wiring to vdd and vss, and the nets behind Cblk), and with the switch's own off capacitance this took Ct from a 23 um square to a 20.1 um one, trimmed on the two extractions for a gain peak at 2.42 GHz at tt.
+
+![lna_load layout](lna_load_layout.png)
+
+The drain net between the two cells is not drawn: core and load are separate cells, and every simulation joins them with a schematic connection. The integrator must keep that wire short and wide, because every femtofarad on it detunes the tank (about 0.8 MHz a femtofarad at 2.44 GHz) and its resistance adds to Ld's loss. The drain pin is on metal2 at the core's top edge and on metal4 at the load's bottom edge.
 
 ## Behavioural model
 
 models/lna.va is a Verilog-A model of the whole macro for OpenVAF, with the macro's pins. It is a small linear network whose elements are fitted per corner:
 - the input as series R, L and C from rf_in to ground, with the drain current set by the voltage across C through a transconductance that lags by a first-order all-pass, and a reverse transfer from the drain back to the gate node;
 - the drain node as the core's output conductance and capacitance, Ct and Rq, and Ld with its loss, coupled to rf_out through Cc and Rc, with Rmb biasing rf_out from the vb_mix voltage;
-- white drain noise set so that the model's own .noise gives the transistors' NF at 2.44 GHz;
+- in the low-gain mode (en and gain_lo high) a second conductance and capacitance across the tank, which switch in smoothly within nanoseconds;
+- white drain noise set so that the model's own .noise gives the transistors' NF at 2.44 GHz, with a second value for the low-gain mode, and scaled by the enable state so that a sleeping model is quiet;
 - the supply current, enabled and in power-down, and the iref pin as a resistor to ground, clamped in power-down;
 - the enable response as an RC on an internal node (ddt only). Its time constant comes from the transistors' wake-up time to 0.5 dB and is scaled once by a wake-up run of the model, because the reverse loop makes the gain grow faster than the RC state.
 
-The model bench (`python3 -m surly.model_bench`, run by signoff at every corner) simulates the extracted macro's band, supply and wakeup benches and two block decks: the Y-parameters of the input stage (Lg, Rgate, lna_core and Ls, with the drain held at vdd) and of lna_load with Ld. It fits the model from those blocks alone, never from the gain curve that it is then compared with, and runs the band, supply and wakeup benches again with the model in the macro's place. The table is from the last signoff run, model against extracted transistors.
+The model bench (`python3 -m surly.model_bench`, run by signoff at every corner) simulates the extracted macro's band, supply and wakeup benches and two block decks: the Y-parameters of the input stage (Lg, Rgate, lna_core and Ls, with the drain held at vdd) and of lna_load with Ld in both modes. The band bench also runs at gain_lo = 1 for the low-gain NF. It fits the model from those blocks alone, never from the gain curve that it is then compared with, and runs the band (in both modes), supply and wakeup benches again with the model in the macro's place. The table is from the last signoff run, model against extracted transistors.
 
 <!-- model: generated by scripts/results_table.py from the last signoff run -->
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain, largest difference over 2.40 to 2.48 GHz (dB) | 0.0664 | 0.0318 | 0.0422 | 0.0789 | 0.102 |
-| NF at 2.44 GHz, model / transistors (dB) | 1.98 / 1.98 | 2.51 / 2.51 | 1.54 / 1.54 | 2.35 / 2.35 | 1.45 / 1.45 |
-| S11, worst over the band, model / transistors (dB) | -13.9 / -14.1 | -15.6 / -15.8 | -17.5 / -17.7 | -12.5 / -12.6 | -12.9 / -13.1 |
-| Power-down current, model / transistors (nA) | 3.25 / 3.25 | 3.84 / 3.84 | 0.254 / 0.254 | 6.38 / 6.38 | 1.88 / 1.88 |
-| Wake-up to 0.5 dB, model / transistors (ns) | 298 / 298 | 374 / 373 | 188 / 187 | 248 / 248 | 238 / 238 |
+| Gain, largest difference over 2.40 to 2.48 GHz (dB) | 0.0644 | 0.0317 | 0.0439 | 0.0772 | 0.0994 |
+| NF at 2.44 GHz, model / transistors (dB) | 2 / 2 | 2.53 / 2.53 | 1.55 / 1.55 | 2.36 / 2.36 | 1.47 / 1.47 |
+| S11, worst over the band, model / transistors (dB) | -13.9 / -14.1 | -15.1 / -15.3 | -16.7 / -17 | -12.7 / -12.8 | -13.1 / -13.4 |
+| Power-down current, model / transistors (nA) | 3.26 / 3.26 | 3.86 / 3.86 | 0.265 / 0.265 | 6.4 / 6.4 | 1.89 / 1.89 |
+| Wake-up to 0.5 dB, model / transistors (ns) | 298 / 298 | 374 / 374 | 205 / 204 | 248 / 248 | 238 / 238 |
+| Low gain: gain, largest difference over the band (dB) | 0.0551 | 0.0461 | 0.0601 | 0.0496 | 0.0652 |
+| Low gain: NF at 2.44 GHz, model / transistors (dB) | 3.73 / 3.72 | 4.39 / 4.39 | 2.97 / 2.97 | 4.31 / 4.31 | 2.9 / 2.9 |
+| Low gain: S11, worst over the band, model / transistors (dB) | -14.8 / -14.9 | -14.7 / -14.7 | -15 / -15.2 | -14.6 / -14.8 | -14.3 / -14.4 |
 <!-- end of results -->
 
 To use the model in a receiver simulation, compile it and load it in ngspice, then include a fitted card. The card defines a subcircuit named lna with the macro's pins, so it drops into a testbench in place of the transistor-level macro:
@@ -200,7 +257,7 @@ To use the model in a receiver simulation, compile it and load it in ngspice, th
 ```
 * .spiceinit or a .control block: osdi build/models/lna.osdi   (make model compiles it)
 .include models/fitted/tt.spice
-Xlna rf_in rf_out en iref vdd 0 lna
+Xlna rf_in rf_out en gain_lo iref vdd 0 lna
 ```
 
 models/fitted/ holds the cards that the last signoff run fitted at each corner (`make readme` copies them). The model is linear, so it gives gain, match, noise, supply current and the wake-up envelope, but no compression or intermodulation. It also leaves out the input's dependence on a detuned load beyond the fitted reverse transfer, and the step in gain when S1 opens, which it replaces by a smooth RC.
@@ -216,4 +273,4 @@ From `scripts/size_devices.py` (DC run of the real stack with an ideal 100 uA in
 | M3 | 8 / 0.15 | 4 | 100 uA | 12.5 | mirror, V(vb) 0.82 V, VDS 0.29 V |
 | M4 | 4 / 0.15 | 2 | 100 uA | 9.7 | replica of M2, gate at the pin (1.20 V) |
 
-Supply current on the extracted core is 5.00 mA at tt (8.99 mW), and 4.83 to 5.15 mA over the corners.
+Supply current on the extracted cells is 5.01 mA at tt (9.02 mW), and 4.85 to 5.16 mA over the corners (band bench, last signoff run).

@@ -136,3 +136,25 @@ Two compiles of models/lna.va gave .osdi files that differ, so the model bench c
 The first cut of lna_load drove the low-gain switch's gate from an inverter of minimum length (pfet 4 um, nfet 2 um, L 0.15 um), so that the 160 um switch would turn on in about 1 ns. In power-down its pfet sits off with its source at vdd, and at ff_hot it leaked 155 nA, which raised the macro's power-down current from 6.4 to 162 nA (supply bench, extracted core with the schematic load). The row was still met, but the clamps, switches and logic together have a budget of 0.3 uA.
 
 Fix: the driver is L 0.35 um like the rest of the enable logic (pfet 2 um, nfet 1 um). The switch gate then charges in a few nanoseconds, far inside the 100 ns that a mode change may take, and the power-down current is back at 6.4 nA at ff_hot with gain_lo high or low.
+
+## Rc's segments failed Magic's DRC
+
+Rc was first three 5.73 by 0.5 um res_high_po segments in parallel, 0.5 um being the generator's least length. The generator draws a 5.73 um segment's body 0.16 um shorter than its l, so the body was 0.34 um long, and Magic's full rules ask for 0.35 um (KLayout's deck does not flag it). Extraction reports l as the body plus 0.16 um, so no segment that passes DRC can match an l of 0.5 within LVS's 1%.
+
+Fix: the segments are 0.51 um long in the schematic and the layout script alike, which moves Rc from about 32.0 to 32.2 ohm.
+
+## The drawn load detuned the tank
+
+Ct had been set to a 21.7 um square with the schematic load and the extracted core, which put the gain peak at 2.42 GHz at tt. With the load drawn, the band bench on both extractions put it at 2.34 GHz at tt, and the slow corners sit about 75 MHz under tt, close to the 2.30 GHz floor of the gain_peak row. The load's extraction adds about 150 fF to the tank in the high-gain mode: 45 fF from the drain to vdd, 11 fF to vss, and about 90 fF on lo_mid and sw_node behind Cblk, which reach the drain through Cblk and Rlo.
+
+Fix: Ct is a 20.1 um square, trimmed on both extractions, and the peak is at 2.42 GHz at tt and 2.35 to 2.50 GHz over the corners.
+
+## The Ct fault no longer reached the simulation
+
+The planted Ct fault patched only the schematic. Once lna_load was drawn and listed with its layout, every bench simulated the extraction, so the patched schematic would only have failed LVS, not the gain_peak row that the fault names.
+
+Fix: the fault now draws Ct at the 25 um side of its neighbours, the Cblk units, in the layout script and the schematic alike. LVS still matches, and the band bench puts the gain peak at 2.16 GHz at tt.
+
+## Compression point between coarse levels
+
+The compression bench first had 5 dB between its low-gain levels near the 1 dB point. Interpolating the gain linearly in dB and linearly in input power then gave 1 dB points 0.6 dB apart at tt. The bench now has 2 dB between levels near both modes' 1 dB points, and the measurement interpolates the share of gain lost against input power, which is exact for a cubic.
