@@ -87,7 +87,7 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS). The netlist co
 | mode_change_up | ≤ 100 | ns | 3.659 | 4.557 | 4.068 | 3.069 | 2.827 | extracted | met |
 <!-- end of results -->
 
-The stability row sits a few ppm above 1 below 1 MHz, where both 50 ohm ports see almost lossless reactances (Cb and the bench's DC blocks). From 100 MHz up, mu stays above 1.02. The datasheet in `doc/datasheet.md` has the curves, the noise parameters and the operating points, and `doc/crossings.md` the runs at the crossings of the ranges.
+The stability row sits a few ppm above 1 below 1 MHz, where both 50 ohm ports see almost lossless reactances (Cb and the bench's DC blocks). From 100 MHz up, mu stays above 1.02 in both modes. The datasheet in `doc/datasheet.md` has the curves, the noise parameters and the operating points, and `doc/crossings.md` the runs at the crossings of the ranges.
 
 ## S-parameters
 
