@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 22
      - The off switch adds capacitance to the drain and detunes the high-gain tank below the gain_peak row at the slow corners.
      - high
-     - Ct went from 23 um to 20.1 um square, retrimmed on both extractions with the switch present and off, where the drawn load also adds about 150 fF of wiring behind Cblk and on the drain.
+     - Ct went from a 23 um to a 19.7 um square, retrimmed on both extractions with the switch present and off, where the drawn load also adds about 150 fF of wiring behind Cblk and on the drain. The peak is centred so that it stays in its row with the coils' L 5% off.
      - every specification row and gain_peak at gain_lo = 0 on both extractions, the ct_width_slip fault
    * - 23
      - An off pfet switch with its gate and n-well at vdd rectifies when the drain swings 1.3 V above vdd, which costs 4.5 dB of input compression and risks latch-up.

@@ -1,7 +1,7 @@
 # lna_load: the tuned load of SURLY, built with the kit's device generators
 
 # sizes, which the schematic must follow; Ct is retrimmed on the extraction
-set ct_side 20.1
+set ct_side 19.7
 set rlo_segments {4 0.8}
 set sw_fingers 80
 set unit_side 25.0

@@ -31,7 +31,7 @@ CASES = [
     ("ff_highrc_hot", "fast transistors, resistors and capacitors high, 85 C, 1.89 V", BLOCK_BENCHES, ["ff_highrc_hot"], []),
     ("ff_hot_low_vdd", "fast transistors, resistors and capacitors low, 85 C, 1.71 V", BLOCK_BENCHES, ["ff_hot_low_vdd"], []),
     ("supply_ramp", "both supplies ramped from 0 over 10 us with en already high, wake-up counted from the ramp's end",
-     ["wakeup"], WAKE_CORNERS, ["ramp=10u"]),
+     ["wakeup_ramp"], WAKE_CORNERS, ["ramp=10u"]),
     ("iref_200ns_late", "the reference arriving 200 ns after en", ["wakeup"], WAKE_CORNERS, ["iref_delay=200n"]),
     ("en_low_in_pulse", "en low for 50 ns from 100 ns after it rose, inside the pulse, wake-up counted from its second rise",
      ["wakeup"], WAKE_CORNERS, ["gap_at=200n"]),
@@ -43,7 +43,7 @@ CASES = [
 def row_names():
     """Row names under each row description, in the order of the configuration, as the sign-off table prints them."""
     names = {}
-    for path in ("signoff/lna.limits.toml", "signoff/lna.toml"):
+    for path in ("signoff/lna.limits.toml", "signoff/lna.toml", CONFIG):
         with open(ROOT / path, "rb") as handle:
             for row in tomllib.load(handle).get("spec", []):
                 names.setdefault(row.get("about", row["name"]), []).append(row["name"])

@@ -147,7 +147,7 @@ Fix: the segments are 0.51 um long in the schematic and the layout script alike,
 
 Ct had been set to a 21.7 um square with the schematic load and the extracted core, which put the gain peak at 2.42 GHz at tt. With the load drawn, the band bench on both extractions put it at 2.34 GHz at tt, and the slow corners sit about 75 MHz under tt, close to the 2.30 GHz floor of the gain_peak row. The load's extraction adds about 150 fF to the tank in the high-gain mode: 45 fF from the drain to vdd, 11 fF to vss, and about 90 fF on lo_mid and sw_node behind Cblk, which reach the drain through Cblk and Rlo.
 
-Fix: Ct is a 20.1 um square, trimmed on both extractions, and the peak is at 2.42 GHz at tt and 2.35 to 2.50 GHz over the corners.
+Fix: Ct was trimmed on both extractions, first to a 20.1 um square (gain peak at 2.42 GHz at tt), then to 19.7 um after the crossing runs below.
 
 ## The Ct fault no longer reached the simulation
 
@@ -158,3 +158,9 @@ Fix: the fault now draws Ct at the 25 um side of its neighbours, the Cblk units,
 ## Compression point between coarse levels
 
 The compression bench first had 5 dB between its low-gain levels near the 1 dB point. Interpolating the gain linearly in dB and linearly in input power then gave 1 dB points 0.6 dB apart at tt. The bench now has 2 dB between levels near both modes' 1 dB points, and the measurement interpolates the share of gain lost against input power, which is exact for a cubic.
+
+## Tank at the edge of its row with a high coil
+
+The crossing runs hold the band and stability benches with the three coils' L 5% high and their Q 20% low. With Ct at 20.1 um the gain peak then fell to 2.296 GHz at ss_hot, 4 MHz under the 2.30 GHz floor of the gain_peak row, though the gain row itself was met with 21.5 dB. The design before the low-gain mode would have missed it too (its nominal peak at ss_hot was lower still), but the crossing runs were made before the gain_peak row existed.
+
+Fix: Ct went to a 19.7 um square, which centres the nominal peaks (2.37 to 2.52 GHz over the corners, 2.44 GHz at tt) between the two coil cases: 2.318 GHz at ss_hot with L 5% high and 2.582 GHz at ff_cold with L 5% low (band bench, both extractions). Both cases are now rows of signoff/lna.toml at every corner, gain_peak_coil_l_high and gain_peak_coil_l_low.
