@@ -43,55 +43,57 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS). The netlist co
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| nf | ≤ 4 | dB | 2.032 | 2.576 | 1.581 | 2.398 | 1.487 | extracted | met |
-| gain | ≥ 15 | dB | 24.19 | 23.58 | 24.08 | 23.02 | 23.5 | extracted | met |
-| s11 | ≤ -8 | dB | -14.14 | -15.27 | -17 | -12.81 | -13.36 | extracted | met |
-| nf_mismatch | ≤ 4 | dB | 2.103 | 2.659 |  |  |  | extracted | met |
-| gain_mismatch | ≥ 15 | dB | 23.99 | 23.4 |  |  |  | extracted | met |
+| nf | ≤ 4 | dB | 2.034 | 2.575 | 1.58 | 2.402 | 1.49 | extracted | met |
+| gain | ≥ 15 | dB | 24.18 | 23.91 | 24.4 | 22.74 | 23.24 | extracted | met |
+| s11 | ≤ -8 | dB | -13.77 | -14.63 | -16.14 | -12.62 | -13.15 | extracted | met |
+| nf_mismatch | ≤ 4 | dB | 2.105 | 2.658 |  |  |  | extracted | met |
+| gain_mismatch | ≥ 15 | dB | 23.98 | 23.73 |  |  |  | extracted | met |
 | mu | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current | ≤ 2 | uA | 0.003261 | 0.003861 | 0.0002652 | 0.006402 | 0.001889 | extracted | met |
+| sleep_current | ≤ 2 | uA | 0.003258 | 0.003861 | 0.0002655 | 0.006408 | 0.001884 | extracted | met |
 | power | ≤ 12 | mW | 9.022 |  |  |  |  | extracted | met |
-| wakeup | ≤ 1000 | ns | 297.7 | 373.5 | 204.4 | 248.4 | 237.8 | extracted | met |
-| function_typical | ≥ 15 | dB | 24.3 |  |  |  |  | extracted | met |
-| function | ≥ 15 | dB | 24.3 | 23.87 | 24.34 | 23.33 | 23.89 | extracted | met |
-| model_gain | ≤ 0.5 | dB | 0.06442 | 0.03167 | 0.04391 | 0.07722 | 0.09943 | extracted | met |
-| nf_typical | ≤ 3 | dB | 2.032 |  |  |  |  | extracted | stretch, met |
-| iip3 | ≥ -10 | dBm | 1.334 |  |  |  |  | extracted | stretch, met |
-| model_nf | ≤ 0.05 | dB | 0.0001391 | 0.0001344 | 9.385e-05 | 0.0002155 | 0.0001471 | extracted | met |
-| model_s11 | ≤ 1 | dB | 0.1953 | 0.1619 | 0.266 | 0.1624 | 0.2326 | extracted | met |
-| model_sleep | ≤ 1 | % | 0 | 0.000259 | 0.001508 | 0 | 0 | extracted | met |
-| model_settle | ≤ 10 | ns | 0.1143 | 0.1952 | 0.3193 | 0.02431 | 0.2576 | extracted | met |
-| model_gain_low | ≤ 0.5 | dB | 0.05513 | 0.04614 | 0.06008 | 0.04957 | 0.06521 | extracted | met |
-| model_nf_low | ≤ 0.05 | dB | 0.002403 | 0.002265 | 0.001882 | 0.002924 | 0.002378 | extracted | met |
-| model_s11_low | ≤ 1 | dB | 0.1507 | 0.1176 | 0.1774 | 0.1267 | 0.1694 | extracted | met |
-| gain_peak | ≥ 2.3 and ≤ 2.6 | GHz | 2.423 | 2.349 | 2.353 | 2.486 | 2.497 | extracted | met |
+| wakeup | ≤ 1000 | ns | 297.7 | 373.5 | 205.3 | 248.3 | 237.7 | extracted | met |
+| function_typical | ≥ 15 | dB | 24.28 |  |  |  |  | extracted | met |
+| function | ≥ 15 | dB | 24.28 | 24.14 | 24.62 | 23.13 | 23.7 | extracted | met |
+| model_gain | ≤ 0.5 | dB | 0.0683 | 0.03655 | 0.04998 | 0.07824 | 0.1008 | extracted | met |
+| nf_typical | ≤ 3 | dB | 2.034 |  |  |  |  | extracted | stretch, met |
+| iip3 | ≥ -10 | dBm | 1.134 |  |  |  |  | extracted | stretch, met |
+| model_nf | ≤ 0.05 | dB | 0.000147 | 0.000136 | 9.494e-05 | 0.00023 | 0.0001566 | extracted | met |
+| model_s11 | ≤ 1 | dB | 0.1913 | 0.1573 | 0.2529 | 0.1603 | 0.2288 | extracted | met |
+| model_sleep | ≤ 1 | % | 0 | 0.000259 | 0.001506 | 0 | 0 | extracted | met |
+| model_settle | ≤ 10 | ns | 0.03861 | 0.017 | 0.3054 | 0.03721 | 0.0772 | extracted | met |
+| model_gain_low | ≤ 0.5 | dB | 0.05392 | 0.045 | 0.05893 | 0.04831 | 0.06395 | extracted | met |
+| model_nf_low | ≤ 0.05 | dB | 0.002393 | 0.002254 | 0.001873 | 0.002912 | 0.002366 | extracted | met |
+| model_s11_low | ≤ 1 | dB | 0.1512 | 0.1179 | 0.178 | 0.1272 | 0.1701 | extracted | met |
+| gain_peak | ≥ 2.3 and ≤ 2.6 | GHz | 2.445 | 2.373 | 2.377 | 2.505 | 2.516 | extracted | met |
+| gain_peak_coil_l_high | ≥ 2.3 | GHz | 2.388 | 2.318304 | 2.323 | 2.445 | 2.458 | extracted | met |
+| gain_peak_coil_l_low | ≤ 2.6 | GHz | 2.509 | 2.436 | 2.44 | 2.57 | 2.582112 | extracted | met |
 | iref_headroom | ≥ 350 | mV | 602.3 | 462.4 | 421.5 | 773.1 | 741 | extracted | met |
 | m1_saturation | ≥ 50 | mV | 234.9 | 230.3 | 264.9 | 207.1 | 240.2 | extracted | met |
 | m3_saturation | ≥ 50 | mV | 186.9 | 188.9 | 226.8 | 150 | 187 | extracted | met |
-| wakeup_late_iref | ≤ 1000 | ns | 347.7 | 423.5 | 251.1 | 298.3 | 287.8 | extracted | met |
+| wakeup_late_iref | ≤ 1000 | ns | 347.7 | 423.5 | 253.5 | 298.2 | 287.8 | extracted | met |
 | oneshot_pulse | ≥ 200 and ≤ 400 | ns | 297.1 | 373.4 | 362.8 | 247.7 | 237.3 | extracted | met |
 | oneshot_refire | ≥ 200 and ≤ 400 | ns | 294.8 | 363.6 | 357.6 | 246.5 | 236.7 | extracted | met |
-| oneshot_injection | ≤ 1 | mV | 0.212 | 0.147 | 0.3494 | 0.3514 | 0.2702 | extracted | met |
+| oneshot_injection | ≤ 1 | mV | 0.212 | 0.147 | 0.3494 | 0.3514 | 0.2698 | extracted | met |
 | clamp_leak | ≤ 0.3 | uA | 1.958e-06 | 3.941e-06 | 1.71e-06 | 1.089e-05 | 1.892e-06 | schematic | met |
 | oneshot_leak | ≤ 0.3 | uA | 1.571e-05 | 3.052e-05 | 1.391e-05 | 6.331e-05 | 1.596e-05 | schematic | met |
-| nf_low_gain | ≤ 6 | dB | 3.801 | 4.481 | 3.032 | 4.392 | 2.962 | extracted | met |
-| s11_low_gain | ≤ -8 | dB | -14.94 | -14.74 | -15.2 | -14.77 | -14.44 | extracted | met |
+| nf_low_gain | ≤ 6 | dB | 3.796 | 4.475 | 3.027 | 4.387 | 2.957 | extracted | met |
+| s11_low_gain | ≤ -8 | dB | -14.93 | -14.72 | -15.18 | -14.76 | -14.43 | extracted | met |
 | mu_low_gain | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current_low_gain | ≤ 2 | uA | 0.003256 | 0.003857 | 0.0002638 | 0.006393 | 0.001883 | extracted | met |
-| gain_step_min | ≥ 12 | dB | 15.25 | 14.17 | 14.51 | 14.57 | 14.95 | extracted | met |
-| gain_step_max | ≤ 18 | dB | 15.34 | 14.78 | 15.15 | 15.15 | 15.5 | extracted | met |
-| rf_out_low_gain | ≤ 0.35 | V | 0.2157 | 0.2256 | 0.2361 | 0.1988 | 0.2091 | extracted | met |
-| compression_low_gain | ≤ 1 | dB | 0.7294 | 0.7447 | 0.6956 | 0.7345 | 0.7202 | extracted | met |
-| p1db_high_gain | ≥ -12 | dBm | -9.977 | -9.936 | -9.708 | -10.39 | -10.14 | extracted | met |
-| mode_change_down | ≤ 100 | ns | 3.784 | 4.638 | 4.991 | 3.028 | 3.017 | extracted | met |
-| mode_change_up | ≤ 100 | ns | 3.659 | 4.557 | 4.068 | 3.069 | 2.827 | extracted | met |
+| sleep_current_low_gain | ≤ 2 | uA | 0.003256 | 0.003857 | 0.0002657 | 0.006393 | 0.001885 | extracted | met |
+| gain_step_min | ≥ 12 | dB | 15.05 | 14.46 | 14.8 | 14.27 | 14.66 | extracted | met |
+| gain_step_max | ≤ 18 | dB | 15.3 | 14.85 | 15.24 | 14.95 | 15.32 | extracted | met |
+| rf_out_low_gain | ≤ 0.35 | V | 0.2164 | 0.2264 | 0.237 | 0.1994 | 0.2098 | extracted | met |
+| compression_low_gain | ≤ 1 | dB | 0.73 | 0.7455 | 0.6961 | 0.7354 | 0.7208 | extracted | met |
+| p1db_high_gain | ≥ -12 | dBm | -10.02 | -10.04 | -9.802 | -10.38 | -10.14 | extracted | met |
+| mode_change_down | ≤ 100 | ns | 3.779 | 4.633 | 4.986 | 3.027 | 3.016 | extracted | met |
+| mode_change_up | ≤ 100 | ns | 3.499 | 4.532 | 4.063 | 3.011 | 2.707 | extracted | met |
 <!-- end of results -->
 
 The stability row sits a few ppm above 1 below 1 MHz, where both 50 ohm ports see almost lossless reactances (Cb and the bench's DC blocks). From 100 MHz up, mu stays above 1.02 in both modes. The datasheet in `doc/datasheet.md` has the curves, the noise parameters and the operating points, and `doc/crossings.md` the runs at the crossings of the ranges.
 
 ## S-parameters
 
-The sparams bench drives rf_in and rf_out in turn from 50 ohm, with the macro enabled and fed as in the other benches, and senses both ports at the pins. Port 2 takes the place of the mixer gate and reaches rf_out through a DC block, which drops out of the result because the waves are computed at the pins. `make touchstone` writes the result from 1 to 4 GHz in 10 MHz steps, one file a corner. Note that S11 there differs from the band bench's, which loads rf_out with the mixer gate. At 2.44 GHz and tt on the extracted cells in the high-gain mode, the sparams bench gives -16.1 dB and the band bench -14.4 dB (last runs of `make touchstone` and of the sign-off). The band bench's value follows from the Touchstone data through S12, S21 and S22 with the mixer gate as the load.
+The sparams bench drives rf_in and rf_out in turn from 50 ohm, with the macro enabled and fed as in the other benches, and senses both ports at the pins. Port 2 takes the place of the mixer gate and reaches rf_out through a DC block, which drops out of the result because the waves are computed at the pins. `make touchstone` writes the result from 1 to 4 GHz in 10 MHz steps, one file a corner. Note that S11 there differs from the band bench's, which loads rf_out with the mixer gate. At 2.44 GHz and tt on the extracted cells in the high-gain mode, the sparams bench gives -16.0 dB and the band bench -13.9 dB (last runs of `make touchstone` and of the sign-off). The band bench's value follows from the Touchstone data through S12, S21 and S22 with the mixer gate as the load.
 
 ![S11 at tt](doc/s11_smith.png)
 
@@ -120,7 +122,7 @@ The project needs ngspice-45, OpenVAF, Magic, netgen, KLayout, the `signoff` com
 | `make touchstone` | S-parameters of the macro on the extracted cells at every corner, in the high-gain mode, written to `build/touchstone/lna_CORNER.s2p`, and `doc/s11_smith.png` from the tt file |
 | `make iip3` | The two_tone bench at tt on the extracted cells, with its IIP3 written into the Linearity section of `doc/datasheet.md` |
 
-While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0` (add `--at gain_lo=1` for the low-gain mode). Magic crashes when HOME is unset, so the Makefile gives every tool it starts a HOME in `build/home` when the caller has none. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, the three sign-off configurations with their planted faults) took CI_MINUTES minutes on 8 cores in a clean clone with HOME unset.
+While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0` (add `--at gain_lo=1` for the low-gain mode). Magic crashes when HOME is unset, so the Makefile gives every tool it starts a HOME in `build/home` when the caller has none. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, the three sign-off configurations with their planted faults) took 15.6 minutes on 8 cores in a clean clone with HOME unset.
 
 ### Python packages
 

@@ -1,6 +1,6 @@
 # SURLY datasheet
 
-SURLY is a 2.4 GHz low-noise amplifier hard macro for SKY130. It takes a 50 ohm antenna-side source at rf_in and drives the gate of the following mixer at rf_out, with a noise figure of 2.6 dB or less over 2.40 to 2.48 GHz at every corner. A power-down pin cuts the supply current to a few nA, and the macro is back to within 0.5 dB of its gain 205 to 375 ns after enable, so it suits a receiver that sleeps between packets. A gain_lo pin lowers the gain by about 15 dB for strong signals, so that a -10 dBm input leaves the mixer gate with about 0.22 V and no device over its rating.
+SURLY is a 2.4 GHz low-noise amplifier hard macro for SKY130. It takes a 50 ohm antenna-side source at rf_in and drives the gate of the following mixer at rf_out, with a noise figure of 2.6 dB or less over 2.40 to 2.48 GHz at every corner. A power-down pin cuts the supply current to a few nA, and the macro is back to within 0.5 dB of its gain 205 to 374 ns after enable, so it suits a receiver that sleeps between packets. A gain_lo pin lowers the gain by about 15 dB for strong signals, so that a -10 dBm input leaves the mixer gate with about 0.22 V and no device over its rating.
 
 Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the behavioural model. "Extracted" means the two drawn cells, lna_core and lna_load, as Magic extracts them (capacitance only), with the three coils, the gate resistance estimate and the drain wire between the cells from the schematic in cells/lna.spice. Simulations use ngspice-45 with the kit's models.
 
@@ -12,7 +12,7 @@ The bias is a wide-swing cascode mirror. The 100 uA reference flows into the ire
 
 When en rises, an RC one-shot closes S1 across Riso, so g charges with vb in tens of nanoseconds in place of a 0.3 us time constant. The pulse starts timing once vb is up, so a reference that arrives late, or a supply that ramps with en already high, still gets a full pulse. When en falls, clamps pull g, vb, vb_mix and vcas to ground, so M1 and M2 carry no current.
 
-The low-gain mode lives in the load. A 5 pF blocking MIM (Cblk), Rlo (four 5.73 by 0.8 um res_high_po segments in parallel, about 30 ohm) and an nfet switch (80 fingers of 2 um, about 5 ohm on) run in series from the drain to vss. With en and gain_lo both high the switch closes, and the 36 ohm or so of the shunt in parallel with the 170 to 195 ohm tank lowers the gain by 15 dB. The switch is a small share of the shunt, so the step stays within 14.2 to 15.5 dB over the band and the corners (gain_step bench, extracted). With the switch open its node is held at 0.79 to 0.89 V over the corners by a 53 + 53 kohm divider that is fed only in the high-gain mode, so the drain's swing neither forward-biases the switch's junction nor turns it on from below. In power-down the logic holds the switch open and the divider unfed, whatever gain_lo is, so the mode costs no current there. Ct was trimmed with the switch present and open, so every row of the specification holds in the high-gain mode.
+The low-gain mode lives in the load. A 5 pF blocking MIM (Cblk), Rlo (four 5.73 by 0.8 um res_high_po segments in parallel, about 30 ohm) and an nfet switch (80 fingers of 2 um, about 5 ohm on) run in series from the drain to vss. With en and gain_lo both high the switch closes, and the 36 ohm or so of the shunt in parallel with the 170 to 195 ohm tank lowers the gain by 15 dB. The switch is a small share of the shunt, so the step stays within 14.3 to 15.3 dB over the band and the corners (gain_step bench, extracted). With the switch open its node is held at 0.79 to 0.89 V over the corners by a 53 + 53 kohm divider that is fed only in the high-gain mode, so the drain's swing neither forward-biases the switch's junction nor turns it on from below. In power-down the logic holds the switch open and the divider unfed, whatever gain_lo is, so the mode costs no current there. Ct was trimmed with the switch present and open, so every row of the specification holds in the high-gain mode.
 
 The core (cascode, bias, one-shot and clamps) is one drawn cell, because M3 must sit among M1's fingers for the ratio to hold. The load is a second drawn cell. The coils and the gate resistance stay outside both.
 
@@ -53,53 +53,55 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS). The netlist co
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| nf | ≤ 4 | dB | 2.032 | 2.576 | 1.581 | 2.398 | 1.487 | extracted | met |
-| gain | ≥ 15 | dB | 24.19 | 23.58 | 24.08 | 23.02 | 23.5 | extracted | met |
-| s11 | ≤ -8 | dB | -14.14 | -15.27 | -17 | -12.81 | -13.36 | extracted | met |
-| nf_mismatch | ≤ 4 | dB | 2.103 | 2.659 |  |  |  | extracted | met |
-| gain_mismatch | ≥ 15 | dB | 23.99 | 23.4 |  |  |  | extracted | met |
+| nf | ≤ 4 | dB | 2.034 | 2.575 | 1.58 | 2.402 | 1.49 | extracted | met |
+| gain | ≥ 15 | dB | 24.18 | 23.91 | 24.4 | 22.74 | 23.24 | extracted | met |
+| s11 | ≤ -8 | dB | -13.77 | -14.63 | -16.14 | -12.62 | -13.15 | extracted | met |
+| nf_mismatch | ≤ 4 | dB | 2.105 | 2.658 |  |  |  | extracted | met |
+| gain_mismatch | ≥ 15 | dB | 23.98 | 23.73 |  |  |  | extracted | met |
 | mu | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current | ≤ 2 | uA | 0.003261 | 0.003861 | 0.0002652 | 0.006402 | 0.001889 | extracted | met |
+| sleep_current | ≤ 2 | uA | 0.003258 | 0.003861 | 0.0002655 | 0.006408 | 0.001884 | extracted | met |
 | power | ≤ 12 | mW | 9.022 |  |  |  |  | extracted | met |
-| wakeup | ≤ 1000 | ns | 297.7 | 373.5 | 204.4 | 248.4 | 237.8 | extracted | met |
-| function_typical | ≥ 15 | dB | 24.3 |  |  |  |  | extracted | met |
-| function | ≥ 15 | dB | 24.3 | 23.87 | 24.34 | 23.33 | 23.89 | extracted | met |
-| model_gain | ≤ 0.5 | dB | 0.06442 | 0.03167 | 0.04391 | 0.07722 | 0.09943 | extracted | met |
-| nf_typical | ≤ 3 | dB | 2.032 |  |  |  |  | extracted | stretch, met |
-| iip3 | ≥ -10 | dBm | 1.334 |  |  |  |  | extracted | stretch, met |
-| model_nf | ≤ 0.05 | dB | 0.0001391 | 0.0001344 | 9.385e-05 | 0.0002155 | 0.0001471 | extracted | met |
-| model_s11 | ≤ 1 | dB | 0.1953 | 0.1619 | 0.266 | 0.1624 | 0.2326 | extracted | met |
-| model_sleep | ≤ 1 | % | 0 | 0.000259 | 0.001508 | 0 | 0 | extracted | met |
-| model_settle | ≤ 10 | ns | 0.1143 | 0.1952 | 0.3193 | 0.02431 | 0.2576 | extracted | met |
-| model_gain_low | ≤ 0.5 | dB | 0.05513 | 0.04614 | 0.06008 | 0.04957 | 0.06521 | extracted | met |
-| model_nf_low | ≤ 0.05 | dB | 0.002403 | 0.002265 | 0.001882 | 0.002924 | 0.002378 | extracted | met |
-| model_s11_low | ≤ 1 | dB | 0.1507 | 0.1176 | 0.1774 | 0.1267 | 0.1694 | extracted | met |
-| gain_peak | ≥ 2.3 and ≤ 2.6 | GHz | 2.423 | 2.349 | 2.353 | 2.486 | 2.497 | extracted | met |
+| wakeup | ≤ 1000 | ns | 297.7 | 373.5 | 205.3 | 248.3 | 237.7 | extracted | met |
+| function_typical | ≥ 15 | dB | 24.28 |  |  |  |  | extracted | met |
+| function | ≥ 15 | dB | 24.28 | 24.14 | 24.62 | 23.13 | 23.7 | extracted | met |
+| model_gain | ≤ 0.5 | dB | 0.0683 | 0.03655 | 0.04998 | 0.07824 | 0.1008 | extracted | met |
+| nf_typical | ≤ 3 | dB | 2.034 |  |  |  |  | extracted | stretch, met |
+| iip3 | ≥ -10 | dBm | 1.134 |  |  |  |  | extracted | stretch, met |
+| model_nf | ≤ 0.05 | dB | 0.000147 | 0.000136 | 9.494e-05 | 0.00023 | 0.0001566 | extracted | met |
+| model_s11 | ≤ 1 | dB | 0.1913 | 0.1573 | 0.2529 | 0.1603 | 0.2288 | extracted | met |
+| model_sleep | ≤ 1 | % | 0 | 0.000259 | 0.001506 | 0 | 0 | extracted | met |
+| model_settle | ≤ 10 | ns | 0.03861 | 0.017 | 0.3054 | 0.03721 | 0.0772 | extracted | met |
+| model_gain_low | ≤ 0.5 | dB | 0.05392 | 0.045 | 0.05893 | 0.04831 | 0.06395 | extracted | met |
+| model_nf_low | ≤ 0.05 | dB | 0.002393 | 0.002254 | 0.001873 | 0.002912 | 0.002366 | extracted | met |
+| model_s11_low | ≤ 1 | dB | 0.1512 | 0.1179 | 0.178 | 0.1272 | 0.1701 | extracted | met |
+| gain_peak | ≥ 2.3 and ≤ 2.6 | GHz | 2.445 | 2.373 | 2.377 | 2.505 | 2.516 | extracted | met |
+| gain_peak_coil_l_high | ≥ 2.3 | GHz | 2.388 | 2.318304 | 2.323 | 2.445 | 2.458 | extracted | met |
+| gain_peak_coil_l_low | ≤ 2.6 | GHz | 2.509 | 2.436 | 2.44 | 2.57 | 2.582112 | extracted | met |
 | iref_headroom | ≥ 350 | mV | 602.3 | 462.4 | 421.5 | 773.1 | 741 | extracted | met |
 | m1_saturation | ≥ 50 | mV | 234.9 | 230.3 | 264.9 | 207.1 | 240.2 | extracted | met |
 | m3_saturation | ≥ 50 | mV | 186.9 | 188.9 | 226.8 | 150 | 187 | extracted | met |
-| wakeup_late_iref | ≤ 1000 | ns | 347.7 | 423.5 | 251.1 | 298.3 | 287.8 | extracted | met |
+| wakeup_late_iref | ≤ 1000 | ns | 347.7 | 423.5 | 253.5 | 298.2 | 287.8 | extracted | met |
 | oneshot_pulse | ≥ 200 and ≤ 400 | ns | 297.1 | 373.4 | 362.8 | 247.7 | 237.3 | extracted | met |
 | oneshot_refire | ≥ 200 and ≤ 400 | ns | 294.8 | 363.6 | 357.6 | 246.5 | 236.7 | extracted | met |
-| oneshot_injection | ≤ 1 | mV | 0.212 | 0.147 | 0.3494 | 0.3514 | 0.2702 | extracted | met |
+| oneshot_injection | ≤ 1 | mV | 0.212 | 0.147 | 0.3494 | 0.3514 | 0.2698 | extracted | met |
 | clamp_leak | ≤ 0.3 | uA | 1.958e-06 | 3.941e-06 | 1.71e-06 | 1.089e-05 | 1.892e-06 | schematic | met |
 | oneshot_leak | ≤ 0.3 | uA | 1.571e-05 | 3.052e-05 | 1.391e-05 | 6.331e-05 | 1.596e-05 | schematic | met |
-| nf_low_gain | ≤ 6 | dB | 3.801 | 4.481 | 3.032 | 4.392 | 2.962 | extracted | met |
-| s11_low_gain | ≤ -8 | dB | -14.94 | -14.74 | -15.2 | -14.77 | -14.44 | extracted | met |
+| nf_low_gain | ≤ 6 | dB | 3.796 | 4.475 | 3.027 | 4.387 | 2.957 | extracted | met |
+| s11_low_gain | ≤ -8 | dB | -14.93 | -14.72 | -15.18 | -14.76 | -14.43 | extracted | met |
 | mu_low_gain | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current_low_gain | ≤ 2 | uA | 0.003256 | 0.003857 | 0.0002638 | 0.006393 | 0.001883 | extracted | met |
-| gain_step_min | ≥ 12 | dB | 15.25 | 14.17 | 14.51 | 14.57 | 14.95 | extracted | met |
-| gain_step_max | ≤ 18 | dB | 15.34 | 14.78 | 15.15 | 15.15 | 15.5 | extracted | met |
-| rf_out_low_gain | ≤ 0.35 | V | 0.2157 | 0.2256 | 0.2361 | 0.1988 | 0.2091 | extracted | met |
-| compression_low_gain | ≤ 1 | dB | 0.7294 | 0.7447 | 0.6956 | 0.7345 | 0.7202 | extracted | met |
-| p1db_high_gain | ≥ -12 | dBm | -9.977 | -9.936 | -9.708 | -10.39 | -10.14 | extracted | met |
-| mode_change_down | ≤ 100 | ns | 3.784 | 4.638 | 4.991 | 3.028 | 3.017 | extracted | met |
-| mode_change_up | ≤ 100 | ns | 3.659 | 4.557 | 4.068 | 3.069 | 2.827 | extracted | met |
+| sleep_current_low_gain | ≤ 2 | uA | 0.003256 | 0.003857 | 0.0002657 | 0.006393 | 0.001885 | extracted | met |
+| gain_step_min | ≥ 12 | dB | 15.05 | 14.46 | 14.8 | 14.27 | 14.66 | extracted | met |
+| gain_step_max | ≤ 18 | dB | 15.3 | 14.85 | 15.24 | 14.95 | 15.32 | extracted | met |
+| rf_out_low_gain | ≤ 0.35 | V | 0.2164 | 0.2264 | 0.237 | 0.1994 | 0.2098 | extracted | met |
+| compression_low_gain | ≤ 1 | dB | 0.73 | 0.7455 | 0.6961 | 0.7354 | 0.7208 | extracted | met |
+| p1db_high_gain | ≥ -12 | dBm | -10.02 | -10.04 | -9.802 | -10.38 | -10.14 | extracted | met |
+| mode_change_down | ≤ 100 | ns | 3.779 | 4.633 | 4.986 | 3.027 | 3.016 | extracted | met |
+| mode_change_up | ≤ 100 | ns | 3.499 | 4.532 | 4.063 | 3.011 | 2.707 | extracted | met |
 <!-- end of results -->
 
 ## Band
 
-The curves come from the band bench of the last signoff run, extracted, at the five corners in the high-gain mode (solid) and the low-gain mode (dashed), with the model fitted at tt dotted. The band is shaded. The tank's peak moves from 2.33 GHz at the slow corners to 2.51 GHz at the fast ones with the MIM capacitance, and the gain_peak row holds it within 2.30 to 2.60 GHz.
+The curves come from the band bench of the last signoff run, extracted, at the five corners in the high-gain mode (solid) and the low-gain mode (dashed), with the model fitted at tt dotted. The band is shaded. The tank's peak moves from 2.37 GHz at the slow corners to 2.52 GHz at the fast ones with the MIM capacitance, and the gain_peak row holds it within 2.30 to 2.60 GHz.
 
 ![NF, gain and S11 from 2.3 to 2.6 GHz at the five corners](band.png)
 
@@ -108,7 +110,7 @@ The noise floor for a 2 MHz channel is -174 dBm + NF + 10 log(2 MHz), with the w
 <!-- floor: generated by scripts/results_table.py from the last signoff run -->
 | Corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Worst NF over the band (dB) | 2.03 | 2.58 | 1.58 | 2.40 | 1.49 |
+| Worst NF over the band (dB) | 2.03 | 2.57 | 1.58 | 2.40 | 1.49 |
 | Noise floor, 2 MHz channel (dBm) | -109.0 | -108.4 | -109.4 | -108.6 | -109.5 |
 <!-- end of results -->
 
@@ -122,8 +124,8 @@ The input was noise-matched with the noise-parameter method. `scripts/noise_para
 | NF with a 50 ohm source | 1.75 dB | 2.00 dB | 2.53 dB |
 | NF with a 50 ohm source, M1's gate resistance left out | 1.66 dB | 1.90 dB | 2.41 dB |
 | Rn | 13.5 ohm | 11.0 ohm | 13.6 ohm |
-| Optimum source reflection | 0.229 at 38.7 deg | 0.070 at -105.1 deg | 0.093 at -122.2 deg |
-| Optimum source impedance | 68.2 + j20.6 ohm | 47.8 - j6.5 ohm | 44.7 - j7.1 ohm |
+| Optimum source reflection | 0.229 at 38.7 deg | 0.070 at -105.4 deg | 0.094 at -122.3 deg |
+| Optimum source impedance | 68.2 + j20.6 ohm | 47.7 - j6.5 ohm | 44.7 - j7.1 ohm |
 | Core alone, optimum source impedance at g_in | 41.9 + j108.8 ohm | 24.8 + j81.6 ohm | 23.7 + j81.0 ohm |
 
 The coils were retuned on the extracted core (Lg 5.75 nH, Ls 1.0 nH), where the gate node carries 251 fF of wiring to other nets that the schematic lacks. On the extraction the optimum therefore lies close to 50 ohm, and the NF at 50 ohm is within 0.03 dB of Fmin at both corners. The extracted NF at 50 ohm matches the sign-off band bench at 2.44 GHz (2.00 dB at tt, 2.53 dB at ss_hot). The bench's worst NF over the band, 2.03 dB at tt, is at the band's top edge.
@@ -155,35 +157,35 @@ The compression bench drives a 2.44 GHz tone from 50 ohm at 8 levels in the high
 <!-- modes: generated by scripts/results_table.py from the last signoff run -->
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Input 1 dB compression, high gain (dBm) | -10.0 | -9.9 | -9.7 | -10.4 | -10.1 |
+| Input 1 dB compression, high gain (dBm) | -10.0 | -10.0 | -9.8 | -10.4 | -10.1 |
 | Input 1 dB compression, low gain (dBm) | -8.7 | -8.8 | -8.3 | -8.8 | -8.6 |
-| Small-signal tone gain at -30 dBm, high / low gain (dB) | 24.3 / 9.0 | 24.1 / 9.6 | 24.5 / 9.7 | 23.3 / 8.3 | 23.8 / 8.5 |
-| rf_out amplitude at -10 dBm, high / low gain (V) | 1.214 / 0.216 | 1.227 / 0.226 | 1.337 / 0.236 | 1.003 / 0.199 | 1.091 / 0.209 |
-| Compression at -10 dBm, high / low gain (dB) | 0.99 / 0.73 | 0.98 / 0.74 | 0.89 / 0.70 | 1.12 / 0.73 | 1.04 / 0.72 |
-| High gain: maximum input, first peak at 1.98 V (dBm) | -17.3 | -15.5 | -16.5 | -17.6 | -18.5 |
+| Small-signal tone gain at -30 dBm, high / low gain (dB) | 24.3 / 9.0 | 24.3 / 9.6 | 24.8 / 9.7 | 23.1 / 8.4 | 23.6 / 8.5 |
+| rf_out amplitude at -10 dBm, high / low gain (V) | 1.187 / 0.216 | 1.240 / 0.226 | 1.349 / 0.237 | 0.970 / 0.199 | 1.057 / 0.210 |
+| Compression at -10 dBm, high / low gain (dB) | 1.00 / 0.73 | 1.01 / 0.75 | 0.92 / 0.70 | 1.12 / 0.74 | 1.04 / 0.72 |
+| High gain: maximum input, first peak at 1.98 V (dBm) | -17.1 | -15.6 | -16.6 | -17.2 | -18.3 |
 | Low gain at -10 dBm: M1 peak VDS / VDG (V) | 0.47 / 0.78 | 0.48 / 0.77 | 0.49 / 0.84 | 0.45 / 0.74 | 0.46 / 0.79 |
-| Low gain at -10 dBm: M2 peak VDS / VDG (V) | 1.52 / 0.77 | 1.41 / 0.64 | 1.44 / 0.61 | 1.62 / 0.92 | 1.65 / 0.90 |
-| Low gain at -10 dBm: switch peak VDS / VDG (V) | 0.03 / 1.82 | 0.04 / 1.73 | 0.03 / 1.73 | 0.03 / 1.91 | 0.02 / 1.90 |
-| High gain at -10 dBm: M2 / switch peak VDS (V) | 2.54 / 2.11 | 2.42 / 2.05 | 2.54 / 2.17 | 2.45 / 1.94 | 2.57 / 2.04 |
-| Gain step over the band, least / largest (dB) | 15.2 / 15.3 | 14.2 / 14.8 | 14.5 / 15.2 | 14.6 / 15.2 | 15.0 / 15.5 |
-| Mode change to 0.5 dB, to low / to high gain (ns) | 3.8 / 3.7 | 4.6 / 4.6 | 5.0 / 4.1 | 3.0 / 3.1 | 3.0 / 2.8 |
+| Low gain at -10 dBm: M2 peak VDS / VDG (V) | 1.52 / 0.77 | 1.41 / 0.64 | 1.44 / 0.61 | 1.61 / 0.92 | 1.64 / 0.90 |
+| Low gain at -10 dBm: switch peak VDS / VDG (V) | 0.03 / 1.82 | 0.04 / 1.73 | 0.03 / 1.73 | 0.03 / 1.91 | 0.03 / 1.90 |
+| High gain at -10 dBm: M2 / switch peak VDS (V) | 2.52 / 2.08 | 2.43 / 2.07 | 2.56 / 2.18 | 2.43 / 1.91 | 2.54 / 2.01 |
+| Gain step over the band, least / largest (dB) | 15.1 / 15.3 | 14.5 / 14.9 | 14.8 / 15.2 | 14.3 / 15.0 | 14.7 / 15.3 |
+| Mode change to 0.5 dB, to low / to high gain (ns) | 3.8 / 3.5 | 4.6 / 4.5 | 5.0 / 4.1 | 3.0 / 3.0 | 3.0 / 2.7 |
 <!-- end of results -->
 
 ![rf_out tone and gain compression against input level in both modes, five corners](compression.png)
 
-In the high-gain mode the input compresses by 1 dB at about -10 dBm, but M2 reaches 1.98 V across drain and source (the 1.8 V devices at 10% over) at a much lower level, shown as the maximum input above. That level, -17.3 dBm at tt and -15.5 to -18.5 dBm over the corners, is the largest input for the high-gain mode. A receiver that can see more should switch to the low-gain mode, where at -10 dBm rf_out swings 0.20 to 0.24 V around its bias and every peak stays under 1.98 V. In the low-gain mode it is the input stage, not the load, that compresses first. M1's gate swing sets the 1 dB point at -8.3 to -8.8 dBm there, only 1.5 dB above the high-gain mode's although the drain swings far less, so the low-gain mode is already 0.7 dB into compression at -10 dBm (the compression_low_gain row).
+In the high-gain mode the input compresses by 1 dB at about -10 dBm, but M2 reaches 1.98 V across drain and source (the 1.8 V devices at 10% over) at a much lower level, shown as the maximum input above. That level, -17.1 dBm at tt and -15.6 to -18.3 dBm over the corners, is the largest input for the high-gain mode. A receiver that can see more should switch to the low-gain mode, where at -10 dBm rf_out swings 0.20 to 0.24 V around its bias and every peak stays under 1.98 V. In the low-gain mode it is the input stage, not the load, that compresses first. M1's gate swing sets the 1 dB point at -8.3 to -8.8 dBm there, only 1.5 dB above the high-gain mode's although the drain swings far less, so the low-gain mode is already 0.7 dB into compression at -10 dBm (the compression_low_gain row).
 
 The switch's average current cannot be read directly on the extraction, because its source is vss and the extracted device has no name that ngspice could report. Its node shows the rectification instead. At -10 dBm in the high-gain mode at tt its mean fell by 2.4 mV over the 20 ns run (compression bench, extracted), which with the 5 pF of Cblk is an average of under 1 uA through the open switch and its junction. The node swings from about -0.4 to 2.1 V there, so it stays short of forward-biasing the junction or turning the switch on.
 
 ## Linearity
 
 <!-- iip3: generated by scripts/record_iip3.py -->
-IIP3 is +1.3 dBm at tt on the extracted cells, in the high-gain mode with the low-gain switch present and open, the worse of the two sides below. It comes from the two_tone bench run by `make iip3` on 2026-12-24, with two tones of -25.0 dBm available power each at 2.435 and 2.445 GHz from a 50 ohm source. Each side pairs its third-order product with the nearer tone.
+IIP3 is +1.1 dBm at tt on the extracted cells, in the high-gain mode with the low-gain switch present and open, the worse of the two sides below. It comes from the two_tone bench run by `make iip3` on 2026-12-24, with two tones of -25.0 dBm available power each at 2.435 and 2.445 GHz from a 50 ohm source. Each side pairs its third-order product with the nearer tone.
 
 | Side | Product | IIP3 (dBm) |
 |---|---|---|
-| Lower | 2.425 GHz | +1.33 |
-| Upper | 2.455 GHz | +1.33 |
+| Lower | 2.425 GHz | +1.18 |
+| Upper | 2.455 GHz | +1.13 |
 <!-- iip3 end -->
 
 ## S-parameters
@@ -192,11 +194,11 @@ IIP3 is +1.3 dBm at tt on the extracted cells, in the high-gain mode with the lo
 
 | Corner, 2.44 GHz | S11 (dB) | S21 (dB) | S12 (dB) | S22 (dB) |
 |---|---|---|---|---|
-| tt | -16.12 | 8.96 | -37.57 | -4.57 |
-| ss_hot | -15.49 | 8.09 | -39.03 | -3.64 |
-| ss_cold | -16.63 | 8.99 | -38.65 | -3.77 |
-| ff_hot | -15.74 | 8.96 | -36.47 | -5.88 |
-| ff_cold | -16.26 | 9.81 | -36.33 | -6.07 |
+| tt | -16.04 | 9.03 | -37.50 | -4.79 |
+| ss_hot | -15.43 | 8.19 | -38.93 | -3.78 |
+| ss_cold | -16.56 | 9.09 | -38.55 | -3.92 |
+| ff_hot | -15.65 | 9.00 | -36.43 | -6.18 |
+| ff_cold | -16.17 | 9.85 | -36.29 | -6.38 |
 
 ![S11 at tt, 1 to 4 GHz](s11_smith.png)
 
@@ -242,13 +244,13 @@ The model bench (`python3 -m surly.model_bench`, run by signoff at every corner)
 <!-- model: generated by scripts/results_table.py from the last signoff run -->
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain, largest difference over 2.40 to 2.48 GHz (dB) | 0.0644 | 0.0317 | 0.0439 | 0.0772 | 0.0994 |
-| NF at 2.44 GHz, model / transistors (dB) | 2 / 2 | 2.53 / 2.53 | 1.55 / 1.55 | 2.36 / 2.36 | 1.47 / 1.47 |
-| S11, worst over the band, model / transistors (dB) | -13.9 / -14.1 | -15.1 / -15.3 | -16.7 / -17 | -12.7 / -12.8 | -13.1 / -13.4 |
-| Power-down current, model / transistors (nA) | 3.26 / 3.26 | 3.86 / 3.86 | 0.265 / 0.265 | 6.4 / 6.4 | 1.89 / 1.89 |
-| Wake-up to 0.5 dB, model / transistors (ns) | 298 / 298 | 374 / 374 | 205 / 204 | 248 / 248 | 238 / 238 |
-| Low gain: gain, largest difference over the band (dB) | 0.0551 | 0.0461 | 0.0601 | 0.0496 | 0.0652 |
-| Low gain: NF at 2.44 GHz, model / transistors (dB) | 3.73 / 3.72 | 4.39 / 4.39 | 2.97 / 2.97 | 4.31 / 4.31 | 2.9 / 2.9 |
+| Gain, largest difference over 2.40 to 2.48 GHz (dB) | 0.0683 | 0.0365 | 0.05 | 0.0782 | 0.101 |
+| NF at 2.44 GHz, model / transistors (dB) | 2 / 2 | 2.53 / 2.53 | 1.55 / 1.55 | 2.37 / 2.37 | 1.47 / 1.47 |
+| S11, worst over the band, model / transistors (dB) | -13.6 / -13.8 | -14.5 / -14.6 | -15.9 / -16.1 | -12.6 / -12.6 | -12.9 / -13.2 |
+| Power-down current, model / transistors (nA) | 3.26 / 3.26 | 3.86 / 3.86 | 0.266 / 0.266 | 6.41 / 6.41 | 1.88 / 1.88 |
+| Wake-up to 0.5 dB, model / transistors (ns) | 298 / 298 | 374 / 374 | 206 / 205 | 248 / 248 | 238 / 238 |
+| Low gain: gain, largest difference over the band (dB) | 0.0539 | 0.045 | 0.0589 | 0.0483 | 0.0639 |
+| Low gain: NF at 2.44 GHz, model / transistors (dB) | 3.72 / 3.72 | 4.39 / 4.39 | 2.96 / 2.96 | 4.3 / 4.3 | 2.9 / 2.89 |
 | Low gain: S11, worst over the band, model / transistors (dB) | -14.8 / -14.9 | -14.7 / -14.7 | -15 / -15.2 | -14.6 / -14.8 | -14.3 / -14.4 |
 <!-- end of results -->
 
