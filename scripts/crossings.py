@@ -102,7 +102,7 @@ def report(results):
         "Each block's shortest bench was run once at the crossings of the ranges, and the wake-up and coil cases",
         f"were run at the corners named, by `make crossings` (`signoff sim {CONFIG}`, one run folder a case under",
         "build/crossings). Each bench names the cells it ran on, extracted or schematic, from its runs' cells.spice. Status is the sign-off",
-        "command's own, against the rows of signoff/lna.toml. Mismatch samples were not run.",
+        "command's own, against the rows of signoff/lna.toml and the wakeup_after_ramp row of the crossing configuration. Mismatch samples were not run.",
         "",
     ]
     for case in CASES:

@@ -3,137 +3,173 @@
 
 Each block's shortest bench was run once at the crossings of the ranges, and the wake-up and coil cases
 were run at the corners named, by `make crossings` (`signoff sim scripts/crossings.toml`, one run folder a case under
-build/crossings). Each bench names the core it ran on, extracted or schematic, from its runs' cells.spice. Status is the sign-off
-command's own, against the rows of signoff/lna.toml. Mismatch samples were not run.
+build/crossings). Each bench names the cells it ran on, extracted or schematic, from its runs' cells.spice. Status is the sign-off
+command's own, against the rows of signoff/lna.toml and the wakeup_after_ramp row of the crossing configuration. Mismatch samples were not run.
 
 ## ss_lowrc_cold
 
-Slow transistors, resistors and capacitors low, -40 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic).
+Slow transistors, resistors and capacitors low, -40 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic), gain_step (extracted).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ss_lowrc_cold | 1.605 | dB | met |
-| gain | ss_lowrc_cold | 23.35 | dB | met |
-| s11 | ss_lowrc_cold | -13.58 | dB | met |
+| nf | ss_lowrc_cold | 1.62 | dB | met |
+| gain | ss_lowrc_cold | 23 | dB | met |
+| s11 | ss_lowrc_cold | -13.68 | dB | met |
 | mu | ss_lowrc_cold | 1 |  | met |
-| sleep_current | ss_lowrc_cold | 0.0002522 | uA | met |
-| power | ss_lowrc_cold | 8.324 | mW | met |
-| nf_typical | ss_lowrc_cold | 1.605 | dB | met (stretch) |
+| sleep_current | ss_lowrc_cold | 0.000262 | uA | met |
+| power | ss_lowrc_cold | 8.355 | mW | met |
+| nf_typical | ss_lowrc_cold | 1.62 | dB | met (stretch) |
+| gain_peak | ss_lowrc_cold | 2.51 | GHz | met |
+| gain_peak_coil_l_high | ss_lowrc_cold coil_l=1.05 coil_q=0.8 | 2.451 | GHz | met |
+| gain_peak_coil_l_low | ss_lowrc_cold coil_l=0.95 coil_q=0.8 | 2.575 | GHz | met |
 | iref_headroom | ss_lowrc_cold | 510.8 | mV | met |
 | m1_saturation | ss_lowrc_cold | 186.1 | mV | met |
 | m3_saturation | ss_lowrc_cold | 150.5 | mV | met |
-| oneshot_pulse | ss_lowrc_cold | 250 | ns | met |
-| oneshot_refire | ss_lowrc_cold | 248 | ns | met |
-| oneshot_injection | ss_lowrc_cold | 0.6923 | mV | met |
+| oneshot_pulse | ss_lowrc_cold | 250.2 | ns | met |
+| oneshot_refire | ss_lowrc_cold | 248.1 | ns | met |
+| oneshot_injection | ss_lowrc_cold | 0.7451 | mV | met |
 | clamp_leak | ss_lowrc_cold | 1.71e-06 | uA | met |
 | oneshot_leak | ss_lowrc_cold | 1.391e-05 | uA | met |
+| nf_low_gain | ss_lowrc_cold gain_lo=1 | 3.154 | dB | met |
+| s11_low_gain | ss_lowrc_cold gain_lo=1 | -14.49 | dB | met |
+| mu_low_gain | ss_lowrc_cold gain_lo=1 | 1 |  | met |
+| sleep_current_low_gain | ss_lowrc_cold gain_lo=1 | 0.0002579 | uA | met |
+| gain_step_min | ss_lowrc_cold | 14.62 | dB | met |
+| gain_step_max | ss_lowrc_cold | 15.26 | dB | met |
 
 ## ss_lowrc_hot
 
-Slow transistors, resistors and capacitors low, 85 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic).
+Slow transistors, resistors and capacitors low, 85 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic), gain_step (extracted).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ss_lowrc_hot | 2.624 | dB | met |
-| gain | ss_lowrc_hot | 22.82 | dB | met |
-| s11 | ss_lowrc_hot | -12.83 | dB | met |
+| nf | ss_lowrc_hot | 2.644 | dB | met |
+| gain | ss_lowrc_hot | 22.51 | dB | met |
+| s11 | ss_lowrc_hot | -12.92 | dB | met |
 | mu | ss_lowrc_hot | 1 |  | met |
-| sleep_current | ss_lowrc_hot | 0.003878 | uA | met |
-| power | ss_lowrc_hot | 8.55 | mW | met |
-| nf_typical | ss_lowrc_hot | 2.624 | dB | met (stretch) |
+| sleep_current | ss_lowrc_hot | 0.003892 | uA | met |
+| power | ss_lowrc_hot | 8.579 | mW | met |
+| nf_typical | ss_lowrc_hot | 2.644 | dB | met (stretch) |
+| gain_peak | ss_lowrc_hot | 2.501 | GHz | met |
+| gain_peak_coil_l_high | ss_lowrc_hot coil_l=1.05 coil_q=0.8 | 2.441 | GHz | met |
+| gain_peak_coil_l_low | ss_lowrc_hot coil_l=0.95 coil_q=0.8 | 2.566 | GHz | met |
 | iref_headroom | ss_lowrc_hot | 555.4 | mV | met |
 | m1_saturation | ss_lowrc_hot | 147.4 | mV | met |
 | m3_saturation | ss_lowrc_hot | 109 | mV | met |
-| oneshot_pulse | ss_lowrc_hot | 251.9 | ns | met |
+| oneshot_pulse | ss_lowrc_hot | 252 | ns | met |
 | oneshot_refire | ss_lowrc_hot | 247.4 | ns | met |
-| oneshot_injection | ss_lowrc_hot | 0.2971 | mV | met |
+| oneshot_injection | ss_lowrc_hot | 0.334 | mV | met |
 | clamp_leak | ss_lowrc_hot | 3.941e-06 | uA | met |
 | oneshot_leak | ss_lowrc_hot | 3.052e-05 | uA | met |
+| nf_low_gain | ss_lowrc_hot gain_lo=1 | 4.658 | dB | met |
+| s11_low_gain | ss_lowrc_hot gain_lo=1 | -14.3 | dB | met |
+| mu_low_gain | ss_lowrc_hot gain_lo=1 | 1 |  | met |
+| sleep_current_low_gain | ss_lowrc_hot gain_lo=1 | 0.003888 | uA | met |
+| gain_step_min | ss_lowrc_hot | 14.14 | dB | met |
+| gain_step_max | ss_lowrc_hot | 14.82 | dB | met |
 
 ## ff_highrc_cold
 
-Fast transistors, resistors and capacitors high, -40 C, 1.89 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic).
+Fast transistors, resistors and capacitors high, -40 C, 1.89 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic), gain_step (extracted).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ff_highrc_cold | 1.434 | dB | met |
-| gain | ff_highrc_cold | 24.52 | dB | met |
-| s11 | ff_highrc_cold | -17.23 | dB | met |
+| nf | ff_highrc_cold | 1.446 | dB | met |
+| gain | ff_highrc_cold | 24.83 | dB | met |
+| s11 | ff_highrc_cold | -15.33 | dB | met |
 | mu | ff_highrc_cold | 1 |  | met |
-| sleep_current | ff_highrc_cold | 0.001549 | uA | met |
-| power | ff_highrc_cold | 9.497 | mW | met |
-| nf_typical | ff_highrc_cold | 1.434 | dB | met (stretch) |
+| sleep_current | ff_highrc_cold | 0.001561 | uA | met |
+| power | ff_highrc_cold | 9.526 | mW | met |
+| nf_typical | ff_highrc_cold | 1.446 | dB | met (stretch) |
+| gain_peak | ff_highrc_cold | 2.385 | GHz | met |
+| gain_peak_coil_l_high | ff_highrc_cold coil_l=1.05 coil_q=0.8 | 2.331 | GHz | met |
+| gain_peak_coil_l_low | ff_highrc_cold coil_l=0.95 coil_q=0.8 | 2.449 | GHz | met |
 | iref_headroom | ff_highrc_cold | 645.5 | mV | met |
 | m1_saturation | ff_highrc_cold | 327.2 | mV | met |
 | m3_saturation | ff_highrc_cold | 269.3 | mV | met |
-| oneshot_pulse | ff_highrc_cold | 348.3 | ns | met |
-| oneshot_refire | ff_highrc_cold | 347.2 | ns | met |
-| oneshot_injection | ff_highrc_cold | 0.1216 | mV | met |
+| oneshot_pulse | ff_highrc_cold | 348.4 | ns | met |
+| oneshot_refire | ff_highrc_cold | 347.3 | ns | met |
+| oneshot_injection | ff_highrc_cold | 0.1328 | mV | met |
 | clamp_leak | ff_highrc_cold | 1.892e-06 | uA | met |
 | oneshot_leak | ff_highrc_cold | 1.596e-05 | uA | met |
+| nf_low_gain | ff_highrc_cold gain_lo=1 | 2.834 | dB | met |
+| s11_low_gain | ff_highrc_cold gain_lo=1 | -15.24 | dB | met |
+| mu_low_gain | ff_highrc_cold gain_lo=1 | 1 |  | met |
+| sleep_current_low_gain | ff_highrc_cold gain_lo=1 | 0.001556 | uA | met |
+| gain_step_min | ff_highrc_cold | 14.98 | dB | met |
+| gain_step_max | ff_highrc_cold | 15.37 | dB | met |
 
 ## ff_highrc_hot
 
-Fast transistors, resistors and capacitors high, 85 C, 1.89 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic).
+Fast transistors, resistors and capacitors high, 85 C, 1.89 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic), gain_step (extracted).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ff_highrc_hot | 2.317 | dB | met |
-| gain | ff_highrc_hot | 23.94 | dB | met |
-| s11 | ff_highrc_hot | -15.38 | dB | met |
+| nf | ff_highrc_hot | 2.335 | dB | met |
+| gain | ff_highrc_hot | 24.28 | dB | met |
+| s11 | ff_highrc_hot | -14.01 | dB | met |
 | mu | ff_highrc_hot | 1 |  | met |
-| sleep_current | ff_highrc_hot | 0.006375 | uA | met |
-| power | ff_highrc_hot | 9.673 | mW | met |
-| nf_typical | ff_highrc_hot | 2.317 | dB | met (stretch) |
+| sleep_current | ff_highrc_hot | 0.006401 | uA | met |
+| power | ff_highrc_hot | 9.699 | mW | met |
+| nf_typical | ff_highrc_hot | 2.335 | dB | met (stretch) |
+| gain_peak | ff_highrc_hot | 2.378 | GHz | met |
+| gain_peak_coil_l_high | ff_highrc_hot coil_l=1.05 coil_q=0.8 | 2.324 | GHz | met |
+| gain_peak_coil_l_low | ff_highrc_hot coil_l=0.95 coil_q=0.8 | 2.441 | GHz | met |
 | iref_headroom | ff_highrc_hot | 673.2 | mV | met |
 | m1_saturation | ff_highrc_hot | 298.8 | mV | met |
 | m3_saturation | ff_highrc_hot | 236.8 | mV | met |
 | oneshot_pulse | ff_highrc_hot | 370.4 | ns | met |
 | oneshot_refire | ff_highrc_hot | 367.8 | ns | met |
-| oneshot_injection | ff_highrc_hot | 0.1663 | mV | met |
+| oneshot_injection | ff_highrc_hot | 0.1786 | mV | met |
 | clamp_leak | ff_highrc_hot | 1.089e-05 | uA | met |
 | oneshot_leak | ff_highrc_hot | 6.331e-05 | uA | met |
+| nf_low_gain | ff_highrc_hot gain_lo=1 | 4.221 | dB | met |
+| s11_low_gain | ff_highrc_hot gain_lo=1 | -15.2 | dB | met |
+| mu_low_gain | ff_highrc_hot gain_lo=1 | 1 |  | met |
+| sleep_current_low_gain | ff_highrc_hot gain_lo=1 | 0.006389 | uA | met |
+| gain_step_min | ff_highrc_hot | 14.71 | dB | met |
+| gain_step_max | ff_highrc_hot | 15.04 | dB | met |
 
 ## ff_hot_low_vdd
 
-Fast transistors, resistors and capacitors low, 85 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic).
+Fast transistors, resistors and capacitors low, 85 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic), gain_step (extracted).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ff_hot_low_vdd | 2.394 | dB | met |
-| gain | ff_hot_low_vdd | 23.14 | dB | met |
-| s11 | ff_hot_low_vdd | -12.49 | dB | met |
+| nf | ff_hot_low_vdd | 2.414 | dB | met |
+| gain | ff_hot_low_vdd | 22.72 | dB | met |
+| s11 | ff_hot_low_vdd | -12.54 | dB | met |
 | mu | ff_hot_low_vdd | 1 |  | met |
-| sleep_current | ff_hot_low_vdd | 0.006129 | uA | met |
-| power | ff_hot_low_vdd | 8.681 | mW | met |
-| nf_typical | ff_hot_low_vdd | 2.394 | dB | met (stretch) |
+| sleep_current | ff_hot_low_vdd | 0.006155 | uA | met |
+| power | ff_hot_low_vdd | 8.709 | mW | met |
+| nf_typical | ff_hot_low_vdd | 2.414 | dB | met (stretch) |
+| gain_peak | ff_hot_low_vdd | 2.497 | GHz | met |
+| gain_peak_coil_l_high | ff_hot_low_vdd coil_l=1.05 coil_q=0.8 | 2.438 | GHz | met |
+| gain_peak_coil_l_low | ff_hot_low_vdd coil_l=0.95 coil_q=0.8 | 2.563 | GHz | met |
 | iref_headroom | ff_hot_low_vdd | 596 | mV | met |
 | m1_saturation | ff_hot_low_vdd | 198.4 | mV | met |
 | m3_saturation | ff_hot_low_vdd | 148.3 | mV | met |
-| oneshot_pulse | ff_hot_low_vdd | 247.5 | ns | met |
-| oneshot_refire | ff_hot_low_vdd | 246 | ns | met |
-| oneshot_injection | ff_hot_low_vdd | 0.2788 | mV | met |
+| oneshot_pulse | ff_hot_low_vdd | 247.6 | ns | met |
+| oneshot_refire | ff_hot_low_vdd | 246.1 | ns | met |
+| oneshot_injection | ff_hot_low_vdd | 0.309 | mV | met |
 | clamp_leak | ff_hot_low_vdd | 1.01e-05 | uA | met |
 | oneshot_leak | ff_hot_low_vdd | 5.916e-05 | uA | met |
+| nf_low_gain | ff_hot_low_vdd gain_lo=1 | 4.396 | dB | met |
+| s11_low_gain | ff_hot_low_vdd gain_lo=1 | -14.77 | dB | met |
+| mu_low_gain | ff_hot_low_vdd gain_lo=1 | 1 |  | met |
+| sleep_current_low_gain | ff_hot_low_vdd gain_lo=1 | 0.006143 | uA | met |
+| gain_step_min | ff_hot_low_vdd | 14.22 | dB | met |
+| gain_step_max | ff_hot_low_vdd | 14.86 | dB | met |
 
 ## supply_ramp
 
-Both supplies ramped from 0 over 10 us with en already high, wake-up counted from the ramp's end. Benches: wakeup (extracted). Parameters: ramp=10u.
+Both supplies ramped from 0 over 10 us with en already high, wake-up counted from the ramp's end. Benches: wakeup_ramp (extracted). Parameters: ramp=10u.
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| wakeup | tt ramp=10u | 0.2049 | ns | met |
-| wakeup | ss_cold ramp=10u | 0.2049 | ns | met |
-| wakeup | ff_cold ramp=10u | 0.2049 | ns | met |
-| function_typical | tt ramp=10u | 24.7 | dB | met |
-| function_typical | ss_cold ramp=10u | 24.49 | dB | met |
-| function_typical | ff_cold ramp=10u | 24.17 | dB | met |
-| function | tt ramp=10u | 24.7 | dB | met |
-| function | ss_cold ramp=10u | 24.49 | dB | met |
-| function | ff_cold ramp=10u | 24.17 | dB | met |
-| wakeup_late_iref | tt iref_delay=50n ramp=10u | 0.2049 | ns | met |
-| wakeup_late_iref | ss_cold iref_delay=50n ramp=10u | 0.2049 | ns | met |
-| wakeup_late_iref | ff_cold iref_delay=50n ramp=10u | 0.2049 | ns | met |
+| wakeup_after_ramp | tt ramp=10u | 0.2049 | ns | met |
+| wakeup_after_ramp | ss_cold ramp=10u | 0.2049 | ns | met |
+| wakeup_after_ramp | ff_cold ramp=10u | 0.2049 | ns | met |
 
 ## iref_200ns_late
 
@@ -141,18 +177,18 @@ The reference arriving 200 ns after en. Benches: wakeup (extracted). Parameters:
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| wakeup | tt iref_delay=200n | 497.7 | ns | met |
-| wakeup | ss_cold iref_delay=200n | 387.5 | ns | met |
-| wakeup | ff_cold iref_delay=200n | 437.7 | ns | met |
-| function_typical | tt iref_delay=200n | 24.7 | dB | met |
-| function_typical | ss_cold iref_delay=200n | 24.48 | dB | met |
-| function_typical | ff_cold iref_delay=200n | 24.17 | dB | met |
-| function | tt iref_delay=200n | 24.7 | dB | met |
-| function | ss_cold iref_delay=200n | 24.48 | dB | met |
-| function | ff_cold iref_delay=200n | 24.17 | dB | met |
-| wakeup_late_iref | tt iref_delay=200n | 497.7 | ns | met |
-| wakeup_late_iref | ss_cold iref_delay=200n | 387.5 | ns | met |
-| wakeup_late_iref | ff_cold iref_delay=200n | 437.7 | ns | met |
+| wakeup | tt iref_delay=200n | 497.6 | ns | met |
+| wakeup | ss_cold iref_delay=200n | 399.9 | ns | met |
+| wakeup | ff_cold iref_delay=200n | 437.9 | ns | met |
+| function_typical | tt iref_delay=200n | 24.28 | dB | met |
+| function_typical | ss_cold iref_delay=200n | 24.62 | dB | met |
+| function_typical | ff_cold iref_delay=200n | 23.7 | dB | met |
+| function | tt iref_delay=200n | 24.28 | dB | met |
+| function | ss_cold iref_delay=200n | 24.62 | dB | met |
+| function | ff_cold iref_delay=200n | 23.7 | dB | met |
+| wakeup_late_iref | tt iref_delay=200n | 497.6 | ns | met |
+| wakeup_late_iref | ss_cold iref_delay=200n | 399.9 | ns | met |
+| wakeup_late_iref | ff_cold iref_delay=200n | 437.9 | ns | met |
 
 ## en_low_in_pulse
 
@@ -161,16 +197,16 @@ En low for 50 ns from 100 ns after it rose, inside the pulse, wake-up counted fr
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
 | wakeup | tt gap_at=200n | 296 | ns | met |
-| wakeup | ss_cold gap_at=200n | 185 | ns | met |
-| wakeup | ff_cold gap_at=200n | 237.1 | ns | met |
-| function_typical | tt gap_at=200n | 24.7 | dB | met |
-| function_typical | ss_cold gap_at=200n | 24.48 | dB | met |
-| function_typical | ff_cold gap_at=200n | 24.17 | dB | met |
-| function | tt gap_at=200n | 24.7 | dB | met |
-| function | ss_cold gap_at=200n | 24.48 | dB | met |
-| function | ff_cold gap_at=200n | 24.17 | dB | met |
+| wakeup | ss_cold gap_at=200n | 200.2 | ns | met |
+| wakeup | ff_cold gap_at=200n | 237.4 | ns | met |
+| function_typical | tt gap_at=200n | 24.28 | dB | met |
+| function_typical | ss_cold gap_at=200n | 24.62 | dB | met |
+| function_typical | ff_cold gap_at=200n | 23.7 | dB | met |
+| function | tt gap_at=200n | 24.28 | dB | met |
+| function | ss_cold gap_at=200n | 24.62 | dB | met |
+| function | ff_cold gap_at=200n | 23.7 | dB | met |
 | wakeup_late_iref | tt gap_at=200n iref_delay=50n | 347.3 | ns | met |
-| wakeup_late_iref | ss_cold gap_at=200n iref_delay=50n | 236.8 | ns | met |
+| wakeup_late_iref | ss_cold gap_at=200n iref_delay=50n | 250.4 | ns | met |
 | wakeup_late_iref | ff_cold gap_at=200n iref_delay=50n | 287.8 | ns | met |
 
 ## coils_l_high
@@ -179,31 +215,61 @@ The three coils' L 5% high and their Q 20% low. Benches: band (extracted), stabi
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | tt coil_l=1.05 coil_q=0.8 | 2.268 | dB | met |
-| nf | ss_hot coil_l=1.05 coil_q=0.8 | 2.855 | dB | met |
-| nf | ss_cold coil_l=1.05 coil_q=0.8 | 1.784 | dB | met |
-| nf | ff_hot coil_l=1.05 coil_q=0.8 | 2.655 | dB | met |
-| nf | ff_cold coil_l=1.05 coil_q=0.8 | 1.675 | dB | met |
-| gain | tt coil_l=1.05 coil_q=0.8 | 22.82 | dB | met |
-| gain | ss_hot coil_l=1.05 coil_q=0.8 | 21.55 | dB | met |
-| gain | ss_cold coil_l=1.05 coil_q=0.8 | 22.15 | dB | met |
-| gain | ff_hot coil_l=1.05 coil_q=0.8 | 22.39 | dB | met |
-| gain | ff_cold coil_l=1.05 coil_q=0.8 | 22.99 | dB | met |
-| s11 | tt coil_l=1.05 coil_q=0.8 | -15.91 | dB | met |
-| s11 | ss_hot coil_l=1.05 coil_q=0.8 | -16.95 | dB | met |
-| s11 | ss_cold coil_l=1.05 coil_q=0.8 | -19.83 | dB | met |
+| nf | tt coil_l=1.05 coil_q=0.8 | 2.286 | dB | met |
+| nf | ss_hot coil_l=1.05 coil_q=0.8 | 2.872 | dB | met |
+| nf | ss_cold coil_l=1.05 coil_q=0.8 | 1.798 | dB | met |
+| nf | ff_hot coil_l=1.05 coil_q=0.8 | 2.676 | dB | met |
+| nf | ff_cold coil_l=1.05 coil_q=0.8 | 1.69 | dB | met |
+| gain | tt coil_l=1.05 coil_q=0.8 | 22.64 | dB | met |
+| gain | ss_hot coil_l=1.05 coil_q=0.8 | 21.91 | dB | met |
+| gain | ss_cold coil_l=1.05 coil_q=0.8 | 22.49 | dB | met |
+| gain | ff_hot coil_l=1.05 coil_q=0.8 | 22 | dB | met |
+| gain | ff_cold coil_l=1.05 coil_q=0.8 | 22.56 | dB | met |
+| s11 | tt coil_l=1.05 coil_q=0.8 | -15.33 | dB | met |
+| s11 | ss_hot coil_l=1.05 coil_q=0.8 | -15.99 | dB | met |
+| s11 | ss_cold coil_l=1.05 coil_q=0.8 | -18.35 | dB | met |
 | s11 | ff_hot coil_l=1.05 coil_q=0.8 | -13.71 | dB | met |
-| s11 | ff_cold coil_l=1.05 coil_q=0.8 | -15.04 | dB | met |
+| s11 | ff_cold coil_l=1.05 coil_q=0.8 | -15.02 | dB | met |
 | mu | tt coil_l=1.05 coil_q=0.8 | 1 |  | met |
 | mu | ss_hot coil_l=1.05 coil_q=0.8 | 1 |  | met |
 | mu | ss_cold coil_l=1.05 coil_q=0.8 | 1 |  | met |
 | mu | ff_hot coil_l=1.05 coil_q=0.8 | 1 |  | met |
 | mu | ff_cold coil_l=1.05 coil_q=0.8 | 1 |  | met |
-| nf_typical | tt coil_l=1.05 coil_q=0.8 | 2.268 | dB | met (stretch) |
-| nf_typical | ss_hot coil_l=1.05 coil_q=0.8 | 2.855 | dB | met (stretch) |
-| nf_typical | ss_cold coil_l=1.05 coil_q=0.8 | 1.784 | dB | met (stretch) |
-| nf_typical | ff_hot coil_l=1.05 coil_q=0.8 | 2.655 | dB | met (stretch) |
-| nf_typical | ff_cold coil_l=1.05 coil_q=0.8 | 1.675 | dB | met (stretch) |
+| nf_typical | tt coil_l=1.05 coil_q=0.8 | 2.286 | dB | met (stretch) |
+| nf_typical | ss_hot coil_l=1.05 coil_q=0.8 | 2.872 | dB | met (stretch) |
+| nf_typical | ss_cold coil_l=1.05 coil_q=0.8 | 1.798 | dB | met (stretch) |
+| nf_typical | ff_hot coil_l=1.05 coil_q=0.8 | 2.676 | dB | met (stretch) |
+| nf_typical | ff_cold coil_l=1.05 coil_q=0.8 | 1.69 | dB | met (stretch) |
+| gain_peak | tt coil_l=1.05 coil_q=0.8 | 2.388 | GHz | met |
+| gain_peak | ss_hot coil_l=1.05 coil_q=0.8 | 2.318 | GHz | met |
+| gain_peak | ss_cold coil_l=1.05 coil_q=0.8 | 2.323 | GHz | met |
+| gain_peak | ff_hot coil_l=1.05 coil_q=0.8 | 2.445 | GHz | met |
+| gain_peak | ff_cold coil_l=1.05 coil_q=0.8 | 2.458 | GHz | met |
+| gain_peak_coil_l_high | tt coil_l=1.05 coil_q=0.8 | 2.388 | GHz | met |
+| gain_peak_coil_l_high | ss_hot coil_l=1.05 coil_q=0.8 | 2.318 | GHz | met |
+| gain_peak_coil_l_high | ss_cold coil_l=1.05 coil_q=0.8 | 2.323 | GHz | met |
+| gain_peak_coil_l_high | ff_hot coil_l=1.05 coil_q=0.8 | 2.445 | GHz | met |
+| gain_peak_coil_l_high | ff_cold coil_l=1.05 coil_q=0.8 | 2.458 | GHz | met |
+| gain_peak_coil_l_low | tt coil_l=1.05 coil_q=0.8 | 2.388 | GHz | met |
+| gain_peak_coil_l_low | ss_hot coil_l=1.05 coil_q=0.8 | 2.318 | GHz | met |
+| gain_peak_coil_l_low | ss_cold coil_l=1.05 coil_q=0.8 | 2.323 | GHz | met |
+| gain_peak_coil_l_low | ff_hot coil_l=1.05 coil_q=0.8 | 2.445 | GHz | met |
+| gain_peak_coil_l_low | ff_cold coil_l=1.05 coil_q=0.8 | 2.458 | GHz | met |
+| nf_low_gain | tt coil_l=1.05 coil_q=0.8 gain_lo=1 | 4.163 | dB | met |
+| nf_low_gain | ss_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | 4.875 | dB | met |
+| nf_low_gain | ss_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | 3.357 | dB | met |
+| nf_low_gain | ff_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | 4.78 | dB | met |
+| nf_low_gain | ff_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | 3.275 | dB | met |
+| s11_low_gain | tt coil_l=1.05 coil_q=0.8 gain_lo=1 | -16.44 | dB | met |
+| s11_low_gain | ss_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | -15.44 | dB | met |
+| s11_low_gain | ss_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | -16.83 | dB | met |
+| s11_low_gain | ff_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | -16.33 | dB | met |
+| s11_low_gain | ff_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | -16.3 | dB | met |
+| mu_low_gain | tt coil_l=1.05 coil_q=0.8 gain_lo=1 | 1 |  | met |
+| mu_low_gain | ss_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | 1 |  | met |
+| mu_low_gain | ss_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | 1 |  | met |
+| mu_low_gain | ff_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | 1 |  | met |
+| mu_low_gain | ff_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | 1 |  | met |
 
 ## coils_l_low
 
@@ -211,29 +277,59 @@ The three coils' L 5% low and their Q 20% low. Benches: band (extracted), stabil
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | tt coil_l=0.95 coil_q=0.8 | 2.161 | dB | met |
-| nf | ss_hot coil_l=0.95 coil_q=0.8 | 2.715 | dB | met |
-| nf | ss_cold coil_l=0.95 coil_q=0.8 | 1.68 | dB | met |
-| nf | ff_hot coil_l=0.95 coil_q=0.8 | 2.55 | dB | met |
-| nf | ff_cold coil_l=0.95 coil_q=0.8 | 1.594 | dB | met |
-| gain | tt coil_l=0.95 coil_q=0.8 | 23.31 | dB | met |
-| gain | ss_hot coil_l=0.95 coil_q=0.8 | 23.46 | dB | met |
-| gain | ss_cold coil_l=0.95 coil_q=0.8 | 23.95 | dB | met |
-| gain | ff_hot coil_l=0.95 coil_q=0.8 | 21.61 | dB | met |
-| gain | ff_cold coil_l=0.95 coil_q=0.8 | 22.1 | dB | met |
-| s11 | tt coil_l=0.95 coil_q=0.8 | -13.55 | dB | met |
-| s11 | ss_hot coil_l=0.95 coil_q=0.8 | -14.76 | dB | met |
-| s11 | ss_cold coil_l=0.95 coil_q=0.8 | -15.9 | dB | met |
-| s11 | ff_hot coil_l=0.95 coil_q=0.8 | -12.46 | dB | met |
+| nf | tt coil_l=0.95 coil_q=0.8 | 2.182 | dB | met |
+| nf | ss_hot coil_l=0.95 coil_q=0.8 | 2.738 | dB | met |
+| nf | ss_cold coil_l=0.95 coil_q=0.8 | 1.696 | dB | met |
+| nf | ff_hot coil_l=0.95 coil_q=0.8 | 2.574 | dB | met |
+| nf | ff_cold coil_l=0.95 coil_q=0.8 | 1.611 | dB | met |
+| gain | tt coil_l=0.95 coil_q=0.8 | 22.69 | dB | met |
+| gain | ss_hot coil_l=0.95 coil_q=0.8 | 23.37 | dB | met |
+| gain | ss_cold coil_l=0.95 coil_q=0.8 | 23.84 | dB | met |
+| gain | ff_hot coil_l=0.95 coil_q=0.8 | 21.2 | dB | met |
+| gain | ff_cold coil_l=0.95 coil_q=0.8 | 21.67 | dB | met |
+| s11 | tt coil_l=0.95 coil_q=0.8 | -13.33 | dB | met |
+| s11 | ss_hot coil_l=0.95 coil_q=0.8 | -14.04 | dB | met |
+| s11 | ss_cold coil_l=0.95 coil_q=0.8 | -14.94 | dB | met |
+| s11 | ff_hot coil_l=0.95 coil_q=0.8 | -12.48 | dB | met |
 | s11 | ff_cold coil_l=0.95 coil_q=0.8 | -12.6 | dB | met |
 | mu | tt coil_l=0.95 coil_q=0.8 | 1 |  | met |
 | mu | ss_hot coil_l=0.95 coil_q=0.8 | 1 |  | met |
 | mu | ss_cold coil_l=0.95 coil_q=0.8 | 1 |  | met |
 | mu | ff_hot coil_l=0.95 coil_q=0.8 | 1 |  | met |
 | mu | ff_cold coil_l=0.95 coil_q=0.8 | 1 |  | met |
-| nf_typical | tt coil_l=0.95 coil_q=0.8 | 2.161 | dB | met (stretch) |
-| nf_typical | ss_hot coil_l=0.95 coil_q=0.8 | 2.715 | dB | met (stretch) |
-| nf_typical | ss_cold coil_l=0.95 coil_q=0.8 | 1.68 | dB | met (stretch) |
-| nf_typical | ff_hot coil_l=0.95 coil_q=0.8 | 2.55 | dB | met (stretch) |
-| nf_typical | ff_cold coil_l=0.95 coil_q=0.8 | 1.594 | dB | met (stretch) |
+| nf_typical | tt coil_l=0.95 coil_q=0.8 | 2.182 | dB | met (stretch) |
+| nf_typical | ss_hot coil_l=0.95 coil_q=0.8 | 2.738 | dB | met (stretch) |
+| nf_typical | ss_cold coil_l=0.95 coil_q=0.8 | 1.696 | dB | met (stretch) |
+| nf_typical | ff_hot coil_l=0.95 coil_q=0.8 | 2.574 | dB | met (stretch) |
+| nf_typical | ff_cold coil_l=0.95 coil_q=0.8 | 1.611 | dB | met (stretch) |
+| gain_peak | tt coil_l=0.95 coil_q=0.8 | 2.509 | GHz | met |
+| gain_peak | ss_hot coil_l=0.95 coil_q=0.8 | 2.436 | GHz | met |
+| gain_peak | ss_cold coil_l=0.95 coil_q=0.8 | 2.44 | GHz | met |
+| gain_peak | ff_hot coil_l=0.95 coil_q=0.8 | 2.57 | GHz | met |
+| gain_peak | ff_cold coil_l=0.95 coil_q=0.8 | 2.582 | GHz | met |
+| gain_peak_coil_l_high | tt coil_l=0.95 coil_q=0.8 | 2.509 | GHz | met |
+| gain_peak_coil_l_high | ss_hot coil_l=0.95 coil_q=0.8 | 2.436 | GHz | met |
+| gain_peak_coil_l_high | ss_cold coil_l=0.95 coil_q=0.8 | 2.44 | GHz | met |
+| gain_peak_coil_l_high | ff_hot coil_l=0.95 coil_q=0.8 | 2.57 | GHz | met |
+| gain_peak_coil_l_high | ff_cold coil_l=0.95 coil_q=0.8 | 2.582 | GHz | met |
+| gain_peak_coil_l_low | tt coil_l=0.95 coil_q=0.8 | 2.509 | GHz | met |
+| gain_peak_coil_l_low | ss_hot coil_l=0.95 coil_q=0.8 | 2.436 | GHz | met |
+| gain_peak_coil_l_low | ss_cold coil_l=0.95 coil_q=0.8 | 2.44 | GHz | met |
+| gain_peak_coil_l_low | ff_hot coil_l=0.95 coil_q=0.8 | 2.57 | GHz | met |
+| gain_peak_coil_l_low | ff_cold coil_l=0.95 coil_q=0.8 | 2.582 | GHz | met |
+| nf_low_gain | tt coil_l=0.95 coil_q=0.8 gain_lo=1 | 3.934 | dB | met |
+| nf_low_gain | ss_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | 4.627 | dB | met |
+| nf_low_gain | ss_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | 3.147 | dB | met |
+| nf_low_gain | ff_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | 4.537 | dB | met |
+| nf_low_gain | ff_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | 3.074 | dB | met |
+| s11_low_gain | tt coil_l=0.95 coil_q=0.8 gain_lo=1 | -14.01 | dB | met |
+| s11_low_gain | ss_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | -14.11 | dB | met |
+| s11_low_gain | ss_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | -14.25 | dB | met |
+| s11_low_gain | ff_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | -13.81 | dB | met |
+| s11_low_gain | ff_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | -13.4 | dB | met |
+| mu_low_gain | tt coil_l=0.95 coil_q=0.8 gain_lo=1 | 1 |  | met |
+| mu_low_gain | ss_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | 1 |  | met |
+| mu_low_gain | ss_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | 1 |  | met |
+| mu_low_gain | ff_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | 1 |  | met |
+| mu_low_gain | ff_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | 1 |  | met |
 

@@ -173,7 +173,7 @@ The compression bench drives a 2.44 GHz tone from 50 ohm at 8 levels in the high
 
 ![rf_out tone and gain compression against input level in both modes, five corners](compression.png)
 
-In the high-gain mode the input compresses by 1 dB at about -10 dBm, but M2 reaches 1.98 V across drain and source (the 1.8 V devices at 10% over) at a much lower level, shown as the maximum input above. That level, -17.1 dBm at tt and -15.6 to -18.3 dBm over the corners, is the largest input for the high-gain mode. A receiver that can see more should switch to the low-gain mode, where at -10 dBm rf_out swings 0.20 to 0.24 V around its bias and every peak stays under 1.98 V. In the low-gain mode it is the input stage, not the load, that compresses first. M1's gate swing sets the 1 dB point at -8.3 to -8.8 dBm there, only 1.5 dB above the high-gain mode's although the drain swings far less, so the low-gain mode is already 0.7 dB into compression at -10 dBm (the compression_low_gain row).
+In the high-gain mode the input compresses by 1 dB at about -10 dBm, but M2 reaches 1.98 V across drain and source (the 1.8 V devices at 10% over) at a much lower level, shown as the maximum input above. That level, -17.1 dBm at tt and -15.6 to -18.3 dBm over the corners, is the largest input for the high-gain mode. A receiver that can see more should switch to the low-gain mode, where at -10 dBm rf_out swings 0.20 to 0.24 V around its bias and every peak stays under 1.98 V. In the low-gain mode it is the input stage, not the load, that compresses first. M1's gate swing sets the 1 dB point at -8.3 to -8.8 dBm there, only 1.2 to 1.6 dB above the high-gain mode's although the drain swings far less, so the low-gain mode is already 0.7 dB into compression at -10 dBm (the compression_low_gain row).
 
 The switch's average current cannot be read directly on the extraction, because its source is vss and the extracted device has no name that ngspice could report. Its node shows the rectification instead. At -10 dBm in the high-gain mode at tt its mean fell by 2.4 mV over the 20 ns run (compression bench, extracted), which with the 5 pF of Cblk is an average of under 1 uA through the open switch and its junction. The node swings from about -0.4 to 2.1 V there, so it stays short of forward-biasing the junction or turning the switch on.
 

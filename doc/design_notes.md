@@ -164,3 +164,9 @@ The compression bench first had 5 dB between its low-gain levels near the 1 dB p
 The crossing runs hold the band and stability benches with the three coils' L 5% high and their Q 20% low. With Ct at 20.1 um the gain peak then fell to 2.296 GHz at ss_hot, 4 MHz under the 2.30 GHz floor of the gain_peak row, though the gain row itself was met with 21.5 dB. The design before the low-gain mode would have missed it too (its nominal peak at ss_hot was lower still), but the crossing runs were made before the gain_peak row existed.
 
 Fix: Ct went to a 19.7 um square, which centres the nominal peaks (2.37 to 2.52 GHz over the corners, 2.44 GHz at tt) between the two coil cases: 2.318 GHz at ss_hot with L 5% high and 2.582 GHz at ff_cold with L 5% low (band bench, both extractions). Both cases are now rows of signoff/lna.toml at every corner, gain_peak_coil_l_high and gain_peak_coil_l_low.
+
+## Supply-ramp crossing run timed out
+
+With both cells extracted, the supply-ramp crossing case (10 us ramp plus the 1.4 us wake-up, six runs side by side) outlasted signoff's 30 minutes a run, and the runs were stopped with no figures. The drawn load adds the switch's 80 fingers and the divider's segments to every step.
+
+Fix: the crossing configuration runs the same deck as its own bench, wakeup_ramp, with 90 minutes a run and one row, and the case runs three at a time. It took 29 minutes and the tone is settled at the ramp's end at tt, ss_cold and ff_cold, as before.
