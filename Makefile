@@ -19,13 +19,18 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 LOAD_CONFIG := signoff/lna_load.toml
+MACRO_CONFIG := signoff/lna_macro.toml
 BENCHES := bias band stability supply wakeup two_tone model sparams gain_step compression mode_change lp_change
 SIM_RUNS := $(addprefix sim-,$(BENCHES))
 # the core as the last signoff run extracted it, the same at every corner
 EXTRACTED_CORE := build/signoff/lna/spec/band/tt/cells.spice
 NOISE_CORNERS := tt ss_hot
+# the cell that the antenna check reads from build/gds, and the one the planted case checks in its copy
+ANTENNA_CELL ?= lna_macro
+ANTENNA_CASE_CELL ?= lna_macro
+ANTENNA_CASE := build/antenna_case
 
-.PHONY: all deps sim $(SIM_RUNS) build sizing noise-params noise-corners unit test signoff layout layout-picture model duty readme plots crossings touchstone iip3 clean
+.PHONY: all deps sim $(SIM_RUNS) build sizing noise-params noise-corners unit test signoff layout layout-picture antenna antenna-case model duty readme plots crossings touchstone iip3 clean
 
 all: sim
 
@@ -74,18 +79,38 @@ unit: deps
 signoff: deps layout model
 	signoff run $(CORE_CONFIG)
 	signoff run $(LOAD_CONFIG)
+	signoff run $(MACRO_CONFIG)
 	signoff run $(CONFIG)
 
 # the drawn core and tuned load, from the kit's device generators in Magic; Magic exits 0 even when a script stops early
 layout:
 	mkdir -p build/gds
-	@for cell in lna_core lna_load; do \
+	@for cell in lna_core lna_load lna_macro; do \
 		echo "magic layout/$$cell.tcl"; \
 		rm -f build/gds/$$cell.gds; \
 		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl \
 			</dev/null >build/gds/$$cell.log 2>&1 || { echo "layout: Magic failed on $$cell, see build/gds/$$cell.log"; exit 1; }; \
 		test -s build/gds/$$cell.gds || { grep -i error build/gds/$$cell.log; echo "layout: no GDS for $$cell, see build/gds/$$cell.log"; exit 1; }; \
 	done
+
+# Magic's antenna check of a drawn cell, reported in build/antenna. The script exits 1 on a violation and 2 when the check could not run.
+antenna: deps layout
+	$(PYTHON) scripts/antenna_check.py build/gds/$(ANTENNA_CELL).gds $(ANTENNA_CELL)
+
+# the planted long line on lp, drawn in a copy, which the check must report. A check that could not run fails here too.
+antenna-case: deps
+	rm -rf $(ANTENNA_CASE)
+	mkdir -p $(ANTENNA_CASE)
+	cp -r Makefile layout $(ANTENNA_CASE)/
+	patch -s -p1 -d $(ANTENNA_CASE) <tests/faults/antenna_long_line.patch
+	$(MAKE) --no-print-directory -C $(ANTENNA_CASE) layout
+	@$(PYTHON) scripts/antenna_check.py --out $(ANTENNA_CASE)/build/antenna \
+		$(ANTENNA_CASE)/build/gds/$(ANTENNA_CASE_CELL).gds $(ANTENNA_CASE_CELL); status=$$?; \
+	case $$status in \
+		1) echo "antenna-case: the planted line is reported";; \
+		0) echo "antenna-case: the check missed the planted line"; exit 1;; \
+		*) echo "antenna-case: the check could not run"; exit 1;; \
+	esac
 
 # the behavioural model, loaded by every signoff simulation through [spice] osdi
 model: build/models/lna.osdi
@@ -97,8 +122,9 @@ build/models/lna.osdi: models/lna.va
 layout-picture: layout
 	$(KLAYOUT_PYTHON) scripts/layout_picture.py lna_core
 	$(KLAYOUT_PYTHON) scripts/layout_picture.py lna_load
+	$(KLAYOUT_PYTHON) scripts/layout_picture.py --pins lna_macro
 
-test: deps build unit signoff
+test: deps build unit antenna antenna-case signoff
 
 # refresh the README's results, the fitted model cards and the plots from the last signoff run
 readme: deps

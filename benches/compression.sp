@@ -14,8 +14,8 @@ Xdut rf_in rf_out en gain_lo lp iref vdd 0 lna
 .control
 set wr_vecnames
 set wr_singlescale
-set probes = ( v(emf) v(rf_in) v(rf_out) v(xdut.xcore.g) v(xdut.xcore.x) v(xdut.src) v(xdut.drain) v(iref) )
-set probes = ( $probes v(xdut.xload.sw_node) v(xdut.xload.sw_gate) i(vsupply) )
+set probes = ( v(emf) v(rf_in) v(rf_out) v(xdut.xmacro.xcore.g) v(xdut.xmacro.xcore.x) v(xdut.src) v(xdut.drain) v(iref) )
+set probes = ( $probes v(xdut.xmacro.xload.sw_node) v(xdut.xmacro.xload.sw_gate) i(vsupply) )
 
 * Each level is a 20 ns run from the operating point: the tank settles in about 1.5 ns, and
 * surly.post reads the last 24 periods. The level lists must match COMPRESSION_LEVELS_DBM there.

@@ -36,9 +36,9 @@ Vmixer mixer_drain 0 0.9
 .control
 set wr_vecnames
 set wr_singlescale
-save v(rf_out) v(lp) v(xdut.xcore.lp_on)
+save v(rf_out) v(lp) v(xdut.xmacro.xcore.lp_on)
 tran 10p $&run_end 0 20p
-wrdata lp_change_run.txt v(rf_out) v(lp) v(xdut.xcore.lp_on)
+wrdata lp_change_run.txt v(rf_out) v(lp) v(xdut.xmacro.xcore.lp_on)
 destroy all
 
 * final amplitudes, each mode from its operating point
@@ -47,9 +47,9 @@ foreach mode 1 0
   alterparam t_low=10
   alterparam t_full=20
   reset
-  save v(rf_out) v(lp) v(xdut.xcore.lp_on)
+  save v(rf_out) v(lp) v(xdut.xmacro.xcore.lp_on)
   tran 10p 40n 0 20p
-  wrdata lp_change_final_{$mode}.txt v(rf_out) v(lp) v(xdut.xcore.lp_on)
+  wrdata lp_change_final_{$mode}.txt v(rf_out) v(lp) v(xdut.xmacro.xcore.lp_on)
   destroy all
 end
 quit 0

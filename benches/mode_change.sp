@@ -36,9 +36,9 @@ Vmixer mixer_drain 0 0.9
 .control
 set wr_vecnames
 set wr_singlescale
-save v(rf_out) v(gain_lo) v(xdut.xload.sw_gate)
+save v(rf_out) v(gain_lo) v(xdut.xmacro.xload.sw_gate)
 tran 10p 300n 0 20p
-wrdata mode_change_run.txt v(rf_out) v(gain_lo) v(xdut.xload.sw_gate)
+wrdata mode_change_run.txt v(rf_out) v(gain_lo) v(xdut.xmacro.xload.sw_gate)
 destroy all
 
 * final amplitudes, each mode from its operating point
@@ -47,9 +47,9 @@ foreach mode 1 0
   alterparam t_down=1
   alterparam t_up=2
   reset
-  save v(rf_out) v(gain_lo) v(xdut.xload.sw_gate)
+  save v(rf_out) v(gain_lo) v(xdut.xmacro.xload.sw_gate)
   tran 10p 40n 0 20p
-  wrdata mode_change_final_{$mode}.txt v(rf_out) v(gain_lo) v(xdut.xload.sw_gate)
+  wrdata mode_change_final_{$mode}.txt v(rf_out) v(gain_lo) v(xdut.xmacro.xload.sw_gate)
   destroy all
 end
 quit 0

@@ -2,8 +2,9 @@
 .subckt lna_load drain rf_out vb_mix en gain_lo vdd vss
 
 * tank trim, resonates Ld with the drain, the off switch and the mixer gate: gain peak at 2.44 GHz at tt on
-* both extractions, centred so that the coils' L may be 5% off; ct_side in layout/lna_load.tcl must follow it
-Xct drain vdd sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
+* the macro's extraction with the route inductors of cells/lna.spice, centred so that the coils' L may be 5%
+* off; ct_side in layout/lna_load.tcl must follow it
+Xct drain vdd sky130_fd_pr__cap_mim_m3_1 w=19.0 l=19.0
 * Rq across the tank sets the gain, about 525 ohm
 Xrq drain vdd vss sky130_fd_pr__res_high_po w=2.85 l=3.35
 

@@ -830,4 +830,11 @@ foreach {name layer x y} $ports {
     incr index
 }
 gds write build/gds/lna_core.gds
+
+# port places, in um, for the macro that places this cell
+set places [open build/gds/lna_core.ports w]
+foreach {name layer x y} $ports {
+    puts $places "$name $layer $x $y"
+}
+close $places
 quit -noprompt

@@ -1,7 +1,7 @@
 # lna_load: the tuned load of SURLY, built with the kit's device generators
 
 # sizes, which the schematic must follow; Ct is retrimmed on the extraction
-set ct_side 19.7
+set ct_side 19.0
 set rlo_segments {4 0.8}
 set sw_fingers 80
 set unit_side 25.0
@@ -109,72 +109,113 @@ proc tap {x1 y1 x2 y2 {inset 0.3} {diffusion psd} {contact psc}} {
     pad mcon $x $y [expr {$dx - $cut_x}] [expr {$dy - $cut_y}]
 }
 
-# capacitor array
-# Ct and Cc in the bottom row, Cblk above. The left column faces its bottom plate strips west and the
-# right column east, so every top plate joins one metal4 sheet, the drain.
-set half [expr {$unit_side / 2.0 + 0.93}]
-set xa 0.0
-set xb [expr {2 * $half + 1.2}]
-set x_mid [expr {($xa + $xb) / 2.0}]
-set y1 0.0
-set y2 [expr {$unit_side + 1.6}]
-set y3 [expr {2 * $y2}]
-set x_ct [expr {$xa + ($unit_side - $ct_side) / 2.0}]
-set y_ct [expr {$y1 - ($unit_side - $ct_side) / 2.0}]
-set array_top [expr {$y3 + $unit_side / 2.0 + 0.2}]
-set array_bottom [expr {$y1 - $unit_side / 2.0 - 0.2}]
-mim ct $ct_side $x_ct $y_ct sideways
-mim cc $unit_side $xb $y1
-foreach {name x y flip} [list cblk1 $xa $y2 sideways cblk2 $xa $y3 sideways cblk3 $xb $y2 {} cblk4 $xb $y3 {}] {
-    mim $name $unit_side $x $y $flip
-}
+# floorplan
+# A strip along the core's drain edge, in the core's x coordinates with its bottom edge at y = 0, so
+# that it stacks on the core. From left to right: the divider, the four Cblk units with Rlo and the
+# switch in a band above them, the drain bus at x = 0, Ct with Rq under it, Cc, Rc and Rmb, and the
+# mode logic at the right edge. drain leaves the bottom and top edges at x = 0 on metal4, and vdd
+# leaves the top edge beside it on Ct's bottom plate, so that the coil Ld closes across Ct.
+set y_sw 29.0
+set y_bot 0.33
+set y_top [expr {$y_sw + 2.5}]
+set height [expr {$y_top + 0.33}]
+set bus_half 2.5
+set x_t -0.5
 
-# drain sheet and bus
-set top [expr {$unit_side / 2.0 - 0.195}]
+# capacitor array
+# Cblk left of the drain bus, Ct and Cc right of it. Each unit's bottom plate comes up to a metal4
+# strip on one side, so the units next to the bus face it with their top plates, which the bus covers.
+set half [expr {$unit_side / 2.0 + 0.93}]
 set inner [expr {$unit_side / 2.0 + 0.535}]
 set outer [expr {$unit_side / 2.0 - 0.925}]
-set ct_inner [expr {$x_ct - $ct_side / 2.0 + 0.925}]
-rect m4 [expr {$xa - $outer}] [expr {$y2 - $top}] [expr {$xa + $inner}] [expr {$y3 + $top}]
-rect m4 $ct_inner [expr {$y_ct - $ct_side / 2.0 + 0.195}] [expr {$xa + $inner}] [expr {$y2 - $top}]
-rect m4 [expr {$xb - $inner}] [expr {$y1 - $top}] [expr {$xb + $outer}] [expr {$y3 + $top}]
-rect m4 [expr {$xa + $unit_side / 2.0}] [expr {$y1 - $top}] [expr {$xb - $unit_side / 2.0}] [expr {$y3 + $top}]
-set y_min [expr {$array_bottom - 4.8}]
-rect m4 $ct_inner [expr {$y_min - 0.2}] [expr {$xb + $outer}] [expr {$y1 - $top + 0.5}]
-
-# lo_mid on the Cblk bottom plates
-foreach y [list $y2 $y3] {
-    rect m3 [expr {$xa + $half - 0.5}] [expr {$y - 2.0}] [expr {$xb - $half + 0.5}] [expr {$y + 2.0}]
+set plate [expr {$unit_side / 2.0 - 0.195}]
+set pitch_c [expr {2 * $half + 1.2}]
+set y_row [expr {0.5 + $unit_side / 2.0 + 0.2}]
+set row_top [expr {$y_row + $unit_side / 2.0 + 0.2}]
+set x_cblk {}
+foreach k {0 1 2 3} flip {sideways {} sideways {}} {
+    set x [expr {-($bus_half - 1.0) - $inner - $k * $pitch_c}]
+    lappend x_cblk $x
+    mim cblk[expr {$k + 1}] $unit_side $x $y_row $flip
 }
-foreach x [list $xa $xb] {
-    rect m3 [expr {$x - 2.0}] [expr {$y2 + $unit_side / 2.0}] [expr {$x + 2.0}] [expr {$y3 - $unit_side / 2.0}]
+set ct_half [expr {$ct_side / 2.0 + 0.2}]
+set x_ct [expr {$bus_half - 1.0 + $ct_side / 2.0 + 0.535}]
+set y_ct [expr {$y_top - 0.6 - $ct_half}]
+mim ct $ct_side $x_ct $y_ct
+set x_cc [expr {$x_ct + $ct_side / 2.0 + 0.93 + 1.2 + $half}]
+set y_cc 16.0
+mim cc $unit_side $x_cc $y_cc
+
+# lo_mid: the Cblk bottom plates joined across their gaps
+foreach a [lrange $x_cblk 0 2] b [lrange $x_cblk 1 3] {
+    rect m3 [expr {$b + $half - 0.1}] [expr {$y_row - $unit_side / 2.0 - 0.2}] [expr {$a - $half + 0.1}] $row_top
 }
 
-# vdd strip on the left edge, Rq from the drain bus to it
-set x_min [expr {$xa - $half - 6.75}]
-set x_rq [expr {$x_min + 4.625}]
-set y_rq [expr {$y_min + 1.0 + $rq_length / 2.0 + 2.28}]
+# drain: the bus at x = 0 from edge to edge, a bus along the Cblk top plates, clear of their strips
+# and below the band's tracks, and one under Ct and Cc to Cc's
+set x_cblk4 [lindex $x_cblk end]
+rect m4 -$bus_half 0 $bus_half $height
+set y_drain [expr {$row_top + 0.24}]
+rect m4 [expr {$x_cblk4 - $inner}] $y_drain 0 [expr {$y_drain + 1.16}]
+foreach x $x_cblk flip {1 -1 1 -1} {
+    rect m4 [expr {$x - ($flip > 0 ? $outer : $inner)}] [expr {$y_row + $plate - 0.2}] \
+        [expr {$x + ($flip > 0 ? $inner : $outer)}] [expr {$y_drain + 0.1}]
+}
+rect m4 0 0 [expr {$x_cc + $outer}] 3.0
+rect m4 [expr {$x_cc - $inner + 0.5}] 2.9 [expr {$x_cc + $outer - 0.5}] [expr {$y_cc - $plate + 0.1}]
+
+# vdd: Ct's bottom plate up to the top edge beside the drain bus (the logic's rail comes from Ct's strip)
+rect m3 [expr {$bus_half + 0.5}] [expr {$y_ct + $ct_half - 0.5}] [expr {$bus_half + 6.5}] $height
+set x_vdd_pin [expr {$bus_half + 3.5}]
+
+# Rq under Ct, from the drain bus under it to Ct's bottom plate
+set x_rq [expr {$bus_half + 2.5}]
+set y_rq [expr {$y_ct - $ct_half - $rq_length / 2.0 - 2.02}]
 resistor rq 2.85 [list 1 $rq_length] $x_rq $y_rq
-heads $x_rq 2.85 $rq_length $y_rq -1 4
-rect m4 [expr {$x_rq - 1.4}] [expr {$y_min - 0.2}] [expr {$ct_inner + 1.0}] [expr {$array_bottom - 0.44}]
-lassign [heads $x_rq 2.85 $rq_length $y_rq 1 3] rq_near rq_far
-rect m3 $x_min $rq_near $x_rq $rq_far
-rect m3 [expr {$x_ct - $ct_side / 2.0 - 0.5}] [expr {$y_ct - 3.0}] $x_min [expr {$y_ct + 3.0}]
+heads $x_rq 2.85 $rq_length $y_rq 1 3
+lassign [heads $x_rq 2.85 $rq_length $y_rq -1 4] near far
+rect m4 [expr {$x_rq - 1.4}] 2.5 [expr {$x_rq + 1.4}] [expr {$far + 0.3}]
 
-# Rlo above the array
+# divider at the left edge, joined at alternate ends, both ends on top: vss on the left, hold on the right
+lassign $hold_segments hold_count hold_length
+set body [expr {$hold_length / 2.0 - 0.08}]
+set hold_rpm [expr {$hold_count * 0.415 + 0.22}]
+set x_div [expr {$x_cblk4 - $half - 0.3 - $hold_rpm}]
+set x_min [expr {$x_div - $hold_rpm + 0.46 - 0.48 - 0.205 - 0.035}]
+set y_div [expr {$y_sw + 0.9 - 1.615 - $body}]
+set hold_heads [resistor hold 0.35 $hold_segments $x_div $y_div]
+for {set k 0} {$k < $hold_count - 1} {incr k} {
+    set side [expr {$k % 2 == 0 ? -1 : 1}]
+    rect m1 [expr {[lindex $hold_heads $k] - 0.125}] [expr {$y_div + $side * ($body + 1.1)}] \
+        [expr {[lindex $hold_heads [expr {$k + 1}]] + 0.125}] [expr {$y_div + $side * ($body + 2.13)}]
+}
+set y_ends [expr {$y_div + $body + 0.6}]
+rect m1 $x_min [expr {$y_ends - 0.16}] [expr {[lindex $hold_heads 0] + 0.145}] [expr {$y_ends + 0.16}]
+set x_hold [lindex $hold_heads end]
+pad m1 $x_hold $y_ends 0.145 0.16
+via12 $x_hold $y_ends
+pad m2 $x_hold $y_ends 0.19
+pad m3 $x_hold $y_ends 0.3
+pad via2 $x_hold $y_ends 0.14
+
+# band over the Cblk units: Rlo, its lower heads on the Cblk bottom plates, then the switch
 lassign $rlo_segments rlo_count rlo_length
-set y_rlo [expr {$array_top + 1.0 + $rlo_length / 2.0 + 2.28}]
-set rlo_heads [resistor rlo 5.73 $rlo_segments $x_mid $y_rlo]
-lassign [heads $rlo_heads 5.73 $rlo_length $y_rlo -1 3] near far
-rect m3 [expr {[lindex $rlo_heads 0] - 2.0}] [expr {$array_top - 0.5}] [expr {[lindex $rlo_heads end] + 2.0}] $near
-lassign [heads $rlo_heads 5.73 $rlo_length $y_rlo 1 2] sw_low sw_high
+set rlo_left [expr {$x_div + $hold_rpm + 0.84 + 0.2}]
+set x_rlo [expr {$rlo_left + ($rlo_count * 6.21 - 0.48) / 2.0}]
+set y_rlo [expr {$row_top + $rlo_length / 2.0 + 2.02}]
+set rlo_heads [resistor rlo 5.73 $rlo_segments $x_rlo $y_rlo]
+heads $rlo_heads 5.73 $rlo_length $y_rlo -1 3
+set rlo_right [expr {[lindex $rlo_heads end] + 5.73 / 2.0 - 0.02}]
+rect m3 [expr {$rlo_left + 0.02}] [expr {$row_top - 0.3}] $rlo_right [expr {$row_top + 0.3}]
+heads $rlo_heads 5.73 $rlo_length $y_rlo 1 2
 
 # switch row, a tied-off dummy at each end
 set pitch 0.48
-set y_sw [expr {$sw_high + 3.54}]
-set sw_left [expr {$x_mid - ($sw_fingers * $pitch + 0.29) / 2.0}]
-set sw_right [expr {2 * $x_mid - $sw_left}]
+set sw_left [expr {$x_div + 32.5}]
+set sw_right [expr {$sw_left + $sw_fingers * $pitch + 0.29}]
+set x_sw [expr {($sw_left + $sw_right) / 2.0}]
 set dummies [list [expr {$sw_left - 0.885}] [expr {$sw_right + 0.885}]]
-fet sw nfet_01v8 2.0 0.15 $sw_fingers $x_mid $y_sw {min_allc 0}
+fet sw nfet_01v8 2.0 0.15 $sw_fingers $x_sw $y_sw {min_allc 0}
 foreach x $dummies side {left right} {
     fet dummy_$side nfet_01v8 2.0 0.15 1 $x $y_sw
 }
@@ -199,7 +240,7 @@ foreach side {1 -1} {
     rect m2 $sw_left [expr {$y_sw + $side * 0.15}] $sw_right [expr {$y_sw + $side * 0.75}]
 }
 
-# sw_gate: both bars up to metal3 at their ends, joined over the upper bar
+# sw_gate: both bars up to metal3 at their ends, joined over the upper bar and on to the logic
 set x_gates [list [expr {$bar_left + 0.25}] [expr {$bar_right - 0.25}]]
 foreach x $x_gates {
     foreach side {1 -1} {
@@ -210,41 +251,68 @@ foreach x $x_gates {
     }
     rect m3 [expr {$x - 0.3}] [expr {$y_sw - 1.61}] [expr {$x + 0.3}] [expr {$y_sw + 1.75}]
 }
-rect m3 [lindex $x_gates 0] [expr {$y_sw + 1.05}] [lindex $x_gates 1] [expr {$y_sw + 1.75}]
+set y_gate_track [expr {$y_sw + 1.4}]
+rect m3 [lindex $x_gates 0] [expr {$y_sw + 1.05}] [expr {$x_t + 0.3}] [expr {$y_sw + 1.75}]
+# hold from the divider's end over the band
+set y_hold_track [expr {$y_sw + 2.25}]
+rect m3 [expr {$x_hold - 0.3}] $y_ends [expr {$x_hold + 0.3}] [expr {$y_hold_track + 0.2}]
+rect m3 [expr {$x_hold - 0.3}] [expr {$y_hold_track - 0.2}] [expr {$x_t + 0.3}] [expr {$y_hold_track + 0.2}]
 
-# sw_node plate down to Rlo, tap above the row
+# sw_node: the lower bus on to Rlo's upper heads, and the divider's middle join; a metal3 strap
+# between the gate ends carries the shunt current along the row
+set y_node [expr {$y_sw + 0.9}]
+set strap_left [expr {[lindex $x_gates 0] + 0.6}]
+set strap_right [expr {[lindex $x_gates 1] - 0.6}]
+rect m3 $strap_left [expr {$y_sw - 1.3}] $strap_right [expr {$y_sw + 0.75}]
+rect via2 [expr {$strap_left + 0.1}] [expr {$y_sw - 0.59}] [expr {$strap_right - 0.1}] [expr {$y_sw - 0.31}]
+rect m2 [expr {$rlo_right - 1.0}] [expr {$y_sw - 0.75}] $sw_left [expr {$y_sw - 0.15}]
+rect m2 [expr {$rlo_right - 1.0}] [expr {$y_sw - 0.75}] [expr {$sw_left - 0.3}] $y_node
+set x_tap [expr {([lindex $hold_heads [expr {$hold_count / 2 - 1}]] + [lindex $hold_heads [expr {$hold_count / 2}]]) / 2.0}]
+set y_tap [expr {$y_div + $body + 1.615}]
+via12 $x_tap $y_tap
+rect m2 [expr {$x_tap - 0.14}] [expr {$y_tap - 0.16}] [expr {$rlo_left + 1.0}] [expr {$y_tap + 0.16}]
+
+# switch sources up to the ring above, the dummies too
 set plate_left [expr {$sw_left + 1.3}]
 set plate_right [expr {$sw_right - 1.3}]
-rect m2 $plate_left $sw_low $plate_right [expr {$y_sw - 0.15}]
-set y_tap [expr {$y_sw + 2.5}]
-tap [expr {[lindex $dummies 0] - 1.0}] [expr {$y_tap - 0.2}] [expr {[lindex $dummies 1] + 1.0}] [expr {$y_tap + 0.2}]
+rect m2 $plate_left [expr {$y_sw + 0.15}] $plate_right [expr {$y_top + 0.2}]
+rect via1 [expr {$plate_left + 0.1}] [expr {$y_top - 0.13}] [expr {$plate_right - 0.1}] [expr {$y_top + 0.13}]
 foreach x $dummies {
-    rect m1 [expr {$x - 0.385}] [expr {$y_sw - 1.46}] [expr {$x + 0.385}] $y_tap
+    rect m1 [expr {$x - 0.385}] [expr {$y_sw - 1.46}] [expr {$x + 0.385}] $y_top
 }
 
-# divider right of the array, joined at alternate ends, both ends on top
-set x_col [expr {$xb + $half + 2.0}]
-lassign $hold_segments hold_count hold_length
-set body [expr {$hold_length / 2.0 - 0.08}]
-set x_div [expr {$x_col + $hold_count * 0.415 + 0.3}]
-set y_div [expr {$y_rlo - $hold_length / 2.0 - 2.28}]
-set hold_heads [resistor hold 0.35 $hold_segments $x_div $y_div]
-for {set k 0} {$k < $hold_count - 1} {incr k} {
-    set side [expr {$k % 2 == 0 ? -1 : 1}]
-    rect m1 [expr {[lindex $hold_heads $k] - 0.125}] [expr {$y_div + $side * ($body + 1.1)}] \
-        [expr {[lindex $hold_heads [expr {$k + 1}]] + 0.125}] [expr {$y_div + $side * ($body + 2.13)}]
-}
-set y_ends [expr {$y_div + $body + 0.6}]
-foreach x [list [lindex $hold_heads 0] [lindex $hold_heads end]] {
-    pad m1 $x $y_ends 0.145 0.16
-    via12 $x $y_ends
+# sw_gate and hold down to metal2 beside the drain bus, under Ct's bottom plate and on to the logic
+foreach y [list $y_gate_track $y_hold_track] {
+    pad via2 $x_t $y 0.14
+    pad m3 $x_t $y 0.3 0.2
 }
 
-# sw_node from the middle join to the plate, under the switch's gate pads
-set x_tap [expr {([lindex $hold_heads [expr {$hold_count / 2 - 1}]] + [lindex $hold_heads [expr {$hold_count / 2}]]) / 2.0}]
-via12 $x_tap [expr {$y_div + $body + 1.615}]
-rect m2 [expr {$x_tap - 0.14}] [expr {$y_div + $body + 1.4}] [expr {$x_tap + 0.14}] $sw_high
-rect m2 [expr {$plate_right - 0.5}] $sw_low [expr {$x_tap + 0.14}] $sw_high
+# Rc from Cc's bottom plate to rf_out
+lassign $rc_segments rc_count rc_length
+set rc_width [expr {$rc_count * 6.21 - 0.48}]
+set x_rc [expr {$x_cc + $half + 0.5 + $rc_width / 2.0}]
+set y_rc 8.0
+set rc_heads [resistor rc 5.73 $rc_segments $x_rc $y_rc]
+lassign [heads $rc_heads 5.73 $rc_length $y_rc -1 3] near far
+rect m3 [expr {$x_cc + $half - 0.5}] $far [expr {[lindex $rc_heads 0] + 0.5}] $near
+lassign [heads $rc_heads 5.73 $rc_length $y_rc 1 2] rf_low rf_high
+set x_max 147.575
+set y_rf_out [expr {($rf_low + $rf_high) / 2.0}]
+rect m2 [lindex $rc_heads end] $rf_low [expr {[lindex $rc_heads end] + 4.0}] $rf_high
+rect m2 [lindex $rc_heads end] [expr {$y_rf_out - 0.25}] $x_max [expr {$y_rf_out + 0.25}]
+
+# Rmb from rf_out down to vb_mix
+set x_rmb [expr {$x_max - 2.0}]
+set rmb_body [expr {$rmb_length / 2.0 - 0.08}]
+set y_rmb 5.0
+resistor rmb 0.35 [list 1 $rmb_length] $x_rmb $y_rmb
+foreach side {-1 1} {
+    pad m1 $x_rmb [expr {$y_rmb + $side * ($rmb_body + 0.6)}] 0.145 0.16
+    via12 $x_rmb [expr {$y_rmb + $side * ($rmb_body + 0.6)}]
+}
+rect m2 [expr {$x_rmb - 0.14}] [expr {$y_rmb + $rmb_body + 0.4}] [expr {$x_rmb + 0.14}] [expr {$y_rf_out + 0.25}]
+set y_vb_mix [expr {$y_rmb - $rmb_body - 0.6}]
+rect m2 [expr {$x_rmb - 0.14}] [expr {$y_vb_mix - 0.2}] $x_max [expr {$y_vb_mix + 0.2}]
 
 # mode logic
 # pfets under the vdd rail, nfets over the vss rail, metal3 tracks between them: {model w l gate left right}
@@ -258,7 +326,7 @@ set logic {
     {pfet_01v8 1 0.35 high_b vdd hold} {nfet_01v8 0.5 0.35 high_b vss hold}
 }
 set tracks {hold sw_gate low_b low_stack high_b high_stack gain_lo_b en gain_lo}
-set y_vss [expr {$sw_high + 0.6}]
+set y_vss 15.2
 set y_ntop [expr {$y_vss + 3.0}]
 set track_y {}
 foreach net $tracks {
@@ -266,7 +334,6 @@ foreach net $tracks {
 }
 set y_pbot [expr {[dict get $track_y gain_lo] + 1.1}]
 set y_vdd [expr {$y_pbot + 3.0}]
-set y_max [expr {$y_vdd + 2.0}]
 
 # a metal2 stub from a pin to its rail or track
 proc stub {net x y} {
@@ -281,7 +348,7 @@ proc stub {net x y} {
     rect m2 [expr {$x - 0.14}] [expr {min($y, $t) - 0.19}] [expr {$x + 0.14}] [expr {max($y, $t) + 0.19}]
 }
 
-set x_logic [expr {$x_col + 2.0}]
+set x_logic 128.0
 set column 0
 foreach {upper lower} $logic {
     set x [expr {$x_logic + 2.0 * $column}]
@@ -310,68 +377,37 @@ foreach {upper lower} $logic {
 }
 set x_logic_end $x
 
-# the divider's ends: hold up to its track on metal3, vss up to the rail
-set x_hold [lindex $hold_heads 0]
-pad m2 $x_hold $y_ends 0.19
-pad m3 $x_hold $y_ends 0.3
-pad via2 $x_hold $y_ends 0.14
-rect m3 [expr {$x_hold - 0.2}] $y_ends [expr {$x_hold + 0.2}] [dict get $track_y hold]
-dict lappend track_x hold $x_hold
-stub vss [lindex $hold_heads end] $y_ends
-
-# sw_gate over to the switch's right end
-set x_gate_end [lindex $x_gates 1]
-rect m3 [expr {$x_gate_end - 0.3}] $y_sw [expr {$x_gate_end + 0.3}] [expr {[dict get $track_y sw_gate] + 0.17}]
-dict lappend track_x sw_gate $x_gate_end
-
-# Rc from Cc's bottom plate to rf_out
-lassign $rc_segments rc_count rc_length
-set rc_width [expr {$rc_count * 6.21 - 0.08}]
-set rc_heads [resistor rc 5.73 $rc_segments [expr {$x_col + $rc_width / 2.0}] $y1]
-lassign [heads $rc_heads 5.73 $rc_length $y1 -1 3] near far
-rect m3 [expr {$xb + $half - 0.5}] $far [expr {[lindex $rc_heads end] + 2.8}] $near
-lassign [heads $rc_heads 5.73 $rc_length $y1 1 2] rf_low rf_high
-set x_max [expr {max($x_col + $rc_width, $x_logic_end + 0.5) + 1.5}]
-rect m2 [lindex $rc_heads end] $rf_low $x_max $rf_high
-
-# Rmb from rf_out up to vb_mix
-set x_rmb [expr {$x_max - 2.0}]
-set rmb_body [expr {$rmb_length / 2.0 - 0.08}]
-set y_rmb [expr {$rf_high + 2.0 + $rmb_length / 2.0 + 2.28}]
-resistor rmb 0.35 [list 1 $rmb_length] $x_rmb $y_rmb
-foreach side {-1 1} {
-    pad m1 $x_rmb [expr {$y_rmb + $side * ($rmb_body + 0.6)}] 0.145 0.16
-    via12 $x_rmb [expr {$y_rmb + $side * ($rmb_body + 0.6)}]
-}
-rect m2 [expr {$x_rmb - 0.14}] $rf_low [expr {$x_rmb + 0.14}] [expr {$y_rmb - $rmb_body - 0.6}]
-set y_vb_mix [expr {$y_rmb + $rmb_body + 0.6}]
-rect m2 [expr {$x_rmb - 0.14}] [expr {$y_vb_mix - 0.2}] $x_max [expr {$y_vb_mix + 0.2}]
-
-# rails: vss out to the ring, vdd back to the left edge on metal3
+# sw_gate and hold from the band down to their tracks, left of the logic
 set x_rail [expr {$x_logic - 1.0}]
+foreach net {sw_gate hold} x [list [expr {$x_rail - 7.0}] [expr {$x_rail - 6.3}]] y [list $y_gate_track $y_hold_track] h {0.35 0.2} {
+    set t [dict get $track_y $net]
+    rect m2 [expr {$x_t - 0.3}] [expr {$y - $h}] [expr {$x + 0.14}] [expr {$y + $h}]
+    rect m2 [expr {$x - 0.14}] [expr {$t - 0.19}] [expr {$x + 0.14}] [expr {$y + $h}]
+    pad via2 $x $t 0.14
+    dict lappend track_x $net $x
+}
+
+# rails: vss out to the ring, vdd up to the metal4 rail from Ct
 rect nwell [expr {$x_logic - 1.6}] [expr {$y_pbot - 0.75}] [expr {$x_logic_end + 1.2}] [expr {$y_vdd + 0.6}]
 tap [expr {$x_rail - 0.2}] [expr {$y_vdd - 0.2}] [expr {$x_logic_end + 0.8}] [expr {$y_vdd + 0.2}] 0.3 nsd nsc
 rect m2 $x_rail [expr {$y_vdd - 0.2}] [expr {$x_logic_end + 0.8}] [expr {$y_vdd + 0.2}]
 rect via1 [expr {$x_rail + 0.1}] [expr {$y_vdd - 0.13}] [expr {$x_logic_end + 0.7}] [expr {$y_vdd + 0.13}]
 rect via2 [expr {$x_rail + 0.1}] [expr {$y_vdd - 0.14}] [expr {$x_logic_end + 0.7}] [expr {$y_vdd + 0.14}]
-rect m3 $x_min [expr {$y_vdd - 0.3}] [expr {$x_logic_end + 0.8}] [expr {$y_vdd + 0.3}]
-rect m3 $x_min $rq_near [expr {$x_min + 2.5}] [expr {$y_vdd + 0.3}]
+rect m3 $x_rail [expr {$y_vdd - 0.3}] [expr {$x_logic_end + 0.8}] [expr {$y_vdd + 0.3}]
+rect m3 $x_rail [expr {$y_vdd - 0.3}] [expr {$x_rail + 1.6}] [expr {$y_vdd + 1.2}]
+rect m4 $x_rail [expr {$y_vdd - 0.3}] [expr {$x_rail + 1.6}] [expr {$y_vdd + 1.2}]
+rect via3 [expr {$x_rail + 0.15}] [expr {$y_vdd - 0.15}] [expr {$x_rail + 1.45}] [expr {$y_vdd + 1.05}]
+rect m4 [expr {$x_ct + $ct_side / 2.0 + 0.43}] [expr {$y_cc + $unit_side / 2.0 + 0.45}] [expr {$x_rail + 1.6}] [expr {$y_vdd + 1.2}]
 tap [expr {$x_rail - 0.2}] [expr {$y_vss - 0.2}] [expr {$x_max - 1.0}] [expr {$y_vss + 0.2}]
 rect m1 [expr {$x_max - 1.0}] [expr {$y_vss - 0.2}] $x_max [expr {$y_vss + 0.2}]
 rect m2 $x_rail [expr {$y_vss - 0.2}] $x_max [expr {$y_vss + 0.2}]
 rect via1 [expr {$x_rail + 0.1}] [expr {$y_vss - 0.13}] [expr {$x_logic_end + 0.7}] [expr {$y_vss + 0.13}]
 
-# switch sources up to its tap and the ring
-rect m2 $plate_left [expr {$y_sw + 0.15}] $plate_right [expr {$y_max + 0.2}]
-foreach y [list $y_tap $y_max] {
-    rect via1 [expr {$plate_left + 0.1}] [expr {$y - 0.13}] [expr {$plate_right - 0.1}] [expr {$y + 0.13}]
-}
-
 # tap ring
-tap $x_min [expr {$y_min - 0.2}] $x_max [expr {$y_min + 0.2}]
-tap $x_min [expr {$y_max - 0.2}] $x_max [expr {$y_max + 0.2}]
+tap $x_min [expr {$y_bot - 0.2}] $x_max [expr {$y_bot + 0.2}]
+tap $x_min [expr {$y_top - 0.2}] $x_max [expr {$y_top + 0.2}]
 foreach x [list $x_min $x_max] {
-    tap [expr {$x - 0.2}] [expr {$y_min + 0.2}] [expr {$x + 0.2}] [expr {$y_max - 0.2}] 0.6
+    tap [expr {$x - 0.2}] [expr {$y_bot + 0.2}] [expr {$x + 0.2}] [expr {$y_top - 0.2}] 0.6
 }
 
 # tracks, en and gain_lo out to the right edge
@@ -387,15 +423,15 @@ foreach net $tracks {
 flatten lna_load
 load lna_load
 set labels [list \
-    drain m4 $x_mid $y_min \
-    rf_out m2 [expr {$x_max - 0.3}] [expr {($rf_low + $rf_high) / 2.0}] \
+    drain m4 0.0 [expr {$height - 0.3}] \
+    rf_out m2 [expr {$x_max - 0.3}] $y_rf_out \
     vb_mix m2 [expr {$x_max - 0.3}] $y_vb_mix \
     en m3 [expr {$x_max - 0.3}] [dict get $track_y en] \
     gain_lo m3 [expr {$x_max - 0.3}] [dict get $track_y gain_lo] \
-    vdd m3 [expr {$x_min + 0.3}] $y_ct \
-    vss m1 [expr {$x_max + 0.15}] $y1 \
-    sw_node m2 $x_mid [expr {($sw_low + $sw_high) / 2.0}] \
-    sw_gate m3 $x_mid [expr {$y_sw + 1.4}]]
+    vdd m3 $x_vdd_pin [expr {$height - 0.3}] \
+    vss m1 [expr {$x_max + 0.15}] $y_row \
+    sw_node m2 [expr {$sw_left - 1.0}] [expr {$y_sw - 0.45}] \
+    sw_gate m3 $x_sw $y_gate_track]
 set index 1
 foreach {name layer x y} $labels {
     box values [um $x] [um $y] [um $x] [um $y]
@@ -406,4 +442,11 @@ foreach {name layer x y} $labels {
     incr index
 }
 gds write build/gds/lna_load.gds
+
+# port places, in um, for the macro that places this cell
+set places [open build/gds/lna_load.ports w]
+foreach {name layer x y} [lrange $labels 0 27] {
+    puts $places "$name $layer $x $y"
+}
+close $places
 quit -noprompt

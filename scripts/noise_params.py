@@ -24,7 +24,7 @@ FREQUENCY = 2.44e9
 OMEGA = 2 * math.pi * FREQUENCY
 Z0 = 50.0
 EXTRACTED_HEADER = "* lna_core, extracted by Magic"
-M1 = "m.xdut.xcore.xcascode.xm1.msky130_fd_pr__nfet_01v8"
+M1 = "m.xdut.xmacro.xcore.xcascode.xm1.msky130_fd_pr__nfet_01v8"
 
 # long-channel figures of the MOS noise model, gamma 2/3 and delta 4/3
 # (Noise in Integrated Circuits, noises in MOS transistor)
@@ -150,10 +150,11 @@ def cells_text(core, gate_resistance=True):
     # a sign-off run's cells.spice may bring the extracted lna_load with the core
     defines_load = any(line.split()[:2] == [".subckt", "lna_load"] for line in core.splitlines())
     text = [] if defines_load else [(ROOT / "cells" / "lna_load.spice").read_text()]
-    text += [(ROOT / "cells" / "coils.spice").read_text(), (ROOT / "benches" / "reference.spice").read_text(), core]
+    text += [(ROOT / "cells" / "coils.spice").read_text(), (ROOT / "benches" / "reference.spice").read_text(), core,
+             without_includes((ROOT / "cells" / "lna_macro.spice").read_text())]
     lines = without_includes((ROOT / "cells" / "lna.spice").read_text()).splitlines()
     if not gate_resistance:
-        lines = [("Rgate lg_out g_in 1e-6" if line.startswith("Rgate ") else line) for line in lines]
+        lines = [(line.rsplit(maxsplit=1)[0] + " 1e-6" if line.startswith("Rgate ") else line) for line in lines]
     text.append("\n".join(lines))
     return "\n".join(text)
 
@@ -220,17 +221,17 @@ def device_figures(out, corner):
             ".options num_threads=1", ".control", "op",
             f"print @{M1}[gm] @{M1}[gds] @{M1}[cgg] @{M1}[cgd] @{M1}[id]",
             f"print @{M1}[cgso] @{M1}[cgdo] @{M1}[cgbo]",
-            "print v(xdut.xcore.g) v(xdut.src) v(xdut.xcore.x)", "quit 0", ".endc", ".end"]
+            "print v(xdut.xmacro.xcore.g) v(xdut.src) v(xdut.xmacro.xcore.x)", "quit 0", ".endc", ".end"]
     printed = ngspice.printed_values(ngspice.run(folder, "op.sp", "\n".join(deck)))
     values = {(name.split("[")[-1].rstrip("]") if name.startswith("@") else name): value
               for name, value in printed.items()}
-    needed = ["gm", "gds", "cgg", "cgd", "cgso", "cgdo", "cgbo", "id", "v(xdut.xcore.g)", "v(xdut.src)"]
+    needed = ["gm", "gds", "cgg", "cgd", "cgso", "cgdo", "cgbo", "id", "v(xdut.xmacro.xcore.g)", "v(xdut.src)"]
     missing = [key for key in needed if key not in values]
     if missing:
         raise SimulationError(f"{folder}: the M1 operating point printed no {', '.join(missing)}")
 
     # gd0: the channel conductance at VDS = 0 and the same VGS
-    vgs = values["v(xdut.xcore.g)"] - values["v(xdut.src)"]
+    vgs = values["v(xdut.xmacro.xcore.g)"] - values["v(xdut.src)"]
     deck = ["* M1 at VDS = 0", kit.header(corner),
             f"Vg g 0 {vgs:.6f}\nVd d 0 0",
             "X1 d g 0 0 " + " ".join(netlist_line("lna_cascode.spice", "Xm1").split()[5:]),
@@ -326,7 +327,7 @@ def main():
         core = schematic_core()
         netlist = "schematic"
 
-    lna_bench = (LNA_BENCH.format(), "xdut.xcore.", "xdut.src")
+    lna_bench = (LNA_BENCH.format(), "xdut.xmacro.xcore.", "xdut.src")
     lna_points, lna_factors, lna_fit, lna_bias = source_pull(out, args.corner, "lna", lna_bench, core,
                                                              complex(Z0, 0), 0.4)
     nf_at_50_db = 10 * math.log10(lna_factors[0])
@@ -380,7 +381,7 @@ def main():
           f"vb {lna_bias['vb']:.3f} V  supply {lna_bias['supply_ma']:.2f} mA")
     print(f"core  Fmin {core_fit['fmin_db']:.3f} dB  Rn {core_fit['rn_ohm']:.1f} ohm  Zopt {core_fit['zopt']:.1f} ohm "
           f"(the source through Lg gives {core_centre:.1f} ohm)")
-    print(f"relation on the schematic's M1 (VGS {device['v(xdut.xcore.g)'] - device['v(xdut.src)']:.3f} V)  "
+    print(f"relation on the schematic's M1 (VGS {device['v(xdut.xmacro.xcore.g)'] - device['v(xdut.src)']:.3f} V)  "
           f"alpha {relation['alpha']:.3f}  Cgg+Cgd {relation['cgg_eff'] * 1e15:.0f} fF  Fmin {relation['fmin_db']:.2f} dB  "
           f"Zopt intrinsic {relation['zopt_intrinsic']:.1f} ohm  with rg {relation['zopt_with_rg']:.1f} ohm  "
           f"X without induced gate noise {relation['x_without_gate_noise_ohm']:.1f} ohm")

@@ -331,7 +331,9 @@ def test_top_netlist_leaves_out_the_drawn_cells():
     assert "coils.spice" in text
     assert ".subckt lna_front rf_in drain iref vb_mix en lp vdd vss" in text
     front = text.split(".subckt lna_front")[1].split(".ends")[0]
-    assert [line.split()[0] for line in front.strip().splitlines()[1:]] == ["Xlg", "Rgate", "Xcore", "Xls"]
+    assert [line.split()[0] for line in front.strip().splitlines()[1:]] == ["Xlg", "Rgate", "Lwire_g", "Xcore", "Lwire_src", "Xls"]
+    assert ".subckt lna_macro g_in src drain rf_out en gain_lo lp iref vdd vss" in text
+    assert not [line for line in text.splitlines() if line.startswith(".include") and "lna_macro" in line]
 
 
 def test_deck_puts_includes_after_the_title(tmp_path):

@@ -133,6 +133,8 @@ The project needs ngspice-45, OpenVAF, Magic, netgen, KLayout, the `signoff` com
 | `make` | Simulates the LNA at typical with every bench, side by side in `build/sim/`, and prints its figures |
 | `make test` | Builds the gm/ID tables, sizes and noise parameters, runs pytest, draws both cells, then `signoff run` on `signoff/lna_core.toml`, `signoff/lna_load.toml` and `signoff/lna.toml` whole |
 | `make layout` | Draws the core and the load with Magic into `build/gds/lna_core.gds` and `build/gds/lna_load.gds` |
+| `make antenna` | Magic's antenna check of the drawn macro (`ANTENNA_CELL=lna_core` or `lna_load` for one cell), with the report in `build/antenna/` |
+| `make antenna-case` | Draws the core with the planted long line on lp in `build/antenna_case/` and passes only when the antenna check reports it |
 | `make layout-picture` | Rewrites `doc/lna_core_layout.png` and `doc/lna_load_layout.png` from those GDS files (needs a Python with the klayout module, `KLAYOUT_PYTHON`) |
 | `make sizing` | gm/ID tables of nfet_01v8 and pfet_01v8 (`build/gmid/`) and the device sizes (`build/sizing/sizes.md`) |
 | `make noise-params` | Source-pull of the LNA and of its core at 2.44 GHz, fit of Fmin, Rn and the optimum source reflection |
@@ -168,16 +170,16 @@ The core, lna_core, is one cell drawn by `layout/lna_core.tcl` with the kit's de
 
 `signoff/lna_core.toml` signs off the drawn core alone: DRC in Magic and KLayout, LVS against `cells/lna_core.spice`, and the noise figure of the extracted core in the whole amplifier at the five corners.
 
-The tuned load, lna_load, is drawn by `layout/lna_load.tcl` in the same way. Ct and Cc sit in the bottom row and the four Cblk units above them, with every top plate on one metal4 sheet that is the drain net, bussed along the bottom edge. Rlo's four segments sit above the array and the switch's 80 fingers above them, with a dummy at each end and its gate contacted from both sides. The divider and the mode logic are at the top right, Rc and Rmb at the bottom right. Every resistor is a straight res_high_po segment of a width that the generator draws. The cell is 8,983 um^2 (84.4 by 106.5 um).
+The tuned load, lna_load, is drawn by `layout/lna_load.tcl` in the same way, as a strip to stack on the core's drain edge, in the core's x coordinates with its bottom edge at y = 0. A metal4 drain bus crosses it at x = 0 from the bottom edge to the top. Left of the bus sit the four Cblk units, their top plates joined by a metal4 bus along their top edge, with Rlo's four segments and the switch's 80 fingers in a band above them (a dummy at each end, its gate contacted from both sides) and the divider at the left edge. Right of the bus sit Ct, with Rq under it and its bottom plate brought to the top edge beside the drain, so that Ld's two ends meet across Ct, then Cc, Rc and Rmb, and the mode logic at the right edge. Every resistor is a straight res_high_po segment of a width that the generator draws. The cell is 8,531 um^2 (268.0 by 31.8 um), from x = -120.1 to 147.9 um.
 
 ![lna_load](doc/lna_load_layout.png)
 
 | Pin | Layer | Edge |
 |---|---|---|
-| drain | metal4 | bottom |
+| drain | metal4 | bottom and top, at x = 0 (labelled at the top) |
+| vdd | metal3 | top, 6 um right of drain |
 | rf_out, vb_mix | metal2 | right |
 | en, gain_lo | metal3 | right |
-| vdd | metal3 | left |
 | vss | metal1 tap ring | all round |
 
 The inner nets sw_node (metal2) and sw_gate (metal3) are labelled, so the benches probe them in the extraction too. `signoff/lna_load.toml` signs off the drawn load alone: DRC in Magic and KLayout, LVS against `cells/lna_load.spice`, and the gain of the band bench with the extracted load, the core's schematic and the coils at the five corners. `signoff/lna.toml` runs every bench on both extractions. The drain net between the two cells is a schematic connection in every run, so the integrator must keep that wire short and wide, as the datasheet says.

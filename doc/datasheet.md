@@ -274,7 +274,7 @@ The core is drawn by layout/lna_core.tcl with the kit's device generators in Mag
 
 ![lna_core layout](lna_core_layout.png)
 
-The load is drawn by layout/lna_load.tcl in the same way. Ct and Cc form the bottom row and the four Cblk units sit above them, all with their top plates on one metal4 sheet, which is the drain net. Rlo's four segments and the switch's 80 fingers (a dummy at each end) sit above the array, the divider and the mode logic at the top right, Rc and Rmb at the bottom right. The cell measures 84.4 by 106.5 um (8,983 um2). It has no DRC error in Magic or KLayout and matches its schematic in netgen (signoff run signoff/lna_load.toml). Its extraction adds about 150 fF to the tank in the high-gain mode (drain wiring to vdd and vss, and the nets behind Cblk), and with the switch's own off capacitance this took Ct from a 23 um square to a 19.7 um one, trimmed on the two extractions for a gain peak at 2.44 GHz at tt, centred so that the peak stays within 2.30 to 2.60 GHz with the coils' L 5% off (the gain_peak_coil_l rows).
+The load is drawn by layout/lna_load.tcl in the same way. It is a strip to stack on the core's drain edge: a metal4 drain bus crosses it at x = 0 from edge to edge, the four Cblk units sit left of it with Rlo's four segments and the switch's 80 fingers (a dummy at each end) in a band above them and the divider at the left edge, and Ct (with Rq under it and vdd at the top edge beside the drain), Cc, Rc, Rmb and the mode logic sit right of it. The cell measures 268.0 by 31.8 um (8,531 um2). It has no DRC error in Magic or KLayout and matches its schematic in netgen (signoff run signoff/lna_load.toml). Its extraction adds about 150 fF to the tank in the high-gain mode (drain wiring to vdd and vss, and the nets behind Cblk), and with the switch's own off capacitance this took Ct from a 23 um square to a 19.7 um one, trimmed on the two extractions for a gain peak at 2.44 GHz at tt, centred so that the peak stays within 2.30 to 2.60 GHz with the coils' L 5% off (the gain_peak_coil_l rows). Redrawn as the strip, the load puts the peak at 2.427 GHz at tt in the band bench (2.442 GHz on the previous drawing); Ct is retrimmed with the macro.
 
 ![lna_load layout](lna_load_layout.png)
 

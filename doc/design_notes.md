@@ -182,3 +182,9 @@ Fix: M3b has six fingers, three either side of M3, which gives 2.34 mA (4.20 mW 
 With lp changing while en is high, vb steps by about 60 mV within nanoseconds, but g follows it through Riso against Cb and M1's gate, a time constant near 0.4 us. On the schematic at ss_hot, rf_out's tone took 1063 ns to settle within 0.5 dB after lp rose (803 ns at tt), over the 1 us that the low-power rows allow.
 
 Fix: an edge detector in the one-shot (an RC of 73.5 kohm and 0.4 pF on lp_on, two inverters and an AOI22) gives a pulse of about 20 ns on either edge of lp_on, which clears the timing capacitor through a second nfet beside the one that en clears it with. The one-shot then closes S1 for a full pulse, so g follows vb directly. On the schematic at ss_hot the tone then settled 276 ns after lp rose and 286 ns after it fell, which is the pulse length, because the closed S1 loads the gate as it does at wake-up. On the extraction (lp_change bench run alone with signoff sim) it settled 223 ns after lp rose and 235 ns after it fell at tt, and 301 ns and 312 ns at ss_hot.
+
+## The macro's vdd stack shorted drain to vdd
+
+The first lna_macro took the vdd strap down to the load's vdd pin through a metal3 to metal5 stack placed on the pin, inside the load. Its metal4 pad landed on Ct's top plate, which is the drain net, and LVS reported the ports drain and vdd shorted. The via3 of the stack and of the drain join also sat within 0.08 um of the MIM plates (capm.5, via3.4), and the drain join's metal3 came within 1.2 um of a Cblk bottom plate (capm.2b, capm.11).
+
+Fix: the macro has a 3 um band over the load. The load's vdd metal3 runs up into it and the stack sits there, clear of Ct, and the drain bus continues on metal4 to the top edge. The drain join's metal3 and via3 stop at the core's edge, and only its metal4 crosses the gap into the load's bus.
