@@ -22,15 +22,15 @@ LOAD_CONFIG := signoff/lna_load.toml
 MACRO_CONFIG := signoff/lna_macro.toml
 BENCHES := bias band stability supply wakeup two_tone model sparams gain_step compression mode_change lp_change
 SIM_RUNS := $(addprefix sim-,$(BENCHES))
-# the core as the last signoff run extracted it, the same at every corner
-EXTRACTED_CORE := build/signoff/lna/spec/band/tt/cells.spice
+# the core as the last signoff run of signoff/lna_core.toml extracted it, the same at every corner
+EXTRACTED_CORE := build/signoff/lna_core/spec/band/tt/cells.spice
 NOISE_CORNERS := tt ss_hot
 # the cell that the antenna check reads from build/gds, and the one the planted case checks in its copy
 ANTENNA_CELL ?= lna_macro
 ANTENNA_CASE_CELL ?= lna_macro
 ANTENNA_CASE := build/antenna_case
 
-.PHONY: all deps sim $(SIM_RUNS) build sizing noise-params noise-corners unit test signoff layout layout-picture antenna antenna-case model duty readme plots crossings touchstone iip3 clean
+.PHONY: all deps sim $(SIM_RUNS) build sizing noise-params noise-corners unit test signoff layout pex layout-picture antenna antenna-case model duty readme plots crossings touchstone iip3 clean
 
 all: sim
 
@@ -48,7 +48,7 @@ $(PYTHON):
 		echo "deps: python3 -m venv failed, install python3-venv (apt-get install python3-venv) and run make deps again"; exit 1; }
 
 # the LNA at typical, every bench side by side on the extracted cells, each in its own folder
-sim: deps layout model
+sim: deps pex model
 	@$(MAKE) --no-print-directory -j $(words $(BENCHES)) -O $(SIM_RUNS)
 
 $(SIM_RUNS): sim-%: deps
@@ -76,13 +76,13 @@ noise-corners: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps layout model
+signoff: deps pex model
 	signoff run $(CORE_CONFIG)
 	signoff run $(LOAD_CONFIG)
 	signoff run $(MACRO_CONFIG)
 	signoff run $(CONFIG)
 
-# the drawn core and tuned load, from the kit's device generators in Magic; Magic exits 0 even when a script stops early
+# the drawn core, tuned load and the macro that places them, from the kit's device generators in Magic; Magic exits 0 even when a script stops early
 layout:
 	mkdir -p build/gds
 	@for cell in lna_core lna_load lna_macro; do \
@@ -92,6 +92,12 @@ layout:
 			</dev/null >build/gds/$$cell.log 2>&1 || { echo "layout: Magic failed on $$cell, see build/gds/$$cell.log"; exit 1; }; \
 		test -s build/gds/$$cell.gds || { grep -i error build/gds/$$cell.log; echo "layout: no GDS for $$cell, see build/gds/$$cell.log"; exit 1; }; \
 	done
+
+# The macro as signoff extracts it, with each transistor's repeated fingers written once with m (the same
+# circuit): the netlist that signoff/lna.toml's benches simulate.
+pex: layout
+	signoff extract $(MACRO_CONFIG) lna_macro
+	python3 scripts/parallel_mos.py build/extracted/lna_macro.spice build/pex/lna_macro.spice
 
 # Magic's antenna check of a drawn cell, reported in build/antenna. The script exits 1 on a violation and 2 when the check could not run.
 antenna: deps layout
@@ -145,15 +151,15 @@ plots: deps
 	$(PYTHON) scripts/plot_power_nf.py
 
 # outside CI: block benches at the crossings of the ranges and the wake-up and coil cases, into doc/crossings.md
-crossings: deps layout model
+crossings: deps pex model
 	$(PYTHON) scripts/crossings.py
 
 # S-parameters of the macro on the extracted core, a .s2p a corner in build/touchstone/, and doc/s11_smith.png from tt
-touchstone: deps layout model
+touchstone: deps pex model
 	$(PYTHON) scripts/touchstone.py
 
 # the two-tone bench at tt on the extracted core, recorded in the datasheet's Linearity section
-iip3: deps layout model
+iip3: deps pex model
 	rm -rf build/iip3
 	signoff sim $(CONFIG) two_tone --corner tt --samples 0 --out build/iip3
 	$(PYTHON) scripts/record_iip3.py build/iip3 --date $$(date -u +%F)

@@ -23,24 +23,24 @@ if abs(i(vsupply)) < 1m
   echo "bias: operating point failed, supply current $&i(vsupply)"
   quit 1
 end
-alter vm1_gate dc = $&v(xdut.xmacro.xcore.g)
-alter vm1_drain dc = $&v(xdut.xmacro.xcore.x)
+alter vm1_gate dc = $&v(xdut.xmacro.xcore_g)
+alter vm1_drain dc = $&v(xdut.xmacro.xcore_x)
 alter vm1_source dc = $&v(xdut.src)
-alter vm3_gate dc = $&v(xdut.xmacro.xcore.vb)
-alter vm3_drain dc = $&v(xdut.xmacro.xcore.y)
-alter vm3b_drain dc = $&v(xdut.xmacro.xcore.yb)
+alter vm3_gate dc = $&v(xdut.xmacro.xcore_vb)
+alter vm3_drain dc = $&v(xdut.xmacro.xcore_y)
+alter vm3b_drain dc = $&v(xdut.xmacro.xcore_yb)
 
 * the macro's operating point is unchanged by the finger copies
 op
-let x = v(xdut.xmacro.xcore.x)
-let y = v(xdut.xmacro.xcore.y)
+let x = v(xdut.xmacro.xcore_x)
+let y = v(xdut.xmacro.xcore_y)
 let m1_sat_mv = 1000*(x - v(xdut.src) - @m.xm1_finger.msky130_fd_pr__nfet_01v8[vdsat])
 let m3_sat_mv = 1000*(y - @m.xm3_finger.msky130_fd_pr__nfet_01v8[vdsat])
-let m3b_sat_mv = 1000*(v(xdut.xmacro.xcore.yb) - @m.xm3b_finger.msky130_fd_pr__nfet_01v8[vdsat])
+let m3b_sat_mv = 1000*(v(xdut.xmacro.xcore_yb) - @m.xm3b_finger.msky130_fd_pr__nfet_01v8[vdsat])
 
 * with lp high M3b mirrors too, and the row takes the smaller margin of the two
 let lp_on = 0
-if v(xdut.xmacro.xcore.lp_on) > 0.5*v(vdd)
+if v(xdut.xmacro.xcore_lp_on) > 0.5*v(vdd)
   let lp_on = 1
   if m3b_sat_mv < m3_sat_mv
     let m3_sat_mv = m3b_sat_mv
@@ -50,7 +50,7 @@ let headroom_mv = 1000*(v(vdd) - v(iref))
 let iref_ua = 1e6*i(vpin)
 let supply_ma = -1000*i(vsupply)
 let pin_v = v(iref)
-let vb_v = v(xdut.xmacro.xcore.vb)
+let vb_v = v(xdut.xmacro.xcore_vb)
 echo "headroom_mv = $&headroom_mv"
 echo "m1_sat_mv = $&m1_sat_mv"
 echo "m3_sat_mv = $&m3_sat_mv"

@@ -1,7 +1,7 @@
 SURLY compression: 2.44 GHz tone swept in level in the high-gain and the low-gain mode
 .include $ROOT/cells/lna.spice
 .include $ROOT/benches/enabled.spice
-.options num_threads=1
+.options klu num_threads=1
 
 * tone of level_dbm available from 50 ohm
 .param level_dbm=-30
@@ -14,8 +14,8 @@ Xdut rf_in rf_out en gain_lo lp iref vdd 0 lna
 .control
 set wr_vecnames
 set wr_singlescale
-set probes = ( v(emf) v(rf_in) v(rf_out) v(xdut.xmacro.xcore.g) v(xdut.xmacro.xcore.x) v(xdut.src) v(xdut.drain) v(iref) )
-set probes = ( $probes v(xdut.xmacro.xload.sw_node) v(xdut.xmacro.xload.sw_gate) i(vsupply) )
+set probes = ( v(emf) v(rf_in) v(rf_out) v(xdut.xmacro.xcore_g) v(xdut.xmacro.xcore_x) v(xdut.src) v(xdut.drain) v(iref) )
+set probes = ( $probes v(xdut.xmacro.xload_sw_node) v(xdut.xmacro.xload_sw_gate) i(vsupply) )
 
 * Each level is a 20 ns run from the operating point: the tank settles in about 1.5 ns, and
 * surly.post reads the last 24 periods. The level lists must match COMPRESSION_LEVELS_DBM there.

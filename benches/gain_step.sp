@@ -20,7 +20,7 @@ if abs(i(vsupply)) < 1m
   echo "gain_step: high-gain operating point failed, supply current $&i(vsupply)"
   quit 1
 end
-if v(xdut.xmacro.xload.sw_gate) > 0.5*v(vdd)
+if v(xdut.xmacro.xload_sw_gate) > 0.5*v(vdd)
   echo "gain_step: the switch is on with gain_lo low"
   quit 1
 end
@@ -38,7 +38,7 @@ if abs(i(vsupply)) < 1m
   echo "gain_step: low-gain operating point failed, supply current $&i(vsupply)"
   quit 1
 end
-if v(xdut.xmacro.xload.sw_gate) < 0.5*v(vdd)
+if v(xdut.xmacro.xload_sw_gate) < 0.5*v(vdd)
   echo "gain_step: the switch is off with gain_lo high"
   quit 1
 end

@@ -1,7 +1,7 @@
 SURLY lp_change: -30 dBm tone at 2.44 GHz, lp rising at 20 ns and falling at 1.07 us
 .include $ROOT/cells/lna.spice
 .include $ROOT/benches/reference.spice
-.options num_threads=1
+.options klu num_threads=1
 * the final runs hold lp at lp_start with both edges moved past their end
 .param gain_lo=0 lp_start=0 t_low=20n t_full=1.07u
 .csparam run_end = 2.12u
@@ -36,9 +36,9 @@ Vmixer mixer_drain 0 0.9
 .control
 set wr_vecnames
 set wr_singlescale
-save v(rf_out) v(lp) v(xdut.xmacro.xcore.lp_on)
+save v(rf_out) v(lp) v(xdut.xmacro.xcore_lp_on)
 tran 10p $&run_end 0 20p
-wrdata lp_change_run.txt v(rf_out) v(lp) v(xdut.xmacro.xcore.lp_on)
+wrdata lp_change_run.txt v(rf_out) v(lp) v(xdut.xmacro.xcore_lp_on)
 destroy all
 
 * final amplitudes, each mode from its operating point
@@ -47,9 +47,9 @@ foreach mode 1 0
   alterparam t_low=10
   alterparam t_full=20
   reset
-  save v(rf_out) v(lp) v(xdut.xmacro.xcore.lp_on)
+  save v(rf_out) v(lp) v(xdut.xmacro.xcore_lp_on)
   tran 10p 40n 0 20p
-  wrdata lp_change_final_{$mode}.txt v(rf_out) v(lp) v(xdut.xmacro.xcore.lp_on)
+  wrdata lp_change_final_{$mode}.txt v(rf_out) v(lp) v(xdut.xmacro.xcore_lp_on)
   destroy all
 end
 quit 0

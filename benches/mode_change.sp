@@ -1,7 +1,7 @@
 SURLY mode_change: -30 dBm tone at 2.44 GHz, gain_lo rising at 40 ns and falling at 170 ns
 .include $ROOT/cells/lna.spice
 .include $ROOT/benches/reference.spice
-.options num_threads=1
+.options klu num_threads=1
 * the final runs hold gain_lo at lo_start with both edges moved past their end
 .param lo_start=0 t_down=40n t_up=170n
 .param lp=0
@@ -36,9 +36,9 @@ Vmixer mixer_drain 0 0.9
 .control
 set wr_vecnames
 set wr_singlescale
-save v(rf_out) v(gain_lo) v(xdut.xmacro.xload.sw_gate)
+save v(rf_out) v(gain_lo) v(xdut.xmacro.xload_sw_gate)
 tran 10p 300n 0 20p
-wrdata mode_change_run.txt v(rf_out) v(gain_lo) v(xdut.xmacro.xload.sw_gate)
+wrdata mode_change_run.txt v(rf_out) v(gain_lo) v(xdut.xmacro.xload_sw_gate)
 destroy all
 
 * final amplitudes, each mode from its operating point
@@ -47,9 +47,9 @@ foreach mode 1 0
   alterparam t_down=1
   alterparam t_up=2
   reset
-  save v(rf_out) v(gain_lo) v(xdut.xmacro.xload.sw_gate)
+  save v(rf_out) v(gain_lo) v(xdut.xmacro.xload_sw_gate)
   tran 10p 40n 0 20p
-  wrdata mode_change_final_{$mode}.txt v(rf_out) v(gain_lo) v(xdut.xmacro.xload.sw_gate)
+  wrdata mode_change_final_{$mode}.txt v(rf_out) v(gain_lo) v(xdut.xmacro.xload_sw_gate)
   destroy all
 end
 quit 0

@@ -1,7 +1,7 @@
 SURLY one-shot bench, gate bias fast charge at wake-up
 .include $ROOT/cells/lna.spice
 .include $ROOT/benches/reference.spice
-.options num_threads=1
+.options klu num_threads=1
 .param gain_lo=0 lp=0
 .csparam half = {vdd/2}
 .param iref_delay=0
@@ -32,19 +32,19 @@ Vmixer mixer_drain 0 0.9
 
 .control
 set num_threads=1
-save v(en) v(xdut.xmacro.xcore.g) v(xdut.xmacro.xcore.vb) v(xdut.xmacro.xcore.pulse)
+save v(en) v(xdut.xmacro.xcore_g) v(xdut.xmacro.xcore_vb) v(xdut.xmacro.xcore_pulse)
 tran 0.1n 1300n
 
 * raw measures go to measures.log, so that only the figures reach the run log
 
-let gap = abs(v(xdut.xmacro.xcore.g) - v(xdut.xmacro.xcore.vb))
+let gap = abs(v(xdut.xmacro.xcore_g) - v(xdut.xmacro.xcore_vb))
 let failed = 0
 
 * first wake-up
 let t_en = -1
 meas tran t_en when v(en)=$&half rise=1 >> measures.log
 let t_off = -1
-meas tran t_off when v(xdut.xmacro.xcore.pulse)=$&half fall=1 >> measures.log
+meas tran t_off when v(xdut.xmacro.xcore_pulse)=$&half fall=1 >> measures.log
 if t_en < 0 or t_off < 0
   let failed = 1
 end
@@ -64,7 +64,7 @@ end
 let t_en2 = -1
 meas tran t_en2 when v(en)=$&half rise=2 >> measures.log
 let t_off2 = -1
-meas tran t_off2 when v(xdut.xmacro.xcore.pulse)=$&half fall=2 >> measures.log
+meas tran t_off2 when v(xdut.xmacro.xcore_pulse)=$&half fall=2 >> measures.log
 if t_en2 < 0 or t_off2 < 0
   let failed = 1
 end

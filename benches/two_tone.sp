@@ -1,7 +1,7 @@
 SURLY two_tone: tones at 2.435 and 2.445 GHz, -25 dBm each, for IIP3
 .include $ROOT/cells/lna.spice
 .include $ROOT/benches/enabled.spice
-.options num_threads=1 reltol=1e-5 vntol=1e-8
+.options klu num_threads=1 reltol=1e-5 vntol=1e-8
 
 * -25 dBm available from 50 ohm per tone: 35.57 mV EMF amplitude each
 Vtone1 emf tone2 dc 0 sin(0 35.57m 2.435g)

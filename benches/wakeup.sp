@@ -1,7 +1,7 @@
 SURLY wakeup: -40 dBm tone at 2.44 GHz, enable rising at 100 ns
 .include $ROOT/cells/lna.spice
 .include $ROOT/benches/reference.spice
-.options num_threads=1
+.options klu num_threads=1
 .param gain_lo=0 lp=0
 * en_start = 1 for the second run, which starts enabled from its operating point
 * crossing runs: ramp > 0 ramps both supplies from 0 with en high, gap_at drops en for 50 ns

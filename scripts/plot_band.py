@@ -57,7 +57,7 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    cells = {"extracted": "extracted cells", "schematic": "schematic", "": "no runs"}
+    cells = {"extracted": "extracted macro", "schematic": "schematic", "": "no runs"}
     band_cells = cells.get(netlist_label(runs, "band"), netlist_label(runs, "band"))
     wakeup_cells = cells.get(netlist_label(runs, "wakeup"), netlist_label(runs, "wakeup"))
     band = band_curves(runs)

@@ -102,9 +102,10 @@ def render(report, rows, values, pending, netlists):
     status = statuses(report)
     out = [
         f"From `signoff run signoff/lna.toml` (signoff {report['version']}, verdict {report['verdict']}). "
-        "The netlist column says how each row's runs simulated the two drawn cells, read from the cells.spice of every run: "
-        "extracted (lna_core and lna_load as Magic extracts them, capacitance only), schematic, or each cell's own. "
-        "The coils, Rgate and the drain wire between the cells are schematic in every run. Rows at gain_lo = 1 run in the "
+        "The netlist column says how each row's runs simulated the drawn macro, read from the cells.spice of every run: "
+        "extracted (lna_macro, core and load in one cell, as Magic extracts it, capacitance only, with each transistor's "
+        "repeated fingers written once with m) or schematic. The coils, Rgate and the route inductors are elements of "
+        "cells/lna.spice in every run. Rows at gain_lo = 1 run in the "
         "low-gain mode, every other row in the high-gain mode with the switch present and off. Rows named low_power run "
         "with lp high (the lp_change rows switch lp themselves), every other row with lp low and M3b present. "
         "Mismatch rows give the worst of 20 fixed-seed samples at tt and ss_hot.",

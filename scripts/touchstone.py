@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Touchstone files of the macro on the extracted cells at every corner, high-gain mode, and the Smith chart of S11 at tt."""
+"""Touchstone files of the macro on the extracted macro at every corner, high-gain mode, and the Smith chart of S11 at tt."""
 
 import argparse
 import os
@@ -133,7 +133,7 @@ def main(argv):
               f" at 2.44 GHz, {os.path.relpath(written[name])}")
 
     if "tt" in written:
-        smith(written["tt"], SMITH, "S11 at tt, extracted cells, high gain, 50 ohm at both ports (sparams bench)")
+        smith(written["tt"], SMITH, "S11 at tt, extracted macro, high gain, 50 ohm at both ports (sparams bench)")
         print(f"tt: {os.path.relpath(SMITH)}")
     return 0
 

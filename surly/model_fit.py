@@ -14,7 +14,7 @@ NOISE_HZ = 2.44e9
 SETTLE_FRACTION = 10 ** (-0.5 / 20)
 # the model's reference pin in power-down: the clamp on vcas, not fitted
 CLAMP_SIEMENS = 1e-3
-# the low-gain mode may change lna_load's output side by this share of it (coupling in an extraction), no more
+# the low-gain mode may change the load's output side by this share of it (coupling in an extraction), no more
 OUTPUT_SHARE = 1e-2
 
 LNA_PORTS = "rf_in rf_out en gain_lo lp iref vdd vss"
@@ -145,13 +145,13 @@ def two_port(i_port1_drive1, i_port2_drive1, i_port1_drive2, i_port2_drive2):
 
 
 def load_two_port(load, suffix, size, mode):
-    """lna_load's Y11, Y21, Y12, Y22 in one gain mode, from its copies with sources vdrain{suffix}1, vout{suffix}1
+    """Y11, Y21, Y12, Y22 from drain to rf_out in one gain mode, from its copies with sources vdrain{suffix}1, vout{suffix}1
     and vdrain{suffix}2, vout{suffix}2, checked reciprocal."""
     currents = [load[f"i(v{port}{suffix}{copy})"] for copy in (1, 2) for port in ("drain", "out")]
-    names = [f"lna_load's {mode} Y{pair}" for pair in ("11", "21", "12", "22")]
+    names = [f"the load's {mode} Y{pair}" for pair in ("11", "21", "12", "22")]
     y11, y21, y12, y22 = (_complex(name, values, size) for name, values in zip(names, two_port(*currents)))
     if np.max(np.abs(y12 - y21)) > 1e-3 * np.max(np.abs(y12)):
-        raise FitError(f"lna_load's {mode} Y12 and Y21 differ: it is not a passive reciprocal network")
+        raise FitError(f"the load's {mode} Y12 and Y21 differ: it is not a passive reciprocal network")
     return y11, y21, y12, y22
 
 
@@ -194,27 +194,29 @@ def fit(front, load, operating, supply, settle_s, nf_db, nf_low_db):
     g_reverse, c_reverse = reverse(frequency, y12, r_in, l_in, c_in)
     front_params = {"r_in": r_in, "l_in": l_in, "c_in": c_in, "gm": gm, "t_gm": t_gm,
                     "g_reverse": g_reverse, "c_reverse": c_reverse}
-    # the core's own output conductance is what is left of Re Y22 after the loop, and can come out a little negative
-    g_core, c_core = shunt_gc(frequency, _complex("Y22", y22, frequency.size) - reverse_loop(frequency, front_params),
-                              negative_ok=True)
-
     l11, l21, l12, l22 = load_two_port(load, "", frequency.size, "high-gain")
+    # Both runs are on the whole macro, so the drain sees the core and the load in each: the front run's Y22 and
+    # the load run's Y11 are one admittance, measured twice.
+    y22 = _complex("Y22", y22, frequency.size)
+    if np.max(np.abs(l11 - y22)) > OUTPUT_SHARE * np.max(np.abs(y22)):
+        raise FitError("the load run's drain admittance differs from the front run's: one of them misses the core or the load")
     r_couple, c_couple = series_rc(frequency, -1 / l12)
-    g_tank, c_tank = shunt_gc(frequency, l11 + l12)
+    # the drain shunt is what is left of Y22 after the model's own loop and the coupling into the shorted rf_out
+    g_drain, c_drain = shunt_gc(frequency, y22 - reverse_loop(frequency, front_params) + l12)
     g_out, c_out = shunt_gc(frequency, l22 + l12)
 
     # the low-gain mode adds a shunt at the drain and leaves the coupling and rf_out as they are
     low11, _, low12, low22 = load_two_port(load, "_low", frequency.size, "low-gain")
     for name, low, high in (("Y12", low12, l12), ("Y22", low22, l22)):
         if np.max(np.abs(low - high)) > OUTPUT_SHARE * np.max(np.abs(high)):
-            raise FitError(f"the low-gain mode changes lna_load's {name}, which the model holds the same in both modes")
+            raise FitError(f"the low-gain mode changes the load's {name}, which the model holds the same in both modes")
     g_low, c_low = shunt_gc(frequency, (low11 + low12) - (l11 + l12))
     r_drain, l_drain = series_rl(frequency, 1 / -_complex("coil current", load["i(vcoil)"], frequency.size))
 
     vdd = _positive("vdd", supply["vdd"])
     params = {
         **front_params,
-        "g_drain": _positive("drain G", g_core + g_tank), "c_drain": c_core + c_tank,
+        "g_drain": _positive("drain G", g_drain), "c_drain": c_drain,
         "l_drain": l_drain, "r_drain": r_drain,
         "g_low": _positive("low-gain shunt G", g_low), "c_low": c_low,
         "c_couple": c_couple, "r_couple": r_couple,

@@ -171,16 +171,16 @@ COMPRESSION_RUN_S = 20e-9
 # the figures come from the last 24 periods, about 10 ns; each half must agree within SETTLED_DB
 COMPRESSION_PERIODS = 24
 SETTLED_DB = 0.05
-COMPRESSION_NAMES = ["time", "v(emf)", "v(rf_in)", "v(rf_out)", "v(xdut.xmacro.xcore.g)", "v(xdut.xmacro.xcore.x)", "v(xdut.src)",
-                     "v(xdut.drain)", "v(iref)", "v(xdut.xmacro.xload.sw_node)", "v(xdut.xmacro.xload.sw_gate)", "i(vsupply)"]
+COMPRESSION_NAMES = ["time", "v(emf)", "v(rf_in)", "v(rf_out)", "v(xdut.xmacro.xcore_g)", "v(xdut.xmacro.xcore_x)", "v(xdut.src)",
+                     "v(xdut.drain)", "v(iref)", "v(xdut.xmacro.xload_sw_node)", "v(xdut.xmacro.xload_sw_gate)", "i(vsupply)"]
 # drain and the node it is held against; the switch's source is vss, the bench's ground
 STRESSES = {
-    "m1_vds": ("v(xdut.xmacro.xcore.x)", "v(xdut.src)"),
-    "m1_vdg": ("v(xdut.xmacro.xcore.x)", "v(xdut.xmacro.xcore.g)"),
-    "m2_vds": ("v(xdut.drain)", "v(xdut.xmacro.xcore.x)"),
+    "m1_vds": ("v(xdut.xmacro.xcore_x)", "v(xdut.src)"),
+    "m1_vdg": ("v(xdut.xmacro.xcore_x)", "v(xdut.xmacro.xcore_g)"),
+    "m2_vds": ("v(xdut.drain)", "v(xdut.xmacro.xcore_x)"),
     "m2_vdg": ("v(xdut.drain)", "v(iref)"),
-    "switch_vds": ("v(xdut.xmacro.xload.sw_node)", None),
-    "switch_vdg": ("v(xdut.xmacro.xload.sw_node)", "v(xdut.xmacro.xload.sw_gate)"),
+    "switch_vds": ("v(xdut.xmacro.xload_sw_node)", None),
+    "switch_vdg": ("v(xdut.xmacro.xload_sw_node)", "v(xdut.xmacro.xload_sw_gate)"),
 }
 STRESS_LIMIT_V = 1.98
 LOGIC_THRESHOLD_V = 0.9
@@ -209,7 +209,7 @@ def compression_level(path, level_dbm, switch_on):
     if -run["i(vsupply)"][0] < 1e-3:
         raise ValueError(f"{path.name}: the operating point draws {-run['i(vsupply)'][0]:.3g} A, the core is off")
     window = (time[-1] - COMPRESSION_PERIODS / TONE_HZ, time[-1])
-    if _switch_on(time, run["v(xdut.xmacro.xload.sw_gate)"], *window) != switch_on:
+    if _switch_on(time, run["v(xdut.xmacro.xload_sw_gate)"], *window) != switch_on:
         raise ValueError(f"{path.name}: the switch is {'off' if switch_on else 'on'} in the {'low' if switch_on else 'high'}-gain mode")
 
     emf = measure.tone_amplitude(time, run["v(emf)"], TONE_HZ, *window)
@@ -224,8 +224,8 @@ def compression_level(path, level_dbm, switch_on):
         "emf": emf,
         "rf_in": measure.tone_amplitude(time, run["v(rf_in)"], TONE_HZ, *window),
         "rf_out": measure.tone_amplitude(time, run["v(rf_out)"], TONE_HZ, *window),
-        "sw_node_mean": measure.average(time, run["v(xdut.xmacro.xload.sw_node)"], *window),
-        "sw_gate_mean": measure.average(time, run["v(xdut.xmacro.xload.sw_gate)"], *window),
+        "sw_node_mean": measure.average(time, run["v(xdut.xmacro.xload_sw_node)"], *window),
+        "sw_gate_mean": measure.average(time, run["v(xdut.xmacro.xload_sw_gate)"], *window),
     }
     for name, (drain, other) in STRESSES.items():
         reference = np.zeros_like(time) if other is None else run[other]
@@ -309,12 +309,12 @@ def _pin_change(folder, bench, pin, state):
 
 
 def mode_change(folder):
-    figures = _pin_change(folder, "mode_change", "gain_lo", "xdut.xmacro.xload.sw_gate")
+    figures = _pin_change(folder, "mode_change", "gain_lo", "xdut.xmacro.xload_sw_gate")
     return {"mode_down_ns": figures["rise_ns"], "mode_up_ns": figures["fall_ns"], "tone_step_db": figures["step_db"]}
 
 
 def lp_change(folder):
-    figures = _pin_change(folder, "lp_change", "lp", "xdut.xmacro.xcore.lp_on")
+    figures = _pin_change(folder, "lp_change", "lp", "xdut.xmacro.xcore_lp_on")
     return {"lp_down_ns": figures["rise_ns"], "lp_up_ns": figures["fall_ns"], "lp_step_db": figures["step_db"]}
 
 

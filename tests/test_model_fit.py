@@ -54,10 +54,12 @@ def synthetic(elements):
     load11 = e["g_tank"] + 1j * OMEGA * e["c_tank"] - couple
     load22 = e["g_out"] + 1j * OMEGA * e["c_out"] - couple
     coil = 1 / (e["r_drain"] + 1j * OMEGA * e["l_drain"])
-    front = {"frequency": FREQUENCY, "i(vin1)": -y11, "i(vdrain1)": -y21, "i(vin2)": -y12, "i(vdrain2)": -y22}
-    low11 = load11 + e["g_low"] + 1j * OMEGA * e["c_low"]
-    load = {"frequency": FREQUENCY, "i(vdrain1)": -load11, "i(vout1)": -couple, "i(vdrain2)": -couple,
-            "i(vout2)": -load22, "i(vdrain_low1)": -low11, "i(vout_low1)": -couple, "i(vdrain_low2)": -couple,
+    # both runs drive the whole macro, so the drain sees the core and the load (rf_out shorted) in each
+    drain = y22 + load11
+    front = {"frequency": FREQUENCY, "i(vin1)": -y11, "i(vdrain1)": -y21, "i(vin2)": -y12, "i(vdrain2)": -drain}
+    low_drain = drain + e["g_low"] + 1j * OMEGA * e["c_low"]
+    load = {"frequency": FREQUENCY, "i(vdrain1)": -drain, "i(vout1)": -couple, "i(vdrain2)": -couple,
+            "i(vout2)": -load22, "i(vdrain_low1)": -low_drain, "i(vout_low1)": -couple, "i(vdrain_low2)": -couple,
             "i(vout_low2)": -load22, "i(vcoil)": -coil}
     return front, load
 
@@ -88,6 +90,20 @@ def test_synthetic_network_recovered():
     assert params["i_active"] == pytest.approx(5e-3, rel=1e-9, abs=0)
     assert params["i_sleep"] == pytest.approx(4e-9, rel=1e-9, abs=0)
     assert params["r_iref"] == pytest.approx(12e3, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("run", ["front", "load"])
+def test_drain_seen_without_the_other_block_fails(run):
+    front, load = synthetic(ELEMENTS)
+    e = ELEMENTS
+    couple = -1 / (e["r_couple"] + 1 / (1j * OMEGA * e["c_couple"]))
+    tank = e["g_tank"] + 1j * OMEGA * e["c_tank"] - couple
+    if run == "front":
+        front["i(vdrain2)"] = front["i(vdrain2)"] + tank
+    else:
+        load["i(vdrain1)"] = load["i(vdrain1)"] + tank
+    with pytest.raises(model_fit.FitError, match="drain admittance differs"):
+        model_fit.fit(front, load, OPERATING, SUPPLY, 300e-9, 2.0, 3.5)
 
 
 @pytest.mark.parametrize("element", sorted(ELEMENTS))
@@ -324,16 +340,17 @@ def test_model_cards_need_every_corner(tmp_path):
     assert not (tmp_path / "fitted").exists()
 
 
-def test_top_netlist_leaves_out_the_drawn_cells():
+def test_top_netlist_leaves_out_the_drawn_macro():
     text = model_bench.top_netlist(ROOT)
-    assert "lna_core.spice" not in text
-    assert "lna_load.spice" not in text
+    for cell in ("lna_core", "lna_load", "lna_macro"):
+        assert not [line for line in text.splitlines() if line.startswith(".include") and cell in line], cell
+    assert ".subckt lna_macro" not in text
     assert "coils.spice" in text
-    assert ".subckt lna_front rf_in drain iref vb_mix en lp vdd vss" in text
+    assert ".subckt lna_front rf_in drain rf_out iref en gain_lo lp vdd vss" in text
     front = text.split(".subckt lna_front")[1].split(".ends")[0]
-    assert [line.split()[0] for line in front.strip().splitlines()[1:]] == ["Xlg", "Rgate", "Lwire_g", "Xcore", "Lwire_src", "Xls"]
-    assert ".subckt lna_macro g_in src drain rf_out en gain_lo lp iref vdd vss" in text
-    assert not [line for line in text.splitlines() if line.startswith(".include") and "lna_macro" in line]
+    assert [line.split()[0] for line in front.strip().splitlines()[1:]] == ["Xlg", "Rgate", "Lwire_g", "Xmacro", "Lwire_src", "Xls"]
+    coil = text.split(".subckt lna_drain_coil")[1].split(".ends")[0]
+    assert [line.split()[0] for line in coil.strip().splitlines()[1:]] == ["Lwire_drain", "Xld"]
 
 
 def test_deck_puts_includes_after_the_title(tmp_path):

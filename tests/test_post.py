@@ -468,8 +468,8 @@ def test_compression_core_off_fails(tmp_path):
 
 # mode change: a tone that steps down after gain_lo rises and back up after it falls
 
-MODE_NAMES = ["time", "v(rf_out)", "v(gain_lo)", "v(xdut.xmacro.xload.sw_gate)"]
-LP_NAMES = ["time", "v(rf_out)", "v(lp)", "v(xdut.xmacro.xcore.lp_on)"]
+MODE_NAMES = ["time", "v(rf_out)", "v(gain_lo)", "v(xdut.xmacro.xload_sw_gate)"]
+LP_NAMES = ["time", "v(rf_out)", "v(lp)", "v(xdut.xmacro.xcore_lp_on)"]
 HIGH_V, LOW_V = 0.137, 0.0232
 
 

@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from surly import kit
-BOTH_EXTRACTED = "* lna_core, extracted by Magic\n* lna_load, extracted by Magic"
+BOTH_EXTRACTED = "* lna_macro, extracted by the project"
 
 sys.path.insert(0, str(kit.ROOT / "scripts"))
 import record_iip3 as record  # noqa: E402
@@ -110,7 +110,7 @@ def test_block_goes_between_the_markers(tmp_path):
     assert "old words" not in text
     assert text.startswith("# Datasheet\n\n## Linearity\n\n")
     assert text.endswith(f"{record.END}\n\n## Operating point at tt\n\nkept\n")
-    assert "IIP3 is +1.0 dBm at tt on the extracted cells, in the high-gain mode" in text
+    assert "IIP3 is +1.0 dBm at tt on the extracted macro, in the high-gain mode" in text
     assert "two_tone bench run by `make iip3` on 2000-01-01" in text
     assert "-25.0 dBm available power each at 2.435 and 2.445 GHz from a 50 ohm source" in text
     assert "| Lower | 2.425 GHz | +1.03 |" in text
@@ -118,15 +118,15 @@ def test_block_goes_between_the_markers(tmp_path):
 
 
 def test_schematic_run_says_so(tmp_path):
-    status, text = record_into(tmp_path, netlist="* lna_core\n* lna_load")
+    status, text = record_into(tmp_path, netlist="* lna_macro")
     assert status == 0
     assert "on the schematic, in the high-gain mode" in text
 
 
-def test_one_extracted_cell_says_which(tmp_path):
-    status, text = record_into(tmp_path, netlist="* lna_core, extracted by Magic\n* lna_load")
+def test_run_on_another_cell_reads_as_schematic(tmp_path):
+    status, text = record_into(tmp_path, netlist="* lna_core, extracted by Magic\n* lna_macro")
     assert status == 0
-    assert "on lna_core extracted, lna_load schematic," in text
+    assert "on the schematic, in the high-gain mode" in text
 
 
 def test_run_without_iip3_leaves_the_datasheet(tmp_path):

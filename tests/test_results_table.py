@@ -68,47 +68,31 @@ def test_unknown_netlist_label_fails(tmp_path):
         results_table.read_values(tmp_path / "values.csv")
 
 
-def cells(folder, bench, where, extracted, load_extracted=False):
+def cells(folder, bench, where, head):
     run = folder / bench / where
     run.mkdir(parents=True)
-    head = "* lna_core, extracted by Magic" if extracted else "* lna_core schematic"
-    load = "* lna_load, extracted by Magic" if load_extracted else "* lna_load"
-    (run / "cells.spice").write_text(f"* The cells of bench {bench}\n{head}\n.subckt lna_core a b\n.ends\n"
-                                     f"{load}\n.subckt lna_load a b\n.ends\n")
+    (run / "cells.spice").write_text(f"* The cells of bench {bench}\n{head}\n.subckt lna_macro a b\n.ends\n")
 
 
-def test_core_netlist_from_the_runs(tmp_path):
-    cells(tmp_path, "band", "tt", True)
-    cells(tmp_path, "band", "ss_hot", True)
-    cells(tmp_path, "clamp", "tt", False)
-    assert runs.core_netlist(tmp_path, "band") == "extracted"
-    assert runs.core_netlist(tmp_path, "clamp") == "schematic"
-    assert runs.core_netlist(tmp_path, "model") == ""
-
-
-def test_core_netlist_mixed_runs_fail(tmp_path):
-    cells(tmp_path, "band", "tt", False)
-    cells(tmp_path, "band", "ss_hot", True)
-    with pytest.raises(ValueError, match="some runs"):
-        runs.core_netlist(tmp_path, "band")
-
-
-def test_netlist_label_names_each_drawn_cell(tmp_path):
-    cells(tmp_path, "band", "tt", True, load_extracted=True)
-    cells(tmp_path, "stability", "tt", True)
-    cells(tmp_path, "clamp", "tt", False)
-    cells(tmp_path, "sparams", "tt", False, load_extracted=True)
+def test_macro_netlist_from_the_runs(tmp_path):
+    cells(tmp_path, "band", "tt", "* lna_macro, extracted by the project")
+    cells(tmp_path, "band", "ss_hot", "* lna_macro, extracted by the project")
+    cells(tmp_path, "supply", "tt", "* lna_macro, extracted by Magic")
+    cells(tmp_path, "clamp", "tt", "* lna_macro")
+    cells(tmp_path, "gain_step", "tt", "* lna_core, extracted by Magic")
     assert runs.netlist_label(tmp_path, "band") == "extracted"
-    assert runs.netlist_label(tmp_path, "stability") == "lna_core extracted, lna_load schematic"
-    assert runs.netlist_label(tmp_path, "sparams") == "lna_core schematic, lna_load extracted"
+    assert runs.netlist_label(tmp_path, "supply") == "extracted"
     assert runs.netlist_label(tmp_path, "clamp") == "schematic"
+    assert runs.netlist_label(tmp_path, "gain_step") == "schematic"
     assert runs.netlist_label(tmp_path, "model") == ""
 
 
-def test_load_netlist_mixed_runs_fail(tmp_path):
-    cells(tmp_path, "band", "tt", True, load_extracted=True)
-    cells(tmp_path, "band", "ss_hot", True)
-    with pytest.raises(ValueError, match="lna_load in some runs"):
+@pytest.mark.parametrize("first, second", [("* lna_macro", "* lna_macro, extracted by the project"),
+                                           ("* lna_macro, extracted by the project", "* lna_macro")])
+def test_macro_netlist_mixed_runs_fail(tmp_path, first, second):
+    cells(tmp_path, "band", "ss_hot", first)
+    cells(tmp_path, "band", "tt", second)
+    with pytest.raises(ValueError, match="some runs"):
         runs.netlist_label(tmp_path, "band")
 
 
