@@ -1,7 +1,7 @@
 SURLY design review
 ===================
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. Each finding below was worked as a concrete failing case. The table keeps the case, its severity, what the design does about it and the test or run that covers it now. Cases 1 to 7 come from the first review, cases 8 to 12 from a reading of the first transistor-level cut, and cases 13 to 17 from a review of the changed bias plan. Cases 18 to 20 come from a second review of the changed bias, made by a reviewer who had only the specification and the plan of the new bias. Cases 21 to 25 come from a review of the plan for the low-gain mode and the drawn load, made by a reviewer who had the specification, the plan and the landed cells and figures. Cases 26 to 30 come from a review of the plan for the low-power mode and the drawn macro, made in the same way without simulation. Cases 29 and 30 belong to the drawn macro, which is not built yet, so they stay open until it is.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. Each finding below was worked as a concrete failing case. The table keeps the case, its severity, what the design does about it and the test or run that covers it now. Cases 1 to 7 come from the first review, cases 8 to 12 from a reading of the first transistor-level cut, and cases 13 to 17 from a review of the changed bias plan. Cases 18 to 20 come from a second review of the changed bias, made by a reviewer who had only the specification and the plan of the new bias. Cases 21 to 25 come from a review of the plan for the low-gain mode and the drawn load, made by a reviewer who had the specification, the plan and the landed cells and figures. Cases 26 to 30 come from a review of the plan for the low-power mode and the drawn macro, made in the same way without simulation. Cases 29 and 30 belong to the drawn macro, lna_macro, and are covered on its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -155,13 +155,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 29
      - In a drawn macro Ld closes its loop through the drain pin, the drain route, Ct and the vdd strap. About 0.1 nH of strap moves the gain peak about 40 MHz, past what the coil cases leave, and Magic extracts no inductance.
      - high
-     - Open until the macro is drawn: Ld's two ends on adjacent pins at Ct, and the inductance of every drawn RF route estimated from its size and placed in cells/lna.spice as an explicit element.
-     - not built yet; listed in signoff/pending under lna_macro
+     - lna_macro has a vdd pin on metal3 beside the drain pin, 6 um from it at Ct's plate, so Ld's two ends meet across Ct. The routes that carry tank, source or gate current are estimated from their drawn length and width with the partial self-inductance of a straight strip (scripts/wiring_inductance.py) and stand in cells/lna.spice as Lwire_drain (31.8 pH), Lwire_src (9.7 pH) and Lwire_g (17.3 pH). Ct was retrimmed to a 19.0 um square on the macro's extraction with them in place. The datasheet states the loop inductance that the integrator may add: about 70 pH, which takes gain_peak_coil_l_high at ss_hot to its 2.30 GHz limit.
+     - gain_peak, gain_peak_coil_l_high and gain_peak_coil_l_low at every corner that they name, on the macro's extraction with the route inductors (signoff/lna.toml), and tests/test_wiring.py, which holds cells/lna.spice's values to the script's
    * - 30
      - The two cells as drawn need at least 31,726 um2 side by side, with a drain route of about 135 um.
      - medium
-     - Open until the macro is drawn: lna_load is redrawn as a strip along the core's drain edge, which puts Ct next to M2's drain.
-     - not built yet; listed in signoff/pending under lna_macro
+     - lna_load is redrawn as a strip of 268.0 by 31.8 um along the core's drain edge, with its drain bus over M2's drain and Ct beside it. lna_macro places the strip 1.5 um above the core, so the drain route is the bus's own 31.8 um, and its outline is 287.5 by 95.6 um (27,486 um2).
+     - lna_macro's LEF size, its rebuilt check and the area figure of its LVS in signoff/lna_macro.toml
 
 Noted without a row
 -------------------

@@ -2,7 +2,7 @@
 
 SURLY is a 2.4 GHz low-noise amplifier hard macro in SKY130 for a duty-cycled short-range receiver. It is an inductively degenerated cascode stage biased by a wide-swing cascode mirror from the receiver's 100 uA reference. An RC one-shot charges the gate bias quickly when the macro wakes up, clamps hold every bias node at ground in power-down, and a tuned load drives the gate of the following mixer. A low-gain mode, set by the gain_lo pin, shunts the tank with about 36 ohm and lowers the gain by about 15 dB, so that the largest input of a short-range link (-10 dBm) neither overdrives the mixer gate nor overstresses the cascode. A low-power mode, set by the lp pin, adds a second mirror device beside M3 and roughly halves the supply power, for a receiver with margin on its link budget. The specification asks for a noise figure of 4.0 dB or less over 2.40 to 2.48 GHz from 1.71 to 1.89 V and -40 to 85 C.
 
-Every block is a hand-written SPICE subcircuit in `cells/` using only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The core (cascode, bias, one-shot, clamps and the low-power select) and the tuned load are drawn by script as two cells, and every sign-off figure comes from both extractions. The three coils, the gate resistance estimate and the drain wire between the two cells stay schematic.
+Every block is a hand-written SPICE subcircuit in `cells/` using only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The core (cascode, bias, one-shot, clamps and the low-power select) and the tuned load are drawn by script as two cells, and a third script places them as one hard macro, lna_macro, with the routes, straps and pins between them, one GDS and one LEF. Every sign-off figure comes from the extraction of that macro. The three coils and the gate resistance estimate stay outside it, and the inductance of its drawn RF routes, which Magic does not extract, stands in `cells/lna.spice` as three explicit elements.
 
 ```
             Lg (5.75 nH, Q 15)  Rgate  +--------------- lna_core ---------------+
@@ -114,7 +114,7 @@ The stability row sits a few ppm above 1 below 1 MHz, where both 50 ohm ports se
 
 ## S-parameters
 
-The sparams bench drives rf_in and rf_out in turn from 50 ohm, with the macro enabled and fed as in the other benches, and senses both ports at the pins. Port 2 takes the place of the mixer gate and reaches rf_out through a DC block, which drops out of the result because the waves are computed at the pins. `make touchstone` writes the result from 1 to 4 GHz in 10 MHz steps, one file a corner. Note that S11 there differs from the band bench's, which loads rf_out with the mixer gate. At 2.44 GHz and tt on the extracted cells in the high-gain mode, the sparams bench gives -16.0 dB and the band bench -13.9 dB (last runs of `make touchstone` and of the sign-off). The band bench's value follows from the Touchstone data through S12, S21 and S22 with the mixer gate as the load.
+The sparams bench drives rf_in and rf_out in turn from 50 ohm, with the macro enabled and fed as in the other benches, and senses both ports at the pins. Port 2 takes the place of the mixer gate and reaches rf_out through a DC block, which drops out of the result because the waves are computed at the pins. `make touchstone` writes the result from 1 to 4 GHz in 10 MHz steps, one file a corner. Note that S11 there differs from the band bench's, which loads rf_out with the mixer gate. At 2.44 GHz and tt on the extracted macro in the high-gain mode, the sparams bench gives -16.0 dB (`make touchstone` on 2026-12-25) and the band bench -13.4 dB (`signoff sim signoff/lna.toml band --corner tt` on 2026-12-25). The band bench's value follows from the Touchstone data through S12, S21 and S22 with the mixer gate as the load.
 
 ![S11 at tt](doc/s11_smith.png)
 
@@ -131,21 +131,22 @@ The project needs ngspice-45, OpenVAF, Magic, netgen, KLayout, the `signoff` com
 | Command | What it does |
 |---|---|
 | `make` | Simulates the LNA at typical with every bench, side by side in `build/sim/`, and prints its figures |
-| `make test` | Builds the gm/ID tables, sizes and noise parameters, runs pytest, draws both cells, then `signoff run` on `signoff/lna_core.toml`, `signoff/lna_load.toml` and `signoff/lna.toml` whole |
-| `make layout` | Draws the core and the load with Magic into `build/gds/lna_core.gds` and `build/gds/lna_load.gds` |
-| `make antenna` | Magic's antenna check of the drawn macro (`ANTENNA_CELL=lna_core` or `lna_load` for one cell), with the report in `build/antenna/` |
-| `make antenna-case` | Draws the core with the planted long line on lp in `build/antenna_case/` and passes only when the antenna check reports it |
-| `make layout-picture` | Rewrites `doc/lna_core_layout.png` and `doc/lna_load_layout.png` from those GDS files (needs a Python with the klayout module, `KLAYOUT_PYTHON`) |
+| `make test` | Builds the gm/ID tables, sizes and noise parameters, runs pytest, draws the three cells, runs Magic's antenna check and its planted case, then `signoff run` on `signoff/lna_core.toml`, `signoff/lna_load.toml`, `signoff/lna_macro.toml` and `signoff/lna.toml` whole |
+| `make layout` | Draws the core, the load and the macro that places them with Magic into `build/gds/` (`lna_core.gds`, `lna_load.gds`, `lna_macro.gds`), and writes the macro's LEF into `build/lef/lna_macro.lef` |
+| `make pex` | Extracts the macro with `signoff extract` and writes it with each transistor's repeated fingers as one device into `build/pex/lna_macro.spice`, the netlist of `signoff/lna.toml` |
+| `make antenna` | Magic's antenna check of the drawn macro (`ANTENNA_CELL=lna_core` or `lna_load` for one cell), with the report in `build/antenna/`; it fails on any violation and when Magic does not finish |
+| `make antenna-case` | Draws the macro with the planted long line on lp (`tests/faults/antenna_long_line.patch`, applied to a copy of the layout scripts in `build/antenna_case/`) and passes only when the antenna check reports it |
+| `make layout-picture` | Rewrites `doc/lna_core_layout.png`, `doc/lna_load_layout.png` and `doc/lna_macro_layout.png` (with its outline and pins) from those GDS files (needs a Python with the klayout module, `KLAYOUT_PYTHON`) |
 | `make sizing` | gm/ID tables of nfet_01v8 and pfet_01v8 (`build/gmid/`) and the device sizes (`build/sizing/sizes.md`) |
 | `make noise-params` | Source-pull of the LNA and of its core at 2.44 GHz, fit of Fmin, Rn and the optimum source reflection |
-| `make noise-corners` | The same on the core that the last `make signoff` extracted, at tt and ss_hot, into `build/noise_params/` and the plots `doc/noise_circles_tt.png` and `doc/noise_circles_ss_hot.png` |
+| `make noise-corners` | The same on the core that the last `signoff run signoff/lna_core.toml` extracted, at tt and ss_hot, into `build/noise_params/` and the plots `doc/noise_circles_tt.png` and `doc/noise_circles_ss_hot.png` |
 | `make model` | Compiles the behavioural model `models/lna.va` with OpenVAF into `build/models/lna.osdi` |
 | `make readme` | Rewrites the results tables here and in the datasheet, the fitted model cards in `models/fitted/` and the band, wake-up and compression plots from the last signoff run |
 | `make plots` | Rewrites the noise circles (schematic) and the band, wake-up and compression plots (last signoff run) in `doc/` |
 | `make duty` | Outside CI: the model over 100 slots of the link's rhythm, recorded in the datasheet |
 | `make crossings` | Outside CI: each block's bench at the crossings of the ranges and the wake-up and coil cases, written to `doc/crossings.md` |
-| `make touchstone` | S-parameters of the macro on the extracted cells at every corner, in the high-gain mode, written to `build/touchstone/lna_CORNER.s2p`, and `doc/s11_smith.png` from the tt file |
-| `make iip3` | The two_tone bench at tt on the extracted cells, with its IIP3 written into the Linearity section of `doc/datasheet.md` |
+| `make touchstone` | S-parameters of the macro on its extraction at every corner, in the high-gain mode, written to `build/touchstone/lna_CORNER.s2p`, and `doc/s11_smith.png` from the tt file |
+| `make iip3` | The two_tone bench at tt on the extracted macro, with its IIP3 written into the Linearity section of `doc/datasheet.md` |
 
 While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0` (add `--at gain_lo=1` for the low-gain mode, `--at lp=1` for the low-power mode). Magic crashes when HOME is unset, so the Makefile gives every tool it starts a HOME in `build/home` when the caller has none. `make` runs its twelve benches side by side at tt, one ngspice thread each. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, the three sign-off configurations with their planted faults) took 80 min 32 s on 8 cores in that clean clone with HOME unset, and 547.9 CPU-minutes (user plus system). That is over the 170 CPU-minutes that a 2-core machine would need to finish inside 120 minutes. This machine ran the same decks on the same netlists about twice as slowly as the one that measured 107.7 CPU-minutes before the low-power rows (the compression bench at tt with lp high took 4.9 CPU-minutes against 2.5), so the low-power rows and the slower machine share the rise, and signoff/pending keeps the item open.
 
@@ -182,24 +183,59 @@ The tuned load, lna_load, is drawn by `layout/lna_load.tcl` in the same way, as 
 | en, gain_lo | metal3 | right |
 | vss | metal1 tap ring | all round |
 
-The inner nets sw_node (metal2) and sw_gate (metal3) are labelled, so the benches probe them in the extraction too. `signoff/lna_load.toml` signs off the drawn load alone: DRC in Magic and KLayout, LVS against `cells/lna_load.spice`, and the gain of the band bench with the extracted load, the core's schematic and the coils at the five corners. `signoff/lna.toml` runs every bench on both extractions. The drain net between the two cells is a schematic connection in every run, so the integrator must keep that wire short and wide, as the datasheet says.
+The inner nets sw_node (metal2) and sw_gate (metal3) are labelled, so the benches probe them in the extraction too (as xload_sw_node and xload_sw_gate in the macro's flat netlist). `signoff/lna_load.toml` signs off the drawn load alone: DRC in Magic and KLayout, LVS against `cells/lna_load.spice`, and the gain of the band bench with the extracted load, the core's schematic and the coils at the five corners.
+
+### The macro
+
+lna_macro is the block that an integrator places: `layout/lna_macro.tcl` places lna_core and the load strip as instances, the strip 1.5 um above the core's top edge, so that its drain bus lands on M2's drain strap and Ct sits beside it. The script joins the drain on metal3 and metal4 inside the core's edge, runs en and vb_mix up a 10.5 um channel right of the core, ties vss on metal1, straps vdd on metal5 down the right edge and across the top, and labels every port on metal at the outline. It writes `build/gds/lna_macro.gds` and, with Magic's `lef write`, `build/lef/lna_macro.lef`, which is committed as `lef/lna_macro.lef`. The outline is 287.48 by 95.61 um (27,486 um^2). Positions below are from the LEF, in um from the outline's lower left corner.
+
+![lna_macro](doc/lna_macro_layout.png)
+
+| Pin | Layer | Edge | Position |
+|---|---|---|---|
+| g_in | metal4 | left | y = 30.3 to 30.9 |
+| src | metal2 | bottom | x = 125.1 to 133.1 |
+| drain | metal4 | top | x = 126.6 to 131.6 |
+| vdd | metal3 | top, beside drain | x = 132.1 to 138.1 |
+| vdd | metal5 | right, strap over the whole edge | y = 2.9 to 95.4 |
+| rf_out | metal2 | right | y = 69.8 to 70.3 |
+| gain_lo | metal3 | right | y = 85.4 to 85.7 |
+| iref | metal3 | right | y = 16.3 to 16.6 |
+| en | metal3 | right | y = 13.5 to 13.8 |
+| lp | metal3 | right | y = 12.8 to 13.1 |
+| vss | metal1 | right | y = 27.9 to 28.3 |
+
+Lg goes to g_in, Ls from src to ground, and Ld from drain to the vdd pin beside it, so Ld's two ends are 6 um apart at Ct and its loop closes through Ct inside the macro. Magic extracts capacitance only, so the inductance of the routes that carry gate, source and tank current is estimated from their drawn length and width with the partial self-inductance of a straight strip (`scripts/wiring_inductance.py`, on Grover's formula in `surly/wiring.py`) and stands in `cells/lna.spice` beside Rgate:
+
+| Element | Value | Route |
+|---|---|---|
+| Lwire_g | 17.3 pH | g_in pin to Cb's top plates, metal4 0.6 um wide along the core's left end |
+| Lwire_src | 9.7 pH | M1's source plate to the src pin, the core's strap on metal2 and metal3 |
+| Lwire_drain | 31.8 pH | M2's drain plate through the join and the load's bus to Ct, and Ld's loop from the drain pin through Ct back to the vdd pin |
+
+Ct is trimmed on the macro's extraction with these in place. The integrator's wiring to Ld adds to Lwire_drain: about 70 pH more takes gain_peak_coil_l_high at ss_hot, the row with the least margin, to its 2.30 GHz limit (2.3003 GHz with 70 pH, 2.3045 GHz with 55 pH and 2.3198 GHz with none, band bench at ss_hot on the extracted macro with Lwire_drain raised in a copy of `cells/lna.spice`, `signoff sim` on 2026-12-25). The benches feed vdd from their source through 0.1 ohm with no inductance; Ld's RF current returns through Ct inside the macro and not through the supply. With 1 or 3 nH added in series with the supply, mu from 100 MHz to 10 GHz stayed at 1.023 or more at tt in every mode (stability bench on a copy, 2026-12-25), as the datasheet details.
+
+`signoff/lna_macro.toml` signs off the macro: DRC in Magic and KLayout, LVS of the whole macro against `cells/lna_macro.spice` (which includes both cells' subcircuits), the extraction, the LEF check, the rebuilt check that holds `lef/lna_macro.lef` equal to the one `make layout` writes, and the noise figure of its extraction with the coils at the five corners. A planted fault (`tests/faults/macro_drain_via_missing.patch`, the drain join's via taken out) must fail its LVS. Signoff runs no antenna rules, so `make antenna` runs Magic's antenna check on the macro's GDS in `make test`, and the planted long metal line on lp (`make antenna-case`) shows that it reports one.
+
+`signoff/lna.toml` lists lna_macro alone with its layout key, so every bench runs on one extraction of the whole drawn macro. Magic writes each finger of a multi-finger transistor as its own device, 496 in all, which made the transient benches slow. `make pex` therefore takes `signoff extract`'s netlist of the macro and writes each set of fingers that share all four nets and their sizes once, with m and mult set to their count (`scripts/parallel_mos.py`, 84 devices). With capacitance-only parasitics the fingers of a set are the same circuit as one device with m, and the kit scales a device's mismatch by its mult, so each set draws one mismatch value with the spread of the fingers' mean. signoff checks that netlist against the schematic and against Magic's capacitance before it simulates it. On the band bench at tt every row came out the same to the printed digits on both netlists (`signoff sim` on 2026-12-25), except the mismatch rows, whose 20 samples draw other values (NF 1.96 to 2.12 dB against 1.99 to 2.17 dB). In a comparison run of 120 ns of the wake-up deck at tt, the per-finger netlist took 58 s and the merged one 11 s, with rf_out the same within 33 uV, and KLU, which the transient benches select, took the merged one to 7 s with the same waveform.
 
 ## Behavioural model
 
-`models/lna.va` describes the whole macro for OpenVAF: the input as a series RLC with the transconductance and a reverse transfer, the tuned drain node coupled to rf_out, white drain noise set by the NF, the supply current on and off, and the enable response as an RC. In the low-gain mode it adds a second drain conductance and capacitance across the tank and a second output noise, and its noise follows the enable state, so a sleeping model is quiet. The model bench fits it at every corner from block runs on the extracted cells (the Y-parameters of the input stage and of the load in both modes, the supply, the wake-up and the NF in both modes) and holds it to the transistors on gain (model_gain, at most 0.5 dB over the band), NF, S11, power-down current and wake-up time, and on gain, NF and S11 in the low-gain mode. The datasheet says how to use it in a receiver simulation.
+`models/lna.va` describes the whole macro for OpenVAF: the input as a series RLC with the transconductance and a reverse transfer, the tuned drain node coupled to rf_out, white drain noise set by the NF, the supply current on and off, and the enable response as an RC. In the low-gain mode it adds a second drain conductance and capacitance across the tank and a second output noise, and its noise follows the enable state, so a sleeping model is quiet. The model bench fits it at every corner from block runs on the extracted macro (the Y-parameters from rf_in to the drain with Lg, Rgate and Ls, and from the drain to rf_out in both modes, each on the whole macro, and the supply, the wake-up and the NF in both modes) and holds it to the transistors on gain (model_gain, at most 0.5 dB over the band), NF, S11, power-down current and wake-up time, and on gain, NF and S11 in the low-gain mode. The datasheet says how to use it in a receiver simulation.
 
-The lp pin selects a second set of the model's values, fitted with lp high: the input network, the transconductance, the reverse transfer, the core's share of the drain node, the noise, vb_mix, the supply current, the iref pin and the wake-up time. The load and the low-gain shunt are shared. Signoff runs the model bench with lp high at tt and ss_hot for the model_gain_low_power row, and those two corners' cards in `models/fitted/` carry the set. The cards of the other corners have none, and there the model keeps its lp-low values with lp high.
+The lp pin selects a second set of the model's values, fitted with lp high: the input network, the transconductance, the reverse transfer, the drain node's conductance and capacitance, the noise, vb_mix, the supply current, the iref pin and the wake-up time. The load and the low-gain shunt are shared. Signoff runs the model bench with lp high at tt and ss_hot for the model_gain_low_power row, and those two corners' cards in `models/fitted/` carry the set. The cards of the other corners have none, and there the model keeps its lp-low values with lp high.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells | One subcircuit a block: lna_cascode, lna_bias, lna_oneshot, lna_clamp, lna_load, coils, lna_core and the top, lna |
-| layout | The Magic scripts that draw lna_core and lna_load |
+| cells | One subcircuit a block: lna_cascode, lna_bias, lna_oneshot, lna_clamp, lna_load, coils, lna_core, the drawn macro lna_macro and the top, lna, with the route inductors |
+| layout | The Magic scripts that draw lna_core, lna_load and lna_macro |
+| lef | The macro's abstract, lna_macro.lef, as `make layout` writes it |
 | benches | ngspice decks: bias, band, stability, sparams, supply, wakeup, two_tone, gain_step, compression, mode_change, the block benches oneshot and clamp, the model fit's block decks, the duty-cycled run, the bench reference and the enabled feed |
 | models | The Verilog-A model and the cards fitted at each corner by the last signoff run |
 | surly | Python measurements (NF, noise floor, mu, S-parameters, settling, IIP3, noise parameters), the benches' post-processing, the ngspice runner, and the model's fit and bench |
-| scripts | gm/ID sweep, sizing, noise parameters, crossing runs, the duty-cycled run, plots, the layout picture, the model cards, the results table, the Touchstone files and the IIP3 record |
+| scripts | gm/ID sweep, sizing, noise parameters, crossing runs, the duty-cycled run, plots, the layout picture, the model cards, the results table, the Touchstone files, the IIP3 record, the route inductors, the antenna check and the merge of parallel fingers |
 | signoff | The configurations, the copies of the locked limits and the pending list |
-| tests | pytest tests, own inputs in tests/cases, planted faults in tests/faults |
+| tests | pytest tests, own inputs in tests/cases, planted faults and the planted antenna case in tests/faults |
 | doc | Datasheet, design notes, the review table and plots |

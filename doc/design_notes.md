@@ -188,3 +188,15 @@ Fix: an edge detector in the one-shot (an RC of 73.5 kohm and 0.4 pF on lp_on, t
 The first lna_macro took the vdd strap down to the load's vdd pin through a metal3 to metal5 stack placed on the pin, inside the load. Its metal4 pad landed on Ct's top plate, which is the drain net, and LVS reported the ports drain and vdd shorted. The via3 of the stack and of the drain join also sat within 0.08 um of the MIM plates (capm.5, via3.4), and the drain join's metal3 came within 1.2 um of a Cblk bottom plate (capm.2b, capm.11).
 
 Fix: the macro has a 3 um band over the load. The load's vdd metal3 runs up into it and the stack sits there, clear of Ct, and the drain bus continues on metal4 to the top edge. The drain join's metal3 and via3 stop at the core's edge, and only its metal4 crosses the gap into the load's bus.
+
+## CI took over three times its CPU budget
+
+CI took 547.9 CPU-minutes in the run before the macro, against the plan's 170. Nearly all of it was the transient benches: wake-up, lp change, compression, mode change and the one-shot ran 4 to 22 minutes each at every corner. Magic writes every finger of a multi-finger transistor as its own device, so the extraction held 496 BSIM4 instances where the schematic holds a few dozen, and ngspice evaluated each of them at every time step.
+
+Fix: `make pex` writes the macro's extraction with each set of fingers that share their four nets and their sizes as one device with m and mult set to the count (scripts/parallel_mos.py, 496 fingers as 84 devices), and signoff/lna.toml names that netlist with `extracted`. With capacitance-only parasitics this is the same circuit. The kit scales mismatch by 1/sqrt(l w mult), so a merged device draws one value with the spread of its fingers' mean. A test holds the drain current of four fingers equal to that of the merged device and four times that of one finger, so an m that ngspice dropped would fail. The transient benches also select KLU, which gave the same waveform as the default solver to the last printed digit. In a comparison run of 120 ns of the wake-up deck at tt, the per-finger netlist took 58 s, the merged one 11 s and the merged one with KLU 7 s, and rf_out agreed within 33 uV. The band bench at tt gave every row the same to its printed digits on both netlists, except the mismatch rows, whose samples draw other values.
+
+## The model fit needed the load apart from the core
+
+The model bench ran the input stage with lna_core alone and the load with lna_load alone, and added their drain admittances. lna.toml now simulates one extraction of the whole macro, in which the core and the load share the drain node and cannot be taken apart.
+
+Fix: both block decks run the whole macro. The first drives rf_in and the drain with rf_out shorted, the second the drain and rf_out with rf_in shorted, so the drain admittance of both holds the core and the load. The model only needs their sum: the fit takes the drain conductance and capacitance from the first deck's drain admittance less the model's own reverse loop and the coupling into the shorted rf_out, and fails when the second deck's drain admittance differs from it by more than 1%. Shorting rf_out at 0 V would have drawn vb_mix down through Rmb, so a third copy with rf_out open gives vb_mix, and the shorting sources are set to it before the AC runs.
