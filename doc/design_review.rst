@@ -120,8 +120,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 22
      - The off switch adds capacitance to the drain and detunes the high-gain tank below the gain_peak row at the slow corners.
      - high
-     - Ct went from a 23 um to a 19.7 um square, retrimmed on both extractions with the switch present and off, where the drawn load also adds about 150 fF of wiring behind Cblk and on the drain. The peak is centred so that it stays in its row with the coils' L 5% off.
-     - every specification row and gain_peak at gain_lo = 0 on both extractions, the ct_width_slip fault
+     - Ct went from a 23 um to a 19.7 um square, retrimmed on both extractions with the switch present and off, where the drawn load also adds about 150 fF of wiring behind Cblk and on the drain, and then to 19.0 um on the macro's extraction with the route inductors. The peak is centred so that it stays in its row with the coils' L 5% off.
+     - every specification row and gain_peak at gain_lo = 0 on the macro's extraction, the ct_width_slip fault
    * - 23
      - An off pfet switch with its gate and n-well at vdd rectifies when the drain swings 1.3 V above vdd, which costs 4.5 dB of input compression and risks latch-up.
      - high

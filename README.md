@@ -205,7 +205,7 @@ lna_macro is the block that an integrator places: `layout/lna_macro.tcl` places 
 | lp | metal3 | right | y = 12.8 to 13.1 |
 | vss | metal1 | right | y = 27.9 to 28.3 |
 
-Lg goes to g_in, Ls from src to ground, and Ld from drain to the vdd pin beside it, so Ld's two ends are 6 um apart at Ct and its loop closes through Ct inside the macro. Magic extracts capacitance only, so the inductance of the routes that carry gate, source and tank current is estimated from their drawn length and width with the partial self-inductance of a straight strip (`scripts/wiring_inductance.py`, on Grover's formula in `surly/wiring.py`) and stands in `cells/lna.spice` beside Rgate:
+Lg goes to g_in, Ls from src to ground, and Ld from drain to the vdd pin beside it, so Ld's two ends are 6 um apart at Ct and its loop closes through Ct inside the macro. The cascode's 5 mA comes in through Ld at the drain pin and leaves through src and Ls, so the vdd and vss pins carry only the bias and logic currents. Magic extracts capacitance only, so the inductance of the routes that carry gate, source and tank current is estimated from their drawn length and width with the partial self-inductance of a straight strip (`scripts/wiring_inductance.py`, on Grover's formula in `surly/wiring.py`) and stands in `cells/lna.spice` beside Rgate:
 
 | Element | Value | Route |
 |---|---|---|
