@@ -13,8 +13,10 @@ sys.path.insert(0, str(ROOT))
 from surly import model_fit  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
-# both runs fit the load from the same deck and netlist, so the parameters that lp leaves alone agree to print precision
-AGREEMENT = 1e-6
+# Both runs fit the load from the same decks and netlist. The decks run the whole macro, whose core changes with lp,
+# so the parameters that lp leaves alone moved by up to 0.08% between the two runs at tt and ss_hot; a changed
+# load, such as another Cc or Rc, moves them by more than this.
+AGREEMENT = 5e-3
 
 
 def card_text(path, corner, what):

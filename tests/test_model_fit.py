@@ -569,6 +569,14 @@ def test_model_cards_refuse_an_lp_run_with_another_load(tmp_path):
     assert not (tmp_path / "fitted").exists()
 
 
+@pytest.mark.parametrize("scale, status", [(1.001, 0), (0.999, 0), (1.01, 1), (0.99, 1)])
+def test_model_cards_take_an_lp_run_within_the_agreement(tmp_path, scale, status):
+    signoff_cards(tmp_path / "spec", model_fit.model_card(fitted(ELEMENTS)))
+    shifted = dict(LOW_POWER_ELEMENTS, c_couple=scale * LOW_POWER_ELEMENTS["c_couple"])
+    signoff_lp_card(tmp_path / "spec", "tt", model_fit.model_card(low_power_card(shifted)))
+    assert make_cards(tmp_path) == status
+
+
 def test_model_cards_refuse_an_lp_run_with_lp_low(tmp_path):
     signoff_cards(tmp_path / "spec", model_fit.model_card(fitted(ELEMENTS)))
     signoff_lp_card(tmp_path / "spec", "ss_hot", model_fit.model_card(fitted(ELEMENTS)))
