@@ -34,7 +34,7 @@ The reference flows into the pin, through Rlvl to vb and through M4 into M3, so 
 | en | input | Enable, 1.8 V CMOS, high for active. Low puts the macro in power-down |
 | gain_lo | input | Gain step, 1.8 V CMOS, high for the low-gain mode. It may change at any time, enabled or not, and rf_out's tone settles within 100 ns |
 | lp | input | Low-power mode, 1.8 V CMOS, high for about half the supply power. It may change at any time, enabled or not, and rf_out's tone settles within 1 us |
-| iref | input | Bias reference, 100 uA sourced into the pin. It must be on within 50 ns of en rising and may be off in power-down. The pin sits at least 350 mV under vdd at every corner (422 mV at ss_cold on the extracted core), so a pfet current source on vdd can drive it |
+| iref | input | Bias reference, 100 uA sourced into the pin. It must be on within 50 ns of en rising and may be off in power-down. The pin sits at least 350 mV under vdd at every corner (422 mV at ss_cold on the extracted macro), so a pfet current source on vdd can drive it |
 | vdd | supply | 1.71 to 1.89 V |
 | vss | ground | Substrate and ground |
 
@@ -120,7 +120,7 @@ The sparams bench drives rf_in and rf_out in turn from 50 ohm, with the macro en
 
 ## Sign-off
 
-SURLY needs the `signoff` command (read `signoff help`). It is the project's sign-off tool, and it is not part of this repository. `signoff run signoff/lna_core.toml` checks the drawn core alone (DRC in Magic and KLayout, LVS in netgen, and the noise figure of its extraction), and `signoff run signoff/lna_load.toml` does the same for the drawn load with the gain row. `signoff run signoff/lna.toml` runs every bench on both extractions at the five corners of the locked limits file with fixed-seed mismatch, in the high-gain mode with the switch present and, for its own rows at gain_lo = 1, in the low-gain mode and, for those at lp = 1, in the low-power mode, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is on the pending list, `signoff/pending`, which also names every part of the specification that is not built yet. In the last run, `.ci/run` in a clean clone of commit a12e555 on 2026-12-25, all three configurations ended SIGNOFF PASS, and the pending list held only the drawn macro's parts that are not built yet. CI's CPU time from that run went onto the list afterwards. The tables of results here and in the datasheet come from that run.
+SURLY needs the `signoff` command (read `signoff help`). It is the project's sign-off tool, and it is not part of this repository. Four configurations use it. `signoff run signoff/lna_core.toml` checks the drawn core alone (DRC in Magic and KLayout, LVS in netgen, and the noise figure of its extraction), and `signoff run signoff/lna_load.toml` does the same for the drawn load with the gain row. `signoff run signoff/lna_macro.toml` checks the drawn macro that holds both: DRC, LVS of the whole, extraction, its LEF and the rebuilt check of the committed LEF, and the noise figure of its extraction. `signoff run signoff/lna.toml` runs every bench on the macro's extraction at the five corners of the locked limits file with fixed-seed mismatch, in the high-gain mode with the switch present and, for its own rows at gain_lo = 1, in the low-gain mode and, for those at lp = 1, in the low-power mode, and holds each figure to the specification. Each configuration also checks that its planted faults fail. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is on the pending list, `signoff/pending`, which also names every part of the specification that is not built yet. The tables of results here and in the datasheet come from `.ci/run` in a clean clone of commit 3c139c8 on 2026-12-25, with HOME unset. There signoff/lna_core.toml, signoff/lna_load.toml and signoff/lna_macro.toml ended SIGNOFF PASS, and signoff/lna.toml met all 61 rows but ended SIGNOFF FAIL on its faults check, because the ct_width_slip patch no longer applied to the retrimmed Ct; the patch was rebased afterwards.
 
 ## Using it
 
@@ -148,7 +148,7 @@ The project needs ngspice-45, OpenVAF, Magic, netgen, KLayout, the `signoff` com
 | `make touchstone` | S-parameters of the macro on its extraction at every corner, in the high-gain mode, written to `build/touchstone/lna_CORNER.s2p`, and `doc/s11_smith.png` from the tt file |
 | `make iip3` | The two_tone bench at tt on the extracted macro, with its IIP3 written into the Linearity section of `doc/datasheet.md` |
 
-While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0` (add `--at gain_lo=1` for the low-gain mode, `--at lp=1` for the low-power mode). Magic crashes when HOME is unset, so the Makefile gives every tool it starts a HOME in `build/home` when the caller has none. `make` runs its twelve benches side by side at tt, one ngspice thread each. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, the three sign-off configurations with their planted faults) took 80 min 32 s on 8 cores in that clean clone with HOME unset, and 547.9 CPU-minutes (user plus system). That is over the 170 CPU-minutes that a 2-core machine would need to finish inside 120 minutes. This machine ran the same decks on the same netlists about twice as slowly as the one that measured 107.7 CPU-minutes before the low-power rows (the compression bench at tt with lp high took 4.9 CPU-minutes against 2.5), so the low-power rows and the slower machine share the rise, and signoff/pending keeps the item open.
+While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0` (add `--at gain_lo=1` for the low-gain mode, `--at lp=1` for the low-power mode). Magic crashes when HOME is unset, so the Makefile gives every tool it starts a HOME in `build/home` when the caller has none. `make` runs its twelve benches side by side at tt, one ngspice thread each. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, the antenna check and its case, the four sign-off configurations with their planted faults) took 16 min 8 s on 8 cores in that clean clone, and 68.4 CPU-minutes (user plus system), under the 170 CPU-minutes that a 2-core machine would need to finish inside 120 minutes. The run before the macro took 547.9 CPU-minutes: the merge of parallel fingers and KLU in the transient benches took it down, as `doc/design_notes.md` records.
 
 ### Python packages
 

@@ -1,6 +1,6 @@
 # SURLY datasheet
 
-SURLY is a 2.4 GHz low-noise amplifier hard macro for SKY130. It takes a 50 ohm antenna-side source at rf_in and drives the gate of the following mixer at rf_out, with a noise figure of 2.6 dB or less over 2.40 to 2.48 GHz at every corner. A power-down pin cuts the supply current to a few nA, and the macro is back to within 0.5 dB of its gain 205 to 374 ns after enable, so it suits a receiver that sleeps between packets. A gain_lo pin lowers the gain by about 15 dB for strong signals, so that a -10 dBm input leaves the mixer gate with about 0.22 V and no device over its rating. An lp pin roughly halves the supply power for inputs up to -20 dBm, at the cost of about 0.7 dB of NF.
+SURLY is a 2.4 GHz low-noise amplifier hard macro for SKY130. It takes a 50 ohm antenna-side source at rf_in and drives the gate of the following mixer at rf_out, with a noise figure of 2.6 dB or less over 2.40 to 2.48 GHz at every corner. A power-down pin cuts the supply current to a few nA, and the macro is back to within 0.5 dB of its gain 206 to 376 ns after enable, so it suits a receiver that sleeps between packets. A gain_lo pin lowers the gain by about 15 dB for strong signals, so that a -10 dBm input leaves the mixer gate with about 0.21 V and no device over its rating. An lp pin roughly halves the supply power for inputs up to -20 dBm, at the cost of about 0.7 dB of NF.
 
 Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the behavioural model. "Extracted" means the drawn macro, lna_macro, which holds the core and the load, as Magic extracts it (capacitance only) with each transistor's repeated fingers written once with m, and with the three coils, the gate resistance estimate and the route inductors of cells/lna.spice around it. Simulations use ngspice-45 with the kit's models.
 
@@ -12,7 +12,7 @@ The bias is a wide-swing cascode mirror. The 100 uA reference flows into the ire
 
 When en rises, an RC one-shot closes S1 across Riso, so g charges with vb in tens of nanoseconds in place of the 0.4 us time constant of Riso against Cb and M1's gate. The pulse starts timing once vb is up, so a reference that arrives late, or a supply that ramps with en already high, still gets a full pulse. When en falls, clamps pull g, vb, vb_mix and vcas to ground, so M1 and M2 carry no current.
 
-The low-gain mode lives in the load. A 5 pF blocking MIM (Cblk), Rlo (four 5.73 by 0.8 um res_high_po segments in parallel, about 30 ohm) and an nfet switch (80 fingers of 2 um, about 5 ohm on) run in series from the drain to vss. With en and gain_lo both high the switch closes, and the 36 ohm or so of the shunt in parallel with the 170 to 195 ohm tank lowers the gain by 15 dB. The switch is a small share of the shunt, so the step stays within 14.3 to 15.3 dB over the band and the corners (gain_step bench, extracted). With the switch open its node is held at 0.79 to 0.89 V over the corners by a 53 + 53 kohm divider that is fed only in the high-gain mode, so the drain's swing neither forward-biases the switch's junction nor turns it on from below. In power-down the logic holds the switch open and the divider unfed, whatever gain_lo is, so the mode costs no current there. Ct was trimmed with the switch present and open, so every row of the specification holds in the high-gain mode.
+The low-gain mode lives in the load. A 5 pF blocking MIM (Cblk), Rlo (four 5.73 by 0.8 um res_high_po segments in parallel, about 30 ohm) and an nfet switch (80 fingers of 2 um, about 5 ohm on) run in series from the drain to vss. With en and gain_lo both high the switch closes, and the 36 ohm or so of the shunt in parallel with the 170 to 195 ohm tank lowers the gain by 15 dB. The switch is a small share of the shunt, so the step stays within 14.2 to 15.1 dB over the band and the corners (gain_step bench, extracted). With the switch open its node is held at 0.79 to 0.89 V over the corners by a 53 + 53 kohm divider that is fed only in the high-gain mode, so the drain's swing neither forward-biases the switch's junction nor turns it on from below. In power-down the logic holds the switch open and the divider unfed, whatever gain_lo is, so the mode costs no current there. Ct was trimmed with the switch present and open, so every row of the specification holds in the high-gain mode.
 
 The low-power mode lives in the bias. With en and lp both high, a switch joins M3b, six more mirror fingers beside M3, to M3's drain, so the reference splits over ten fingers instead of four and M1's current drops to about 0.47 of its full value. The section on the mode below gives its figures.
 
@@ -30,6 +30,8 @@ The core (cascode, bias, one-shot, clamps and the low-power select) is one drawn
 | iref | input | Bias reference, 100 uA sourced into the pin. It must be on within 50 ns of en rising and may be off in power-down |
 | vdd | supply | 1.71 to 1.89 V |
 | vss | ground | Substrate and ground |
+
+The macro also has the pins g_in, src and drain for the three coils. Their layers and the positions of every pin on the outline are in the Layout section, from lef/lna_macro.lef.
 
 ## Operating conditions
 
@@ -124,7 +126,7 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict FAIL). The netlist co
 
 ## Band
 
-The curves come from the band bench of the last signoff run, extracted, at the five corners in the high-gain mode (solid) and the low-gain mode (dashed), with the model fitted at tt dotted. The band is shaded. The tank's peak moves from 2.37 GHz at the slow corners to 2.52 GHz at the fast ones with the MIM capacitance, and the gain_peak row holds it within 2.30 to 2.60 GHz.
+The curves come from the band bench of the last signoff run, extracted, at the five corners in the high-gain mode (solid) and the low-gain mode (dashed), with the model fitted at tt dotted. The band is shaded. The tank's peak moves from 2.37 GHz at the slow corners to 2.50 GHz at the fast ones with the MIM capacitance, and the gain_peak row holds it within 2.30 to 2.60 GHz.
 
 ![NF, gain and S11 from 2.3 to 2.6 GHz at the five corners](band.png)
 
@@ -139,19 +141,19 @@ The noise floor for a 2 MHz channel is -174 dBm + NF + 10 log(2 MHz), with the w
 
 ## Noise match
 
-The input was noise-matched with the noise-parameter method. `scripts/noise_params.py` simulates the LNA at eleven source impedances around 50 ohm at 2.44 GHz and fits Fmin, Rn and the optimum source reflection. It does the same for the core alone, driven at g_in, around the 57.0 + j88.2 ohm that a 50 ohm source presents there through Lg, its loss and the gate resistance. `make noise-params` runs it on the schematic at tt, as CI does. `make noise-corners` runs it on lna_core and lna_load as Magic extracted them in the last sign-off run, with the coils and Rgate from the schematic, at tt and at ss_hot, the corner with the highest NF. All three columns are in the high-gain mode.
+The input was noise-matched with the noise-parameter method. `scripts/noise_params.py` simulates the LNA at eleven source impedances around 50 ohm at 2.44 GHz and fits Fmin, Rn and the optimum source reflection. It does the same for the core alone, driven at g_in, around the 57.0 + j88.2 ohm that a 50 ohm source presents there through Lg, its loss and the gate resistance. `make noise-params` runs it on the schematic at tt, as CI does. `make noise-corners` runs it on lna_core as the last run of signoff/lna_core.toml extracted it, with the load, the coils, Rgate and the route inductors from the schematic, at tt and at ss_hot, the corner with the highest NF. All three columns are in the high-gain mode; the schematic column is from the CI run of commit 3c139c8 and the extracted ones from `make noise-corners` on that run's extraction, on 2026-12-25.
 
-| Figure at 2.44 GHz | Schematic, tt | Extracted, tt | Extracted, ss_hot |
+| Figure at 2.44 GHz | Schematic, tt | Extracted core, tt | Extracted core, ss_hot |
 |---|---|---|---|
-| Fmin | 1.63 dB | 1.99 dB | 2.50 dB |
-| NF with a 50 ohm source | 1.75 dB | 2.00 dB | 2.53 dB |
-| NF with a 50 ohm source, M1's gate resistance left out | 1.66 dB | 1.90 dB | 2.41 dB |
-| Rn | 13.5 ohm | 11.0 ohm | 13.6 ohm |
-| Optimum source reflection | 0.229 at 38.7 deg | 0.070 at -105.4 deg | 0.094 at -122.3 deg |
-| Optimum source impedance | 68.2 + j20.6 ohm | 47.7 - j6.5 ohm | 44.7 - j7.1 ohm |
-| Core alone, optimum source impedance at g_in | 41.9 + j108.8 ohm | 24.8 + j81.6 ohm | 23.7 + j81.0 ohm |
+| Fmin | 1.64 dB | 2.02 dB | 2.53 dB |
+| NF with a 50 ohm source | 1.76 dB | 2.04 dB | 2.56 dB |
+| NF with a 50 ohm source, M1's gate resistance left out | 1.67 dB | 1.94 dB | 2.45 dB |
+| Rn | 13.6 ohm | 11.1 ohm | 13.7 ohm |
+| Optimum source reflection | 0.229 at 38.6 deg | 0.078 at -107.9 deg | 0.103 at -121.9 deg |
+| Optimum source impedance | 68.2 + j20.5 ohm | 47.1 - j7.0 ohm | 44.2 - j7.8 ohm |
+| Core alone, optimum source impedance at g_in | 41.9 + j109.0 ohm | 24.3 + j81.4 ohm | 23.3 + j80.7 ohm |
 
-The coils were retuned on the extracted core (Lg 5.75 nH, Ls 1.0 nH), where the gate node carries 251 fF of wiring to other nets that the schematic lacks. On the extraction the optimum therefore lies close to 50 ohm, and the NF at 50 ohm is within 0.03 dB of Fmin at both corners. The extracted NF at 50 ohm matches the sign-off band bench at 2.44 GHz (2.00 dB at tt, 2.53 dB at ss_hot). The bench's worst NF over the band, 2.03 dB at tt, is at the band's top edge.
+The coils were retuned on the extracted core (Lg 5.75 nH, Ls 1.0 nH), where the gate node carries 257 fF of wiring to other nets that the schematic lacks. On the extraction the optimum therefore lies close to 50 ohm, and the NF at 50 ohm is within 0.04 dB of Fmin at both corners. The extracted core's NF at 50 ohm is within 0.03 dB of the whole extracted macro's in the band bench at 2.44 GHz (2.01 dB at tt, 2.54 dB at ss_hot, the model bench's transistor runs in the last signoff run). The bench's worst NF over the band, 2.05 dB at tt, is at the band's top edge.
 
 ![Constant-noise circles at 2.44 GHz, schematic, tt](noise_circles.png)
 
@@ -159,15 +161,15 @@ The coils were retuned on the extracted core (Lg 5.75 nH, Ls 1.0 nH), where the 
 
 ![Constant-noise circles at 2.44 GHz, extracted core, ss_hot](noise_circles_ss_hot.png)
 
-The classical relation for the optimum source impedance (Noise in Integrated Circuits, sections on noise in MOS transistors and on noise figure) needs M1's small-signal figures. The extraction renames the devices, so the script always takes them from the schematic's M1 at the corner of the run. With gamma 2/3, delta 4/3, c 0.395, M1's simulated gm/gd0 (1.02) and Cgg + Cgd of 632 fF at tt, the relation gives 31.7 + j67.3 ohm. With the 1.1 ohm gate resistance in series the optimum resistance rises to 40.1 ohm, because the resistor's own noise favours a larger source resistance. On extracted runs the script also adds the 251 fF of gate wiring to Cgs, which gives 28.7 + j48.2 ohm with the gate resistance.
+The classical relation for the optimum source impedance (Noise in Integrated Circuits, sections on noise in MOS transistors and on noise figure) needs M1's small-signal figures. The extraction renames the devices, so the script always takes them from the schematic's M1 at the corner of the run. With gamma 2/3, delta 4/3, c 0.395, M1's simulated gm/gd0 (1.02) and Cgg + Cgd of 632 fF at tt, the relation gives 31.7 + j67.3 ohm. With the 1.1 ohm gate resistance in series the optimum resistance rises to 40.1 ohm, because the resistor's own noise favours a larger source resistance. On extracted runs the script also adds the 257 fF of gate wiring to Cgs, which gives 28.5 + j47.8 ohm with the gate resistance.
 
-The fitted reactance of the core is well above the relation's, 108.8 against 67.3 ohm on the schematic and 81.6 against 48.2 ohm on the extraction. It sits near 1/(omega C) of the gate node instead, which is 103 ohm for the schematic's 632 fF and 74 ohm with the wiring. The relation's reactance is 0.65/(omega C) because induced gate noise, partly correlated with the drain noise, pulls the optimum down. M1 in the kit's MOS model behaves as if it had no such gate noise. A separate source-pull of M1 alone at tt, with its drain at AC ground, put its optimum reactance at 118 ohm, about 5% under 1/(omega Cgg) for its 525 fF. The circuit around M1 moves the optimum much less. In the same separate runs the cascode node lowered it by 4 ohm and Ls by 5 ohm, and Cb in series raised it by 12 ohm. The rest of the schematic core (the bias network, the one-shot and clamp devices on g, and the tuned load in place of an AC ground) took 13 ohm off, and the extraction's gate wiring a further 27 ohm (the schematic core with the extracted capacitances on g added gives 26.1 + j82.3 ohm). Counting Cgd twice for the cascode node's gain, as the relation does, overstates the cascode's effect. The gate resistance lies outside the core and, being real, leaves the optimum reactance alone. These step-by-step runs are not part of the scripts.
+The fitted reactance of the core is well above the relation's, 109.0 against 67.3 ohm on the schematic and 81.4 against 47.8 ohm on the extraction. It sits near 1/(omega C) of the gate node instead, which is 103 ohm for the schematic's 632 fF and 73 ohm with the wiring. The relation's reactance is 0.65/(omega C) because induced gate noise, partly correlated with the drain noise, pulls the optimum down. M1 in the kit's MOS model behaves as if it had no such gate noise. A separate source-pull of M1 alone at tt, with its drain at AC ground, put its optimum reactance at 118 ohm, about 5% under 1/(omega Cgg) for its 525 fF. The circuit around M1 moves the optimum much less. In the same separate runs the cascode node lowered it by 4 ohm and Ls by 5 ohm, and Cb in series raised it by 12 ohm. The rest of the schematic core (the bias network, the one-shot and clamp devices on g, and the tuned load in place of an AC ground) took 13 ohm off, and the extraction's gate wiring a further 27 ohm (the schematic core with the extracted capacitances on g added gives 26.1 + j82.3 ohm). Counting Cgd twice for the cascode node's gain, as the relation does, overstates the cascode's effect. The gate resistance lies outside the core and, being real, leaves the optimum reactance alone. These step-by-step runs were made before the macro was drawn and are not part of the scripts.
 
 ## Power-down and wake-up
 
 With en low, the clamps pull g, vb, vb_mix and vcas to ground and M1 and M2 are off. The bench reference is switched off with en and its current is not counted. The macro then draws under 7 nA at every corner, with gain_lo low or high (supply bench, extracted, sleep_current and sleep_current_low_gain rows above). The load's mode logic holds the switch open and its divider unfed in power-down.
 
-When en rises, the one-shot shorts Riso so that the gate follows the mirror node directly. The pulse lasts until an RC delay after vb has passed about an nfet threshold, 237 to 373 ns from en over the corners (oneshot bench, extracted). The bias itself is settled well before the pulse ends: at tt the gate node is within 5 mV of its final value 182 ns after en, and the supply current within 5% after 188 ns (a transient of the extracted macro without the tone, run once by hand with the model bench's decks, not part of CI). While S1 is closed, though, it ties the RF gate node g to vb and its 2.3 pF decoupling through S1's on-resistance. That loads the input, and the tone at rf_out stays under its final level by an amount that follows S1's on-resistance: 8.7 dB at ff_cold, 7.4 dB at ff_hot, 5.1 dB at tt, 2.2 dB at ss_hot and 0.3 dB at ss_cold, just before the pulse ends (wakeup bench, extracted). When S1 opens, the tone steps up to its final amplitude within a few RF periods, and the injected charge moves g by less than 0.4 mV (oneshot_injection row). The wake-up time is therefore the pulse length at every corner but ss_cold, where the gain is already within 0.5 dB about 205 ns after en. A full pulse comes again after en was low for 50 ns (oneshot_refire row).
+When en rises, the one-shot shorts Riso so that the gate follows the mirror node directly. The pulse lasts until an RC delay after vb has passed about an nfet threshold, 239 to 376 ns from en over the corners (oneshot bench, extracted). The bias itself is settled well before the pulse ends: at tt the gate node is within 5 mV of its final value 182 ns after en, and the supply current within 5% after 188 ns (a transient of the two extracted cells without the tone, run once outside CI before the macro was drawn). While S1 is closed, though, it ties the RF gate node g to vb and its 2.3 pF decoupling through S1's on-resistance. That loads the input, and the tone at rf_out stays under its final level by an amount that follows S1's on-resistance: 8.7 dB at ff_cold, 7.4 dB at ff_hot, 5.1 dB at tt, 2.2 dB at ss_hot and 0.3 dB at ss_cold, just before the pulse ends (wakeup bench on the two extracted cells, in the CI run of commit a12e555; not read again on the macro). When S1 opens, the tone steps up to its final amplitude within a few RF periods, and the injected charge moves g by less than 0.4 mV (oneshot_injection row). The wake-up time is therefore the pulse length at every corner but ss_cold, where the gain is already within 0.5 dB about 206 ns after en. A full pulse comes again after en was low for 50 ns (oneshot_refire row).
 
 ![Wake-up envelope at the five corners, extracted, with the model at tt](wakeup.png)
 
@@ -196,21 +198,21 @@ The compression bench drives a 2.44 GHz tone from 50 ohm at 8 levels in the high
 
 ![rf_out tone and gain compression against input level in both modes, five corners](compression.png)
 
-In the high-gain mode the input compresses by 1 dB at about -10 dBm, but M2 reaches 1.98 V across drain and source (the 1.8 V devices at 10% over) at a much lower level, shown as the maximum input above. That level, -17.1 dBm at tt and -15.6 to -18.3 dBm over the corners, is the largest input for the high-gain mode. A receiver that can see more should switch to the low-gain mode, where at -10 dBm rf_out swings 0.20 to 0.24 V around its bias and every peak stays under 1.98 V. In the low-gain mode it is the input stage, not the load, that compresses first. M1's gate swing sets the 1 dB point at -8.3 to -8.8 dBm there, only 1.2 to 1.6 dB above the high-gain mode's although the drain swings far less, so the low-gain mode is already 0.7 dB into compression at -10 dBm (the compression_low_gain row).
+In the high-gain mode the input compresses by 1 dB at about -10 dBm, but M2 reaches 1.98 V across drain and source (the 1.8 V devices at 10% over) at a much lower level, shown as the maximum input above. That level, -16.8 dBm at tt and -15.5 to -18.1 dBm over the corners, is the largest input for the high-gain mode. A receiver that can see more should switch to the low-gain mode, where at -10 dBm rf_out swings 0.20 to 0.24 V around its bias and every peak stays under 1.98 V. In the low-gain mode it is the input stage, not the load, that compresses first. M1's gate swing sets the 1 dB point at -8.2 to -8.8 dBm there, only 1.1 to 1.5 dB above the high-gain mode's although the drain swings far less, so the low-gain mode is already 0.7 dB into compression at -10 dBm (the compression_low_gain row).
 
-The switch's average current cannot be read directly on the extraction, because its source is vss and the extracted device has no name that ngspice could report. Its node shows the rectification instead. At -10 dBm in the high-gain mode at tt its mean fell by 2.4 mV over the 20 ns run (compression bench, extracted), which with the 5 pF of Cblk is an average of under 1 uA through the open switch and its junction. The node swings from about -0.4 to 2.1 V there, so it stays short of forward-biasing the junction or turning the switch on.
+The switch's average current cannot be read directly on the extraction, because its source is vss and the extracted device has no name that ngspice could report. Its node shows the rectification instead. At -10 dBm in the high-gain mode at tt its mean over the last 24 periods sits 2.6 mV under its mean at -30 dBm (0.835 against 0.838 V, compression bench, extracted), which with the 5 pF of Cblk is an average of under 1 uA through the open switch and its junction. The node peaks at 2.05 V there, and its lowest point was about -0.4 V in the run on the two extracted cells (not read again on the macro), so it stays short of forward-biasing the junction or turning the switch on.
 
 ## Low-power mode
 
 With lp high and en high, a switch joins M3b's drain to M3's. M3b has six fingers, three either side of M3 in M1's row, so the reference splits between ten mirror fingers instead of four. The reference still flows whole through Rlvl and M4, so the iref pin's voltage and the one-shot's charging stay as they are, and M1's current drops to about 0.47 of its full value. A NAND of en and lp drives the switch, so in power-down it is off whatever lp is and lp costs no current there. The low_power rows in the results above are the benches of the specification's rows run at lp = 1, with the limits of the specification at every corner and the mode's own targets: at most 4.5 mW and 3.0 dB NF at tt.
 
-The NF rises by about 0.7 dB and the gain falls by about 2 dB, because M1's transconductance falls with its current. S11 stays at -9.7 dB or better (ff_hot is the worst), inside the -8 dB of its row, because the input's real part comes from Ls and M1's gate capacitance, which lp leaves alone. The plot shows the trade at every corner, with the full-power point and the low-power point of each corner joined.
+The NF rises by about 0.7 dB and the gain falls by about 2 dB, because M1's transconductance falls with its current. S11 stays at -9.6 dB or better (ff_hot is the worst), inside the -8 dB of its row, because the input's real part comes from Ls and M1's gate capacitance, which lp leaves alone. The plot shows the trade at every corner, with the full-power point and the low-power point of each corner joined.
 
 ![Supply power against the worst NF of the band, lp low and high, five corners](power_nf.png)
 
 When lp changes with en high, vb steps within nanoseconds, but g would follow it through Riso alone with a time constant near 0.4 us (73.5 kohm against the 5.2 pF of Cb and M1's gate). An edge detector in the one-shot (an RC of 73.5 kohm and 0.4 pF on the switch's gate signal, two inverters and an AOI22) therefore restarts the one-shot on each edge, and S1 ties g to vb for a full pulse. The lp_change bench switches lp with a 2 ns edge under a -30 dBm tone, once each way, and times rf_out's tone to within 0.5 dB of its new amplitude. Because S1 loads the input while it is closed, as at wake-up, that time is the one-shot's pulse.
 
-The mode is meant for inputs up to -20 dBm. Its input 1 dB compression point at tt is -7.3 dBm in the high-gain mode and -4.2 dBm in the low-gain mode, higher than the full-power mode's -10.0 and -8.7 dBm (compression bench, extracted, table below). The gain is lower with lp high, so rf_out reaches a given swing at a larger input; no run was made to split that from the change in M1's own linearity. A receiver that sees more than -20 dBm can keep lp high and switch to the low-gain mode above the high-gain mode's maximum input as usual. The NF in the low-gain mode with lp high is 5.46 dB at tt, within the 6 dB of the low-gain rows (band bench at gain_lo = 1 and lp = 1 on the extraction, run while designing and not part of CI).
+The mode is meant for inputs up to -20 dBm. Its input 1 dB compression point at tt is -7.2 dBm in the high-gain mode and -4.2 dBm in the low-gain mode, higher than the full-power mode's -9.8 and -8.6 dBm (compression bench, extracted, table below). The gain is lower with lp high, so rf_out reaches a given swing at a larger input; no run was made to split that from the change in M1's own linearity. A receiver that sees more than -20 dBm can keep lp high and switch to the low-gain mode above the high-gain mode's maximum input as usual. The NF in the low-gain mode with lp high is 5.35 dB at tt, within the 6 dB of the low-gain rows (the model bench's band run at gain_lo = 1 with lp = 1 on the extracted macro, in the last signoff run; no row judges it).
 
 The table is from the last signoff run, extracted. Power, NF, gain and S11 give the full-power figure first. The compression, lp change and wake-up rows run at the corners that limit them (tt and ss_hot, where the gain is lowest, and ss_hot and ss_cold for the wake-up), to keep CI's run time down.
 
@@ -358,4 +360,4 @@ From `scripts/size_devices.py` (DC run of the real stack with an ideal 100 uA in
 | M3 | 8 / 0.15 | 4 | 100 uA | 12.5 | mirror, V(vb) 0.82 V, VDS 0.29 V |
 | M4 | 4 / 0.15 | 2 | 100 uA | 9.7 | replica of M2, gate at the pin (1.20 V) |
 
-Supply current on the extracted cells is 5.01 mA at tt (9.02 mW), and 4.85 to 5.16 mA over the corners (band bench, last signoff run).
+Supply current on the extracted macro is 5.01 mA at tt (9.02 mW), and 4.85 to 5.16 mA over the corners (band bench, last signoff run).
