@@ -47,7 +47,7 @@ $(PYTHON):
 	@python3 -m venv $(VENV) || { rm -rf $(VENV); \
 		echo "deps: python3 -m venv failed, install python3-venv (apt-get install python3-venv) and run make deps again"; exit 1; }
 
-# the LNA at typical, every bench side by side on the extracted cells, each in its own folder
+# the LNA at typical, every bench side by side on the extracted macro, each in its own folder
 sim: deps pex model
 	@$(MAKE) --no-print-directory -j $(words $(BENCHES)) -O $(SIM_RUNS)
 
@@ -154,11 +154,11 @@ plots: deps
 crossings: deps pex model
 	$(PYTHON) scripts/crossings.py
 
-# S-parameters of the macro on the extracted core, a .s2p a corner in build/touchstone/, and doc/s11_smith.png from tt
+# S-parameters of the macro on its extraction, a .s2p a corner in build/touchstone/, and doc/s11_smith.png from tt
 touchstone: deps pex model
 	$(PYTHON) scripts/touchstone.py
 
-# the two-tone bench at tt on the extracted core, recorded in the datasheet's Linearity section
+# the two-tone bench at tt on the extracted macro, recorded in the datasheet's Linearity section
 iip3: deps pex model
 	rm -rf build/iip3
 	signoff sim $(CONFIG) two_tone --corner tt --samples 0 --out build/iip3
