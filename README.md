@@ -120,7 +120,7 @@ The sparams bench drives rf_in and rf_out in turn from 50 ohm, with the macro en
 
 ## Sign-off
 
-SURLY needs the `signoff` command (read `signoff help`). It is the project's sign-off tool, and it is not part of this repository. Four configurations use it. `signoff run signoff/lna_core.toml` checks the drawn core alone (DRC in Magic and KLayout, LVS in netgen, and the noise figure of its extraction), and `signoff run signoff/lna_load.toml` does the same for the drawn load with the gain row. `signoff run signoff/lna_macro.toml` checks the drawn macro that holds both: DRC, LVS of the whole, extraction, its LEF and the rebuilt check of the committed LEF, and the noise figure of its extraction. `signoff run signoff/lna.toml` runs every bench on the macro's extraction at the five corners of the locked limits file with fixed-seed mismatch, in the high-gain mode with the switch present and, for its own rows at gain_lo = 1, in the low-gain mode and, for those at lp = 1, in the low-power mode, and holds each figure to the specification. Each configuration also checks that its planted faults fail. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is on the pending list, `signoff/pending`, which also names every part of the specification that is not built yet. In the last run, `.ci/run` in a clean clone of commit c47640b on 2026-12-25 with HOME unset, all four configurations ended SIGNOFF PASS, every planted fault was caught, and the pending list was empty. The tables of results here and in the datasheet come from that run. The figures in the datasheet's text were read from the CI run of commit 3c139c8 before it, whose tables came out the same to the printed digits; that run's lna.toml met all 61 rows but failed its faults check, because the ct_width_slip patch no longer applied to the retrimmed Ct, and the patch was rebased for c47640b.
+SURLY needs the `signoff` command (read `signoff help`). It is the project's sign-off tool, and it is not part of this repository. Four configurations use it. `signoff run signoff/lna_core.toml` checks the drawn core alone (DRC in Magic and KLayout, LVS in netgen, and the noise figure of its extraction), and `signoff run signoff/lna_load.toml` does the same for the drawn load with the gain row. `signoff run signoff/lna_macro.toml` checks the drawn macro that holds both: DRC, LVS of the whole, extraction, its LEF and the rebuilt check of the committed LEF, and the noise figure of its extraction. `signoff run signoff/lna.toml` runs every bench on the macro's extraction at the five corners of the locked limits file with fixed-seed mismatch, in the high-gain mode with the switch present and, for its own rows at gain_lo = 1, in the low-gain mode and, for those at lp = 1, in the low-power mode, and holds each figure to the specification. Each configuration also checks that its planted faults fail. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is on the pending list, `signoff/pending`, which also names every part of the specification that is not built yet. In the last run, `.ci/run` in a clean clone of commit 59b0e88 on 2026-12-25 with HOME unset, all four configurations ended SIGNOFF PASS, every planted fault was caught, and the pending list was empty. That clone sat outside the project's usual folder, where signoff found no lock to compare and marked its lock check not applicable; the run of c47640b before it, in a clone beside the lock, passed the lock check in all four configurations with the same figures. The tables of results here and in the datasheet come from the run of 59b0e88. The figures in the datasheet's text were read from the CI run of commit 3c139c8 before it, whose tables came out the same to the printed digits; that run's lna.toml met all 61 rows but failed its faults check, because the ct_width_slip patch no longer applied to the retrimmed Ct, and the patch was rebased for c47640b.
 
 ## Using it
 
@@ -148,7 +148,7 @@ The project needs ngspice-45, OpenVAF, Magic, netgen, KLayout, the `signoff` com
 | `make touchstone` | S-parameters of the macro on its extraction at every corner, in the high-gain mode, written to `build/touchstone/lna_CORNER.s2p`, and `doc/s11_smith.png` from the tt file |
 | `make iip3` | The two_tone bench at tt on the extracted macro, with its IIP3 written into the Linearity section of `doc/datasheet.md` |
 
-While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0` (add `--at gain_lo=1` for the low-gain mode, `--at lp=1` for the low-power mode). Magic crashes when HOME is unset, so the Makefile gives every tool it starts a HOME in `build/home` when the caller has none. `make` runs its twelve benches side by side at tt, one ngspice thread each. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, the antenna check and its case, the four sign-off configurations with their planted faults) took 16 min 59 s on 8 cores in that clean clone, and 71.5 CPU-minutes (user plus system), under the 170 CPU-minutes that a 2-core machine would need to finish inside 120 minutes. The run before the macro took 547.9 CPU-minutes: the merge of parallel fingers and KLU in the transient benches took it down, as `doc/design_notes.md` records.
+While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0` (add `--at gain_lo=1` for the low-gain mode, `--at lp=1` for the low-power mode). Magic crashes when HOME is unset, so the Makefile gives every tool it starts a HOME in `build/home` when the caller has none. `make` runs its twelve benches side by side at tt, one ngspice thread each. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, the antenna check and its case, the four sign-off configurations with their planted faults) took 16 min 8 s on 8 cores in that clean clone, and 69.3 CPU-minutes (user plus system), under the 170 CPU-minutes that a 2-core machine would need to finish inside 120 minutes. The run before the macro took 547.9 CPU-minutes: the merge of parallel fingers and KLU in the transient benches took it down, as `doc/design_notes.md` records.
 
 ### Python packages
 
