@@ -60,26 +60,33 @@ lassign [outline lna_core] core_left core_bottom core_right core_top
 lassign [outline lna_load] load_left load_bottom load_right load_top
 set core [ports lna_core]
 set load [ports lna_load]
+
+# the core's lower-left corner at the origin and the load in the same x, so the abstract's origin is the
+# outline's corner. The cells' edges below are in the macro's coordinates
+set x_cells [expr {-$core_left}]
+set y_core [expr {-$core_bottom}]
+set core_right [expr {$core_right + $x_cells}]
+set core_top [expr {$core_top + $y_core}]
+set load_right [expr {$load_right + $x_cells}]
 set y_load [expr {$core_top + $gap - $load_bottom}]
 proc at {cell name} {
-    global core load y_load
+    global core load x_cells y_core y_load
     lassign [dict get [set $cell] $name] layer x y
-    if {$cell eq "load"} { set y [expr {$y + $y_load}] }
-    return [list $layer $x $y]
+    return [list $layer [expr {$x + $x_cells}] [expr {$y + [set y_$cell]}]]
 }
 
 cellname create lna_macro
 load lna_macro
 box values 0 0 0 0
-getcell lna_core child 0 0 parent 0 0
+getcell lna_core child 0 0 parent [um $x_cells] [um $y_core]
 identify xcore
 box values 0 0 0 0
-getcell lna_load child 0 0 parent 0 [um $y_load]
+getcell lna_load child 0 0 parent [um $x_cells] [um $y_load]
 identify xload
 select clear
 
-set left $core_left
-set bottom $core_bottom
+set left 0.0
+set bottom 0.0
 set right [expr {max($core_right, $load_right) + $channel}]
 set top [expr {$y_load + $load_top + $band}]
 
@@ -149,7 +156,7 @@ rect m2 [expr {$x_src - 4.0}] $bottom [expr {$x_src + 4.0}] [expr {$y_src + 0.5}
 lassign [at core g_in] - x_gate y_gate
 rect m4 $left [expr {$y_gate - 0.3}] [expr {$x_gate + 0.5}] [expr {$y_gate + 0.3}]
 
-# pins in the subcircuit's order, on metal at the outline's edges
+# pins in the subcircuit's order, on metal at the outline's edges, each with its direction and use
 set pins [list \
     g_in m4 [expr {$left + 0.3}] $y_gate \
     src m2 $x_src [expr {$bottom + 0.3}] \
@@ -162,6 +169,10 @@ set pins [list \
     vdd m3 $x_vdd_top [expr {$top - 0.3}] \
     vss m1 [expr {$right - 0.3}] $y_vss_core \
     vdd m5 [expr {$right - 0.9}] [expr {($y_vdd_core + $top) / 2.0}]]
+set kind {
+    g_in {input analog} src {input analog} drain {output analog} rf_out {output analog} iref {input analog}
+    en {input signal} gain_lo {input signal} lp {input signal} vdd {inout power} vss {inout ground}
+}
 set order [dict create]
 foreach {name layer x y} $pins {
     if {![dict exists $order $name]} { dict set order $name [expr {[dict size $order] + 1}] }
@@ -169,6 +180,9 @@ foreach {name layer x y} $pins {
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
     port make [dict get $order $name]
+    lassign [dict get $kind $name] class use
+    port class $class
+    port use $use
 }
 
 # the outline, for the abstract and the picture
