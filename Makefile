@@ -20,6 +20,7 @@ CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 LOAD_CONFIG := signoff/lna_load.toml
 MACRO_CONFIG := signoff/lna_macro.toml
+FRONTEND_CONFIG := signoff/frontend.toml
 BENCHES := bias band stability supply wakeup two_tone model sparams gain_step compression mode_change lp_change
 SIM_RUNS := $(addprefix sim-,$(BENCHES))
 # the core as the last signoff run of signoff/lna_core.toml extracted it, the same at every corner
@@ -30,7 +31,7 @@ ANTENNA_CELL ?= lna_macro
 ANTENNA_CASE_CELL ?= lna_macro
 ANTENNA_CASE := build/antenna_case
 
-.PHONY: all deps sim $(SIM_RUNS) build sizing noise-params noise-corners unit test signoff layout pex layout-picture antenna antenna-case model duty readme plots crossings touchstone iip3 clean
+.PHONY: all deps sim bench $(SIM_RUNS) build sizing noise-params noise-corners unit test signoff layout pex layout-picture antenna antenna-case model duty readme plots crossings touchstone iip3 clean
 
 all: sim
 
@@ -54,12 +55,21 @@ sim: deps pex model
 $(SIM_RUNS): sim-%: deps
 	@signoff sim $(CONFIG) $* --corner tt --samples 0 --out build/sim/$*
 
+# one bench at one corner, with the extraction and the model built first:
+# make bench BENCH=conversion BENCH_CONFIG=signoff/frontend.toml CORNER=ss_hot
+BENCH ?= band
+BENCH_CONFIG ?= $(CONFIG)
+CORNER ?= tt
+bench: deps pex model
+	signoff sim $(BENCH_CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/bench/$(BENCH)
+
 # gm/ID tables, first-cut sizes and the noise parameters, from the kit's models
 build: sizing noise-params
 
 sizing: deps
 	$(PYTHON) scripts/gmid_sweep.py
 	$(PYTHON) scripts/size_devices.py
+	$(PYTHON) scripts/size_mixer.py
 
 noise-params: deps
 	$(PYTHON) scripts/noise_params.py --plot build/noise_params/noise_circles.png
@@ -81,6 +91,7 @@ signoff: deps pex model
 	signoff run $(LOAD_CONFIG)
 	signoff run $(MACRO_CONFIG)
 	signoff run $(CONFIG)
+	signoff run $(FRONTEND_CONFIG)
 
 # the drawn core, tuned load and the macro that places them, from the kit's device generators in Magic; Magic exits 0 even when a script stops early
 layout:

@@ -1,7 +1,7 @@
 SURLY design review
 ===================
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. Each finding below was worked as a concrete failing case. The table keeps the case, its severity, what the design does about it and the test or run that covers it now. Cases 1 to 7 come from the first review, cases 8 to 12 from a reading of the first transistor-level cut, and cases 13 to 17 from a review of the changed bias plan. Cases 18 to 20 come from a second review of the changed bias, made by a reviewer who had only the specification and the plan of the new bias. Cases 21 to 25 come from a review of the plan for the low-gain mode and the drawn load, made by a reviewer who had the specification, the plan and the landed cells and figures. Cases 26 to 30 come from a review of the plan for the low-power mode and the drawn macro, made in the same way without simulation. Cases 29 and 30 belong to the drawn macro, lna_macro, and are covered on its extraction.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. Each finding below was worked as a concrete failing case. The table keeps the case, its severity, what the design does about it and the test or run that covers it now. Cases 1 to 7 come from the first review, cases 8 to 12 from a reading of the first transistor-level cut, and cases 13 to 17 from a review of the changed bias plan. Cases 18 to 20 come from a second review of the changed bias, made by a reviewer who had only the specification and the plan of the new bias. Cases 21 to 25 come from a review of the plan for the low-gain mode and the drawn load, made by a reviewer who had the specification, the plan and the landed cells and figures. Cases 26 to 30 come from a review of the plan for the low-power mode and the drawn macro, made in the same way without simulation. Cases 29 and 30 belong to the drawn macro, lna_macro, and are covered on its extraction. Cases 31 to 35 come from a review of the plan for the quadrature mixer and the front end, made by a reviewer who had the specification, the plan and the landed cells and logs, and who ran single-device operating points and .noise on copies of the landed band decks.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +163,32 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - lna_load is redrawn as a strip of 268.0 by 31.8 um along the core's drain edge, with its drain bus over M2's drain and Ct beside it. lna_macro places the strip 1.5 um above the core, so the drain route is the bus's own 31.8 um, and its outline is 287.5 by 95.6 um (27,486 um2).
      - lna_macro's LEF size, its rebuilt check and the area figure of its LVS in signoff/lna_macro.toml
 
+   * - 31
+     - At an LO phase held still away from a crossing, one switch carries all of MG's current, so MG's flicker noise and the bias noise on rf_out at 1 to 3 MHz reach the IF at full weight. A balanced LO has no DC term and moves that noise up to f_LO. Averaging every source's held density the same way counts about 10 of F - 1 for MG's flicker alone. With 30 ps edges a crossing lasts a few picoseconds, and 16 uniform phases either miss it or weigh it about 6 times too much.
+     - high
+     - The estimate (surly/mixer_noise.py) splits .noise by source. White sources take the time-weighted mean of the held densities, with the phases 1 ps apart over 20 ps either side of each crossing. Slow sources in MG's current (MG's flicker noise and every source outside the I core, which reach the IF only through rf_out) take the square of the mean transfer, signed by the side that carries the current, at the LO ports' 2% duty error. The switches' flicker noise takes the switching-pair model, 4 I Vn / (S T). The first run of the estimate counted the I pair's buffers at their DC gain at a held crossing and gave 43 dB, so the buffers' noise is referred to their inputs and moves their edges by the LO port's slope (doc/design_notes.md).
+     - mixer_noise bench (nf_frontend at every corner, nf_frontend_typical at tt, the low-power rows), tests/test_mixer_noise.py (a resistor load, a pair that does not switch, a baseband source at MG's gate, the switch-flicker case against a simulated steering pair, unequal values in both orders, garbled and missing .noise output)
+   * - 32
+     - Plain ngspice bins the fingered 48 um gate by its total width and gives 1.158 mA at tt where signoff's runs (ngbehavior=hsa) give 0.937 mA, so the first budgets overstated gm and the mixer's noise margin.
+     - medium
+     - The gm/ID tables (scripts/gmid_sweep.py) and the mixer's sizes (scripts/size_mixer.py) come from runs with ngbehavior=hsa, and every front-end figure from signoff's runs. RL is sized for the low-power mode's noise and checked for 30 dB of gain at every corner.
+     - conv_gain_i and conv_gain_q at every corner, build/sizing/mixer.md
+   * - 33
+     - A 30 ps edge into a 24 um switch needs a final pfet of about 21 um, so four LO lines with the cores take about 4.7 mW against 4 mW. In power-down those pfets at L = 0.15 um leak 38 nA/um at ff_hot, 3.2 uA in all.
+     - medium
+     - Every pfet on vdd_lo is at L = 0.18 um. The switches are 12 um, and the buffers give edges of about 85 ps at tt into the switch gate and its 30 fF of wire, the fastest that the power row leaves room for. The switches' flicker term is then a few percent of the mixer's output noise, as the estimate prints (timing_share).
+     - frontend_power at tt, sleep_current_frontend at every corner with the LO running
+   * - 34
+     - With lp high, MG's current follows the mirror to about 0.2 mA a core and the LNA loses about 2 dB, so with an ideal mixer the front end's NF is 4.2, 5.2 and 5.8 dB at tt, ss_hot and ff_hot, and its conversion gain falls toward 25 dB at ff_hot.
+     - high
+     - The front end has its own rows with lp high: conversion gain at least 25 dB, NF at most 6.0 dB at tt, ss_hot and ff_hot, and at most 4.5 dB at tt. RL is sized so that its noise is a quarter of MG's with lp high, which takes the estimate at tt under 4.5 dB.
+     - conv_gain_i_low_power, nf_frontend_low_power and nf_frontend_typical_low_power
+   * - 35
+     - lo_in is lo_ip shifted by half a period and each core is symmetric, so with an exact LO each tail carries only even LO harmonics, and the I and Q tails a quarter period apart cancel their 2 f_LO at rf_out. The LO-leakage row could not fail as benched.
+     - low
+     - The bench LO gives lo_ip and lo_qp a duty of 52% and their complements 48%, and the Q pair 2 degrees of quadrature error, the port's limits, and the bench reads both back from the ports. The row also runs on 20 fixed-seed mismatch samples at tt and reports f_LO, 2 f_LO and 4 f_LO at rf_in.
+     - lo_leakage at every corner and lo_leakage_mismatch at tt, tests/test_frontend_post.py (the worst harmonic in every order)
+
 Noted without a row
 -------------------
 
@@ -171,3 +197,5 @@ Slow enable edges could skew the clamp inverter against the one-shot, so the ben
 The review of the low-gain mode also noted that the high-gain mode already overstresses M2 at -10 dBm (its drain reaches about 3.1 V). That is why the mode exists. The compression bench prints the peak drain-source and drain-gate voltages of M1, M2 and the switch, and the datasheet states the high-gain mode's maximum input, the level at which the first of them reaches 1.98 V.
 
 The review of the low-power mode also noted that the ready detector still trips with vb about 50 mV lower, that 1 to 3 nH on vdd keeps mu above 1.004 from 10 MHz to 10 GHz in a held-out run, and that the new rows cost CI time, which is now bounded by CPU time (170 minutes).
+
+The review of the mixer also checked, and found holding: the high-gain conversion gain, NF, compression and IIP3 rows, the wake-up (vb_mix settles about 160 ns after vb, before the LNA), the largest input in the low-gain mode, and the LNA's load with the real mixer (about -8 MHz on the gain peak for the devices alone). The front end's estimated wire loads (30 fF on each branch of rf_out) move the gain peak about 40 MHz lower at tt, which frontend_band's gain_peak row covers.

@@ -67,7 +67,7 @@ def read(path):
 
 def header(corner):
     return "\n".join([
-        f"SURLY lna at {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C), core extracted by Magic",
+        f"SURLY lna at {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C), the whole macro extracted by Magic (core and load in one cell, fingers merged)",
         f"bench {BENCH} ({CONFIG}), port 1 rf_in, port 2 rf_out, both {Z0:g} ohm",
         "en high, 100 uA from the bench's pfet reference, port 2 in place of the mixer gate",
         "written by scripts/touchstone.py",

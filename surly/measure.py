@@ -231,16 +231,39 @@ def crossing_time(t, v, level, edge="rise", after=None):
     return float(times[0])
 
 
-def tone_amplitude(t, v, frequency, t_start, t_stop):
-    """Amplitude at frequency over the largest whole number of cycles from t_start."""
+def _cycles(t, v, frequency, t_start, t_stop, minimum):
+    """The checked waveform, frequency and window start, and the whole cycles that the window holds."""
     t, v = _waveform(t, v)
     frequency = _scalar("frequency", frequency, positive=True)
     t_start, t_stop = _window(t, t_start, t_stop)
     cycles = _whole((t_stop - t_start) * frequency)
-    if cycles < 4:
-        raise ValueError(f"window holds {cycles} cycles, at least 4 are needed")
+    if cycles < minimum:
+        raise ValueError(f"window holds {cycles} cycles of {frequency:.6g} Hz, at least {minimum} are needed")
+    return t, v, frequency, t_start, cycles
+
+
+def tone_amplitude(t, v, frequency, t_start, t_stop):
+    """Amplitude at frequency over the largest whole number of cycles from t_start."""
+    t, v, frequency, t_start, cycles = _cycles(t, v, frequency, t_start, t_stop, 4)
     grid, samples = _resample(t, v, t_start, cycles / frequency, cycles * SAMPLES_PER_CYCLE)
     return float(np.abs(_bin(grid, samples, frequency)))
+
+
+def tone_phasor(t, v, frequency, t_start, t_stop):
+    """Complex amplitude at frequency over the largest whole number of cycles from t_start.
+
+    The Fourier integral is taken by the trapezoidal rule on the simulator's own points, so a slow tone
+    that carries ripple at the LO's harmonics is not aliased by a coarse resampling. A tone
+    A cos(2 pi f t + phi) gives A exp(j phi).
+    """
+    t, v, frequency, t_start, cycles = _cycles(t, v, frequency, t_start, t_stop, 1)
+    t_stop = t_start + cycles / frequency
+    inside = (t > t_start) & (t < t_stop)
+    grid = np.concatenate([[t_start], t[inside], [t_stop]])
+    if grid.size < 8 * cycles:
+        raise ValueError(f"{grid.size} points over {cycles} cycles are too few for the integral")
+    values = np.interp(grid, t, v) * np.exp(-2j * np.pi * frequency * grid)
+    return complex(2.0 / (t_stop - t_start) * np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
 
 
 def envelope(t, v, frequency, t_start, t_stop):

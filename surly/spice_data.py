@@ -76,3 +76,65 @@ def read_wrdata(path, required):
         else:
             vectors[name] = table[:, index].copy()
     return vectors
+
+
+def read_raw(path, required=()):
+    """Vectors of one plot of an ASCII rawfile (ngspice: set filetype=ascii, then write), by name."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        _fail(path, f"cannot be read ({getattr(error, 'strerror', None) or error})")
+    header = {}
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, colon, value = lines[index].partition(":")
+        if colon:
+            header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        _fail(path, "no variable or point count in the header (not an ASCII rawfile)")
+    if count < 1 or points < 1:
+        _fail(path, f"{count} variables and {points} points")
+    complex_data = "complex" in header.get("Flags", "")
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        fields = line.split()
+        if len(fields) < 3 or not fields[0].isdigit() or int(fields[0]) != len(names):
+            _fail(path, f"variable line {line!r} is not 'index name type'")
+        names.append(fields[1])
+    values_at = index + 1 + count
+    if len(names) != count or values_at >= len(lines) or not lines[values_at].startswith("Values:"):
+        _fail(path, "the variables are not followed by Values:")
+
+    tokens = []
+    for number, line in enumerate(lines[values_at + 1:], start=values_at + 2):
+        fields = line.split()
+        if not fields:
+            continue
+        # a point's first line carries its index before the value
+        if len(fields) == 2 and len(tokens) % count == 0:
+            fields = fields[1:]
+        if len(fields) != 1:
+            _fail(path, f"line {number} holds {len(fields)} fields")
+        tokens.append((number, fields[0]))
+    if len(tokens) != count * points:
+        _fail(path, f"{len(tokens)} values for {count} variables of {points} points")
+    data = []
+    for number, token in tokens:
+        if complex_data:
+            real, comma, imaginary = token.partition(",")
+            if not comma:
+                _fail(path, f"line {number} holds {token!r}, not a complex pair")
+            data.append(complex(_parse(path, number, real), _parse(path, number, imaginary)))
+        else:
+            data.append(_parse(path, number, token))
+    table = np.array(data).reshape(points, count)
+    vectors = {name: table[:, column].copy() for column, name in enumerate(names)}
+    missing = [name for name in required if name not in vectors]
+    if missing:
+        _fail(path, f"required vectors missing: {', '.join(missing)}")
+    return vectors

@@ -223,3 +223,18 @@ def test_low_power_block_missing_lp_run_fails(tmp_path):
     (tmp_path / "supply" / "ss_cold_lp_1").rmdir()
     with pytest.raises(ValueError, match="0 runs at ss_cold with lp high"):
         results_table.low_power_block(tmp_path)
+
+
+def test_frontend_rows_take_their_own_pending_keys(tmp_path):
+    rows = [{"name": "conv_gain_i", "figure": "conversion.conv_gain_i_db", "min": 30.0, "unit": "dB"}]
+    write_values(tmp_path / "values.csv", ["conv_gain_i,tt,41,dB,configured", "conv_gain_i,ff_hot,29,dB,configured"])
+    values = results_table.read_values(tmp_path / "values.csv")
+    table = results_table.render(REPORT, rows, values, {"frontend:spec:conv_gain_i"}, {"conversion": "extracted"},
+                                 "frontend", results_table.FRONTEND_INTRO)
+    line = next(line for line in table.splitlines() if line.startswith("| conv_gain_i "))
+    assert "signoff/frontend.toml" in table
+    assert line.endswith("| extracted | open, pending |")
+    # the LNA's key does not cover a front-end row
+    table = results_table.render(REPORT, rows, values, {"lna:spec:conv_gain_i"}, {"conversion": "extracted"},
+                                 "frontend", results_table.FRONTEND_INTRO)
+    assert next(line for line in table.splitlines() if line.startswith("| conv_gain_i ")).endswith("| missed |")

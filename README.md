@@ -1,6 +1,19 @@
 # SURLY
 
-SURLY is a 2.4 GHz low-noise amplifier hard macro in SKY130 for a duty-cycled short-range receiver. It is an inductively degenerated cascode stage biased by a wide-swing cascode mirror from the receiver's 100 uA reference. An RC one-shot charges the gate bias quickly when the macro wakes up, clamps hold every bias node at ground in power-down, and a tuned load drives the gate of the following mixer. A low-gain mode, set by the gain_lo pin, shunts the tank with about 36 ohm and lowers the gain by about 15 dB, so that the largest input of a short-range link (-10 dBm) neither overdrives the mixer gate nor overstresses the cascode. A low-power mode, set by the lp pin, adds a second mirror device beside M3 and roughly halves the supply power, for a receiver with margin on its link budget. The specification asks for a noise figure of 4.0 dB or less over 2.40 to 2.48 GHz from 1.71 to 1.89 V and -40 to 85 C.
+SURLY is the front end of a duty-cycled 2.4 GHz short-range receiver in SKY130: a low-noise amplifier hard macro and, after it, a quadrature downconversion mixer on the LNA's bias, from the antenna pin rf_in to I and Q outputs at a low IF. The receiver's channel is 2 MHz wide at an IF of 2 MHz, so the LO runs at 2.438 GHz for a channel at 2.440 GHz. The specification asks the LNA for a noise figure of 4.0 dB or less over 2.40 to 2.48 GHz from 1.71 to 1.89 V and -40 to 85 C, with a power-down pin and a defined wake-up; the front end's own rows (conversion gain, I/Q balance, noise, LO leakage, compression, power and wake-up) are in `signoff/frontend.toml`.
+
+```
+                 lna (macro and coils)                              mixer
+ rf_in o--- Lg ---[ lna_macro ]--- rf_out ---+--- MGi (24 um) --- tail ---+--- MSi+ (gate_ip) --- if_ip  (RL, CL to vdd)
+                      |     \                |                            +--- MSi- (gate_in) --- if_in
+                     Ls    Ld, vdd           +--- MGq (24 um) --- tail ---+--- MSq+ (gate_qp) --- if_qp
+                                                                          +--- MSq- (gate_qn) --- if_qn
+      lo_ip, lo_in, lo_qp, lo_qn o--- lo_buffer x 4 (NAND with en, then an inverter, on vdd_lo) ---> gate_ip .. gate_qn
+```
+
+The mixer is two single-balanced cores on rf_out (cells/mixer_core.spice). Each transconductor MG is 24 um at L = 0.15 um, so that the two together are the 48 um gate that the LNA was tuned with, and its gate sits at rf_out's bias, vb_mix through Rmb, which makes it a mirror of the LNA's M3: its current follows the reference, the corners and the lp pin as M1's does, and the LNA's power-down clamp on vb_mix turns it off. A 12 um nfet pair steers MG's current into two 4.6 kohm res_high_po loads, and a 0.88 pF MIM capacitor across each, with the next stage's 0.5 pF, puts the IF pole near 25 MHz. Four LO buffers (cells/lo_buffer.spice), a NAND of en and the LO followed by an inverter, drive the switch gates from their own supply pin, vdd_lo, so that their switching current stays out of the LNA's vdd, and hold every switch gate low in power-down whatever the LO inputs do. cells/mixer.spice holds the two cores and the four buffers, and cells/frontend.spice joins the LNA (cells/lna.spice) and the mixer at rf_out. The mixer is a schematic with estimated wire loads; it is not drawn yet.
+
+The LNA is the block that this project first built and signed off. It is an inductively degenerated cascode stage biased by a wide-swing cascode mirror from the receiver's 100 uA reference. An RC one-shot charges the gate bias quickly when the macro wakes up, clamps hold every bias node at ground in power-down, and a tuned load drives the gate of the following mixer. A low-gain mode, set by the gain_lo pin, shunts the tank with about 36 ohm and lowers the gain by about 15 dB, so that the largest input of a short-range link (-10 dBm) neither overdrives the mixer gate nor overstresses the cascode. A low-power mode, set by the lp pin, adds a second mirror device beside M3 and roughly halves the supply power, for a receiver with margin on its link budget. The specification asks for a noise figure of 4.0 dB or less over 2.40 to 2.48 GHz from 1.71 to 1.89 V and -40 to 85 C.
 
 Every block is a hand-written SPICE subcircuit in `cells/` using only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The core (cascode, bias, one-shot, clamps and the low-power select) and the tuned load are drawn by script as two cells, and a third script places them as one hard macro, lna_macro, with the routes, straps and pins between them, one GDS and one LEF. Every sign-off figure comes from the extraction of that macro. The three coils and the gate resistance estimate stay outside it, and the inductance of its drawn RF routes, which Magic does not extract, stands in `cells/lna.spice` as three explicit elements.
 
@@ -27,6 +40,20 @@ The reference flows into the pin, through Rlvl to vb and through M4 into M3, so 
 
 ## Ports
 
+The front end (cells/frontend.spice):
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_in | input | as the LNA's |
+| if_ip, if_in, if_qp, if_qn | output | Differential IF outputs of the I and Q mixers, at vdd less RL times half MG's current (about 0.96 V at tt). Each is loaded in every bench with 0.5 pF, the receiver's channel filter |
+| lo_ip, lo_in, lo_qp, lo_qn | input | LO at 0, 180, 90 and 270 degrees, 1.8 V CMOS square waves at 2.438 GHz with edges of 60 ps or less, a duty cycle of 50 +/- 2% and quadrature within 2 degrees. They may run in power-down |
+| en, gain_lo, lp, iref | input | as the LNA's; en also gates the LO buffers |
+| vdd | supply | the LNA and the mixer cores, 1.71 to 1.89 V |
+| vdd_lo | supply | the LO buffers, 1.71 to 1.89 V |
+| vss | ground | substrate and ground |
+
+The LNA (cells/lna.spice, the macro lna_macro with its coils):
+
 | Port | Direction | Description |
 |---|---|---|
 | rf_in | input | RF input for a 50 ohm source, DC-blocked inside the core and held at ground through 100 kohm |
@@ -39,6 +66,15 @@ The reference flows into the pin, through Rlvl to vb and through M4 into M3, so 
 | vss | ground | Substrate and ground |
 
 ## Results
+
+### The front end
+
+The front end's rows are the project's own, judged on the LNA's extraction with the mixer's schematics.
+
+<!-- front end: generated by scripts/results_table.py from the last signoff run of signoff/frontend.toml -->
+<!-- end of results -->
+
+### The LNA
 
 <!-- results: generated by scripts/results_table.py from the last signoff run -->
 From `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS). The netlist column says how each row's runs simulated the drawn macro, read from the cells.spice of every run: extracted (lna_macro, core and load in one cell, as Magic extracts it, capacitance only, with each transistor's repeated fingers written once with m) or schematic. The coils, Rgate and the route inductors are elements of cells/lna.spice in every run. Rows at gain_lo = 1 run in the low-gain mode, every other row in the high-gain mode with the switch present and off. Rows named low_power run with lp high (the lp_change rows switch lp themselves), every other row with lp low and M3b present. Mismatch rows give the worst of 20 fixed-seed samples at tt and ss_hot.
@@ -120,7 +156,7 @@ The sparams bench drives rf_in and rf_out in turn from 50 ohm, with the macro en
 
 ## Sign-off
 
-SURLY needs the `signoff` command (read `signoff help`). It is the project's sign-off tool, and it is not part of this repository. Four configurations use it. `signoff run signoff/lna_core.toml` checks the drawn core alone (DRC in Magic and KLayout, LVS in netgen, and the noise figure of its extraction), and `signoff run signoff/lna_load.toml` does the same for the drawn load with the gain row. `signoff run signoff/lna_macro.toml` checks the drawn macro that holds both: DRC, LVS of the whole, extraction, its LEF and the rebuilt check of the committed LEF, and the noise figure of its extraction. `signoff run signoff/lna.toml` runs every bench on the macro's extraction at the five corners of the locked limits file with fixed-seed mismatch, in the high-gain mode with the switch present and, for its own rows at gain_lo = 1, in the low-gain mode and, for those at lp = 1, in the low-power mode, and holds each figure to the specification. Each configuration also checks that its planted faults fail. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is on the pending list, `signoff/pending`, which also names every part of the specification that is not built yet. In the last run, `.ci/run` in a clean clone of commit 59b0e88 on 2026-12-25 with HOME unset, all four configurations ended SIGNOFF PASS, every planted fault was caught, and the pending list was empty. That clone sat outside the project's usual folder, where signoff found no lock to compare and marked its lock check not applicable; the run of c47640b before it, in a clone beside the lock, passed the lock check in all four configurations with the same figures. The tables of results here and in the datasheet come from the run of 59b0e88. The figures in the datasheet's text were read from the CI run of commit 3c139c8 before it, whose tables came out the same to the printed digits; that run's lna.toml met all 61 rows but failed its faults check, because the ct_width_slip patch no longer applied to the retrimmed Ct, and the patch was rebased for c47640b.
+SURLY needs the `signoff` command (read `signoff help`). It is the project's sign-off tool, and it is not part of this repository. Five configurations use it. `signoff run signoff/frontend.toml` runs the front end's benches (conversion, lo_leakage, mixer_noise, frontend_band, frontend_compression, frontend_two_tone, frontend_supply and frontend_wakeup) on the macro's extraction with the mixer's schematics at the five corners, with lp high at three of them and 20 fixed-seed mismatch samples at tt for the I/Q balance and the LO leakage, and plants the Q core's LO inputs exchanged (tests/faults/q_lo_swapped.patch), which iq_phase_error must catch. `signoff run signoff/lna_core.toml` checks the drawn core alone (DRC in Magic and KLayout, LVS in netgen, and the noise figure of its extraction), and `signoff run signoff/lna_load.toml` does the same for the drawn load with the gain row. `signoff run signoff/lna_macro.toml` checks the drawn macro that holds both: DRC, LVS of the whole, extraction, its LEF and the rebuilt check of the committed LEF, and the noise figure of its extraction. `signoff run signoff/lna.toml` runs every bench on the macro's extraction at the five corners of the locked limits file with fixed-seed mismatch, in the high-gain mode with the switch present and, for its own rows at gain_lo = 1, in the low-gain mode and, for those at lp = 1, in the low-power mode, and holds each figure to the specification. Each configuration also checks that its planted faults fail. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is on the pending list, `signoff/pending`, which also names every part of the specification that is not built yet. In the last run, `.ci/run` in a clean clone of commit 59b0e88 on 2026-12-25 with HOME unset, all four configurations ended SIGNOFF PASS, every planted fault was caught, and the pending list was empty. That clone sat outside the project's usual folder, where signoff found no lock to compare and marked its lock check not applicable; the run of c47640b before it, in a clone beside the lock, passed the lock check in all four configurations with the same figures. The tables of results here and in the datasheet come from the run of 59b0e88. The figures in the datasheet's text were read from the CI run of commit 3c139c8 before it, whose tables came out the same to the printed digits; that run's lna.toml met all 61 rows but failed its faults check, because the ct_width_slip patch no longer applied to the retrimmed Ct, and the patch was rebased for c47640b.
 
 ## Using it
 
@@ -131,24 +167,25 @@ The project needs ngspice-45, OpenVAF, Magic, netgen, KLayout, the `signoff` com
 | Command | What it does |
 |---|---|
 | `make` | Simulates the LNA at typical with every bench, side by side in `build/sim/`, and prints its figures |
-| `make test` | Builds the gm/ID tables, sizes and noise parameters, runs pytest, draws the three cells, runs Magic's antenna check and its planted case, then `signoff run` on `signoff/lna_core.toml`, `signoff/lna_load.toml`, `signoff/lna_macro.toml` and `signoff/lna.toml` whole |
+| `make test` | Builds the gm/ID tables, the LNA's and the mixer's sizes and the noise parameters, runs pytest, draws the three cells, runs Magic's antenna check and its planted case, then `signoff run` on `signoff/lna_core.toml`, `signoff/lna_load.toml`, `signoff/lna_macro.toml`, `signoff/lna.toml` and `signoff/frontend.toml` whole |
+| `make bench` | One bench at one corner with what it needs built first: `BENCH` (default band), `BENCH_CONFIG` (default `signoff/lna.toml`) and `CORNER` (default tt), into `build/bench/BENCH` |
 | `make layout` | Draws the core, the load and the macro that places them with Magic into `build/gds/` (`lna_core.gds`, `lna_load.gds`, `lna_macro.gds`), and writes the macro's LEF into `build/lef/lna_macro.lef` |
 | `make pex` | Extracts the macro with `signoff extract` and writes it with each transistor's repeated fingers as one device into `build/pex/lna_macro.spice`, the netlist of `signoff/lna.toml` |
 | `make antenna` | Magic's antenna check of the drawn macro (`ANTENNA_CELL=lna_core` or `lna_load` for one cell), with the report in `build/antenna/`; it fails on any violation and when Magic does not finish |
 | `make antenna-case` | Draws the macro with the planted long line on lp (`tests/faults/antenna_long_line.patch`, applied to a copy of the layout scripts in `build/antenna_case/`) and passes only when the antenna check reports it |
 | `make layout-picture` | Rewrites `doc/lna_core_layout.png`, `doc/lna_load_layout.png` and `doc/lna_macro_layout.png` (with its outline and pins) from those GDS files (needs a Python with the klayout module, `KLAYOUT_PYTHON`) |
-| `make sizing` | gm/ID tables of nfet_01v8 and pfet_01v8 (`build/gmid/`) and the device sizes (`build/sizing/sizes.md`) |
+| `make sizing` | gm/ID tables of nfet_01v8 and pfet_01v8 (`build/gmid/`), the LNA's device sizes (`build/sizing/sizes.md`) and the mixer's (`build/sizing/mixer.md`) |
 | `make noise-params` | Source-pull of the LNA and of its core at 2.44 GHz, fit of Fmin, Rn and the optimum source reflection |
 | `make noise-corners` | The same on the core that the last `signoff run signoff/lna_core.toml` extracted, at tt and ss_hot, into `build/noise_params/` and the plots `doc/noise_circles_tt.png` and `doc/noise_circles_ss_hot.png` |
 | `make model` | Compiles the behavioural model `models/lna.va` with OpenVAF into `build/models/lna.osdi` |
-| `make readme` | Rewrites the results tables here and in the datasheet, the fitted model cards in `models/fitted/` and the band, wake-up and compression plots from the last signoff run |
+| `make readme` | Rewrites the results tables here (the LNA's and the front end's) and in the datasheet, the fitted model cards in `models/fitted/` and the band, wake-up and compression plots from the last signoff run |
 | `make plots` | Rewrites the noise circles (schematic) and the band, wake-up and compression plots (last signoff run) in `doc/` |
 | `make duty` | Outside CI: the model over 100 slots of the link's rhythm, recorded in the datasheet |
 | `make crossings` | Outside CI: each block's bench at the crossings of the ranges and the wake-up and coil cases, written to `doc/crossings.md` |
 | `make touchstone` | S-parameters of the macro on its extraction at every corner, in the high-gain mode, written to `build/touchstone/lna_CORNER.s2p`, and `doc/s11_smith.png` from the tt file |
 | `make iip3` | The two_tone bench at tt on the extracted macro, with its IIP3 written into the Linearity section of `doc/datasheet.md` |
 
-While designing, one bench at one corner is `signoff sim signoff/lna.toml band --corner tt --samples 0` (add `--at gain_lo=1` for the low-gain mode, `--at lp=1` for the low-power mode). Magic crashes when HOME is unset, so the Makefile gives every tool it starts a HOME in `build/home` when the caller has none. `make` runs its twelve benches side by side at tt, one ngspice thread each. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, the antenna check and its case, the four sign-off configurations with their planted faults) took 16 min 8 s on 8 cores in that clean clone, and 69.3 CPU-minutes (user plus system), under the 170 CPU-minutes that a 2-core machine would need to finish inside 120 minutes. The run before the macro took 547.9 CPU-minutes: the merge of parallel fingers and KLU in the transient benches took it down, as `doc/design_notes.md` records.
+While designing, one bench at one corner is `make bench BENCH=band CORNER=tt`, which builds the macro's extraction and the model first and then runs `signoff sim signoff/lna.toml band --corner tt --samples 0` into `build/bench/band`; `BENCH_CONFIG=signoff/frontend.toml` runs a front-end bench (for example `make bench BENCH_CONFIG=signoff/frontend.toml BENCH=conversion`). `signoff sim` by hand needs `make pex model` once first, because every configuration but the drawn cells' simulates `build/pex/lna_macro.spice` and loads `build/models/lna.osdi`; add `--at gain_lo=1` for the low-gain mode and `--at lp=1` for the low-power mode. Magic crashes when HOME is unset, so the Makefile gives every tool it starts a HOME in `build/home` when the caller has none. `make` runs its twelve benches side by side at tt, one ngspice thread each. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, the antenna check and its case, the four sign-off configurations with their planted faults) took 16 min 8 s on 8 cores in that clean clone, and 69.3 CPU-minutes (user plus system), under the 170 CPU-minutes that a 2-core machine would need to finish inside 120 minutes. The run before the macro took 547.9 CPU-minutes: the merge of parallel fingers and KLU in the transient benches took it down, as `doc/design_notes.md` records.
 
 ### Python packages
 
@@ -229,13 +266,13 @@ The lp pin selects a second set of the model's values, fitted with lp high: the 
 
 | Folder | Contents |
 |---|---|
-| cells | One subcircuit a block: lna_cascode, lna_bias, lna_oneshot, lna_clamp, lna_load, coils, lna_core, the drawn macro lna_macro and the top, lna, with the route inductors |
+| cells | One subcircuit a block: lna_cascode, lna_bias, lna_oneshot, lna_clamp, lna_load, coils, lna_core, the drawn macro lna_macro and the top, lna, with the route inductors; the mixer's mixer_core and lo_buffer, the mixer, and the front end, frontend |
 | layout | The Magic scripts that draw lna_core, lna_load and lna_macro |
 | lef | The macro's abstract, lna_macro.lef, as `make layout` writes it |
-| benches | ngspice decks: bias, band, stability, sparams, supply, wakeup, two_tone, gain_step, compression, mode_change, the block benches oneshot and clamp, the model fit's block decks, the duty-cycled run, the bench reference and the enabled feed |
+| benches | ngspice decks: bias, band, stability, sparams, supply, wakeup, two_tone, gain_step, compression, mode_change, the block benches oneshot and clamp, the model fit's block decks, the duty-cycled run, the bench reference and the enabled feed; for the front end conversion, lo_leakage, frontend_band, frontend_compression, frontend_two_tone, frontend_supply and frontend_wakeup, the bench LO (lo_drive) and the mixer's supply and load (frontend_lo) |
 | models | The Verilog-A model and the cards fitted at each corner by the last signoff run |
-| surly | Python measurements (NF, noise floor, mu, S-parameters, settling, IIP3, noise parameters), the benches' post-processing, the ngspice runner, and the model's fit and bench |
-| scripts | gm/ID sweep, sizing, noise parameters, crossing runs, the duty-cycled run, plots, the layout picture, the model cards, the results table, the Touchstone files, the IIP3 record, the route inductors, the antenna check and the merge of parallel fingers |
+| surly | Python measurements (NF, noise floor, mu, S-parameters, settling, IIP3, noise parameters), the benches' post-processing, the ngspice runner, the model's fit and bench, and the front end's noise estimate (mixer_noise) with its command bench (mixer_noise_bench) |
+| scripts | gm/ID sweep, sizing of the LNA and of the mixer, noise parameters, crossing runs, the duty-cycled run, plots, the layout picture, the model cards, the results table, the Touchstone files, the IIP3 record, the route inductors, the antenna check and the merge of parallel fingers |
 | signoff | The configurations, the copies of the locked limits and the pending list |
 | tests | pytest tests, own inputs in tests/cases, planted faults and the planted antenna case in tests/faults |
 | doc | Datasheet, design notes, the review table and plots |

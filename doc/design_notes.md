@@ -200,3 +200,51 @@ Fix: `make pex` writes the macro's extraction with each set of fingers that shar
 The model bench ran the input stage with lna_core alone and the load with lna_load alone, and added their drain admittances. lna.toml now simulates one extraction of the whole macro, in which the core and the load share the drain node and cannot be taken apart.
 
 Fix: both block decks run the whole macro. The first drives rf_in and the drain with rf_out shorted, the second the drain and rf_out with rf_in shorted, so the drain admittance of both holds the core and the load. The model only needs their sum: the fit takes the drain conductance and capacitance from the first deck's drain admittance less the model's own reverse loop and the coupling into the shorted rf_out, and fails when the second deck's drain admittance differs from it by more than 1%. Shorting rf_out at 0 V would have drawn vb_mix down through Rmb, so a third copy with rf_out open gives vb_mix, and the shorting sources are set to it before the AC runs.
+
+## The noise estimate counted the LO buffers at their DC gain
+
+The first mixer_noise run at tt gave an NF of 43 dB. Held at an LO crossing, each of the I pair's buffers sits on the steepest point of its DC transfer, with a gain of tens, so its own noise reached the switch gate that many times over and the timing term took 69% of the output noise. On a 2.4 GHz edge the buffer's gain is only the gate's slope over the port's (about 0.8), because the buffer slews.
+
+Fix: the buffers' sources are referred to their inputs through the DC gain at the held port voltage, and move their edges by that over the LO port's slope, which gives the shift of the pair's crossing through the gate's share of the difference's slope (surly/mixer_noise.py, timing_noise). Their noise away from the crossings, where the output sits at a rail, is left out. The NF at tt became 2.95 dB on that first cut.
+
+## The phase deck ran out of memory
+
+With the lp row added, the .noise run at 98 held phases stopped with ngspice killed at about 4.7 GB. Each phase's noise plot with its per-source vectors (about 2,100 of them) stayed in memory.
+
+Fix: each phase writes its plot to a file and then destroys every plot, which also restarts the plots' numbering, so each phase reads noise1. Its operating-point lines go to a file of their own, because ngspice's notes on gmin stepping interleaved with the echoed lines in the log.
+
+## The noise figure at tt missed its 3.0 dB with the first loads
+
+With RL at 2.3 kohm and 8 um switches, the estimate gave 3.02 dB at tt and 4.64 dB with lp high against 4.5 dB. MG's channel noise dominated, and RL's own noise was about a fifth of the white part; with lp high MG's gm halves, so RL's share grows.
+
+Fix: RL doubled to about 4.6 kohm (w 1.41 um, l 17.6 um) and the switches widened to 12 um (gm/ID near 10 with MG's whole current). The estimate at tt went to 2.55 dB and with lp high to 4.34 dB. The IF outputs then sit near 0.87 V at ss_cold, where MG and the switches share about 0.5 V, and CL shrank to 21 um square to keep the IF pole near 25 MHz.
+
+## The LO port overshot the 1.98 V stress limit
+
+At -10 dBm in the low-gain mode the largest voltage on a mixer device was 2.00 V at tt, on the NAND's lo nfet, gate to source. It was not the RF: the bench inverter's own gate-drain coupling kicked the port 0.2 V over its rail on every edge of its 30 ps input.
+
+Fix: the bench LO drives each port through two inverters from 50 ps source edges, and every other net of the mixer carries the schematics' 10 fF wire estimate, the buffer's lo input among them. The peak fell to 1.92 V at tt. At the fast corners, with a 1.89 V supply, the port's overshoot still reaches about 2.0 V.
+
+## The bench LO's duty drifted with the corner
+
+A single bench inverter's rise and fall delays differ, so the port's duty read back from 50.5 to 53.2% over the corners for a source set at 52%. The LO-leakage row and the noise estimate's slow sources are meant to run at the port's limit.
+
+Fix: two equal inverters in series cancel most of the skew. The ports now read back 52.0 to 53.2% over the corners, at or past the 2% that the ports allow; the lo_leakage bench prints the duty and the quadrature error that it measures at the ports.
+
+## The power-down current was still decaying after en fell
+
+The first frontend_supply run measured 1.1 uA from vdd 500 ns after en fell, and 1.5 uA in the window before. Cblk discharges through the switch node's divider (about 26 kohm and 5 pF, 130 ns), and its current comes from vdd through Ld. The LNA's own supply bench waits 3.5 us, which with the LO running would take about 15 minutes a corner.
+
+Fix: the bench runs en falling for the transition and the switch gates, then a second run that starts in power-down from its own operating point, with the LO running, for the settled current, as the wake-up benches take their final amplitude from a run that starts enabled.
+
+## The I/Q phase error under mismatch held the bench's own LO
+
+The first mismatch run put sample 9's phase error at 3.31 degrees. The bench's LO inverters are kit devices and take mismatch too, and the ports' quadrature error read back from the same samples spread from -0.73 to +1.06 degrees, which reaches the IF one for one. The row is meant for the mixer's own mismatch with an exact LO.
+
+Fix: the conversion bench saves the four ports and takes the ports' mean quadrature error (from the rising crossings of lo_ip - lo_in and lo_qp - lo_qn) out of the IF phase error, and prints both. With that, the mixer's own error still reaches 3.62 degrees in one sample of 20, and the row stands open.
+
+## The front end took CI past its CPU budget
+
+The first whole run of signoff/frontend.toml took 112 CPU-minutes on 8 cores, against about 100 that the 170-minute budget leaves beside the LNA's 69. The conversion runs, 540 ns each with the LO's edges forcing short steps, took half of it; neither a coarser time step, a looser reltol nor the gear method made them faster.
+
+Fix: the noise bench's DC transfer of the LO buffer runs on the buffer alone (59 s to well under a second on the whole front end), its gain run uses a tone 10 MHz above the LO (140 ns) and carries the gain to 1 to 3 MHz by the IF load's shape, read from RL's thermal noise in the same sweep, the compression sweeps have 8 and 9 levels in place of 12 and 14, the supply bench's first run ends at 150 ns, the leakage run at 32 ns, and the two-tone run keeps ngspice's default reltol, which moved IIP3 by 0.005 dB. The mismatch rows stay at the 2 MHz IF of the bench: a trial at 20 MHz, a tenth as long, gave phase errors up to 5.84 degrees, because part of the error grows with the IF.
