@@ -62,24 +62,24 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS). The netlist co
 | nf | ≤ 4 | dB | 2.047 | 2.591 | 1.589 | 2.416 | 1.498 | extracted | met |
 | gain | ≥ 15 | dB | 23.94 | 23.74 | 24.25 | 22.57 | 23.1 | extracted | met |
 | s11 | ≤ -8 | dB | -13.33 | -14.03 | -15.47 | -12.18 | -12.91 | extracted | met |
-| nf_mismatch | ≤ 4 | dB | 2.116 | 2.674 |  |  |  | extracted | met |
-| gain_mismatch | ≥ 15 | dB | 23.73 | 23.55 |  |  |  | extracted | met |
+| nf_mismatch | ≤ 4 | dB | 2.132 | 2.692 |  |  |  | extracted | met |
+| gain_mismatch | ≥ 15 | dB | 23.75 | 23.57 |  |  |  | extracted | met |
 | mu | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current | ≤ 2 | uA | 0.003288 | 0.003904 | 0.0002941 | 0.006485 | 0.001913 | extracted | met |
+| sleep_current | ≤ 2 | uA | 0.003289 | 0.003904 | 0.0002941 | 0.006485 | 0.001913 | extracted | met |
 | power | ≤ 12 | mW | 9.022 |  |  |  |  | extracted | met |
 | wakeup | ≤ 1000 | ns | 299.4 | 375.6 | 206.3 | 249.9 | 239.4 | extracted | met |
 | function_typical | ≥ 15 | dB | 24 |  |  |  |  | extracted | met |
 | function | ≥ 15 | dB | 24 | 23.96 | 24.45 | 22.89 | 23.49 | extracted | met |
-| model_gain | ≤ 0.5 | dB | 0.06584 | 0.03295 | 0.04616 | 0.07737 | 0.1007 | extracted | met |
+| model_gain | ≤ 0.5 | dB | 0.06584 | 0.03295 | 0.04616 | 0.07737 | 0.1012 | extracted | met |
 | nf_typical | ≤ 3 | dB | 2.047 |  |  |  |  | extracted | stretch, met |
 | iip3 | ≥ -10 | dBm | 1.286 |  |  |  |  | extracted | stretch, met |
-| model_nf | ≤ 0.05 | dB | 0.0001566 | 0.000142 | 9.949e-05 | 0.0002431 | 0.0001656 | extracted | met |
-| model_s11 | ≤ 1 | dB | 0.1871 | 0.1511 | 0.2404 | 0.16 | 0.2296 | extracted | met |
+| model_nf | ≤ 0.05 | dB | 0.0001566 | 0.000142 | 9.949e-05 | 0.0002431 | 0.0001655 | extracted | met |
+| model_s11 | ≤ 1 | dB | 0.1871 | 0.1511 | 0.2404 | 0.16 | 0.2306 | extracted | met |
 | model_sleep | ≤ 1 | % | 0 | 0.0002561 | 0.0017 | 0 | 0 | extracted | met |
-| model_settle | ≤ 10 | ns | 0.156 | 0.1926 | 0.1637 | 0.09151 | 0.1746 | extracted | met |
-| model_gain_low | ≤ 0.5 | dB | 0.04954 | 0.04139 | 0.05541 | 0.04261 | 0.05804 | extracted | met |
-| model_nf_low | ≤ 0.05 | dB | 0.002398 | 0.002257 | 0.001877 | 0.002916 | 0.002372 | extracted | met |
-| model_s11_low | ≤ 1 | dB | 0.1351 | 0.1036 | 0.1668 | 0.1124 | 0.1534 | extracted | met |
+| model_settle | ≤ 10 | ns | 0.156 | 0.1926 | 0.1637 | 0.09151 | 0.1747 | extracted | met |
+| model_gain_low | ≤ 0.5 | dB | 0.04954 | 0.04139 | 0.05543 | 0.04261 | 0.05852 | extracted | met |
+| model_nf_low | ≤ 0.05 | dB | 0.002398 | 0.002257 | 0.001877 | 0.002916 | 0.002371 | extracted | met |
+| model_s11_low | ≤ 1 | dB | 0.1351 | 0.1036 | 0.1668 | 0.1124 | 0.155 | extracted | met |
 | gain_peak | ≥ 2.3 and ≤ 2.6 | GHz | 2.44 | 2.374 | 2.378 | 2.493 | 2.504 | extracted | met |
 | gain_peak_coil_l_high | ≥ 2.3 | GHz | 2.384 | 2.319844 | 2.325 | 2.435 | 2.447 | extracted | met |
 | gain_peak_coil_l_low | ≤ 2.6 | GHz | 2.504 | 2.436 | 2.441 | 2.558 | 2.57 | extracted | met |
@@ -92,10 +92,10 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS). The netlist co
 | oneshot_injection | ≤ 1 | mV | 0.2065 | 0.1422 | 0.3401 | 0.3448 | 0.2645 | extracted | met |
 | clamp_leak | ≤ 0.3 | uA | 1.958e-06 | 3.941e-06 | 1.71e-06 | 1.089e-05 | 1.892e-06 | schematic | met |
 | oneshot_leak | ≤ 0.3 | uA | 3.008e-05 | 5.433e-05 | 2.667e-05 | 0.0001098 | 3.059e-05 | schematic | met |
-| nf_low_gain | ≤ 6 | dB | 3.82 | 4.502 | 3.048 | 4.411 | 2.975 | extracted | met |
+| nf_low_gain | ≤ 6 | dB | 3.82 | 4.502 | 3.048 | 4.411 | 2.976 | extracted | met |
 | s11_low_gain | ≤ -8 | dB | -14.96 | -14.56 | -15.24 | -14.79 | -14.53 | extracted | met |
 | mu_low_gain | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current_low_gain | ≤ 2 | uA | 0.003292 | 0.003897 | 0.0002942 | 0.006474 | 0.001911 | extracted | met |
+| sleep_current_low_gain | ≤ 2 | uA | 0.003293 | 0.003897 | 0.0002942 | 0.006474 | 0.001911 | extracted | met |
 | gain_step_min | ≥ 12 | dB | 14.86 | 14.38 | 14.7 | 14.15 | 14.55 | extracted | met |
 | gain_step_max | ≤ 18 | dB | 15.09 | 14.69 | 15.08 | 14.77 | 15.14 | extracted | met |
 | rf_out_low_gain | ≤ 0.35 | V | 0.2141 | 0.2242 | 0.2346 | 0.1971 | 0.2073 | extracted | met |
@@ -103,11 +103,11 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS). The netlist co
 | p1db_high_gain | ≥ -12 | dBm | -9.839 | -9.873 | -9.638 | -10.24 | -9.991 | extracted | met |
 | mode_change_down | ≤ 100 | ns | 4.303 | 5.371 | 5.832 | 3.446 | 3.439 | extracted | met |
 | mode_change_up | ≤ 100 | ns | 3.655 | 4.696 | 4.153 | 3.225 | 2.851 | extracted | met |
-| nf_low_power | ≤ 4 | dB | 2.778 | 3.573 | 2.163 | 3.308 | 1.973 | extracted | met |
+| nf_low_power | ≤ 4 | dB | 2.778 | 3.573 | 2.163 | 3.308 | 1.974 | extracted | met |
 | gain_low_power | ≥ 15 | dB | 21.86 | 21.6 | 22.3 | 20.29 | 21.29 | extracted | met |
 | s11_low_power | ≤ -8 | dB | -10.27 | -10.61 | -11.41 | -9.626 | -10.47 | extracted | met |
 | mu_low_power | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current_low_power | ≤ 2 | uA | 0.003363 | 0.003974 | 0.0003057 | 0.006498 | 0.001562 | extracted | met |
+| sleep_current_low_power | ≤ 2 | uA | 0.003363 | 0.003974 | 0.0003057 | 0.006503 | 0.001562 | extracted | met |
 | iref_headroom_low_power | ≥ 350 | mV | 661.4 | 528.3 | 474.9 | 836.4 | 792.1 | extracted | met |
 | m1_saturation_low_power | ≥ 50 | mV | 265 | 269.2 | 292.4 | 238.5 | 260.4 | extracted | met |
 | m3_saturation_low_power | ≥ 50 | mV | 145.5 | 140.8 | 187.3 | 106.5 | 150.8 | extracted | met |
@@ -270,6 +270,32 @@ The link listens in slots: en is high for 200 us every 2 ms, a duty cycle of 10%
 Run: `make duty` on 2026-12-24, benches/duty.sp on the model fitted at tt (build/signoff/lna/spec/model/tt/model.spice), 200 ms of simulated time.
 <!-- duty end -->
 
+## The mixer and the front end
+
+The quadrature mixer follows the LNA on rf_out, and the two together form the receiver's front end (cells/frontend.spice), from the rf_in pin to differential I and Q outputs at a 2 MHz IF. Each of the two single-balanced cores (cells/mixer_core.spice) has a 24 um transconductor MG on rf_out, a 12 um nfet switching pair and 4.6 kohm res_high_po loads with 0.88 pF across them, so the IF pole sits near 25 MHz with the next stage's 0.5 pF. MG's gate takes rf_out's bias, so MG mirrors M3 and its current follows the reference, the corners and the lp pin, and it is off in power-down. The four LO buffers (cells/lo_buffer.spice), a NAND of en and the LO followed by an inverter, run from vdd_lo and hold every switch gate low in power-down with the LO running. The mixer is a schematic with estimated wire loads (30 fF on each branch of rf_out, on each tail and on each switch gate, 10 fF elsewhere); it is not drawn yet.
+
+The LO ports take 1.8 V CMOS square waves at f_LO = f_RF - 2 MHz, at 0, 180, 90 and 270 degrees, with edges of 60 ps or less, a duty cycle of 50 +/- 2% and quadrature within 2 degrees. The benches drive each port from a pulse source through two bench inverters on their own supply; their ports read back 25 to 61 ps edges and, where the benches ask for the ports' errors, a duty of 52.0 to 53.2% over the corners (lo_leakage bench).
+
+The table gives the main figures over the corners from the CI run of commit fd762c4 (`signoff run signoff/frontend.toml`, the LNA as extracted, the mixer as schematics). The README's front-end table gives every row with its limit. The noise figure is an estimate from .noise at LO phases held still (surly/mixer_noise.py): ngspice has no periodic noise analysis. White sources take the time-weighted mean of the phases' densities, slow sources in MG's current the square of the mean transfer at the LO ports' duty error, and noise at the switch gates the switching-pair model 4 I Vn / (S T).
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Conversion gain, rf_in pin to I's differential IF at 2 MHz (dB) | 41.8 | 40.8 | 43.6 | 40.0 | 42.8 |
+| NF of the front end, DSB, worst over IF 1 to 3 MHz, estimate (dB) | 2.61 | 3.24 | 1.93 | 3.21 | 1.80 |
+| NF of the LNA to rf_out with the mixer attached, 2.44 GHz (dB) | 2.01 | 2.54 | 1.56 | 2.38 | 1.48 |
+| Mixer noise referred to rf_out, DSB, at 2 MHz (nV/rtHz) | 2.45 | 2.78 | 1.89 | 2.65 | 1.55 |
+| Power of vdd and vdd_lo, LO running (mW) | 12.83 | 11.72 | 11.58 | 14.08 | 13.97 |
+| of which the LO buffers, vdd_lo (mW) | 2.38 | 2.03 | 2.02 | 2.70 | 2.65 |
+| Power-down current of vdd and vdd_lo, LO running (uA) | 0.050 | 0.052 | 0.073 | 0.056 | 0.289 |
+| Switch gate edges, 10 to 90%, rise / fall (ps) | 95 / 89 | 115 / 119 | 117 / 96 | 82 / 82 | 76 / 67 |
+| IF outputs' DC level (V) | 0.95 | 0.83 | 0.84 | 1.08 | 1.07 |
+| LO leakage at rf_in, worst of f_LO, 2 f_LO and 4 f_LO (dBm) | -103.7 | -95.7 | -96.8 | -101.8 | -100.2 |
+| LNA gain peak with the mixer attached (GHz) | 2.405 | 2.340 | 2.344 | 2.460 | 2.471 |
+
+With lp high, MG's current falls with M1's. The conversion gain is then 37.3, 36.3 and 35.0 dB and the estimated NF 4.46, 5.82 and 5.55 dB at tt, ss_hot and ff_hot, with the LNA's own NF at 2.73, 3.51 and 3.26 dB. The input 1 dB compression point is -33.7 dBm in the high-gain mode and -19.0 dBm in the low-gain mode at tt (-34.1 and -19.4 dBm at ss_hot, IF at 20 MHz), set by the IF outputs' swing against the switches' headroom. IIP3 with two tones at 2.450 and 2.452 GHz is -26.5 dBm at tt. After en rises, I's 20 MHz IF tone is within 0.5 dB of its final amplitude in 425 ns at ss_hot and 448 ns at ss_cold.
+
+At -10 dBm in the low-gain mode no mixer device sees more than 1.93 V at tt. At the fast corners the LO ports themselves reach about 2.01 V, because the bench's inverters kick them over their 1.89 V rail on each edge; the row stands open (signoff/pending). The estimated wire loads on rf_out move the LNA's gain peak about 40 MHz lower than with the modelled mixer gate, and every band row of the LNA still holds with the real mixer (frontend_band). With the bench LO in exact quadrature, the I/Q gain and phase errors are at most 0.01 dB and 0.17 degrees over the corners; under mismatch at tt they reach 0.35 dB and 3.62 degrees (one sample of 20 over the 3 degree row, open).
+
 ## Layout
 
 The core is drawn by layout/lna_core.tcl with the kit's device generators in Magic (`make layout`). M3's fingers sit in the middle of M1's row with three fingers of M3b on each side of them and dummies at both ends, and M4 sits the same way in M2's row, with M3b's switch just past the row's right end. Every M1 finger is contacted at both ends. The MIM capacitors are arrays of units around the transistors, and the RF nets g and drain are kept short and wide. The logic of the one-shot, the clamps and the low-power select stands in columns at the right end. The cell measures 277.0 by 59.3 um (16,413 um2). It has no DRC error in Magic or KLayout and matches its schematic in netgen (signoff run signoff/lna_core.toml).
@@ -334,7 +360,7 @@ The lp pin selects a second set of values for what the low-power mode changes: t
 | S11, worst over the band, model / transistors (dB) | -13.2 / -13.3 | -13.9 / -14 | -15.2 / -15.5 | -12.3 / -12.2 | -12.7 / -12.9 |
 | Power-down current, model / transistors (nA) | 3.29 / 3.29 | 3.9 / 3.9 | 0.294 / 0.294 | 6.49 / 6.49 | 1.91 / 1.91 |
 | Wake-up to 0.5 dB, model / transistors (ns) | 299 / 299 | 376 / 376 | 206 / 206 | 250 / 250 | 239 / 239 |
-| Low gain: gain, largest difference over the band (dB) | 0.0495 | 0.0414 | 0.0554 | 0.0426 | 0.058 |
+| Low gain: gain, largest difference over the band (dB) | 0.0495 | 0.0414 | 0.0554 | 0.0426 | 0.0585 |
 | Low gain: NF at 2.44 GHz, model / transistors (dB) | 3.74 / 3.74 | 4.42 / 4.41 | 2.98 / 2.98 | 4.33 / 4.32 | 2.91 / 2.91 |
 | Low gain: S11, worst over the band, model / transistors (dB) | -14.8 / -15 | -14.6 / -14.6 | -15.1 / -15.2 | -14.7 / -14.8 | -14.4 / -14.5 |
 <!-- end of results -->
