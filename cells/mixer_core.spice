@@ -9,7 +9,7 @@ Xsp if_p lo_p tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 
 Xsn if_n lo_n tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * RL about 4.6 kohm: set by the noise with lp high, where MG carries 0.18 mA. The IF outputs then sit
-* near 0.87 V at ss_cold, the edge of the switches' headroom.
+* near 0.84 V at ss_cold, the edge of the switches' headroom.
 Xrlp vdd if_p vss sky130_fd_pr__res_high_po w=1.41 l=17.6
 Xrln vdd if_n vss sky130_fd_pr__res_high_po w=1.41 l=17.6
 * CL 0.88 pF puts the IF pole near 25 MHz with the next stage's 0.5 pF
