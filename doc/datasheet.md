@@ -336,7 +336,7 @@ Lg connects to g_in and Ls from src to ground. Ld connects from drain to the vdd
 
 Loop inductance that the integrator may add: the wiring from the drain and vdd pins to Ld adds to Lwire_drain and lowers the gain peak. With 55 pH more, gain_peak_coil_l_high at ss_hot, the row with the least margin, is 2.3045 GHz, and with 70 pH more 2.3003 GHz, against its limit of 2.30 GHz (2.3198 GHz with none; ss_cold gives 2.3047 GHz with 70 pH). So Ld's wiring may add at most about 70 pH to the loop, including the coil's own leads beyond its modelled 3 nH. (Band bench on the extracted macro with Lwire_drain raised in a copy of cells/lna.spice, `signoff sim` at ss_hot and ss_cold on 2026-12-25.)
 
-Supply impedance: the benches feed vdd from an ideal source through 0.1 ohm with no inductance, and hold vss at the bench's ground. The tank's RF current returns through Ct to the vdd pin beside the drain, not through the supply. With 1 or 3 nH in series with that 0.1 ohm, mu from 100 MHz to 10 GHz stays at 1.023 or more in every mode at tt, and its minimum above 1 GHz falls from 1.35 with none to 1.32 with 1 nH and 1.24 with 3 nH in the high-gain mode (stability bench on the extracted macro with an inductor added to benches/feed.spice in a copy, `signoff sim` at tt on 2026-12-25). Other corners were not run with supply inductance.
+Supply impedance: the benches feed vdd from an ideal source through 0.1 ohm with no inductance, and hold vss at the bench's ground. The tank's RF current returns through Ct to the vdd pin beside the drain, not through the supply. With 1 or 3 nH in series with that 0.1 ohm, mu from 100 MHz to 10 GHz stays at 1.023 or more in every mode at tt, and its minimum above 1 GHz falls from 1.35 with none to 1.32 with 1 nH and 1.24 with 3 nH in the high-gain mode (stability bench on the extracted macro with an inductor added to benches/feed.spice in a copy, `signoff sim` at tt on 2026-12-25). Other corners were not run with supply inductance. Every row holds with vss, and the return of Ls, at an ideal ground. Unlike inductance in series with vdd, inductance in series with vss can take mu under 1 in the high-gain mode, so vss and the return of Ls must join the die's ground with as little inductance as the package allows.
 
 ## Behavioural model
 
