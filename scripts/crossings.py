@@ -18,7 +18,7 @@ OUT = ROOT / "build" / "crossings"
 REPORT = ROOT / "doc" / "crossings.md"
 GENERATOR = "scripts/crossings.py"
 
-BLOCK_BENCHES = ["bias", "band", "stability", "supply", "oneshot", "clamp", "gain_step"]
+BLOCK_BENCHES = ["bias", "band", "stability", "supply", "oneshot", "refire", "clamp", "gain_step"]
 CROSSING_CORNERS = ["ss_lowrc_cold", "ss_lowrc_hot", "ff_highrc_cold", "ff_highrc_hot", "ff_hot_low_vdd"]
 WAKE_CORNERS = ["tt", "ss_cold", "ff_cold"]
 ALL_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]

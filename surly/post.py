@@ -163,6 +163,60 @@ def wakeup(folder):
     }
 
 
+# en low for each of these times from the enabled state, one run each (benches/refire.sp)
+REFIRE_LOWS_NS = (0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 2, 3, 4, 5, 6, 7, 8, 10, 12, 15, 20)
+REFIRE_PROBES = ["v(en)", "v(xdut.xmacro.xcore_g)", "v(xdut.xmacro.xcore_vb)", "v(xdut.xmacro.xcore_pulse)"]
+# past the longest pulse that the one-shot rows allow, so g is on its own behind Riso
+REFIRE_CHECK_S = 480e-9
+
+
+def refire_run(path):
+    """Low time, pulse length from en's return and |g - vb| REFIRE_CHECK_S after it, from one run."""
+    run = read_wrdata(path, ["time", *REFIRE_PROBES])
+    time = run["time"].real
+    en, g, vb, pulse = (run[name].real for name in REFIRE_PROBES)
+    half = 0.5 * en.max()
+    falls = measure.crossing_times(time, en, half, edge="fall")
+    rises = measure.crossing_times(time, en, half, edge="rise")
+    if falls.size != 1 or rises.size != 1 or rises[0] <= falls[0]:
+        raise ValueError(f"{path}: en must start high, fall once and rise once")
+    t_return = float(rises[0])
+    if pulse[time <= falls[0]].max() >= half:
+        raise ValueError(f"{path}: the pulse is high before en falls, so the run did not start settled")
+    t_check = t_return + REFIRE_CHECK_S
+    if t_check > time[-1]:
+        raise ValueError(f"{path}: the run ends {(time[-1] - t_return) * 1e9:.1f} ns after en returns")
+
+    after = time >= t_return
+    if pulse[after].max() < half:
+        pulse_ns = 0.0
+    else:
+        ends = measure.crossing_times(time[after], pulse[after], half, edge="fall")
+        if ends.size == 0:
+            raise ValueError(f"{path}: the pulse does not end within the run")
+        pulse_ns = (ends[0] - t_return) * 1e9
+    error_mv = abs(np.interp(t_check, time, g) - np.interp(t_check, time, vb)) * 1e3
+    return (t_return - falls[0]) * 1e9, pulse_ns, error_mv
+
+
+def refire(folder):
+    lows, pulses, errors = [], [], []
+    for low in REFIRE_LOWS_NS:
+        measured, pulse_ns, error_mv = refire_run(folder / f"refire_{low:g}.txt")
+        if abs(measured - low) > 0.05:
+            raise ValueError(f"refire_{low:g}.txt: en is low for {measured:.3f} ns, not {low:g} ns")
+        lows.append(low)
+        pulses.append(pulse_ns)
+        errors.append(error_mv)
+    error, worst_low = measure.worst_max(errors, lows)
+    return {
+        "g_error_mv": error,
+        "worst_low_ns": worst_low,
+        "pulse_min_ns": min(pulses),
+        "pulse_max_ns": max(pulses),
+    }
+
+
 def two_tone(folder):
     run = read_wrdata(folder / "two_tone.txt", ["time", "v(rf_out)"])
     time = run["time"].real
@@ -746,7 +800,7 @@ def frontend_two_tone(folder):
     return {"iip3_dbm": worst, "iip3_lower_dbm": lower, "iip3_upper_dbm": upper}
 
 
-BENCHES = {"band": band, "stability": stability, "wakeup": wakeup, "two_tone": two_tone, "sparams": sparams,
+BENCHES = {"band": band, "stability": stability, "wakeup": wakeup, "refire": refire, "two_tone": two_tone, "sparams": sparams,
            "gain_step": gain_step, "compression": compression, "mode_change": mode_change, "lp_change": lp_change,
            "conversion": conversion, "frontend_band": frontend_band,
            "lo_leakage": lo_leakage, "frontend_supply": frontend_supply,

@@ -272,6 +272,89 @@ def test_wakeup_missing_final_run_fails(tmp_path):
         post.wakeup(tmp_path)
 
 
+REFIRE_NAMES = ["time", *post.REFIRE_PROBES]
+
+
+def refire_file(folder, low_ns, pulse_ns=250.0, error_mv=0.2, vb=0.85, name=None):
+    """en high, low for low_ns from 20 ns with 100 ps edges, a pulse of pulse_ns from its return, and g
+    error_mv under vb 480 ns after the return."""
+    time = np.arange(0, 540e-9, 0.1e-9)
+    t_fall, t_return = 20e-9, 20e-9 + low_ns * 1e-9
+    en = 1.8 * (1 - np.clip((time - t_fall + 50e-12) / 100e-12, 0, 1) + np.clip((time - t_return + 50e-12) / 100e-12, 0, 1))
+    pulse = np.zeros_like(time)
+    if pulse_ns > 0:
+        pulse = 1.8 * ((time > t_return + 1e-9) & (time < t_return + pulse_ns * 1e-9)).astype(float)
+    gate = np.full_like(time, vb) - error_mv * 1e-3 * (time > t_return + 400e-9)
+    write(folder / (name or f"refire_{low_ns:g}.txt"), REFIRE_NAMES, [time, en, gate, np.full_like(time, vb), pulse])
+
+
+def refire_files(folder, errors=None, pulses=None):
+    for index, low in enumerate(post.REFIRE_LOWS_NS):
+        refire_file(folder, low, pulse_ns=250.0 if pulses is None else pulses[index],
+                    error_mv=0.2 if errors is None else errors[index])
+
+
+def test_refire_run_known_answers(tmp_path):
+    refire_file(tmp_path, 6.5, pulse_ns=180.0, error_mv=0.7)
+    low, pulse, error = post.refire_run(tmp_path / "refire_6.5.txt")
+    assert low == pytest.approx(6.5, abs=0.01)
+    assert pulse == pytest.approx(180.0, abs=0.2)
+    assert error == pytest.approx(0.7, abs=1e-6)
+
+
+def test_refire_run_no_pulse_and_g_above_vb(tmp_path):
+    refire_file(tmp_path, 3, pulse_ns=0, error_mv=-4.0)
+    low, pulse, error = post.refire_run(tmp_path / "refire_3.txt")
+    assert (pulse, error) == (0.0, pytest.approx(4.0, abs=1e-6))
+
+
+def test_refire_worst_in_both_orders(tmp_path):
+    count = len(post.REFIRE_LOWS_NS)
+    rising = list(np.linspace(0.1, 0.9, count))
+    for errors in (rising, rising[::-1]):
+        refire_files(tmp_path, errors=errors, pulses=np.linspace(120, 300, count))
+        figures = post.refire(tmp_path)
+        worst = int(np.argmax(errors))
+        assert figures["g_error_mv"] == pytest.approx(0.9, abs=1e-6)
+        assert figures["worst_low_ns"] == post.REFIRE_LOWS_NS[worst]
+        assert figures["pulse_min_ns"] == pytest.approx(120, abs=0.2)
+        assert figures["pulse_max_ns"] == pytest.approx(300, abs=0.2)
+
+
+def test_refire_missing_low_fails(tmp_path):
+    refire_files(tmp_path)
+    (tmp_path / "refire_6.txt").unlink()
+    with pytest.raises(ValueError, match="refire_6.txt"):
+        post.refire(tmp_path)
+
+
+def test_refire_wrong_low_fails(tmp_path):
+    refire_files(tmp_path)
+    refire_file(tmp_path, 4, name="refire_5.txt")
+    with pytest.raises(ValueError, match="not 5 ns"):
+        post.refire(tmp_path)
+
+
+def test_refire_garbled_file_fails(tmp_path):
+    refire_files(tmp_path)
+    path = tmp_path / "refire_2.txt"
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(ValueError, match="not a number"):
+        post.refire(tmp_path)
+
+
+def test_refire_pulse_that_does_not_end_fails(tmp_path):
+    refire_file(tmp_path, 2, pulse_ns=600.0)
+    with pytest.raises(ValueError, match="does not end"):
+        post.refire_run(tmp_path / "refire_2.txt")
+
+
+def test_refire_en_that_never_returns_fails(tmp_path):
+    refire_file(tmp_path, 600)
+    with pytest.raises(ValueError, match="fall once and rise once"):
+        post.refire_run(tmp_path / "refire_600.txt")
+
+
 def test_two_tone_known_intercept(tmp_path):
     a1, a3 = 10.0, 40.0
     amplitude = math.sqrt(8 * 50 * 10 ** ((post.TWO_TONE_DBM - 30) / 10)) / 2
