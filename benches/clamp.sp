@@ -21,11 +21,12 @@ Rmix mix_bias vb_mix 100k
 Vcas_bias cas_bias 0 1.4
 Rcas cas_bias vcas 100k
 
-Xclamp en g vb vb_mix vcas vdd 0 lna_clamp
+Xclamp en timing g vb vb_mix vcas vdd 0 lna_clamp
 
-* The one-shot has its own supply. Its S1 and S2 sit on g and vb as in the macro, so the node leakages include them.
+* The one-shot has its own supply. Its S1 and S2 sit on g and vb as in the macro, so the node leakages include them,
+* and its timing node enables the clamps as in the macro.
 * lp_on is low in power-down whatever lp is, so the retrigger input is tied low
-Xoneshot en 0 vb g pulse vdd_oneshot 0 lna_oneshot
+Xoneshot en 0 vb g pulse timing vdd_oneshot 0 lna_oneshot
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@
 .subckt lna_core g_in src drain vcas vb_mix en lp vdd vss
 Xcascode g_in g src drain vcas x vss lna_cascode
 Xbias vcas vb vb_mix g y yb lp_on vss lna_bias
-Xoneshot en lp_on vb g pulse vdd vss lna_oneshot
-Xclamp en g vb vb_mix vcas vdd vss lna_clamp
+Xoneshot en lp_on vb g pulse timing vdd vss lna_oneshot
+Xclamp en timing g vb vb_mix vcas vdd vss lna_clamp
 Xlp en lp lp_on vdd vss lna_lp
 .ends lna_core

@@ -1,5 +1,5 @@
 * SURLY gate-bias fast-charge one-shot
-.subckt lna_oneshot en lp_on vb g pulse vdd vss
+.subckt lna_oneshot en lp_on vb g pulse timing vdd vss
 
 * input buffer
 XP1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.35 for leakage
@@ -30,7 +30,7 @@ XR1_12 r1_11 r1_12 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 XR1_13 r1_12 r1_13 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 XR1_14 r1_13 timing vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 XC1 timing vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.17 pF, pulse 290 ns at tt
-XN3 timing en_b vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears C1 within 20 ns of en falling
+XN3 timing en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ clears C1 within about 1 ns of en falling
 XN11 timing edge vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears C1 within the edge pulse
 
 * lp edge detector: a pulse of about 20 ns on either edge of lp_on restarts the timer, because g takes

@@ -100,8 +100,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 18
      - A wake-up after a short power-down gets a short pulse or none, if the one-shot re-arms slower than the clamps empty g.
      - medium
-     - N3 clears the timing capacitor within 20 ns of en falling, and the clamp on vb drops the bias-ready signal, so a full pulse follows 50 ns of power-down.
-     - oneshot_refire row, and the en_low_in_pulse crossing case
+     - N3 (6 um) clears C1 within 1 ns of en falling, and a NOR holds the clamps off until C1 is cleared, so every low that moves the bias gets a pulse.
+     - oneshot_short_low, wakeup_short_low and oneshot_refire rows, clamp_interlock_missing fault
    * - 19
      - A 150 ns pulse floor is too short at ss_cold, where the bias charge (12.5 to 13 pC with caps high) and S1's on-resistance need about 165 ns with Iref 50 ns late.
      - low
@@ -160,7 +160,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 30
      - The two cells as drawn need at least 31,726 um2 side by side, with a drain route of about 135 um.
      - medium
-     - lna_load is redrawn as a strip of 268.0 by 31.8 um along the core's drain edge, with its drain bus over M2's drain and Ct beside it. lna_macro places the strip 1.5 um above the core, so the drain route is the bus's own 31.8 um, and its outline is 287.5 by 95.6 um (27,486 um2).
+     - lna_load is redrawn as a strip of 268.0 by 31.8 um along the core's drain edge, with its drain bus over M2's drain and Ct beside it. lna_macro places the strip 1.5 um above the core, so the drain route is the bus's own 31.8 um, and its outline is 289.5 by 95.6 um (27,677 um2).
      - lna_macro's LEF size, its rebuilt check and the area figure of its LVS in signoff/lna_macro.toml
 
    * - 31

@@ -506,7 +506,7 @@ rect via3 [expr {$x_vb - 0.16}] [expr {$vb_low + 0.065}] [expr {$x_vb + 0.16}] [
 # Nets in one entry of the list share a row at different x.
 # The one-shot's lp_on_b is another net than lna_lp's, so its track is named after its cell.
 set tracks {g vcas vb vb_mix clamp en {en_b lp} {en_buf edge} {ready_b lp_rc} {ready lp_del_b} timing
-    {timing_b lp_del} {pulse_b lp_on_b oneshot_lp_on_b} {stack lp_stack rise_stack fall_stack} {pulse edge_b}
+    {timing_b lp_del} {pulse_b lp_on_b oneshot_lp_on_b} {clamp_p stack lp_stack rise_stack fall_stack} {pulse edge_b}
     {pulse_late_b edge_p} lp_on}
 # S2 and S1 in 6 um fingers, each in a column of its own; the lp edge detector at the right end
 set logic [concat \
@@ -517,8 +517,9 @@ set logic [concat \
     {} {nfet_01v8 0.5 0.15 clamp vss vb_mix}
     {} {nfet_01v8 0.5 0.15 clamp vss vcas}
     {pfet_01v8 1 0.35 en vdd en_b} {nfet_01v8 0.5 0.35 en vss en_b}
-    {pfet_01v8 1 0.35 en vdd clamp} {nfet_01v8 0.5 0.35 en vss clamp}
-    {} {nfet_01v8 1 0.35 en_b vss timing}
+    {pfet_01v8 1 0.35 en vdd clamp_p} {nfet_01v8 0.5 0.35 en vss clamp}
+    {pfet_01v8 1 0.35 timing clamp_p clamp} {nfet_01v8 0.5 0.35 timing vss clamp}
+    {} {nfet_01v8 6 0.15 en_b vss timing}
     {pfet_01v8 1 0.35 en_b vdd en_buf} {nfet_01v8 0.5 0.35 en_b vss en_buf}
     {pfet_01v8 0.42 4 vss vdd ready_b} {nfet_01v8 2 0.5 vb vss ready_b}
     {pfet_01v8 1 0.35 ready_b vdd ready} {nfet_01v8 0.5 0.35 ready_b vss ready}

@@ -133,8 +133,8 @@ rect m2 [expr {$x_rf_out - 0.3}] [expr {$y_rf_out - 0.25}] $right [expr {$y_rf_o
 # vss: both rings' metal1 joined down the channel and out to the edge
 lassign [at core vss] - - y_vss_core
 lassign [at load vss] - - y_vss_load
-foreach y [list $y_vss_core $y_vss_load] {
-    rect m1 [expr {$core_right - 0.3}] [expr {$y - 0.2}] [expr {$x_vss + 0.4}] [expr {$y + 0.2}]
+foreach {y x_edge} [list $y_vss_core $core_right $y_vss_load $load_right] {
+    rect m1 [expr {$x_edge - 0.3}] [expr {$y - 0.2}] [expr {$x_vss + 0.4}] [expr {$y + 0.2}]
 }
 rect m1 [expr {$x_vss - 0.4}] [expr {$y_vss_core - 0.2}] [expr {$x_vss + 0.4}] [expr {$y_vss_load + 0.2}]
 rect m1 $x_vss [expr {$y_vss_core - 0.2}] $right [expr {$y_vss_core + 0.2}]

@@ -49,6 +49,8 @@ module surly_lna(rf_in, rf_out, en, gain_lo, lp, iref, vdd, vss);
     parameter real r_iref = 12e3 from (0:inf);
     parameter real g_clamp = 1e-3 from (0:inf);
     parameter real tau_wake = 100e-9 from (0:inf);
+    // power-down: the one-shot re-arms and the clamps pull the bias down within about a nanosecond of en falling
+    parameter real tau_sleep = 1e-9 from (0:inf);
     parameter real en_width = 0.03 from (0:inf);
 
     // low-power set: the values above that lp high changes, fitted with lp high.
@@ -72,7 +74,7 @@ module surly_lna(rf_in, rf_out, en, gain_lo, lp, iref, vdd, vss);
 
     real target, on, low, low_power;
     real r_in_now, l_in_now, c_in_now, gm_now, t_gm_now, g_reverse_now, c_reverse_now, g_drain_now, c_drain_now;
-    real v_bias_now, noise_drain_now, noise_low_now, i_active_now, i_sleep_now, r_iref_now, tau_wake_now;
+    real v_bias_now, noise_drain_now, noise_low_now, i_active_now, i_sleep_now, r_iref_now, tau_wake_now, tau_now;
 
     analog begin
         // bias set: lp high moves each value of the set to its _lp partner
@@ -94,10 +96,12 @@ module surly_lna(rf_in, rf_out, en, gain_lo, lp, iref, vdd, vss);
         r_iref_now = r_iref + low_power * (r_iref_lp - r_iref);
         tau_wake_now = tau_wake + low_power * (tau_wake_lp - tau_wake);
 
-        // enable: a logistic threshold at half the supply, then an RC on the node awake
+        // enable: a logistic threshold at half the supply, then an RC on the node awake that rises with tau_wake
+        // and falls with tau_sleep, so a power-down of a few nanoseconds is followed by a whole wake-up
         target = 1 / (1 + exp(-(V(en, vss) - 0.5 * V(vdd, vss)) / en_width));
+        tau_now = tau_sleep + target * (tau_wake_now - tau_sleep);
         I(awake, vss) <+ (V(awake, vss) - target) / 1e3;
-        I(awake, vss) <+ ddt(tau_wake_now / 1e3 * V(awake, vss));
+        I(awake, vss) <+ tau_now / 1e3 * ddt(V(awake, vss));
         on = V(awake, vss);
 
         // gain mode: the switch follows en and gain_lo within nanoseconds, not the bias's RC

@@ -36,7 +36,7 @@ Every block is a hand-written SPICE subcircuit in `cells/` using only nfet_01v8,
                                            Ls (1.0 nH, Q 10) -- vss
 ```
 
-The reference flows into the pin, through Rlvl to vb and through M4 into M3, so the pin sits Iref Rlvl (about 0.37 V) above vb and M1's drain follows M3's drain. With lp high, a switch joins M3b's drain to M3's, so the reference splits between the two and M1's current drops to about 0.47 of its full value, while the level shift and the pin's voltage stay as they are. The one-shot closes S1 across Riso from en rising, or from power-up with en high, until an RC delay after vb has come up, and again on every change of lp while enabled, so that g follows vb's step. In lna_load, a 5 pF blocking MIM (Cblk), Rlo (about 30 ohm) and a 160 um nfet switch in series shunt the drain to vss while en and gain_lo are both high. With the switch off, a divider holds its node near 0.84 V, so the drain's swing in the high-gain mode neither forward-biases its junction nor turns it on.
+The reference flows into the pin, through Rlvl to vb and through M4 into M3, so the pin sits Iref Rlvl (about 0.37 V) above vb and M1's drain follows M3's drain. With lp high, a switch joins M3b's drain to M3's, so the reference splits between the two and M1's current drops to about 0.47 of its full value, while the level shift and the pin's voltage stay as they are. The one-shot closes S1 across Riso from en rising, or from power-up with en high, until an RC delay after vb has come up, and again on every change of lp while enabled, so that g follows vb's step. When en falls, the one-shot's timing capacitor is cleared within about a nanosecond, and the clamps are enabled by a NOR of en and that capacitor's node, so they pull on the bias only once the one-shot is armed and every power-down that moves the bias is followed by a pulse. In lna_load, a 5 pF blocking MIM (Cblk), Rlo (about 30 ohm) and a 160 um nfet switch in series shunt the drain to vss while en and gain_lo are both high. With the switch off, a divider holds its node near 0.84 V, so the drain's swing in the high-gain mode neither forward-biases its junction nor turns it on.
 
 ## Ports
 
@@ -58,7 +58,7 @@ The LNA (cells/lna.spice, the macro lna_macro with its coils):
 |---|---|---|
 | rf_in | input | RF input for a 50 ohm source, DC-blocked inside the core and held at ground through 100 kohm |
 | rf_out | output | Loaded mixer-gate node, biased at the mirror gate voltage through Rmb |
-| en | input | Enable, 1.8 V CMOS, high for active. Low puts the macro in power-down |
+| en | input | Enable, 1.8 V CMOS, high for active. Low puts the macro in power-down. The wake-up row holds after a low of any length, so there is no minimum power-down time |
 | gain_lo | input | Gain step, 1.8 V CMOS, high for the low-gain mode. It may change at any time, enabled or not, and rf_out's tone settles within 100 ns |
 | lp | input | Low-power mode, 1.8 V CMOS, high for about half the supply power. It may change at any time, enabled or not, and rf_out's tone settles within 1 us |
 | iref | input | Bias reference, 100 uA sourced into the pin. It must be on within 50 ns of en rising and may be off in power-down. The pin sits at least 350 mV under vdd at every corner (422 mV at ss_cold on the extracted macro), so a pfet current source on vdd can drive it |
@@ -224,7 +224,7 @@ The scripts and tests use four packages from PyPI, which `make deps` installs wi
 
 ## Layout
 
-The core, lna_core, is one cell drawn by `layout/lna_core.tcl` with the kit's device generators in Magic. M1's 214 fingers form one row with the mirror between its two halves. M3's four fingers sit in the middle with three fingers of M3b on each side of them, each of the three in the same 2 um gaps and with its gate brought out the same way, so that M1, M3 and M3b share one centroid. M2's 107 fingers form the row above with M4 in its middle, and M3b's switch sits just past that row's right end, 32 um from M4, joined to y and yb on metal4. Two tied-off dummy fingers end each row. Every finger of M1 has a poly contact at both ends, joined by poly, li and metal1 bars and strapped on metal3 and metal4. Cb sits left of the rows, Ccas above them, Cf below them and Cmix above their right end. The one-shot, the clamps and the low-power select, a NAND of en and lp with the inverter that drives the switch, are columns of logic on the right, with Riso beside them and C1, R1, Rmix and Rlvl above them. The one-shot's edge detector on lp_on takes the last nine columns, and its delay, Rd and Cd, sits above them right of Rlvl. The long resistors are straight segments in series, and the MIM capacitors over 30 um are arrays of equal units. The cell is 16,413 um^2 (277.0 by 59.3 um).
+The core, lna_core, is one cell drawn by `layout/lna_core.tcl` with the kit's device generators in Magic. M1's 214 fingers form one row with the mirror between its two halves. M3's four fingers sit in the middle with three fingers of M3b on each side of them, each of the three in the same 2 um gaps and with its gate brought out the same way, so that M1, M3 and M3b share one centroid. M2's 107 fingers form the row above with M4 in its middle, and M3b's switch sits just past that row's right end, 32 um from M4, joined to y and yb on metal4. Two tied-off dummy fingers end each row. Every finger of M1 has a poly contact at both ends, joined by poly, li and metal1 bars and strapped on metal3 and metal4. Cb sits left of the rows, Ccas above them, Cf below them and Cmix above their right end. The one-shot, the clamps and the low-power select, a NAND of en and lp with the inverter that drives the switch, are columns of logic on the right, with Riso beside them and C1, R1, Rmix and Rlvl above them. The one-shot's edge detector on lp_on takes the last nine columns, and its delay, Rd and Cd, sits above them right of Rlvl. The long resistors are straight segments in series, and the MIM capacitors over 30 um are arrays of equal units. The cell is 16,532 um^2 (279.0 by 59.3 um).
 
 ![lna_core](doc/lna_core_layout.png)
 
@@ -255,7 +255,7 @@ The inner nets sw_node (metal2) and sw_gate (metal3) are labelled, so the benche
 
 ### The macro
 
-lna_macro is the block that an integrator places: `layout/lna_macro.tcl` places lna_core and the load strip as instances, the strip 1.5 um above the core's top edge, so that its drain bus lands on M2's drain strap and Ct sits beside it. The script joins the drain on metal3 and metal4 inside the core's edge, runs en and vb_mix up a 10.5 um channel right of the core, ties vss on metal1, straps vdd on metal5 down the right edge and across the top, and labels every port on metal at the outline. It writes `build/gds/lna_macro.gds` and, with Magic's `lef write`, `build/lef/lna_macro.lef`, which is committed as `lef/lna_macro.lef`. The outline is 287.48 by 95.61 um (27,486 um^2). Positions below are from the LEF, in um from the outline's lower left corner.
+lna_macro is the block that an integrator places: `layout/lna_macro.tcl` places lna_core and the load strip as instances, the strip 1.5 um above the core's top edge, so that its drain bus lands on M2's drain strap and Ct sits beside it. The script joins the drain on metal3 and metal4 inside the core's edge, runs en and vb_mix up a 10.5 um channel right of the core, ties vss on metal1, straps vdd on metal5 down the right edge and across the top, and labels every port on metal at the outline. It writes `build/gds/lna_macro.gds` and, with Magic's `lef write`, `build/lef/lna_macro.lef`, which is committed as `lef/lna_macro.lef`. The outline is 289.48 by 95.61 um (27,677 um^2). Positions below are from the LEF, in um from the outline's lower left corner.
 
 ![lna_macro](doc/lna_macro_layout.png)
 
@@ -300,7 +300,7 @@ The lp pin selects a second set of the model's values, fitted with lp high: the 
 | cells | One subcircuit a block: lna_cascode, lna_bias, lna_oneshot, lna_clamp, lna_load, coils, lna_core, the drawn macro lna_macro and the top, lna, with the route inductors; the mixer's mixer_core and lo_buffer, the mixer, and the front end, frontend |
 | layout | The Magic scripts that draw lna_core, lna_load and lna_macro |
 | lef | The macro's abstract, lna_macro.lef, as `make layout` writes it |
-| benches | ngspice decks: bias, band, stability, sparams, supply, wakeup, two_tone, gain_step, compression, mode_change, the block benches oneshot and clamp, the model fit's block decks, the duty-cycled run, the bench reference and the enabled feed; for the front end conversion, lo_leakage, frontend_band, frontend_compression, frontend_two_tone, frontend_supply and frontend_wakeup, the bench LO (lo_drive) and the mixer's supply and load (frontend_lo) |
+| benches | ngspice decks: bias, band, stability, sparams, supply, wakeup, two_tone, gain_step, compression, mode_change, the block benches oneshot, refire and clamp, the model fit's block decks, the duty-cycled run, the bench reference and the enabled feed; for the front end conversion, lo_leakage, frontend_band, frontend_compression, frontend_two_tone, frontend_supply and frontend_wakeup, the bench LO (lo_drive) and the mixer's supply and load (frontend_lo) |
 | models | The Verilog-A model and the cards fitted at each corner by the last signoff run |
 | surly | Python measurements (NF, noise floor, mu, S-parameters, settling, IIP3, noise parameters), the benches' post-processing, the ngspice runner, the model's fit and bench, and the front end's noise estimate (mixer_noise) with its command bench (mixer_noise_bench) |
 | scripts | gm/ID sweep, sizing of the LNA and of the mixer, noise parameters, crossing runs, the duty-cycled run, plots, the layout picture, the model cards, the results table, the Touchstone files, the IIP3 record, the route inductors, the antenna check and the merge of parallel fingers |

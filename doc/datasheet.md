@@ -1,6 +1,6 @@
 # SURLY datasheet
 
-SURLY is a 2.4 GHz low-noise amplifier hard macro for SKY130. It takes a 50 ohm antenna-side source at rf_in and drives the gate of the following mixer at rf_out, with a noise figure of 2.6 dB or less over 2.40 to 2.48 GHz at every corner. A power-down pin cuts the supply current to a few nA, and the macro is back to within 0.5 dB of its gain 206 to 376 ns after enable, so it suits a receiver that sleeps between packets. A gain_lo pin lowers the gain by about 15 dB for strong signals, so that a -10 dBm input leaves the mixer gate with about 0.21 V and no device over its rating. An lp pin roughly halves the supply power for inputs up to -20 dBm, at the cost of about 0.7 dB of NF.
+SURLY is a 2.4 GHz low-noise amplifier hard macro for SKY130. It takes a 50 ohm antenna-side source at rf_in and drives the gate of the following mixer at rf_out, with a noise figure of 2.6 dB or less over 2.40 to 2.48 GHz at every corner. A power-down pin cuts the supply current to a few nA, and the macro is back to within 0.5 dB of its gain 207 to 379 ns after enable, after a power-down of any length, so it suits a receiver that sleeps between packets. A gain_lo pin lowers the gain by about 15 dB for strong signals, so that a -10 dBm input leaves the mixer gate with about 0.21 V and no device over its rating. An lp pin roughly halves the supply power for inputs up to -20 dBm, at the cost of about 0.7 dB of NF.
 
 Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the behavioural model. "Extracted" means the drawn macro, lna_macro, which holds the core and the load, as Magic extracts it (capacitance only) with each transistor's repeated fingers written once with m, and with the three coils, the gate resistance estimate and the route inductors of cells/lna.spice around it. Simulations use ngspice-45 with the kit's models.
 
@@ -24,7 +24,7 @@ The core (cascode, bias, one-shot, clamps and the low-power select) is one drawn
 |---|---|---|
 | rf_in | input | RF input for a 50 ohm source, DC-blocked inside the core and held at ground through 100 kohm |
 | rf_out | output | Loaded mixer-gate node, biased at the mirror gate voltage (0.82 V at tt) through Rmb |
-| en | input | Enable, 1.8 V CMOS, high for active. Low puts the macro in power-down |
+| en | input | Enable, 1.8 V CMOS, high for active. Low puts the macro in power-down. The wake-up row holds after a low of any length, so there is no minimum power-down time |
 | gain_lo | input | Gain step, 1.8 V CMOS, high for the low-gain mode. It may change at any time, enabled or not |
 | lp | input | Low-power mode, 1.8 V CMOS, high for about half the supply power. It may change at any time, enabled or not |
 | iref | input | Bias reference, 100 uA sourced into the pin. It must be on within 50 ns of en rising and may be off in power-down |
@@ -169,7 +169,9 @@ The fitted reactance of the core is well above the relation's, 109.0 against 67.
 
 With en low, the clamps pull g, vb, vb_mix and vcas to ground and M1 and M2 are off. The bench reference is switched off with en and its current is not counted. The macro then draws under 7 nA at every corner, with gain_lo low or high (supply bench, extracted, sleep_current and sleep_current_low_gain rows above). The load's mode logic holds the switch open and its divider unfed in power-down.
 
-When en rises, the one-shot shorts Riso so that the gate follows the mirror node directly. The pulse lasts until an RC delay after vb has passed about an nfet threshold, 239 to 376 ns from en over the corners (oneshot bench, extracted). The bias itself is settled well before the pulse ends: at tt the gate node is within 5 mV of its final value 182 ns after en, and the supply current within 5% after 188 ns (a transient of the two extracted cells without the tone, run once outside CI before the macro was drawn). While S1 is closed, though, it ties the RF gate node g to vb and its 2.3 pF decoupling through S1's on-resistance. That loads the input, and the tone at rf_out stays under its final level by an amount that follows S1's on-resistance: 8.7 dB at ff_cold, 7.4 dB at ff_hot, 5.1 dB at tt, 2.2 dB at ss_hot and 0.3 dB at ss_cold, just before the pulse ends (wakeup bench on the two extracted cells, in the CI run of commit a12e555; not read again on the macro). When S1 opens, the tone steps up to its final amplitude within a few RF periods, and the injected charge moves g by less than 0.4 mV (oneshot_injection row). The wake-up time is therefore the pulse length at every corner but ss_cold, where the gain is already within 0.5 dB about 206 ns after en. A full pulse comes again after en was low for 50 ns (oneshot_refire row).
+When en rises, the one-shot shorts Riso so that the gate follows the mirror node directly. The pulse lasts until an RC delay after vb has passed about an nfet threshold, 240 to 378 ns from en over the corners (oneshot bench, extracted). The bias itself is settled well before the pulse ends: at tt the gate node is within 5 mV of its final value 182 ns after en, and the supply current within 5% after 188 ns (a transient of the two extracted cells without the tone, run once outside CI before the macro was drawn). While S1 is closed, though, it ties the RF gate node g to vb and its 2.3 pF decoupling through S1's on-resistance. That loads the input, and the tone at rf_out stays under its final level by an amount that follows S1's on-resistance: 8.7 dB at ff_cold, 7.4 dB at ff_hot, 5.1 dB at tt, 2.2 dB at ss_hot and 0.3 dB at ss_cold, just before the pulse ends (wakeup bench on the two extracted cells, in the CI run of commit a12e555; not read again on the macro). When S1 opens, the tone steps up to its final amplitude within a few RF periods, and the injected charge moves g by less than 0.4 mV (oneshot_injection row). The wake-up time is therefore the pulse length at every corner but ss_cold, where the gain is already within 0.5 dB about 207 ns after en. A full pulse comes again after en was low for 50 ns (oneshot_refire row).
+
+A short power-down needs the same care, because the clamps start pulling g and vb down within a nanosecond of en falling, by 20 to 50 mV/ns, and g then needs S1 to come back in time. When en falls, XN3 (6 by 0.15 um) clears the one-shot's timing capacitor C1 within about a nanosecond, and the clamps are enabled by a NOR of en and C1's node, so they act only once C1 is below the point at which the one-shot fires. Any low that moves the bias is therefore followed by a pulse from en's return, and a glitch too short to clear C1 leaves the bias alone. After a low of a few nanoseconds vb has not fallen below the ready point, so the pulse runs an RC from en's return, 145 to 271 ns after lows of 3 to 7 ns over the corners, against 240 to 378 ns after a long power-down. The refire bench takes en low for 0.5 to 20 ns from the enabled state, with 100 ps edges, one run from the operating point for each of 17 lows, and reads g against vb 480 ns after en returns, after the longest pulse. It is within 0.57 mV at every corner (oneshot_short_low row). The wakeup bench after the low that was worst at each corner before the clamps waited for C1 (3 to 7 ns) gives the tone within 0.5 dB of its final amplitude 74 to 271 ns after en returns (wakeup_short_low rows). Both are from `signoff sim` on the extracted macro on 2026-12-25. The macro therefore needs no minimum power-down time.
 
 ![Wake-up envelope at the five corners, extracted, with the model at tt](wakeup.png)
 
@@ -298,7 +300,7 @@ At -10 dBm in the low-gain mode no mixer device sees more than 1.93 V at tt. At 
 
 ## Layout
 
-The core is drawn by layout/lna_core.tcl with the kit's device generators in Magic (`make layout`). M3's fingers sit in the middle of M1's row with three fingers of M3b on each side of them and dummies at both ends, and M4 sits the same way in M2's row, with M3b's switch just past the row's right end. Every M1 finger is contacted at both ends. The MIM capacitors are arrays of units around the transistors, and the RF nets g and drain are kept short and wide. The logic of the one-shot, the clamps and the low-power select stands in columns at the right end. The cell measures 277.0 by 59.3 um (16,413 um2). It has no DRC error in Magic or KLayout and matches its schematic in netgen (signoff run signoff/lna_core.toml).
+The core is drawn by layout/lna_core.tcl with the kit's device generators in Magic (`make layout`). M3's fingers sit in the middle of M1's row with three fingers of M3b on each side of them and dummies at both ends, and M4 sits the same way in M2's row, with M3b's switch just past the row's right end. Every M1 finger is contacted at both ends. The MIM capacitors are arrays of units around the transistors, and the RF nets g and drain are kept short and wide. The logic of the one-shot, the clamps and the low-power select stands in columns at the right end. The cell measures 279.0 by 59.3 um (16,532 um2). It has no DRC error in Magic or KLayout and matches its schematic in netgen (signoff run signoff/lna_core.toml).
 
 ![lna_core layout](lna_core_layout.png)
 
@@ -306,7 +308,7 @@ The load is drawn by layout/lna_load.tcl in the same way. It is a strip to stack
 
 ![lna_load layout](lna_load_layout.png)
 
-lna_macro, drawn by layout/lna_macro.tcl, is the block to place. It holds lna_core and the load strip as instances, the strip 1.5 um above the core so that its drain bus lands on M2's drain strap, joins the drain on metal3 and metal4 inside the core's edge, runs en and vb_mix up a channel right of the core, ties vss on metal1, straps vdd on metal5 down the right edge and across the top, and labels every port on metal at the outline. The outline is 287.48 by 95.61 um (27,486 um2). It has no DRC error in Magic or KLayout, matches cells/lna_macro.spice in netgen, and its LEF (lef/lna_macro.lef, Magic's lef write) passes signoff's LEF and rebuilt checks (signoff run signoff/lna_macro.toml). Magic's antenna check finds no violation on it (`make antenna`).
+lna_macro, drawn by layout/lna_macro.tcl, is the block to place. It holds lna_core and the load strip as instances, the strip 1.5 um above the core so that its drain bus lands on M2's drain strap, joins the drain on metal3 and metal4 inside the core's edge, runs en and vb_mix up a channel right of the core, ties vss on metal1, straps vdd on metal5 down the right edge and across the top, and labels every port on metal at the outline. The outline is 289.48 by 95.61 um (27,677 um2). It has no DRC error in Magic or KLayout, matches cells/lna_macro.spice in netgen, and its LEF (lef/lna_macro.lef, Magic's lef write) passes signoff's LEF and rebuilt checks (signoff run signoff/lna_macro.toml). Magic's antenna check finds no violation on it (`make antenna`).
 
 ![lna_macro layout with its outline and pins](lna_macro_layout.png)
 
@@ -346,7 +348,7 @@ models/lna.va is a Verilog-A model of the whole macro for OpenVAF, with the macr
 - in the low-gain mode (en and gain_lo high) a second conductance and capacitance across the tank, which switch in smoothly within nanoseconds;
 - white drain noise set so that the model's own .noise gives the transistors' NF at 2.44 GHz, with a second value for the low-gain mode, and scaled by the enable state so that a sleeping model is quiet;
 - the supply current, enabled and in power-down, and the iref pin as a resistor to ground, clamped in power-down;
-- the enable response as an RC on an internal node (ddt only). Its time constant comes from the transistors' wake-up time to 0.5 dB and is scaled once by a wake-up run of the model, because the reverse loop makes the gain grow faster than the RC state.
+- the enable response as an RC on an internal node (ddt only). Its time constant comes from the transistors' wake-up time to 0.5 dB and is scaled once by a wake-up run of the model, because the reverse loop makes the gain grow faster than the RC state. While en is low the node falls with tau_sleep (1 ns, not fitted), as the clamps pull the bias down once the one-shot is armed, so a power-down of a few nanoseconds is followed by a whole wake-up. The transistors' pulse after a short low runs from en's return and is shorter, so after a short low the model is late. After a 5 ns low the cards in models/fitted wake in 298, 375, 206, 248 and 237 ns at tt, ss_hot, ss_cold, ff_hot and ff_cold, where the extracted macro takes 201, 271, 60, 183 and 174 ns (wakeup bench with the fitted cards in the macro's place, run once outside CI on 2026-12-25).
 
 The model bench (`python3 -m surly.model_bench`, run by signoff at every corner) simulates the extracted macro's band, supply and wakeup benches and two block decks on the whole macro: the Y-parameters from rf_in to the drain (Lg, Rgate, the macro and Ls, with the drain held at vdd and rf_out shorted) and from the drain to rf_out in both modes (rf_in shorted), and Ld alone. The drain sees the core and the load in both, so the fit takes the drain node's conductance and capacitance from the first deck's drain admittance, less the model's own loop and the coupling into the shorted rf_out, and requires the second deck's to agree. The band bench also runs at gain_lo = 1 for the low-gain NF. It fits the model from those blocks alone, never from the gain curve that it is then compared with, and runs the band (in both modes), supply and wakeup benches again with the model in the macro's place. The table is from the last signoff run, model against extracted transistors.
 

@@ -248,3 +248,11 @@ Fix: the conversion bench saves the four ports and takes the ports' mean quadrat
 The first whole run of signoff/frontend.toml took 112 CPU-minutes on 8 cores, against about 100 that the 170-minute budget leaves beside the LNA's 69. The conversion runs, 540 ns each with the LO's edges forcing short steps, took half of it; neither a coarser time step, a looser reltol nor the gear method made them faster.
 
 Fix: the noise bench's DC transfer of the LO buffer runs on the buffer alone (59 s to well under a second on the whole front end), its gain run uses a tone 10 MHz above the LO (140 ns) and carries the gain to 1 to 3 MHz by the IF load's shape, read from RL's thermal noise in the same sweep, the compression sweeps have 8 and 9 levels in place of 12 and 14, the supply bench's first run ends at 150 ns, the leakage run at 32 ns, and the two-tone run keeps ngspice's default reltol, which moved IIP3 by 0.005 dB. The mismatch rows stay at the 2 MHz IF of the bench: a trial at 20 MHz, a tenth as long, gave phase errors up to 5.84 degrees, because part of the error grows with the IF.
+
+## A short power-down left the gate bias low
+
+The wake-up had been run only from a long power-down, and the one-shot's refire only after 50 ns low. With en high and settled, then low for a few nanoseconds, the clamps pulled g and vb down at once, g by 20 to 50 mV/ns, while the one-shot's timing capacitor C1 was cleared only through a 1 by 0.35 um nfet, which takes 8 to 12 ns at ss_hot. When en came back first, the one-shot fired no pulse, or a short one that tied g to a vb that had not recovered, and g crept back through Riso with a time constant near 0.6 us. On the extracted macro the refire bench (en low for 0.5 to 20 ns from the enabled state, 100 ps edges) read g 52, 56, 54, 43 and 36 mV under vb 480 ns after en returned at tt, ss_hot, ss_cold, ff_hot and ff_cold, worst after lows of 5, 7, 6, 4 and 3 ns. The wakeup bench after those lows, timed from en's return, gave 1023, 1165, 1182, 876 and 790 ns against the 1 us row, and 1118 ns at ss_hot after 6.5 ns.
+
+Three changes were tried on the schematic at the five corners. A 16 by 0.15 um nfet in place of the 1 um one cleared C1 within the low and gave a pulse after every low of 1 ns or more, but after 0.5 ns the clamps had already pulled g down 16 to 36 mV with no pulse, and it stayed 3.5 to 5.4 mV under vb 480 ns later. With the clamps enabled by a NOR of en and C1's node, they act only once C1 is below the point at which the one-shot fires, so every low that moves the bias gets a pulse and a shorter one leaves the bias alone. With that, g was within 0.65 mV of vb after every low with the 16 um nfet, and the same with 6 um, which keeps XN3 to one 6 um column like S1's fingers.
+
+Fix: XN3 is 6 by 0.15 um and the clamps' enable is the NOR. On the extraction g is now within 0.57 mV of vb 480 ns after any of the lows, the wake-up after the lows above is 74 to 271 ns, and the one-shot, clamp, supply and wakeup rows hold at every corner. The NOR takes one more logic column, so the core and the macro are 2 um wider (279.0 and 289.48 um). The macro's vss join to the load's ring then started right of the load's edge, which left the load's taps joined to vss only through the substrate, and LVS said so. It now starts at each cell's own edge. With the NOR replaced by an inverter on en (tests/faults/clamp_interlock_missing.patch), g stays 5.0 to 5.9 mV under vb after lows of 0.7 to 1.3 ns, and the oneshot_short_low row fails.
