@@ -78,28 +78,28 @@ From `signoff run signoff/frontend.toml` (signoff 1.6c, verdict OPEN). The netli
 |---|---|---|---|---|---|---|---|---|---|
 | function_frontend | ≥ 30 | dB | 41.78 |  |  |  |  | extracted | met |
 | conv_gain_i | ≥ 30 | dB | 41.78 | 40.75 | 43.58 | 40 | 42.82 | extracted | met |
-| conv_gain_q | ≥ 30 | dB | 41.79 | 40.76 | 43.58 | 39.99 | 42.82 | extracted | met |
-| iq_gain_error | ≤ 0.5 | dB | 0.002897 | 0.01025 | 0.005231 | 0.006123 | 0.003848 | extracted | met |
-| iq_phase_error | ≤ 3 | deg | 0.1643 | 0.1421 | 0.1044 | 0.1344 | 0.1373 | extracted | met |
-| iq_gain_error_mismatch | ≤ 0.5 | dB | 0.3515 |  |  |  |  | extracted | met |
-| iq_phase_error_mismatch | ≤ 3 | deg | 3.618 |  |  |  |  | extracted | open, pending |
-| nf_frontend | ≤ 4 | dB | 2.609 | 3.238 | 1.933 | 3.209 | 1.8 | extracted | met |
+| conv_gain_q | ≥ 30 | dB | 41.79 | 40.76 | 43.58 | 40 | 42.82 | extracted | met |
+| iq_gain_error | ≤ 0.5 | dB | 0.002871 | 0.0102 | 0.005215 | 0.006141 | 0.003866 | extracted | met |
+| iq_phase_error | ≤ 3 | deg | 0.1643 | 0.1433 | 0.1044 | 0.1343 | 0.1372 | extracted | met |
+| iq_gain_error_mismatch | ≤ 0.5 | dB | 0.2866 |  |  |  |  | extracted | met |
+| iq_phase_error_mismatch | ≤ 3 | deg | 3.501 |  |  |  |  | extracted | open, pending |
+| nf_frontend | ≤ 4 | dB | 2.609 | 3.238 | 1.932 | 3.209 | 1.8 | extracted | met |
 | nf_frontend_typical | ≤ 3 | dB | 2.609 |  |  |  |  | extracted | met |
 | conv_gain_i_low_power | ≥ 25 | dB | 37.33 | 36.26 |  | 35.01 |  | extracted | met |
-| nf_frontend_low_power | ≤ 6 | dB | 4.458 | 5.824 |  | 5.55 |  | extracted | met |
-| nf_frontend_typical_low_power | ≤ 4.5 | dB | 4.45832 |  |  |  |  | extracted | met |
-| lo_leakage | ≤ -60 | dBm | -103.7 | -95.68 | -96.77 | -101.8 | -100.2 | extracted | met |
-| lo_leakage_mismatch | ≤ -60 | dBm | -97.88 |  |  |  |  | extracted | met |
+| nf_frontend_low_power | ≤ 6 | dB | 4.458 | 5.824 |  | 5.549 |  | extracted | met |
+| nf_frontend_typical_low_power | ≤ 4.5 | dB | 4.45825 |  |  |  |  | extracted | met |
+| lo_leakage | ≤ -60 | dBm | -103.7 | -95.69 | -96.77 | -101.8 | -100.2 | extracted | met |
+| lo_leakage_mismatch | ≤ -60 | dBm | -99.44 |  |  |  |  | extracted | met |
 | p1db_frontend_high_gain | ≥ -40 | dBm | -33.74 | -34.12 |  |  |  | extracted | met |
 | p1db_frontend_low_gain | ≥ -25 | dBm | -19.04 | -19.36 |  |  |  | extracted | met |
 | mixer_peak_voltage | ≤ 1.98 | V | 1.93 | 1.836 | 1.854 | 2.002 | 2.015 | extracted | open, pending |
 | iip3_frontend | ≥ -30 | dBm | -26.54 |  |  |  |  | extracted | met |
 | frontend_power | ≤ 13 | mW | 12.83 |  |  |  |  | extracted | met |
-| sleep_current_frontend | ≤ 2 | uA | 0.04985 | 0.05205 | 0.07324 | 0.05552 | 0.2888 | extracted | met |
-| wakeup_frontend | ≤ 1000 | ns |  | 424.5 | 447.7 |  |  | extracted | met |
-| nf_with_mixer | ≤ 4 | dB | 2.047 | 2.591 | 1.59 | 2.416 | 1.498 | extracted | met |
-| gain_with_mixer | ≥ 15 | dB | 23.34 | 22.79 | 23.31 | 22.46 | 22.96 | extracted | met |
-| s11_with_mixer | ≤ -8 | dB | -13.97 | -14.98 | -16.71 | -12.57 | -13.33 | extracted | met |
+| sleep_current_frontend | ≤ 2 | uA | 0.04871 | 0.05206 | 0.07325 | 0.05553 | 0.2887 | extracted | met |
+| wakeup_frontend | ≤ 1000 | ns |  | 424.4 | 447.7 |  |  | extracted | met |
+| nf_with_mixer | ≤ 4 | dB | 2.047 | 2.591 | 1.588 | 2.416 | 1.497 | extracted | met |
+| gain_with_mixer | ≥ 15 | dB | 23.34 | 22.79 | 23.31 | 22.47 | 22.97 | extracted | met |
+| s11_with_mixer | ≤ -8 | dB | -13.97 | -14.98 | -16.71 | -12.56 | -13.32 | extracted | met |
 | gain_peak_with_mixer | ≥ 2.3 and ≤ 2.6 | GHz | 2.405 | 2.34 | 2.344 | 2.46 | 2.471 | extracted | met |
 <!-- end of results -->
 
@@ -110,69 +110,75 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS). The netlist co
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| nf | ≤ 4 | dB | 2.047 | 2.591 | 1.589 | 2.416 | 1.498 | extracted | met |
+| nf | ≤ 4 | dB | 2.047 | 2.591 | 1.588 | 2.415 | 1.497 | extracted | met |
 | gain | ≥ 15 | dB | 23.94 | 23.74 | 24.25 | 22.57 | 23.1 | extracted | met |
-| s11 | ≤ -8 | dB | -13.33 | -14.03 | -15.47 | -12.18 | -12.91 | extracted | met |
-| nf_mismatch | ≤ 4 | dB | 2.132 | 2.692 |  |  |  | extracted | met |
-| gain_mismatch | ≥ 15 | dB | 23.75 | 23.57 |  |  |  | extracted | met |
+| s11 | ≤ -8 | dB | -13.33 | -14.03 | -15.46 | -12.18 | -12.9 | extracted | met |
+| nf_mismatch | ≤ 4 | dB | 2.175 | 2.743 |  |  |  | extracted | met |
+| gain_mismatch | ≥ 15 | dB | 23.53 | 23.38 |  |  |  | extracted | met |
 | mu | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current | ≤ 2 | uA | 0.003289 | 0.003904 | 0.0002941 | 0.006485 | 0.001913 | extracted | met |
+| sleep_current | ≤ 2 | uA | 0.003256 | 0.003899 | 0.0002868 | 0.006501 | 0.001894 | extracted | met |
 | power | ≤ 12 | mW | 9.022 |  |  |  |  | extracted | met |
-| wakeup | ≤ 1000 | ns | 299.4 | 375.6 | 206.3 | 249.9 | 239.4 | extracted | met |
-| function_typical | ≥ 15 | dB | 24 |  |  |  |  | extracted | met |
-| function | ≥ 15 | dB | 24 | 23.96 | 24.45 | 22.89 | 23.49 | extracted | met |
-| model_gain | ≤ 0.5 | dB | 0.06584 | 0.03295 | 0.04616 | 0.07737 | 0.1012 | extracted | met |
+| wakeup | ≤ 1000 | ns | 301.7 | 378.5 | 206.9 | 251.8 | 241.1 | extracted | met |
+| function_typical | ≥ 15 | dB | 24.01 |  |  |  |  | extracted | met |
+| function | ≥ 15 | dB | 24.01 | 23.96 | 24.45 | 22.89 | 23.49 | extracted | met |
+| model_gain | ≤ 0.5 | dB | 0.06588 | 0.03305 | 0.04622 | 0.07739 | 0.1009 | extracted | met |
 | nf_typical | ≤ 3 | dB | 2.047 |  |  |  |  | extracted | stretch, met |
-| iip3 | ≥ -10 | dBm | 1.286 |  |  |  |  | extracted | stretch, met |
-| model_nf | ≤ 0.05 | dB | 0.0001566 | 0.000142 | 9.949e-05 | 0.0002431 | 0.0001655 | extracted | met |
-| model_s11 | ≤ 1 | dB | 0.1871 | 0.1511 | 0.2404 | 0.16 | 0.2306 | extracted | met |
-| model_sleep | ≤ 1 | % | 0 | 0.0002561 | 0.0017 | 0 | 0 | extracted | met |
-| model_settle | ≤ 10 | ns | 0.156 | 0.1926 | 0.1637 | 0.09151 | 0.1747 | extracted | met |
-| model_gain_low | ≤ 0.5 | dB | 0.04954 | 0.04139 | 0.05543 | 0.04261 | 0.05852 | extracted | met |
-| model_nf_low | ≤ 0.05 | dB | 0.002398 | 0.002257 | 0.001877 | 0.002916 | 0.002371 | extracted | met |
-| model_s11_low | ≤ 1 | dB | 0.1351 | 0.1036 | 0.1668 | 0.1124 | 0.155 | extracted | met |
+| iip3 | ≥ -10 | dBm | 1.287 |  |  |  |  | extracted | stretch, met |
+| model_nf | ≤ 0.05 | dB | 0.0001566 | 0.0001421 | 9.948e-05 | 0.000243 | 0.0001656 | extracted | met |
+| model_s11 | ≤ 1 | dB | 0.1868 | 0.1507 | 0.24 | 0.1597 | 0.2298 | extracted | met |
+| model_sleep | ≤ 1 | % | 0 | 0 | 0.001046 | 0 | 0 | extracted | met |
+| model_settle | ≤ 10 | ns | 0.1393 | 0.1491 | 0.3582 | 0.4856 | 0.1897 | extracted | met |
+| model_gain_low | ≤ 0.5 | dB | 0.04956 | 0.04141 | 0.05545 | 0.04264 | 0.05834 | extracted | met |
+| model_nf_low | ≤ 0.05 | dB | 0.002398 | 0.002257 | 0.001877 | 0.002915 | 0.002372 | extracted | met |
+| model_s11_low | ≤ 1 | dB | 0.135 | 0.1035 | 0.1667 | 0.1123 | 0.1541 | extracted | met |
 | gain_peak | ≥ 2.3 and ≤ 2.6 | GHz | 2.44 | 2.374 | 2.378 | 2.493 | 2.504 | extracted | met |
-| gain_peak_coil_l_high | ≥ 2.3 | GHz | 2.384 | 2.319844 | 2.325 | 2.435 | 2.447 | extracted | met |
+| gain_peak_coil_l_high | ≥ 2.3 | GHz | 2.384 | 2.31973 | 2.325 | 2.435 | 2.447 | extracted | met |
 | gain_peak_coil_l_low | ≤ 2.6 | GHz | 2.504 | 2.436 | 2.441 | 2.558 | 2.57 | extracted | met |
 | iref_headroom | ≥ 350 | mV | 602.3 | 462.4 | 421.5 | 773.1 | 741 | extracted | met |
 | m1_saturation | ≥ 50 | mV | 234.9 | 230.3 | 264.9 | 207.1 | 240.2 | extracted | met |
 | m3_saturation | ≥ 50 | mV | 186.9 | 188.9 | 226.8 | 150 | 187 | extracted | met |
-| wakeup_late_iref | ≤ 1000 | ns | 349.4 | 425.6 | 255.2 | 299.8 | 289.4 | extracted | met |
-| oneshot_pulse | ≥ 200 and ≤ 400 | ns | 298.9 | 375.6 | 365 | 249.3 | 238.8 | extracted | met |
-| oneshot_refire | ≥ 200 and ≤ 400 | ns | 296.6 | 365.7 | 359.7 | 248.2 | 238.2 | extracted | met |
-| oneshot_injection | ≤ 1 | mV | 0.2065 | 0.1422 | 0.3401 | 0.3448 | 0.2645 | extracted | met |
-| clamp_leak | ≤ 0.3 | uA | 1.958e-06 | 3.941e-06 | 1.71e-06 | 1.089e-05 | 1.892e-06 | schematic | met |
-| oneshot_leak | ≤ 0.3 | uA | 3.008e-05 | 5.433e-05 | 2.667e-05 | 0.0001098 | 3.059e-05 | schematic | met |
-| nf_low_gain | ≤ 6 | dB | 3.82 | 4.502 | 3.048 | 4.411 | 2.976 | extracted | met |
-| s11_low_gain | ≤ -8 | dB | -14.96 | -14.56 | -15.24 | -14.79 | -14.53 | extracted | met |
+| wakeup_late_iref | ≤ 1000 | ns | 351.6 | 428.4 | 255.3 | 301.7 | 290.8 | extracted | met |
+| oneshot_pulse | ≥ 200 and ≤ 400 | ns | 301.1 | 378.5 | 367.4 | 251.3 | 240.4 | extracted | met |
+| oneshot_refire | ≥ 200 and ≤ 400 | ns | 298.6 | 367.7 | 361.3 | 250.1 | 239.7 | extracted | met |
+| oneshot_injection | ≤ 1 | mV | 0.2054 | 0.1397 | 0.3291 | 0.3438 | 0.2653 | extracted | met |
+| oneshot_short_low | ≤ 1 | mV | 0.4963 | 0.4119 | 0.5114 | 0.5721 | 0.4521 | extracted | met |
+| wakeup_short_low_tt | ≤ 1000 | ns | 201 |  |  |  |  | extracted | met |
+| wakeup_short_low_ss_hot | ≤ 1000 | ns |  | 271.2 |  |  |  | extracted | met |
+| wakeup_short_low_ss_cold | ≤ 1000 | ns |  |  | 74.23 |  |  | extracted | met |
+| wakeup_short_low_ff_hot | ≤ 1000 | ns |  |  |  | 165.4 |  | extracted | met |
+| wakeup_short_low_ff_cold | ≤ 1000 | ns |  |  |  |  | 145.6 | extracted | met |
+| clamp_leak | ≤ 0.3 | uA | 3.917e-06 | 7.882e-06 | 3.42e-06 | 2.178e-05 | 3.783e-06 | schematic | met |
+| oneshot_leak | ≤ 0.3 | uA | 3.008e-05 | 5.433e-05 | 2.667e-05 | 0.0001098 | 3.068e-05 | schematic | met |
+| nf_low_gain | ≤ 6 | dB | 3.819 | 4.502 | 3.047 | 4.411 | 2.975 | extracted | met |
+| s11_low_gain | ≤ -8 | dB | -14.95 | -14.55 | -15.23 | -14.78 | -14.52 | extracted | met |
 | mu_low_gain | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current_low_gain | ≤ 2 | uA | 0.003293 | 0.003897 | 0.0002942 | 0.006474 | 0.001911 | extracted | met |
-| gain_step_min | ≥ 12 | dB | 14.86 | 14.38 | 14.7 | 14.15 | 14.55 | extracted | met |
+| sleep_current_low_gain | ≤ 2 | uA | 0.003254 | 0.00388 | 0.0002937 | 0.006496 | 0.001912 | extracted | met |
+| gain_step_min | ≥ 12 | dB | 14.86 | 14.38 | 14.7 | 14.16 | 14.56 | extracted | met |
 | gain_step_max | ≤ 18 | dB | 15.09 | 14.69 | 15.08 | 14.77 | 15.14 | extracted | met |
-| rf_out_low_gain | ≤ 0.35 | V | 0.2141 | 0.2242 | 0.2346 | 0.1971 | 0.2073 | extracted | met |
-| compression_low_gain | ≤ 1 | dB | 0.7209 | 0.7338 | 0.6889 | 0.7262 | 0.715 | extracted | met |
-| p1db_high_gain | ≥ -12 | dBm | -9.839 | -9.873 | -9.638 | -10.24 | -9.991 | extracted | met |
-| mode_change_down | ≤ 100 | ns | 4.303 | 5.371 | 5.832 | 3.446 | 3.439 | extracted | met |
-| mode_change_up | ≤ 100 | ns | 3.655 | 4.696 | 4.153 | 3.225 | 2.851 | extracted | met |
-| nf_low_power | ≤ 4 | dB | 2.778 | 3.573 | 2.163 | 3.308 | 1.974 | extracted | met |
+| rf_out_low_gain | ≤ 0.35 | V | 0.214 | 0.2242 | 0.2345 | 0.1971 | 0.2073 | extracted | met |
+| compression_low_gain | ≤ 1 | dB | 0.7212 | 0.7339 | 0.6892 | 0.7263 | 0.7152 | extracted | met |
+| p1db_high_gain | ≥ -12 | dBm | -9.84 | -9.873 | -9.638 | -10.24 | -9.992 | extracted | met |
+| mode_change_down | ≤ 100 | ns | 4.302 | 5.37 | 5.832 | 3.446 | 3.439 | extracted | met |
+| mode_change_up | ≤ 100 | ns | 3.656 | 4.697 | 4.154 | 3.225 | 2.852 | extracted | met |
+| nf_low_power | ≤ 4 | dB | 2.778 | 3.573 | 2.163 | 3.308 | 1.973 | extracted | met |
 | gain_low_power | ≥ 15 | dB | 21.86 | 21.6 | 22.3 | 20.29 | 21.29 | extracted | met |
-| s11_low_power | ≤ -8 | dB | -10.27 | -10.61 | -11.41 | -9.626 | -10.47 | extracted | met |
+| s11_low_power | ≤ -8 | dB | -10.27 | -10.61 | -11.41 | -9.622 | -10.47 | extracted | met |
 | mu_low_power | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current_low_power | ≤ 2 | uA | 0.003363 | 0.003974 | 0.0003057 | 0.006503 | 0.001562 | extracted | met |
+| sleep_current_low_power | ≤ 2 | uA | 0.003362 | 0.003966 | 0.0002869 | 0.006502 | 0.001794 | extracted | met |
 | iref_headroom_low_power | ≥ 350 | mV | 661.4 | 528.3 | 474.9 | 836.4 | 792.1 | extracted | met |
 | m1_saturation_low_power | ≥ 50 | mV | 265 | 269.2 | 292.4 | 238.5 | 260.4 | extracted | met |
 | m3_saturation_low_power | ≥ 50 | mV | 145.5 | 140.8 | 187.3 | 106.5 | 150.8 | extracted | met |
-| oneshot_pulse_low_power | ≥ 200 and ≤ 400 | ns | 301.2 | 377.5 | 366.2 | 253.2 | 242.3 | extracted | met |
-| gain_step_min_low_power | ≥ 12 | dB | 14.81 | 14.84 | 15.13 | 13.95 | 14.34 | extracted | met |
+| oneshot_pulse_low_power | ≥ 200 and ≤ 400 | ns | 302.7 | 379.5 | 367.9 | 254.6 | 243.6 | extracted | met |
+| gain_step_min_low_power | ≥ 12 | dB | 14.81 | 14.84 | 15.13 | 13.95 | 14.35 | extracted | met |
 | gain_step_max_low_power | ≤ 18 | dB | 15.32 | 14.91 | 15.23 | 14.74 | 15.09 | extracted | met |
 | power_low_power | ≤ 4.5 | mW | 4.205 |  |  |  |  | extracted | met |
 | nf_typical_low_power | ≤ 3 | dB | 2.778 |  |  |  |  | extracted | met |
-| wakeup_low_power | ≤ 1000 | ns |  | 378.1 | 365.8 |  |  | extracted | met |
-| p1db_high_gain_low_power | ≥ -18 | dBm | -7.202 | -6.869 |  |  |  | extracted | met |
-| p1db_low_gain_low_power | ≥ -18 | dBm | -4.199 | -3.996 |  |  |  | extracted | met |
-| lp_change_down_low_power | ≤ 1000 | ns | 223.1 | 301.3 |  |  |  | extracted | met |
-| lp_change_up_low_power | ≤ 1000 | ns | 234.6 | 312.3 |  |  |  | extracted | met |
-| model_gain_low_power | ≤ 0.5 | dB | 0.03374 | 0.01595 |  |  |  | extracted | met |
+| wakeup_low_power | ≤ 1000 | ns |  | 380.1 | 367.5 |  |  | extracted | met |
+| p1db_high_gain_low_power | ≥ -18 | dBm | -7.203 | -6.869 |  |  |  | extracted | met |
+| p1db_low_gain_low_power | ≥ -18 | dBm | -4.2 | -3.996 |  |  |  | extracted | met |
+| lp_change_down_low_power | ≤ 1000 | ns | 224.7 | 303.4 |  |  |  | extracted | met |
+| lp_change_up_low_power | ≤ 1000 | ns | 236.2 | 314.4 |  |  |  | extracted | met |
+| model_gain_low_power | ≤ 0.5 | dB | 0.03379 | 0.01605 |  |  |  | extracted | met |
 <!-- end of results -->
 
 The stability row sits a few ppm above 1 below 1 MHz, where both 50 ohm ports see almost lossless reactances (Cb and the bench's DC blocks). From 100 MHz up, mu stays above 1.02 in both modes. The datasheet in `doc/datasheet.md` has the curves, the noise parameters and the operating points, and `doc/crossings.md` the runs at the crossings of the ranges.
@@ -187,7 +193,7 @@ The sparams bench drives rf_in and rf_out in turn from 50 ohm, with the macro en
 
 SURLY needs the `signoff` command (read `signoff help`). It is the project's sign-off tool, and it is not part of this repository. Five configurations use it. `signoff run signoff/frontend.toml` runs the front end's benches (conversion, lo_leakage, mixer_noise, frontend_band, frontend_compression, frontend_two_tone, frontend_supply and frontend_wakeup) on the macro's extraction with the mixer's schematics at the five corners, with lp high at three of them and 20 fixed-seed mismatch samples at tt for the I/Q balance and the LO leakage, and plants the Q core's LO inputs exchanged (tests/faults/q_lo_swapped.patch), which iq_phase_error must catch. `signoff run signoff/lna_core.toml` checks the drawn core alone (DRC in Magic and KLayout, LVS in netgen, and the noise figure of its extraction), and `signoff run signoff/lna_load.toml` does the same for the drawn load with the gain row. `signoff run signoff/lna_macro.toml` checks the drawn macro that holds both: DRC, LVS of the whole, extraction, its LEF and the rebuilt check of the committed LEF, and the noise figure of its extraction. `signoff run signoff/lna.toml` runs every bench on the macro's extraction at the five corners of the locked limits file with fixed-seed mismatch, in the high-gain mode with the switch present and, for its own rows at gain_lo = 1, in the low-gain mode and, for those at lp = 1, in the low-power mode, and holds each figure to the specification. Each configuration also checks that its planted faults fail. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names every part of the specification that is not built yet.
 
-In the last run, `.ci/run` in a clean clone of commit fd762c4 on 2026-12-25 with HOME unset and a copy of the shared lock beside it, the four LNA configurations ended SIGNOFF PASS with their lock checks and planted faults, and signoff/frontend.toml ended SIGNOFF OPEN: 23 of its 25 rows met, the planted Q LO swap caught, and two rows open on the pending list. iq_phase_error_mismatch reaches 3.62 degrees in one of its 20 samples against 3 degrees, and mixer_peak_voltage reaches 2.015 V at ff_cold and 2.002 V at ff_hot against 1.98 V (1.93 V at tt), where the bench LO's inverters kick the LO ports about 0.12 V over their rail on each edge. The tables of results here and in the datasheet come from that run. The LNA's nominal rows came out as in the run before the macro's origin moved to (0, 0) to three or four digits; its mismatch rows moved by up to 0.02 dB, because the extraction lists its devices in another order and the fixed seeds fall on other devices. The figures in the datasheet's text on the LNA were read from the CI run of commit 3c139c8, whose tables came out the same to the printed digits.
+In the last run, `.ci/run` in a clean clone of commit 3f56050 on 2026-12-25 with HOME unset and a copy of the shared lock beside it, the four LNA configurations ended SIGNOFF PASS with their lock checks and planted faults, and signoff/frontend.toml ended SIGNOFF OPEN: 23 of its 25 rows met, the planted Q LO swap caught, and two rows open on the pending list. iq_phase_error_mismatch reaches 3.50 degrees in one of its 20 samples against 3 degrees, and mixer_peak_voltage reaches 2.015 V at ff_cold and 2.002 V at ff_hot against 1.98 V (1.93 V at tt), where the bench LO's inverters kick the LO ports about 0.12 V over their rail on each edge. The tables of results here and in the datasheet come from that run. The one-shot's re-arm and the clamps' NOR added devices to the extraction, so the fixed seeds of the mismatch rows fall on other devices, and those rows moved (nf_mismatch from 2.132 to 2.175 dB at tt, iq_phase_error_mismatch from 3.62 to 3.50 degrees), while the nominal rows came out as before to three or four digits and the wake-up and one-shot rows 1 to 3 ns longer. The figures in the datasheet's text on the LNA were read from the CI run of commit 3c139c8, whose tables came out the same to the printed digits, except those of its power-down and wake-up section, which come from `signoff sim` runs of this design that the last CI run repeated to the printed digits.
 
 ## Using it
 
@@ -216,7 +222,7 @@ The project needs ngspice-45, OpenVAF, Magic, netgen, KLayout, the `signoff` com
 | `make touchstone` | S-parameters of the macro on its extraction at every corner, in the high-gain mode, written to `build/touchstone/lna_CORNER.s2p`, and `doc/s11_smith.png` from the tt file |
 | `make iip3` | The two_tone bench at tt on the extracted macro, with its IIP3 written into the Linearity section of `doc/datasheet.md` |
 
-While designing, one bench at one corner is `make bench BENCH=band CORNER=tt`, which builds the macro's extraction and the model first and then runs `signoff sim signoff/lna.toml band --corner tt --samples 0` into `build/bench/band`; `BENCH_CONFIG=signoff/frontend.toml` runs a front-end bench (for example `make bench BENCH_CONFIG=signoff/frontend.toml BENCH=conversion`). `signoff sim` by hand needs `make pex model` once first, because every configuration but the drawn cells' simulates `build/pex/lna_macro.spice` and loads `build/models/lna.osdi`; add `--at gain_lo=1` for the low-gain mode and `--at lp=1` for the low-power mode. Magic crashes when HOME is unset, so the Makefile gives every tool it starts a HOME in `build/home` when the caller has none. `make` runs its twelve benches side by side at tt, one ngspice thread each. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, the antenna check and its case, the five sign-off configurations with their planted faults) took 27 min 11 s on 8 cores in that clean clone of fd762c4, and 145.4 CPU-minutes (user plus system), under the 170 CPU-minutes that a 2-core machine would need to finish inside 120 minutes. The whole of `.ci/run` took 69.3 CPU-minutes before the front end came in; the front end's conversion runs, 540 ns each with the LO's edges forcing short time steps, take most of the rest, as `doc/design_notes.md` records.
+While designing, one bench at one corner is `make bench BENCH=band CORNER=tt`, which builds the macro's extraction and the model first and then runs `signoff sim signoff/lna.toml band --corner tt --samples 0` into `build/bench/band`; `BENCH_CONFIG=signoff/frontend.toml` runs a front-end bench (for example `make bench BENCH_CONFIG=signoff/frontend.toml BENCH=conversion`). `signoff sim` by hand needs `make pex model` once first, because every configuration but the drawn cells' simulates `build/pex/lna_macro.spice` and loads `build/models/lna.osdi`; add `--at gain_lo=1` for the low-gain mode and `--at lp=1` for the low-power mode. Magic crashes when HOME is unset, so the Makefile gives every tool it starts a HOME in `build/home` when the caller has none. `make` runs its twelve benches side by side at tt, one ngspice thread each. The whole of `.ci/run` (packages, sizing, noise parameters, pytest, the layout, the antenna check and its case, the five sign-off configurations with their planted faults) took 50 min 3 s on 8 cores in that clean clone of 3f56050, and 277.3 CPU-minutes (user plus system), over the 170 CPU-minutes that a 2-core machine would need to finish inside 120 minutes, so the budget stands on the pending list. The run of fd762c4 took 145.4 CPU-minutes on another machine. On this one the front end's conversion bench took the same 402 CPU-seconds for its two runs at tt (`signoff sim`) before and after the one-shot's change, and the short power-down rows and their fault add about 13 CPU-minutes. The whole of `.ci/run` took 69.3 CPU-minutes before the front end came in; the front end's conversion runs, 540 ns each with the LO's edges forcing short time steps, take most of the rest, as `doc/design_notes.md` records.
 
 ### Python packages
 
@@ -281,7 +287,7 @@ Lg goes to g_in, Ls from src to ground, and Ld from drain to the vdd pin beside 
 | Lwire_src | 9.7 pH | M1's source plate to the src pin, the core's strap on metal2 and metal3 |
 | Lwire_drain | 31.8 pH | M2's drain plate through the join and the load's bus to Ct, and Ld's loop from the drain pin through Ct back to the vdd pin |
 
-Ct is trimmed on the macro's extraction with these in place. The integrator's wiring to Ld adds to Lwire_drain: about 70 pH more takes gain_peak_coil_l_high at ss_hot, the row with the least margin, to its 2.30 GHz limit (2.3003 GHz with 70 pH, 2.3045 GHz with 55 pH and 2.3198 GHz with none, band bench at ss_hot on the extracted macro with Lwire_drain raised in a copy of `cells/lna.spice`, `signoff sim` on 2026-12-25). The benches feed vdd from their source through 0.1 ohm with no inductance; Ld's RF current returns through Ct inside the macro and not through the supply. With 1 or 3 nH added in series with the supply, mu from 100 MHz to 10 GHz stayed at 1.023 or more at tt in every mode (stability bench on a copy, 2026-12-25), as the datasheet details.
+Ct is trimmed on the macro's extraction with these in place. The integrator's wiring to Ld adds to Lwire_drain: about 70 pH more takes gain_peak_coil_l_high at ss_hot, the row with the least margin, to its 2.30 GHz limit (2.3002 GHz with 70 pH, 2.3044 GHz with 55 pH and 2.3197 GHz with none, band bench at ss_hot on the extracted macro with Lwire_drain raised in a copy of `cells/lna.spice`, `signoff sim` on 2026-12-25). The benches feed vdd from their source through 0.1 ohm with no inductance; Ld's RF current returns through Ct inside the macro and not through the supply. With 1 or 3 nH added in series with the supply, mu from 100 MHz to 10 GHz stayed at 1.023 or more at tt in every mode (stability bench on a copy, 2026-12-25), as the datasheet details.
 
 `signoff/lna_macro.toml` signs off the macro: DRC in Magic and KLayout, LVS of the whole macro against `cells/lna_macro.spice` (which includes both cells' subcircuits), the extraction, the LEF check, the rebuilt check that holds `lef/lna_macro.lef` equal to the one `make layout` writes, and the noise figure of its extraction with the coils at the five corners. A planted fault (`tests/faults/macro_drain_via_missing.patch`, the drain join's via taken out) must fail its LVS. Signoff runs no antenna rules, so `make antenna` runs Magic's antenna check on the macro's GDS in `make test`, and the planted long metal line on lp (`make antenna-case`) shows that it reports one.
 

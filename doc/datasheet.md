@@ -59,69 +59,75 @@ From `signoff run signoff/lna.toml` (signoff 1.6c, verdict PASS). The netlist co
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| nf | ≤ 4 | dB | 2.047 | 2.591 | 1.589 | 2.416 | 1.498 | extracted | met |
+| nf | ≤ 4 | dB | 2.047 | 2.591 | 1.588 | 2.415 | 1.497 | extracted | met |
 | gain | ≥ 15 | dB | 23.94 | 23.74 | 24.25 | 22.57 | 23.1 | extracted | met |
-| s11 | ≤ -8 | dB | -13.33 | -14.03 | -15.47 | -12.18 | -12.91 | extracted | met |
-| nf_mismatch | ≤ 4 | dB | 2.132 | 2.692 |  |  |  | extracted | met |
-| gain_mismatch | ≥ 15 | dB | 23.75 | 23.57 |  |  |  | extracted | met |
+| s11 | ≤ -8 | dB | -13.33 | -14.03 | -15.46 | -12.18 | -12.9 | extracted | met |
+| nf_mismatch | ≤ 4 | dB | 2.175 | 2.743 |  |  |  | extracted | met |
+| gain_mismatch | ≥ 15 | dB | 23.53 | 23.38 |  |  |  | extracted | met |
 | mu | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current | ≤ 2 | uA | 0.003289 | 0.003904 | 0.0002941 | 0.006485 | 0.001913 | extracted | met |
+| sleep_current | ≤ 2 | uA | 0.003256 | 0.003899 | 0.0002868 | 0.006501 | 0.001894 | extracted | met |
 | power | ≤ 12 | mW | 9.022 |  |  |  |  | extracted | met |
-| wakeup | ≤ 1000 | ns | 299.4 | 375.6 | 206.3 | 249.9 | 239.4 | extracted | met |
-| function_typical | ≥ 15 | dB | 24 |  |  |  |  | extracted | met |
-| function | ≥ 15 | dB | 24 | 23.96 | 24.45 | 22.89 | 23.49 | extracted | met |
-| model_gain | ≤ 0.5 | dB | 0.06584 | 0.03295 | 0.04616 | 0.07737 | 0.1012 | extracted | met |
+| wakeup | ≤ 1000 | ns | 301.7 | 378.5 | 206.9 | 251.8 | 241.1 | extracted | met |
+| function_typical | ≥ 15 | dB | 24.01 |  |  |  |  | extracted | met |
+| function | ≥ 15 | dB | 24.01 | 23.96 | 24.45 | 22.89 | 23.49 | extracted | met |
+| model_gain | ≤ 0.5 | dB | 0.06588 | 0.03305 | 0.04622 | 0.07739 | 0.1009 | extracted | met |
 | nf_typical | ≤ 3 | dB | 2.047 |  |  |  |  | extracted | stretch, met |
-| iip3 | ≥ -10 | dBm | 1.286 |  |  |  |  | extracted | stretch, met |
-| model_nf | ≤ 0.05 | dB | 0.0001566 | 0.000142 | 9.949e-05 | 0.0002431 | 0.0001655 | extracted | met |
-| model_s11 | ≤ 1 | dB | 0.1871 | 0.1511 | 0.2404 | 0.16 | 0.2306 | extracted | met |
-| model_sleep | ≤ 1 | % | 0 | 0.0002561 | 0.0017 | 0 | 0 | extracted | met |
-| model_settle | ≤ 10 | ns | 0.156 | 0.1926 | 0.1637 | 0.09151 | 0.1747 | extracted | met |
-| model_gain_low | ≤ 0.5 | dB | 0.04954 | 0.04139 | 0.05543 | 0.04261 | 0.05852 | extracted | met |
-| model_nf_low | ≤ 0.05 | dB | 0.002398 | 0.002257 | 0.001877 | 0.002916 | 0.002371 | extracted | met |
-| model_s11_low | ≤ 1 | dB | 0.1351 | 0.1036 | 0.1668 | 0.1124 | 0.155 | extracted | met |
+| iip3 | ≥ -10 | dBm | 1.287 |  |  |  |  | extracted | stretch, met |
+| model_nf | ≤ 0.05 | dB | 0.0001566 | 0.0001421 | 9.948e-05 | 0.000243 | 0.0001656 | extracted | met |
+| model_s11 | ≤ 1 | dB | 0.1868 | 0.1507 | 0.24 | 0.1597 | 0.2298 | extracted | met |
+| model_sleep | ≤ 1 | % | 0 | 0 | 0.001046 | 0 | 0 | extracted | met |
+| model_settle | ≤ 10 | ns | 0.1393 | 0.1491 | 0.3582 | 0.4856 | 0.1897 | extracted | met |
+| model_gain_low | ≤ 0.5 | dB | 0.04956 | 0.04141 | 0.05545 | 0.04264 | 0.05834 | extracted | met |
+| model_nf_low | ≤ 0.05 | dB | 0.002398 | 0.002257 | 0.001877 | 0.002915 | 0.002372 | extracted | met |
+| model_s11_low | ≤ 1 | dB | 0.135 | 0.1035 | 0.1667 | 0.1123 | 0.1541 | extracted | met |
 | gain_peak | ≥ 2.3 and ≤ 2.6 | GHz | 2.44 | 2.374 | 2.378 | 2.493 | 2.504 | extracted | met |
-| gain_peak_coil_l_high | ≥ 2.3 | GHz | 2.384 | 2.319844 | 2.325 | 2.435 | 2.447 | extracted | met |
+| gain_peak_coil_l_high | ≥ 2.3 | GHz | 2.384 | 2.31973 | 2.325 | 2.435 | 2.447 | extracted | met |
 | gain_peak_coil_l_low | ≤ 2.6 | GHz | 2.504 | 2.436 | 2.441 | 2.558 | 2.57 | extracted | met |
 | iref_headroom | ≥ 350 | mV | 602.3 | 462.4 | 421.5 | 773.1 | 741 | extracted | met |
 | m1_saturation | ≥ 50 | mV | 234.9 | 230.3 | 264.9 | 207.1 | 240.2 | extracted | met |
 | m3_saturation | ≥ 50 | mV | 186.9 | 188.9 | 226.8 | 150 | 187 | extracted | met |
-| wakeup_late_iref | ≤ 1000 | ns | 349.4 | 425.6 | 255.2 | 299.8 | 289.4 | extracted | met |
-| oneshot_pulse | ≥ 200 and ≤ 400 | ns | 298.9 | 375.6 | 365 | 249.3 | 238.8 | extracted | met |
-| oneshot_refire | ≥ 200 and ≤ 400 | ns | 296.6 | 365.7 | 359.7 | 248.2 | 238.2 | extracted | met |
-| oneshot_injection | ≤ 1 | mV | 0.2065 | 0.1422 | 0.3401 | 0.3448 | 0.2645 | extracted | met |
-| clamp_leak | ≤ 0.3 | uA | 1.958e-06 | 3.941e-06 | 1.71e-06 | 1.089e-05 | 1.892e-06 | schematic | met |
-| oneshot_leak | ≤ 0.3 | uA | 3.008e-05 | 5.433e-05 | 2.667e-05 | 0.0001098 | 3.059e-05 | schematic | met |
-| nf_low_gain | ≤ 6 | dB | 3.82 | 4.502 | 3.048 | 4.411 | 2.976 | extracted | met |
-| s11_low_gain | ≤ -8 | dB | -14.96 | -14.56 | -15.24 | -14.79 | -14.53 | extracted | met |
+| wakeup_late_iref | ≤ 1000 | ns | 351.6 | 428.4 | 255.3 | 301.7 | 290.8 | extracted | met |
+| oneshot_pulse | ≥ 200 and ≤ 400 | ns | 301.1 | 378.5 | 367.4 | 251.3 | 240.4 | extracted | met |
+| oneshot_refire | ≥ 200 and ≤ 400 | ns | 298.6 | 367.7 | 361.3 | 250.1 | 239.7 | extracted | met |
+| oneshot_injection | ≤ 1 | mV | 0.2054 | 0.1397 | 0.3291 | 0.3438 | 0.2653 | extracted | met |
+| oneshot_short_low | ≤ 1 | mV | 0.4963 | 0.4119 | 0.5114 | 0.5721 | 0.4521 | extracted | met |
+| wakeup_short_low_tt | ≤ 1000 | ns | 201 |  |  |  |  | extracted | met |
+| wakeup_short_low_ss_hot | ≤ 1000 | ns |  | 271.2 |  |  |  | extracted | met |
+| wakeup_short_low_ss_cold | ≤ 1000 | ns |  |  | 74.23 |  |  | extracted | met |
+| wakeup_short_low_ff_hot | ≤ 1000 | ns |  |  |  | 165.4 |  | extracted | met |
+| wakeup_short_low_ff_cold | ≤ 1000 | ns |  |  |  |  | 145.6 | extracted | met |
+| clamp_leak | ≤ 0.3 | uA | 3.917e-06 | 7.882e-06 | 3.42e-06 | 2.178e-05 | 3.783e-06 | schematic | met |
+| oneshot_leak | ≤ 0.3 | uA | 3.008e-05 | 5.433e-05 | 2.667e-05 | 0.0001098 | 3.068e-05 | schematic | met |
+| nf_low_gain | ≤ 6 | dB | 3.819 | 4.502 | 3.047 | 4.411 | 2.975 | extracted | met |
+| s11_low_gain | ≤ -8 | dB | -14.95 | -14.55 | -15.23 | -14.78 | -14.52 | extracted | met |
 | mu_low_gain | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current_low_gain | ≤ 2 | uA | 0.003293 | 0.003897 | 0.0002942 | 0.006474 | 0.001911 | extracted | met |
-| gain_step_min | ≥ 12 | dB | 14.86 | 14.38 | 14.7 | 14.15 | 14.55 | extracted | met |
+| sleep_current_low_gain | ≤ 2 | uA | 0.003254 | 0.00388 | 0.0002937 | 0.006496 | 0.001912 | extracted | met |
+| gain_step_min | ≥ 12 | dB | 14.86 | 14.38 | 14.7 | 14.16 | 14.56 | extracted | met |
 | gain_step_max | ≤ 18 | dB | 15.09 | 14.69 | 15.08 | 14.77 | 15.14 | extracted | met |
-| rf_out_low_gain | ≤ 0.35 | V | 0.2141 | 0.2242 | 0.2346 | 0.1971 | 0.2073 | extracted | met |
-| compression_low_gain | ≤ 1 | dB | 0.7209 | 0.7338 | 0.6889 | 0.7262 | 0.715 | extracted | met |
-| p1db_high_gain | ≥ -12 | dBm | -9.839 | -9.873 | -9.638 | -10.24 | -9.991 | extracted | met |
-| mode_change_down | ≤ 100 | ns | 4.303 | 5.371 | 5.832 | 3.446 | 3.439 | extracted | met |
-| mode_change_up | ≤ 100 | ns | 3.655 | 4.696 | 4.153 | 3.225 | 2.851 | extracted | met |
-| nf_low_power | ≤ 4 | dB | 2.778 | 3.573 | 2.163 | 3.308 | 1.974 | extracted | met |
+| rf_out_low_gain | ≤ 0.35 | V | 0.214 | 0.2242 | 0.2345 | 0.1971 | 0.2073 | extracted | met |
+| compression_low_gain | ≤ 1 | dB | 0.7212 | 0.7339 | 0.6892 | 0.7263 | 0.7152 | extracted | met |
+| p1db_high_gain | ≥ -12 | dBm | -9.84 | -9.873 | -9.638 | -10.24 | -9.992 | extracted | met |
+| mode_change_down | ≤ 100 | ns | 4.302 | 5.37 | 5.832 | 3.446 | 3.439 | extracted | met |
+| mode_change_up | ≤ 100 | ns | 3.656 | 4.697 | 4.154 | 3.225 | 2.852 | extracted | met |
+| nf_low_power | ≤ 4 | dB | 2.778 | 3.573 | 2.163 | 3.308 | 1.973 | extracted | met |
 | gain_low_power | ≥ 15 | dB | 21.86 | 21.6 | 22.3 | 20.29 | 21.29 | extracted | met |
-| s11_low_power | ≤ -8 | dB | -10.27 | -10.61 | -11.41 | -9.626 | -10.47 | extracted | met |
+| s11_low_power | ≤ -8 | dB | -10.27 | -10.61 | -11.41 | -9.622 | -10.47 | extracted | met |
 | mu_low_power | ≥ 1 |  | 1.000001 | 1.000001 | 1.000001 | 1.000001 | 1.000001 | extracted | met |
-| sleep_current_low_power | ≤ 2 | uA | 0.003363 | 0.003974 | 0.0003057 | 0.006503 | 0.001562 | extracted | met |
+| sleep_current_low_power | ≤ 2 | uA | 0.003362 | 0.003966 | 0.0002869 | 0.006502 | 0.001794 | extracted | met |
 | iref_headroom_low_power | ≥ 350 | mV | 661.4 | 528.3 | 474.9 | 836.4 | 792.1 | extracted | met |
 | m1_saturation_low_power | ≥ 50 | mV | 265 | 269.2 | 292.4 | 238.5 | 260.4 | extracted | met |
 | m3_saturation_low_power | ≥ 50 | mV | 145.5 | 140.8 | 187.3 | 106.5 | 150.8 | extracted | met |
-| oneshot_pulse_low_power | ≥ 200 and ≤ 400 | ns | 301.2 | 377.5 | 366.2 | 253.2 | 242.3 | extracted | met |
-| gain_step_min_low_power | ≥ 12 | dB | 14.81 | 14.84 | 15.13 | 13.95 | 14.34 | extracted | met |
+| oneshot_pulse_low_power | ≥ 200 and ≤ 400 | ns | 302.7 | 379.5 | 367.9 | 254.6 | 243.6 | extracted | met |
+| gain_step_min_low_power | ≥ 12 | dB | 14.81 | 14.84 | 15.13 | 13.95 | 14.35 | extracted | met |
 | gain_step_max_low_power | ≤ 18 | dB | 15.32 | 14.91 | 15.23 | 14.74 | 15.09 | extracted | met |
 | power_low_power | ≤ 4.5 | mW | 4.205 |  |  |  |  | extracted | met |
 | nf_typical_low_power | ≤ 3 | dB | 2.778 |  |  |  |  | extracted | met |
-| wakeup_low_power | ≤ 1000 | ns |  | 378.1 | 365.8 |  |  | extracted | met |
-| p1db_high_gain_low_power | ≥ -18 | dBm | -7.202 | -6.869 |  |  |  | extracted | met |
-| p1db_low_gain_low_power | ≥ -18 | dBm | -4.199 | -3.996 |  |  |  | extracted | met |
-| lp_change_down_low_power | ≤ 1000 | ns | 223.1 | 301.3 |  |  |  | extracted | met |
-| lp_change_up_low_power | ≤ 1000 | ns | 234.6 | 312.3 |  |  |  | extracted | met |
-| model_gain_low_power | ≤ 0.5 | dB | 0.03374 | 0.01595 |  |  |  | extracted | met |
+| wakeup_low_power | ≤ 1000 | ns |  | 380.1 | 367.5 |  |  | extracted | met |
+| p1db_high_gain_low_power | ≥ -18 | dBm | -7.203 | -6.869 |  |  |  | extracted | met |
+| p1db_low_gain_low_power | ≥ -18 | dBm | -4.2 | -3.996 |  |  |  | extracted | met |
+| lp_change_down_low_power | ≤ 1000 | ns | 224.7 | 303.4 |  |  |  | extracted | met |
+| lp_change_up_low_power | ≤ 1000 | ns | 236.2 | 314.4 |  |  |  | extracted | met |
+| model_gain_low_power | ≤ 0.5 | dB | 0.03379 | 0.01605 |  |  |  | extracted | met |
 <!-- end of results -->
 
 ## Band
@@ -171,7 +177,7 @@ With en low, the clamps pull g, vb, vb_mix and vcas to ground and M1 and M2 are 
 
 When en rises, the one-shot shorts Riso so that the gate follows the mirror node directly. The pulse lasts until an RC delay after vb has passed about an nfet threshold, 240 to 378 ns from en over the corners (oneshot bench, extracted). The bias itself is settled well before the pulse ends: at tt the gate node is within 5 mV of its final value 182 ns after en, and the supply current within 5% after 188 ns (a transient of the two extracted cells without the tone, run once outside CI before the macro was drawn). While S1 is closed, though, it ties the RF gate node g to vb and its 2.3 pF decoupling through S1's on-resistance. That loads the input, and the tone at rf_out stays under its final level by an amount that follows S1's on-resistance: 8.7 dB at ff_cold, 7.4 dB at ff_hot, 5.1 dB at tt, 2.2 dB at ss_hot and 0.3 dB at ss_cold, just before the pulse ends (wakeup bench on the two extracted cells, in the CI run of commit a12e555; not read again on the macro). When S1 opens, the tone steps up to its final amplitude within a few RF periods, and the injected charge moves g by less than 0.4 mV (oneshot_injection row). The wake-up time is therefore the pulse length at every corner but ss_cold, where the gain is already within 0.5 dB about 207 ns after en. A full pulse comes again after en was low for 50 ns (oneshot_refire row).
 
-A short power-down needs the same care, because the clamps start pulling g and vb down within a nanosecond of en falling, by 20 to 50 mV/ns, and g then needs S1 to come back in time. When en falls, XN3 (6 by 0.15 um) clears the one-shot's timing capacitor C1 within about a nanosecond, and the clamps are enabled by a NOR of en and C1's node, so they act only once C1 is below the point at which the one-shot fires. Any low that moves the bias is therefore followed by a pulse from en's return, and a glitch too short to clear C1 leaves the bias alone. After a low of a few nanoseconds vb has not fallen below the ready point, so the pulse runs an RC from en's return, 145 to 271 ns after lows of 3 to 7 ns over the corners, against 240 to 378 ns after a long power-down. The refire bench takes en low for 0.5 to 20 ns from the enabled state, with 100 ps edges, one run from the operating point for each of 17 lows, and reads g against vb 480 ns after en returns, after the longest pulse. It is within 0.57 mV at every corner (oneshot_short_low row). The wakeup bench after the low that was worst at each corner before the clamps waited for C1 (3 to 7 ns) gives the tone within 0.5 dB of its final amplitude 74 to 271 ns after en returns (wakeup_short_low rows). Both are from `signoff sim` on the extracted macro on 2026-12-25. The macro therefore needs no minimum power-down time.
+A short power-down needs the same care, because once the clamps act they pull g and vb down by 20 to 50 mV/ns, and g then needs S1 to come back in time. When en falls, XN3 (6 by 0.15 um) clears the one-shot's timing capacitor C1 within about a nanosecond, and the clamps are enabled by a NOR of en and C1's node, so they act only once C1 is below the point at which the one-shot fires. Any low that moves the bias is therefore followed by a pulse from en's return, and a glitch too short to clear C1 leaves g within a millivolt of where it was. After a low of a few nanoseconds vb has not fallen below the ready point, so the pulse runs an RC from en's return, 145 to 271 ns after lows of 3 to 7 ns over the corners, against 240 to 378 ns after a long power-down. The refire bench takes en low for 0.5 to 20 ns from the enabled state, with 100 ps edges, one run from the operating point for each of 17 lows, and reads g against vb 480 ns after en returns, after the longest pulse. It is within 0.57 mV at every corner (oneshot_short_low row). The wakeup bench after the low that was worst at each corner before the clamps waited for C1 (3 to 7 ns) gives the tone within 0.5 dB of its final amplitude 74 to 271 ns after en returns (wakeup_short_low rows). Both are from the CI run of 3f56050 on the extracted macro. The macro therefore needs no minimum power-down time.
 
 ![Wake-up envelope at the five corners, extracted, with the model at tt](wakeup.png)
 
@@ -185,10 +191,10 @@ The compression bench drives a 2.44 GHz tone from 50 ohm at 8 levels in the high
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | Input 1 dB compression, high gain (dBm) | -9.8 | -9.9 | -9.6 | -10.2 | -10.0 |
-| Input 1 dB compression, low gain (dBm) | -8.6 | -8.7 | -8.2 | -8.8 | -8.5 |
+| Input 1 dB compression, low gain (dBm) | -8.7 | -8.7 | -8.2 | -8.8 | -8.5 |
 | Small-signal tone gain at -30 dBm, high / low gain (dB) | 24.0 / 9.0 | 24.1 / 9.5 | 24.6 / 9.6 | 22.8 / 8.3 | 23.4 / 8.5 |
 | rf_out amplitude at -10 dBm, high / low gain (V) | 1.153 / 0.214 | 1.221 / 0.224 | 1.328 / 0.235 | 0.945 / 0.197 | 1.029 / 0.207 |
-| Compression at -10 dBm, high / low gain (dB) | 0.95 / 0.72 | 0.96 / 0.73 | 0.86 / 0.69 | 1.07 / 0.73 | 1.00 / 0.71 |
+| Compression at -10 dBm, high / low gain (dB) | 0.95 / 0.72 | 0.96 / 0.73 | 0.86 / 0.69 | 1.07 / 0.73 | 1.00 / 0.72 |
 | High gain: maximum input, first peak at 1.98 V (dBm) | -16.8 | -15.5 | -16.5 | -17.0 | -18.1 |
 | Low gain at -10 dBm: M1 peak VDS / VDG (V) | 0.47 / 0.78 | 0.48 / 0.77 | 0.49 / 0.83 | 0.45 / 0.74 | 0.46 / 0.79 |
 | Low gain at -10 dBm: M2 peak VDS / VDG (V) | 1.52 / 0.77 | 1.41 / 0.64 | 1.44 / 0.61 | 1.61 / 0.92 | 1.64 / 0.90 |
@@ -228,8 +234,8 @@ The table is from the last signoff run, extracted. Power, NF, gain and S11 give 
 | Low power: gain step over the band, least / largest (dB) | 14.8 / 15.3 | 14.8 / 14.9 | 15.1 / 15.2 | 13.9 / 14.7 | 14.3 / 15.1 |
 | Low power: input 1 dB compression, high / low gain (dBm) | -7.2 / -4.2 | -6.9 / -4.0 |  |  |  |
 | Low power, high gain: maximum input, first peak at 1.98 V (dBm) | -14.0 | -12.4 |  |  |  |
-| Low power: wake-up to 0.5 dB (ns) |  | 378 | 366 |  |  |
-| lp change to 0.5 dB, to low / to full power (ns) | 223 / 235 | 301 / 312 |  |  |  |
+| Low power: wake-up to 0.5 dB (ns) |  | 380 | 368 |  |  |
+| lp change to 0.5 dB, to low / to full power (ns) | 225 / 236 | 303 / 314 |  |  |  |
 <!-- end of results -->
 
 ## Linearity
@@ -336,7 +342,7 @@ Lg connects to g_in and Ls from src to ground. Ld connects from drain to the vdd
 | Lwire_src | 9.7 pH | M1's source plate to the src pin (metal3, 22.1 by 8 um) |
 | Lwire_drain | 31.8 pH | M2's drain plate to Ct (metal3 and metal4 strap, the join and the load's bus) and Ld's loop from the drain pin through Ct to the vdd pin |
 
-Loop inductance that the integrator may add: the wiring from the drain and vdd pins to Ld adds to Lwire_drain and lowers the gain peak. With 55 pH more, gain_peak_coil_l_high at ss_hot, the row with the least margin, is 2.3045 GHz, and with 70 pH more 2.3003 GHz, against its limit of 2.30 GHz (2.3198 GHz with none; ss_cold gives 2.3047 GHz with 70 pH). So Ld's wiring may add at most about 70 pH to the loop, including the coil's own leads beyond its modelled 3 nH. (Band bench on the extracted macro with Lwire_drain raised in a copy of cells/lna.spice, `signoff sim` at ss_hot and ss_cold on 2026-12-25.)
+Loop inductance that the integrator may add: the wiring from the drain and vdd pins to Ld adds to Lwire_drain and lowers the gain peak. With 55 pH more, gain_peak_coil_l_high at ss_hot, the row with the least margin, is 2.3044 GHz, and with 70 pH more 2.3002 GHz, against its limit of 2.30 GHz (2.3197 GHz with none; ss_cold gives 2.3046 GHz with 70 pH). So Ld's wiring may add at most about 70 pH to the loop, including the coil's own leads beyond its modelled 3 nH. (Band bench on the extracted macro with Lwire_drain raised in a copy of cells/lna.spice, `signoff sim` at ss_hot and ss_cold on 2026-12-25.)
 
 Supply impedance: the benches feed vdd from an ideal source through 0.1 ohm with no inductance, and hold vss at the bench's ground. The tank's RF current returns through Ct to the vdd pin beside the drain, not through the supply. With 1 or 3 nH in series with that 0.1 ohm, mu from 100 MHz to 10 GHz stays at 1.023 or more in every mode at tt, and its minimum above 1 GHz falls from 1.35 with none to 1.32 with 1 nH and 1.24 with 3 nH in the high-gain mode (stability bench on the extracted macro with an inductor added to benches/feed.spice in a copy, `signoff sim` at tt on 2026-12-25). Other corners were not run with supply inductance. Every row holds with vss, and the return of Ls, at an ideal ground. Unlike inductance in series with vdd, inductance in series with vss can take mu under 1 in the high-gain mode, so vss and the return of Ls must join the die's ground with as little inductance as the package allows.
 
@@ -348,7 +354,7 @@ models/lna.va is a Verilog-A model of the whole macro for OpenVAF, with the macr
 - in the low-gain mode (en and gain_lo high) a second conductance and capacitance across the tank, which switch in smoothly within nanoseconds;
 - white drain noise set so that the model's own .noise gives the transistors' NF at 2.44 GHz, with a second value for the low-gain mode, and scaled by the enable state so that a sleeping model is quiet;
 - the supply current, enabled and in power-down, and the iref pin as a resistor to ground, clamped in power-down;
-- the enable response as an RC on an internal node (ddt only). Its time constant comes from the transistors' wake-up time to 0.5 dB and is scaled once by a wake-up run of the model, because the reverse loop makes the gain grow faster than the RC state. While en is low the node falls with tau_sleep (1 ns, not fitted), as the clamps pull the bias down once the one-shot is armed, so a power-down of a few nanoseconds is followed by a whole wake-up. The transistors' pulse after a short low runs from en's return and is shorter, so after a short low the model is late. After a 5 ns low the cards in models/fitted wake in 298, 375, 206, 248 and 237 ns at tt, ss_hot, ss_cold, ff_hot and ff_cold, where the extracted macro takes 201, 271, 60, 183 and 174 ns (wakeup bench with the fitted cards in the macro's place, run once outside CI on 2026-12-25).
+- the enable response as an RC on an internal node (ddt only). Its time constant comes from the transistors' wake-up time to 0.5 dB and is scaled once by a wake-up run of the model, because the reverse loop makes the gain grow faster than the RC state. While en is low the node falls with tau_sleep (1 ns, not fitted), as the clamps pull the bias down once the one-shot is armed, so a power-down of a few nanoseconds is followed by a whole wake-up. The transistors' pulse after a short low runs from en's return and is shorter, so after a short low the model is late. After a 5 ns low the cards in models/fitted, from the CI run of 3f56050, wake in 300, 378, 207, 250 and 239 ns at tt, ss_hot, ss_cold, ff_hot and ff_cold, where the extracted macro takes 201, 271, 60, 183 and 174 ns (wakeup bench with those cards in the macro's place, run once outside CI on 2026-12-25).
 
 The model bench (`python3 -m surly.model_bench`, run by signoff at every corner) simulates the extracted macro's band, supply and wakeup benches and two block decks on the whole macro: the Y-parameters from rf_in to the drain (Lg, Rgate, the macro and Ls, with the drain held at vdd and rf_out shorted) and from the drain to rf_out in both modes (rf_in shorted), and Ld alone. The drain sees the core and the load in both, so the fit takes the drain node's conductance and capacitance from the first deck's drain admittance, less the model's own loop and the coupling into the shorted rf_out, and requires the second deck's to agree. The band bench also runs at gain_lo = 1 for the low-gain NF. It fits the model from those blocks alone, never from the gain curve that it is then compared with, and runs the band (in both modes), supply and wakeup benches again with the model in the macro's place. The table is from the last signoff run, model against extracted transistors.
 
@@ -357,12 +363,12 @@ The lp pin selects a second set of values for what the low-power mode changes: t
 <!-- model: generated by scripts/results_table.py from the last signoff run -->
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain, largest difference over 2.40 to 2.48 GHz (dB) | 0.0658 | 0.0329 | 0.0462 | 0.0774 | 0.101 |
+| Gain, largest difference over 2.40 to 2.48 GHz (dB) | 0.0659 | 0.0331 | 0.0462 | 0.0774 | 0.101 |
 | NF at 2.44 GHz, model / transistors (dB) | 2.01 / 2.01 | 2.54 / 2.54 | 1.56 / 1.56 | 2.38 / 2.38 | 1.48 / 1.48 |
 | S11, worst over the band, model / transistors (dB) | -13.2 / -13.3 | -13.9 / -14 | -15.2 / -15.5 | -12.3 / -12.2 | -12.7 / -12.9 |
-| Power-down current, model / transistors (nA) | 3.29 / 3.29 | 3.9 / 3.9 | 0.294 / 0.294 | 6.49 / 6.49 | 1.91 / 1.91 |
-| Wake-up to 0.5 dB, model / transistors (ns) | 299 / 299 | 376 / 376 | 206 / 206 | 250 / 250 | 239 / 239 |
-| Low gain: gain, largest difference over the band (dB) | 0.0495 | 0.0414 | 0.0554 | 0.0426 | 0.0585 |
+| Power-down current, model / transistors (nA) | 3.26 / 3.26 | 3.9 / 3.9 | 0.287 / 0.287 | 6.5 / 6.5 | 1.89 / 1.89 |
+| Wake-up to 0.5 dB, model / transistors (ns) | 302 / 302 | 379 / 379 | 207 / 207 | 252 / 252 | 241 / 241 |
+| Low gain: gain, largest difference over the band (dB) | 0.0496 | 0.0414 | 0.0555 | 0.0426 | 0.0583 |
 | Low gain: NF at 2.44 GHz, model / transistors (dB) | 3.74 / 3.74 | 4.42 / 4.41 | 2.98 / 2.98 | 4.33 / 4.32 | 2.91 / 2.91 |
 | Low gain: S11, worst over the band, model / transistors (dB) | -14.8 / -15 | -14.6 / -14.6 | -15.1 / -15.2 | -14.7 / -14.8 | -14.4 / -14.5 |
 <!-- end of results -->
