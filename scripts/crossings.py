@@ -103,6 +103,9 @@ def report(results):
         f"were run at the corners named, by `make crossings` (`signoff sim {CONFIG}`, one run folder a case under",
         "build/crossings). Each bench names the cells it ran on, extracted or schematic, from its runs' cells.spice. Status is the sign-off",
         "command's own, against the rows of signoff/lna.toml and the wakeup_after_ramp row of the crossing configuration. Mismatch samples were not run.",
+        "Rows that the configuration holds at some corners only (power_low_power and nf_typical_low_power at tt, for example) run here at",
+        "every corner of a case and with the coils off their values too, where their limits do not apply, so a miss of such a row is not a",
+        "miss of the sign-off.",
         "",
     ]
     for case in CASES:

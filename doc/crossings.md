@@ -5,161 +5,234 @@ Each block's shortest bench was run once at the crossings of the ranges, and the
 were run at the corners named, by `make crossings` (`signoff sim scripts/crossings.toml`, one run folder a case under
 build/crossings). Each bench names the cells it ran on, extracted or schematic, from its runs' cells.spice. Status is the sign-off
 command's own, against the rows of signoff/lna.toml and the wakeup_after_ramp row of the crossing configuration. Mismatch samples were not run.
+Rows that the configuration holds at some corners only (power_low_power and nf_typical_low_power at tt, for example) run here at
+every corner of a case and with the coils off their values too, where their limits do not apply, so a miss of such a row is not a
+miss of the sign-off.
 
 ## ss_lowrc_cold
 
-Slow transistors, resistors and capacitors low, -40 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic), gain_step (extracted).
+Slow transistors, resistors and capacitors low, -40 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), refire (extracted), clamp (schematic), gain_step (extracted).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ss_lowrc_cold | 1.62 | dB | met |
-| gain | ss_lowrc_cold | 23 | dB | met |
-| s11 | ss_lowrc_cold | -13.68 | dB | met |
+| nf | ss_lowrc_cold | 1.629 | dB | met |
+| gain | ss_lowrc_cold | 22.84 | dB | met |
+| s11 | ss_lowrc_cold | -13.47 | dB | met |
 | mu | ss_lowrc_cold | 1 |  | met |
-| sleep_current | ss_lowrc_cold | 0.000262 | uA | met |
+| sleep_current | ss_lowrc_cold | 0.0002822 | uA | met |
 | power | ss_lowrc_cold | 8.355 | mW | met |
-| nf_typical | ss_lowrc_cold | 1.62 | dB | met (stretch) |
-| gain_peak | ss_lowrc_cold | 2.51 | GHz | met |
-| gain_peak_coil_l_high | ss_lowrc_cold coil_l=1.05 coil_q=0.8 | 2.451 | GHz | met |
-| gain_peak_coil_l_low | ss_lowrc_cold coil_l=0.95 coil_q=0.8 | 2.575 | GHz | met |
+| nf_typical | ss_lowrc_cold | 1.629 | dB | met (stretch) |
+| gain_peak | ss_lowrc_cold | 2.5 | GHz | met |
+| gain_peak_coil_l_high | ss_lowrc_cold coil_l=1.05 coil_q=0.8 | 2.442 | GHz | met |
+| gain_peak_coil_l_low | ss_lowrc_cold coil_l=0.95 coil_q=0.8 | 2.565 | GHz | met |
 | iref_headroom | ss_lowrc_cold | 510.8 | mV | met |
 | m1_saturation | ss_lowrc_cold | 186.1 | mV | met |
 | m3_saturation | ss_lowrc_cold | 150.5 | mV | met |
-| oneshot_pulse | ss_lowrc_cold | 250.2 | ns | met |
-| oneshot_refire | ss_lowrc_cold | 248.1 | ns | met |
-| oneshot_injection | ss_lowrc_cold | 0.7451 | mV | met |
-| clamp_leak | ss_lowrc_cold | 1.71e-06 | uA | met |
-| oneshot_leak | ss_lowrc_cold | 1.391e-05 | uA | met |
-| nf_low_gain | ss_lowrc_cold gain_lo=1 | 3.154 | dB | met |
-| s11_low_gain | ss_lowrc_cold gain_lo=1 | -14.49 | dB | met |
+| oneshot_pulse | ss_lowrc_cold | 253.7 | ns | met |
+| oneshot_refire | ss_lowrc_cold | 251.2 | ns | met |
+| oneshot_injection | ss_lowrc_cold | 0.6977 | mV | met |
+| oneshot_short_low | ss_lowrc_cold | 0.5658 | mV | met |
+| clamp_leak | ss_lowrc_cold | 3.42e-06 | uA | met |
+| oneshot_leak | ss_lowrc_cold | 2.667e-05 | uA | met |
+| nf_low_gain | ss_lowrc_cold gain_lo=1 | 3.175 | dB | met |
+| s11_low_gain | ss_lowrc_cold gain_lo=1 | -14.57 | dB | met |
 | mu_low_gain | ss_lowrc_cold gain_lo=1 | 1 |  | met |
-| sleep_current_low_gain | ss_lowrc_cold gain_lo=1 | 0.0002579 | uA | met |
-| gain_step_min | ss_lowrc_cold | 14.62 | dB | met |
-| gain_step_max | ss_lowrc_cold | 15.26 | dB | met |
+| sleep_current_low_gain | ss_lowrc_cold gain_lo=1 | 0.0002915 | uA | met |
+| gain_step_min | ss_lowrc_cold | 14.51 | dB | met |
+| gain_step_max | ss_lowrc_cold | 15.08 | dB | met |
+| nf_low_power | ss_lowrc_cold lp=1 | 2.219 | dB | met |
+| gain_low_power | ss_lowrc_cold lp=1 | 20.86 | dB | met |
+| s11_low_power | ss_lowrc_cold lp=1 | -10.8 | dB | met |
+| mu_low_power | ss_lowrc_cold lp=1 | 1 |  | met |
+| sleep_current_low_power | ss_lowrc_cold lp=1 | 0.0002863 | uA | met |
+| iref_headroom_low_power | ss_lowrc_cold lp=1 | 564.5 | mV | met |
+| m1_saturation_low_power | ss_lowrc_cold lp=1 | 213.3 | mV | met |
+| m3_saturation_low_power | ss_lowrc_cold lp=1 | 112.7 | mV | met |
+| oneshot_pulse_low_power | ss_lowrc_cold lp=1 | 254.1 | ns | met |
+| gain_step_min_low_power | ss_lowrc_cold lp=1 | 14.33 | dB | met |
+| gain_step_max_low_power | ss_lowrc_cold lp=1 | 15.07 | dB | met |
+| power_low_power | ss_lowrc_cold lp=1 | 3.902 | mW | met |
+| nf_typical_low_power | ss_lowrc_cold lp=1 | 2.219 | dB | met |
 
 ## ss_lowrc_hot
 
-Slow transistors, resistors and capacitors low, 85 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic), gain_step (extracted).
+Slow transistors, resistors and capacitors low, 85 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), refire (extracted), clamp (schematic), gain_step (extracted).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ss_lowrc_hot | 2.644 | dB | met |
-| gain | ss_lowrc_hot | 22.51 | dB | met |
-| s11 | ss_lowrc_hot | -12.92 | dB | met |
+| nf | ss_lowrc_hot | 2.661 | dB | met |
+| gain | ss_lowrc_hot | 22.32 | dB | met |
+| s11 | ss_lowrc_hot | -12.53 | dB | met |
 | mu | ss_lowrc_hot | 1 |  | met |
-| sleep_current | ss_lowrc_hot | 0.003892 | uA | met |
+| sleep_current | ss_lowrc_hot | 0.003929 | uA | met |
 | power | ss_lowrc_hot | 8.579 | mW | met |
-| nf_typical | ss_lowrc_hot | 2.644 | dB | met (stretch) |
-| gain_peak | ss_lowrc_hot | 2.501 | GHz | met |
-| gain_peak_coil_l_high | ss_lowrc_hot coil_l=1.05 coil_q=0.8 | 2.441 | GHz | met |
-| gain_peak_coil_l_low | ss_lowrc_hot coil_l=0.95 coil_q=0.8 | 2.566 | GHz | met |
+| nf_typical | ss_lowrc_hot | 2.661 | dB | met (stretch) |
+| gain_peak | ss_lowrc_hot | 2.491 | GHz | met |
+| gain_peak_coil_l_high | ss_lowrc_hot coil_l=1.05 coil_q=0.8 | 2.432 | GHz | met |
+| gain_peak_coil_l_low | ss_lowrc_hot coil_l=0.95 coil_q=0.8 | 2.555 | GHz | met |
 | iref_headroom | ss_lowrc_hot | 555.4 | mV | met |
 | m1_saturation | ss_lowrc_hot | 147.4 | mV | met |
 | m3_saturation | ss_lowrc_hot | 109 | mV | met |
-| oneshot_pulse | ss_lowrc_hot | 252 | ns | met |
-| oneshot_refire | ss_lowrc_hot | 247.4 | ns | met |
-| oneshot_injection | ss_lowrc_hot | 0.334 | mV | met |
-| clamp_leak | ss_lowrc_hot | 3.941e-06 | uA | met |
-| oneshot_leak | ss_lowrc_hot | 3.052e-05 | uA | met |
-| nf_low_gain | ss_lowrc_hot gain_lo=1 | 4.658 | dB | met |
-| s11_low_gain | ss_lowrc_hot gain_lo=1 | -14.3 | dB | met |
+| oneshot_pulse | ss_lowrc_hot | 255.8 | ns | met |
+| oneshot_refire | ss_lowrc_hot | 250.7 | ns | met |
+| oneshot_injection | ss_lowrc_hot | 0.3148 | mV | met |
+| oneshot_short_low | ss_lowrc_hot | 0.4442 | mV | met |
+| clamp_leak | ss_lowrc_hot | 7.882e-06 | uA | met |
+| oneshot_leak | ss_lowrc_hot | 5.433e-05 | uA | met |
+| nf_low_gain | ss_lowrc_hot gain_lo=1 | 4.685 | dB | met |
+| s11_low_gain | ss_lowrc_hot gain_lo=1 | -14.32 | dB | met |
 | mu_low_gain | ss_lowrc_hot gain_lo=1 | 1 |  | met |
-| sleep_current_low_gain | ss_lowrc_hot gain_lo=1 | 0.003888 | uA | met |
-| gain_step_min | ss_lowrc_hot | 14.14 | dB | met |
-| gain_step_max | ss_lowrc_hot | 14.82 | dB | met |
+| sleep_current_low_gain | ss_lowrc_hot gain_lo=1 | 0.003913 | uA | met |
+| gain_step_min | ss_lowrc_hot | 14.01 | dB | met |
+| gain_step_max | ss_lowrc_hot | 14.63 | dB | met |
+| nf_low_power | ss_lowrc_hot lp=1 | 3.643 | dB | met |
+| gain_low_power | ss_lowrc_hot lp=1 | 20.13 | dB | met |
+| s11_low_power | ss_lowrc_hot lp=1 | -10.1 | dB | met |
+| mu_low_power | ss_lowrc_hot lp=1 | 1 |  | met |
+| sleep_current_low_power | ss_lowrc_hot lp=1 | 0.003992 | uA | met |
+| iref_headroom_low_power | ss_lowrc_hot lp=1 | 621.6 | mV | met |
+| m1_saturation_low_power | ss_lowrc_hot lp=1 | 185.6 | mV | met |
+| m3_saturation_low_power | ss_lowrc_hot lp=1 | 63.24 | mV | met |
+| oneshot_pulse_low_power | ss_lowrc_hot lp=1 | 256.7 | ns | met |
+| gain_step_min_low_power | ss_lowrc_hot lp=1 | 13.88 | dB | met |
+| gain_step_max_low_power | ss_lowrc_hot lp=1 | 14.67 | dB | met |
+| power_low_power | ss_lowrc_hot lp=1 | 3.994 | mW | met |
+| nf_typical_low_power | ss_lowrc_hot lp=1 | 3.643 | dB | missed |
 
 ## ff_highrc_cold
 
-Fast transistors, resistors and capacitors high, -40 C, 1.89 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic), gain_step (extracted).
+Fast transistors, resistors and capacitors high, -40 C, 1.89 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), refire (extracted), clamp (schematic), gain_step (extracted).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ff_highrc_cold | 1.446 | dB | met |
-| gain | ff_highrc_cold | 24.83 | dB | met |
-| s11 | ff_highrc_cold | -15.33 | dB | met |
+| nf | ff_highrc_cold | 1.454 | dB | met |
+| gain | ff_highrc_cold | 24.65 | dB | met |
+| s11 | ff_highrc_cold | -14.55 | dB | met |
 | mu | ff_highrc_cold | 1 |  | met |
-| sleep_current | ff_highrc_cold | 0.001561 | uA | met |
+| sleep_current | ff_highrc_cold | 0.001785 | uA | met |
 | power | ff_highrc_cold | 9.526 | mW | met |
-| nf_typical | ff_highrc_cold | 1.446 | dB | met (stretch) |
-| gain_peak | ff_highrc_cold | 2.385 | GHz | met |
+| nf_typical | ff_highrc_cold | 1.454 | dB | met (stretch) |
+| gain_peak | ff_highrc_cold | 2.384 | GHz | met |
 | gain_peak_coil_l_high | ff_highrc_cold coil_l=1.05 coil_q=0.8 | 2.331 | GHz | met |
-| gain_peak_coil_l_low | ff_highrc_cold coil_l=0.95 coil_q=0.8 | 2.449 | GHz | met |
+| gain_peak_coil_l_low | ff_highrc_cold coil_l=0.95 coil_q=0.8 | 2.448 | GHz | met |
 | iref_headroom | ff_highrc_cold | 645.5 | mV | met |
 | m1_saturation | ff_highrc_cold | 327.2 | mV | met |
 | m3_saturation | ff_highrc_cold | 269.3 | mV | met |
-| oneshot_pulse | ff_highrc_cold | 348.4 | ns | met |
-| oneshot_refire | ff_highrc_cold | 347.3 | ns | met |
-| oneshot_injection | ff_highrc_cold | 0.1328 | mV | met |
-| clamp_leak | ff_highrc_cold | 1.892e-06 | uA | met |
-| oneshot_leak | ff_highrc_cold | 1.596e-05 | uA | met |
-| nf_low_gain | ff_highrc_cold gain_lo=1 | 2.834 | dB | met |
-| s11_low_gain | ff_highrc_cold gain_lo=1 | -15.24 | dB | met |
+| oneshot_pulse | ff_highrc_cold | 352.5 | ns | met |
+| oneshot_refire | ff_highrc_cold | 351.2 | ns | met |
+| oneshot_injection | ff_highrc_cold | 0.1335 | mV | met |
+| oneshot_short_low | ff_highrc_cold | 0.4537 | mV | met |
+| clamp_leak | ff_highrc_cold | 3.783e-06 | uA | met |
+| oneshot_leak | ff_highrc_cold | 3.068e-05 | uA | met |
+| nf_low_gain | ff_highrc_cold gain_lo=1 | 2.851 | dB | met |
+| s11_low_gain | ff_highrc_cold gain_lo=1 | -15.29 | dB | met |
 | mu_low_gain | ff_highrc_cold gain_lo=1 | 1 |  | met |
-| sleep_current_low_gain | ff_highrc_cold gain_lo=1 | 0.001556 | uA | met |
-| gain_step_min | ff_highrc_cold | 14.98 | dB | met |
-| gain_step_max | ff_highrc_cold | 15.37 | dB | met |
+| sleep_current_low_gain | ff_highrc_cold gain_lo=1 | 0.001771 | uA | met |
+| gain_step_min | ff_highrc_cold | 14.85 | dB | met |
+| gain_step_max | ff_highrc_cold | 15.19 | dB | met |
+| nf_low_power | ff_highrc_cold lp=1 | 1.904 | dB | met |
+| gain_low_power | ff_highrc_cold lp=1 | 22.99 | dB | met |
+| s11_low_power | ff_highrc_cold lp=1 | -11 | dB | met |
+| mu_low_power | ff_highrc_cold lp=1 | 1 |  | met |
+| sleep_current_low_power | ff_highrc_cold lp=1 | 0.0009167 | uA | met |
+| iref_headroom_low_power | ff_highrc_cold lp=1 | 696.7 | mV | met |
+| m1_saturation_low_power | ff_highrc_cold lp=1 | 347.7 | mV | met |
+| m3_saturation_low_power | ff_highrc_cold lp=1 | 231.6 | mV | met |
+| oneshot_pulse_low_power | ff_highrc_cold lp=1 | 357.3 | ns | met |
+| gain_step_min_low_power | ff_highrc_cold lp=1 | 15.31 | dB | met |
+| gain_step_max_low_power | ff_highrc_cold lp=1 | 15.37 | dB | met |
+| power_low_power | ff_highrc_cold lp=1 | 4.482 | mW | met |
+| nf_typical_low_power | ff_highrc_cold lp=1 | 1.904 | dB | met |
 
 ## ff_highrc_hot
 
-Fast transistors, resistors and capacitors high, 85 C, 1.89 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic), gain_step (extracted).
+Fast transistors, resistors and capacitors high, 85 C, 1.89 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), refire (extracted), clamp (schematic), gain_step (extracted).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ff_highrc_hot | 2.335 | dB | met |
-| gain | ff_highrc_hot | 24.28 | dB | met |
-| s11 | ff_highrc_hot | -14.01 | dB | met |
+| nf | ff_highrc_hot | 2.348 | dB | met |
+| gain | ff_highrc_hot | 24.08 | dB | met |
+| s11 | ff_highrc_hot | -13.32 | dB | met |
 | mu | ff_highrc_hot | 1 |  | met |
-| sleep_current | ff_highrc_hot | 0.006401 | uA | met |
+| sleep_current | ff_highrc_hot | 0.0065 | uA | met |
 | power | ff_highrc_hot | 9.699 | mW | met |
-| nf_typical | ff_highrc_hot | 2.335 | dB | met (stretch) |
+| nf_typical | ff_highrc_hot | 2.348 | dB | met (stretch) |
 | gain_peak | ff_highrc_hot | 2.378 | GHz | met |
 | gain_peak_coil_l_high | ff_highrc_hot coil_l=1.05 coil_q=0.8 | 2.324 | GHz | met |
 | gain_peak_coil_l_low | ff_highrc_hot coil_l=0.95 coil_q=0.8 | 2.441 | GHz | met |
 | iref_headroom | ff_highrc_hot | 673.2 | mV | met |
 | m1_saturation | ff_highrc_hot | 298.8 | mV | met |
 | m3_saturation | ff_highrc_hot | 236.8 | mV | met |
-| oneshot_pulse | ff_highrc_hot | 370.4 | ns | met |
-| oneshot_refire | ff_highrc_hot | 367.8 | ns | met |
-| oneshot_injection | ff_highrc_hot | 0.1786 | mV | met |
-| clamp_leak | ff_highrc_hot | 1.089e-05 | uA | met |
-| oneshot_leak | ff_highrc_hot | 6.331e-05 | uA | met |
-| nf_low_gain | ff_highrc_hot gain_lo=1 | 4.221 | dB | met |
-| s11_low_gain | ff_highrc_hot gain_lo=1 | -15.2 | dB | met |
+| oneshot_pulse | ff_highrc_hot | 375.2 | ns | met |
+| oneshot_refire | ff_highrc_hot | 372.4 | ns | met |
+| oneshot_injection | ff_highrc_hot | 0.1783 | mV | met |
+| oneshot_short_low | ff_highrc_hot | 0.4738 | mV | met |
+| clamp_leak | ff_highrc_hot | 2.178e-05 | uA | met |
+| oneshot_leak | ff_highrc_hot | 0.0001098 | uA | met |
+| nf_low_gain | ff_highrc_hot gain_lo=1 | 4.246 | dB | met |
+| s11_low_gain | ff_highrc_hot gain_lo=1 | -15 | dB | met |
 | mu_low_gain | ff_highrc_hot gain_lo=1 | 1 |  | met |
-| sleep_current_low_gain | ff_highrc_hot gain_lo=1 | 0.006389 | uA | met |
-| gain_step_min | ff_highrc_hot | 14.71 | dB | met |
-| gain_step_max | ff_highrc_hot | 15.04 | dB | met |
+| sleep_current_low_gain | ff_highrc_hot gain_lo=1 | 0.006487 | uA | met |
+| gain_step_min | ff_highrc_hot | 14.59 | dB | met |
+| gain_step_max | ff_highrc_hot | 14.86 | dB | met |
+| nf_low_power | ff_highrc_hot lp=1 | 3.216 | dB | met |
+| gain_low_power | ff_highrc_hot lp=1 | 21.95 | dB | met |
+| s11_low_power | ff_highrc_hot lp=1 | -9.987 | dB | met |
+| mu_low_power | ff_highrc_hot lp=1 | 1 |  | met |
+| sleep_current_low_power | ff_highrc_hot lp=1 | 0.006485 | uA | met |
+| iref_headroom_low_power | ff_highrc_hot lp=1 | 736.9 | mV | met |
+| m1_saturation_low_power | ff_highrc_hot lp=1 | 330 | mV | met |
+| m3_saturation_low_power | ff_highrc_hot lp=1 | 191.2 | mV | met |
+| oneshot_pulse_low_power | ff_highrc_hot lp=1 | 380 | ns | met |
+| gain_step_min_low_power | ff_highrc_hot lp=1 | 15 | dB | met |
+| gain_step_max_low_power | ff_highrc_hot lp=1 | 15.1 | dB | met |
+| power_low_power | ff_highrc_hot lp=1 | 4.538 | mW | missed |
+| nf_typical_low_power | ff_highrc_hot lp=1 | 3.216 | dB | missed |
 
 ## ff_hot_low_vdd
 
-Fast transistors, resistors and capacitors low, 85 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), clamp (schematic), gain_step (extracted).
+Fast transistors, resistors and capacitors low, 85 C, 1.71 V. Benches: bias (extracted), band (extracted), stability (extracted), supply (extracted), oneshot (extracted), refire (extracted), clamp (schematic), gain_step (extracted).
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | ff_hot_low_vdd | 2.414 | dB | met |
-| gain | ff_hot_low_vdd | 22.72 | dB | met |
-| s11 | ff_hot_low_vdd | -12.54 | dB | met |
+| nf | ff_hot_low_vdd | 2.429 | dB | met |
+| gain | ff_hot_low_vdd | 22.54 | dB | met |
+| s11 | ff_hot_low_vdd | -12.1 | dB | met |
 | mu | ff_hot_low_vdd | 1 |  | met |
-| sleep_current | ff_hot_low_vdd | 0.006155 | uA | met |
+| sleep_current | ff_hot_low_vdd | 0.006257 | uA | met |
 | power | ff_hot_low_vdd | 8.709 | mW | met |
-| nf_typical | ff_hot_low_vdd | 2.414 | dB | met (stretch) |
-| gain_peak | ff_hot_low_vdd | 2.497 | GHz | met |
-| gain_peak_coil_l_high | ff_hot_low_vdd coil_l=1.05 coil_q=0.8 | 2.438 | GHz | met |
-| gain_peak_coil_l_low | ff_hot_low_vdd coil_l=0.95 coil_q=0.8 | 2.563 | GHz | met |
+| nf_typical | ff_hot_low_vdd | 2.429 | dB | met (stretch) |
+| gain_peak | ff_hot_low_vdd | 2.486 | GHz | met |
+| gain_peak_coil_l_high | ff_hot_low_vdd coil_l=1.05 coil_q=0.8 | 2.428 | GHz | met |
+| gain_peak_coil_l_low | ff_hot_low_vdd coil_l=0.95 coil_q=0.8 | 2.551 | GHz | met |
 | iref_headroom | ff_hot_low_vdd | 596 | mV | met |
 | m1_saturation | ff_hot_low_vdd | 198.4 | mV | met |
 | m3_saturation | ff_hot_low_vdd | 148.3 | mV | met |
-| oneshot_pulse | ff_hot_low_vdd | 247.6 | ns | met |
-| oneshot_refire | ff_hot_low_vdd | 246.1 | ns | met |
-| oneshot_injection | ff_hot_low_vdd | 0.309 | mV | met |
-| clamp_leak | ff_hot_low_vdd | 1.01e-05 | uA | met |
-| oneshot_leak | ff_hot_low_vdd | 5.916e-05 | uA | met |
-| nf_low_gain | ff_hot_low_vdd gain_lo=1 | 4.396 | dB | met |
-| s11_low_gain | ff_hot_low_vdd gain_lo=1 | -14.77 | dB | met |
+| oneshot_pulse | ff_hot_low_vdd | 251.3 | ns | met |
+| oneshot_refire | ff_hot_low_vdd | 249.6 | ns | met |
+| oneshot_injection | ff_hot_low_vdd | 0.2975 | mV | met |
+| oneshot_short_low | ff_hot_low_vdd | 0.4623 | mV | met |
+| clamp_leak | ff_hot_low_vdd | 2.019e-05 | uA | met |
+| oneshot_leak | ff_hot_low_vdd | 0.0001021 | uA | met |
+| nf_low_gain | ff_hot_low_vdd gain_lo=1 | 4.421 | dB | met |
+| s11_low_gain | ff_hot_low_vdd gain_lo=1 | -14.79 | dB | met |
 | mu_low_gain | ff_hot_low_vdd gain_lo=1 | 1 |  | met |
-| sleep_current_low_gain | ff_hot_low_vdd gain_lo=1 | 0.006143 | uA | met |
-| gain_step_min | ff_hot_low_vdd | 14.22 | dB | met |
-| gain_step_max | ff_hot_low_vdd | 14.86 | dB | met |
+| sleep_current_low_gain | ff_hot_low_vdd gain_lo=1 | 0.006251 | uA | met |
+| gain_step_min | ff_hot_low_vdd | 14.1 | dB | met |
+| gain_step_max | ff_hot_low_vdd | 14.67 | dB | met |
+| nf_low_power | ff_hot_low_vdd lp=1 | 3.335 | dB | met |
+| gain_low_power | ff_hot_low_vdd lp=1 | 20.24 | dB | met |
+| s11_low_power | ff_hot_low_vdd lp=1 | -9.585 | dB | met |
+| mu_low_power | ff_hot_low_vdd lp=1 | 1 |  | met |
+| sleep_current_low_power | ff_hot_low_vdd lp=1 | 0.006252 | uA | met |
+| iref_headroom_low_power | ff_hot_low_vdd lp=1 | 658.9 | mV | met |
+| m1_saturation_low_power | ff_hot_low_vdd lp=1 | 230.4 | mV | met |
+| m3_saturation_low_power | ff_hot_low_vdd lp=1 | 103.4 | mV | met |
+| oneshot_pulse_low_power | ff_hot_low_vdd lp=1 | 253.2 | ns | met |
+| gain_step_min_low_power | ff_hot_low_vdd lp=1 | 13.89 | dB | met |
+| gain_step_max_low_power | ff_hot_low_vdd lp=1 | 14.66 | dB | met |
+| power_low_power | ff_hot_low_vdd lp=1 | 4.122 | mW | met |
+| nf_typical_low_power | ff_hot_low_vdd lp=1 | 3.335 | dB | missed |
 
 ## supply_ramp
 
@@ -177,18 +250,36 @@ The reference arriving 200 ns after en. Benches: wakeup (extracted). Parameters:
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| wakeup | tt iref_delay=200n | 497.6 | ns | met |
-| wakeup | ss_cold iref_delay=200n | 399.9 | ns | met |
-| wakeup | ff_cold iref_delay=200n | 437.9 | ns | met |
-| function_typical | tt iref_delay=200n | 24.28 | dB | met |
-| function_typical | ss_cold iref_delay=200n | 24.62 | dB | met |
-| function_typical | ff_cold iref_delay=200n | 23.7 | dB | met |
-| function | tt iref_delay=200n | 24.28 | dB | met |
-| function | ss_cold iref_delay=200n | 24.62 | dB | met |
-| function | ff_cold iref_delay=200n | 23.7 | dB | met |
-| wakeup_late_iref | tt iref_delay=200n | 497.6 | ns | met |
-| wakeup_late_iref | ss_cold iref_delay=200n | 399.9 | ns | met |
-| wakeup_late_iref | ff_cold iref_delay=200n | 437.9 | ns | met |
+| wakeup | tt iref_delay=200n | 501.2 | ns | met |
+| wakeup | ss_cold iref_delay=200n | 402.8 | ns | met |
+| wakeup | ff_cold iref_delay=200n | 440.6 | ns | met |
+| function_typical | tt iref_delay=200n | 24 | dB | met |
+| function_typical | ss_cold iref_delay=200n | 24.44 | dB | met |
+| function_typical | ff_cold iref_delay=200n | 23.49 | dB | met |
+| function | tt iref_delay=200n | 24 | dB | met |
+| function | ss_cold iref_delay=200n | 24.44 | dB | met |
+| function | ff_cold iref_delay=200n | 23.49 | dB | met |
+| wakeup_late_iref | tt iref_delay=200n | 501.2 | ns | met |
+| wakeup_late_iref | ss_cold iref_delay=200n | 402.8 | ns | met |
+| wakeup_late_iref | ff_cold iref_delay=200n | 440.6 | ns | met |
+| wakeup_short_low_tt | tt en_start=1 gap=5n gap_at=150n gap_edge=100p iref_delay=200n | 353.8 | ns | met |
+| wakeup_short_low_tt | ss_cold en_start=1 gap=5n gap_at=150n gap_edge=100p iref_delay=200n | 454 | ns | met |
+| wakeup_short_low_tt | ff_cold en_start=1 gap=5n gap_at=150n gap_edge=100p iref_delay=200n | 374.7 | ns | met |
+| wakeup_short_low_ss_hot | tt en_start=1 gap=7n gap_at=150n gap_edge=100p iref_delay=200n | 426.3 | ns | met |
+| wakeup_short_low_ss_hot | ss_cold en_start=1 gap=7n gap_at=150n gap_edge=100p iref_delay=200n | 515.5 | ns | met |
+| wakeup_short_low_ss_hot | ff_cold en_start=1 gap=7n gap_at=150n gap_edge=100p iref_delay=200n | 390.3 | ns | met |
+| wakeup_short_low_ss_cold | tt en_start=1 gap=6n gap_at=150n gap_edge=100p iref_delay=200n | 420.8 | ns | met |
+| wakeup_short_low_ss_cold | ss_cold en_start=1 gap=6n gap_at=150n gap_edge=100p iref_delay=200n | 498 | ns | met |
+| wakeup_short_low_ss_cold | ff_cold en_start=1 gap=6n gap_at=150n gap_edge=100p iref_delay=200n | 382.8 | ns | met |
+| wakeup_short_low_ff_hot | tt en_start=1 gap=4n gap_at=150n gap_edge=100p iref_delay=200n | 293.8 | ns | met |
+| wakeup_short_low_ff_hot | ss_cold en_start=1 gap=4n gap_at=150n gap_edge=100p iref_delay=200n | 426 | ns | met |
+| wakeup_short_low_ff_hot | ff_cold en_start=1 gap=4n gap_at=150n gap_edge=100p iref_delay=200n | 367.4 | ns | met |
+| wakeup_short_low_ff_cold | tt en_start=1 gap=3n gap_at=150n gap_edge=100p iref_delay=200n | 249.1 | ns | met |
+| wakeup_short_low_ff_cold | ss_cold en_start=1 gap=3n gap_at=150n gap_edge=100p iref_delay=200n | 401 | ns | met |
+| wakeup_short_low_ff_cold | ff_cold en_start=1 gap=3n gap_at=150n gap_edge=100p iref_delay=200n | 342.6 | ns | met |
+| wakeup_low_power | tt iref_delay=200n lp=1 | 503.3 | ns | met |
+| wakeup_low_power | ss_cold iref_delay=200n lp=1 | 567.3 | ns | met |
+| wakeup_low_power | ff_cold iref_delay=200n lp=1 | 444 | ns | met |
 
 ## en_low_in_pulse
 
@@ -196,18 +287,36 @@ En low for 50 ns from 100 ns after it rose, inside the pulse, wake-up counted fr
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| wakeup | tt gap_at=200n | 296 | ns | met |
-| wakeup | ss_cold gap_at=200n | 200.2 | ns | met |
-| wakeup | ff_cold gap_at=200n | 237.4 | ns | met |
-| function_typical | tt gap_at=200n | 24.28 | dB | met |
-| function_typical | ss_cold gap_at=200n | 24.62 | dB | met |
-| function_typical | ff_cold gap_at=200n | 23.7 | dB | met |
-| function | tt gap_at=200n | 24.28 | dB | met |
-| function | ss_cold gap_at=200n | 24.62 | dB | met |
-| function | ff_cold gap_at=200n | 23.7 | dB | met |
-| wakeup_late_iref | tt gap_at=200n iref_delay=50n | 347.3 | ns | met |
-| wakeup_late_iref | ss_cold gap_at=200n iref_delay=50n | 250.4 | ns | met |
-| wakeup_late_iref | ff_cold gap_at=200n iref_delay=50n | 287.8 | ns | met |
+| wakeup | tt gap_at=200n | 299.7 | ns | met |
+| wakeup | ss_cold gap_at=200n | 202 | ns | met |
+| wakeup | ff_cold gap_at=200n | 240.2 | ns | met |
+| function_typical | tt gap_at=200n | 24 | dB | met |
+| function_typical | ss_cold gap_at=200n | 24.44 | dB | met |
+| function_typical | ff_cold gap_at=200n | 23.49 | dB | met |
+| function | tt gap_at=200n | 24 | dB | met |
+| function | ss_cold gap_at=200n | 24.44 | dB | met |
+| function | ff_cold gap_at=200n | 23.49 | dB | met |
+| wakeup_late_iref | tt gap_at=200n iref_delay=50n | 351.2 | ns | met |
+| wakeup_late_iref | ss_cold gap_at=200n iref_delay=50n | 252.9 | ns | met |
+| wakeup_late_iref | ff_cold gap_at=200n iref_delay=50n | 290.7 | ns | met |
+| wakeup_short_low_tt | tt en_start=1 gap=5n gap_at=200n gap_edge=100p | 201 | ns | met |
+| wakeup_short_low_tt | ss_cold en_start=1 gap=5n gap_at=200n gap_edge=100p | 59.99 | ns | met |
+| wakeup_short_low_tt | ff_cold en_start=1 gap=5n gap_at=200n gap_edge=100p | 173.9 | ns | met |
+| wakeup_short_low_ss_hot | tt en_start=1 gap=7n gap_at=200n gap_edge=100p | 222.6 | ns | met |
+| wakeup_short_low_ss_hot | ss_cold en_start=1 gap=7n gap_at=200n gap_edge=100p | 75.9 | ns | met |
+| wakeup_short_low_ss_hot | ff_cold en_start=1 gap=7n gap_at=200n gap_edge=100p | 190.3 | ns | met |
+| wakeup_short_low_ss_cold | tt en_start=1 gap=6n gap_at=200n gap_edge=100p | 209.3 | ns | met |
+| wakeup_short_low_ss_cold | ss_cold en_start=1 gap=6n gap_at=200n gap_edge=100p | 74.23 | ns | met |
+| wakeup_short_low_ss_cold | ff_cold en_start=1 gap=6n gap_at=200n gap_edge=100p | 182.8 | ns | met |
+| wakeup_short_low_ff_hot | tt en_start=1 gap=4n gap_at=200n gap_edge=100p | 201 | ns | met |
+| wakeup_short_low_ff_hot | ss_cold en_start=1 gap=4n gap_at=200n gap_edge=100p | 49.58 | ns | met |
+| wakeup_short_low_ff_hot | ff_cold en_start=1 gap=4n gap_at=200n gap_edge=100p | 163.3 | ns | met |
+| wakeup_short_low_ff_cold | tt en_start=1 gap=3n gap_at=200n gap_edge=100p | 200.9 | ns | met |
+| wakeup_short_low_ff_cold | ss_cold en_start=1 gap=3n gap_at=200n gap_edge=100p | 23.07 | ns | met |
+| wakeup_short_low_ff_cold | ff_cold en_start=1 gap=3n gap_at=200n gap_edge=100p | 145.6 | ns | met |
+| wakeup_low_power | tt gap_at=200n lp=1 | 301.8 | ns | met |
+| wakeup_low_power | ss_cold gap_at=200n lp=1 | 365 | ns | met |
+| wakeup_low_power | ff_cold gap_at=200n lp=1 | 243.5 | ns | met |
 
 ## coils_l_high
 
@@ -215,61 +324,86 @@ The three coils' L 5% high and their Q 20% low. Benches: band (extracted), stabi
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | tt coil_l=1.05 coil_q=0.8 | 2.286 | dB | met |
-| nf | ss_hot coil_l=1.05 coil_q=0.8 | 2.872 | dB | met |
-| nf | ss_cold coil_l=1.05 coil_q=0.8 | 1.798 | dB | met |
-| nf | ff_hot coil_l=1.05 coil_q=0.8 | 2.676 | dB | met |
-| nf | ff_cold coil_l=1.05 coil_q=0.8 | 1.69 | dB | met |
-| gain | tt coil_l=1.05 coil_q=0.8 | 22.64 | dB | met |
-| gain | ss_hot coil_l=1.05 coil_q=0.8 | 21.91 | dB | met |
-| gain | ss_cold coil_l=1.05 coil_q=0.8 | 22.49 | dB | met |
-| gain | ff_hot coil_l=1.05 coil_q=0.8 | 22 | dB | met |
-| gain | ff_cold coil_l=1.05 coil_q=0.8 | 22.56 | dB | met |
-| s11 | tt coil_l=1.05 coil_q=0.8 | -15.33 | dB | met |
-| s11 | ss_hot coil_l=1.05 coil_q=0.8 | -15.99 | dB | met |
-| s11 | ss_cold coil_l=1.05 coil_q=0.8 | -18.35 | dB | met |
-| s11 | ff_hot coil_l=1.05 coil_q=0.8 | -13.71 | dB | met |
-| s11 | ff_cold coil_l=1.05 coil_q=0.8 | -15.02 | dB | met |
+| nf | tt coil_l=1.05 coil_q=0.8 | 2.3 | dB | met |
+| nf | ss_hot coil_l=1.05 coil_q=0.8 | 2.889 | dB | met |
+| nf | ss_cold coil_l=1.05 coil_q=0.8 | 1.807 | dB | met |
+| nf | ff_hot coil_l=1.05 coil_q=0.8 | 2.691 | dB | met |
+| nf | ff_cold coil_l=1.05 coil_q=0.8 | 1.699 | dB | met |
+| gain | tt coil_l=1.05 coil_q=0.8 | 22.41 | dB | met |
+| gain | ss_hot coil_l=1.05 coil_q=0.8 | 21.83 | dB | met |
+| gain | ss_cold coil_l=1.05 coil_q=0.8 | 22.41 | dB | met |
+| gain | ff_hot coil_l=1.05 coil_q=0.8 | 21.76 | dB | met |
+| gain | ff_cold coil_l=1.05 coil_q=0.8 | 22.37 | dB | met |
+| s11 | tt coil_l=1.05 coil_q=0.8 | -14.53 | dB | met |
+| s11 | ss_hot coil_l=1.05 coil_q=0.8 | -15.25 | dB | met |
+| s11 | ss_cold coil_l=1.05 coil_q=0.8 | -17.32 | dB | met |
+| s11 | ff_hot coil_l=1.05 coil_q=0.8 | -13.13 | dB | met |
+| s11 | ff_cold coil_l=1.05 coil_q=0.8 | -14.35 | dB | met |
 | mu | tt coil_l=1.05 coil_q=0.8 | 1 |  | met |
 | mu | ss_hot coil_l=1.05 coil_q=0.8 | 1 |  | met |
 | mu | ss_cold coil_l=1.05 coil_q=0.8 | 1 |  | met |
 | mu | ff_hot coil_l=1.05 coil_q=0.8 | 1 |  | met |
 | mu | ff_cold coil_l=1.05 coil_q=0.8 | 1 |  | met |
-| nf_typical | tt coil_l=1.05 coil_q=0.8 | 2.286 | dB | met (stretch) |
-| nf_typical | ss_hot coil_l=1.05 coil_q=0.8 | 2.872 | dB | met (stretch) |
-| nf_typical | ss_cold coil_l=1.05 coil_q=0.8 | 1.798 | dB | met (stretch) |
-| nf_typical | ff_hot coil_l=1.05 coil_q=0.8 | 2.676 | dB | met (stretch) |
-| nf_typical | ff_cold coil_l=1.05 coil_q=0.8 | 1.69 | dB | met (stretch) |
-| gain_peak | tt coil_l=1.05 coil_q=0.8 | 2.388 | GHz | met |
-| gain_peak | ss_hot coil_l=1.05 coil_q=0.8 | 2.318 | GHz | met |
-| gain_peak | ss_cold coil_l=1.05 coil_q=0.8 | 2.323 | GHz | met |
-| gain_peak | ff_hot coil_l=1.05 coil_q=0.8 | 2.445 | GHz | met |
-| gain_peak | ff_cold coil_l=1.05 coil_q=0.8 | 2.458 | GHz | met |
-| gain_peak_coil_l_high | tt coil_l=1.05 coil_q=0.8 | 2.388 | GHz | met |
-| gain_peak_coil_l_high | ss_hot coil_l=1.05 coil_q=0.8 | 2.318 | GHz | met |
-| gain_peak_coil_l_high | ss_cold coil_l=1.05 coil_q=0.8 | 2.323 | GHz | met |
-| gain_peak_coil_l_high | ff_hot coil_l=1.05 coil_q=0.8 | 2.445 | GHz | met |
-| gain_peak_coil_l_high | ff_cold coil_l=1.05 coil_q=0.8 | 2.458 | GHz | met |
-| gain_peak_coil_l_low | tt coil_l=1.05 coil_q=0.8 | 2.388 | GHz | met |
-| gain_peak_coil_l_low | ss_hot coil_l=1.05 coil_q=0.8 | 2.318 | GHz | met |
-| gain_peak_coil_l_low | ss_cold coil_l=1.05 coil_q=0.8 | 2.323 | GHz | met |
-| gain_peak_coil_l_low | ff_hot coil_l=1.05 coil_q=0.8 | 2.445 | GHz | met |
-| gain_peak_coil_l_low | ff_cold coil_l=1.05 coil_q=0.8 | 2.458 | GHz | met |
-| nf_low_gain | tt coil_l=1.05 coil_q=0.8 gain_lo=1 | 4.163 | dB | met |
-| nf_low_gain | ss_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | 4.875 | dB | met |
-| nf_low_gain | ss_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | 3.357 | dB | met |
-| nf_low_gain | ff_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | 4.78 | dB | met |
-| nf_low_gain | ff_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | 3.275 | dB | met |
-| s11_low_gain | tt coil_l=1.05 coil_q=0.8 gain_lo=1 | -16.44 | dB | met |
-| s11_low_gain | ss_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | -15.44 | dB | met |
-| s11_low_gain | ss_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | -16.83 | dB | met |
-| s11_low_gain | ff_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | -16.33 | dB | met |
-| s11_low_gain | ff_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | -16.3 | dB | met |
+| nf_typical | tt coil_l=1.05 coil_q=0.8 | 2.3 | dB | met (stretch) |
+| nf_typical | ss_hot coil_l=1.05 coil_q=0.8 | 2.889 | dB | met (stretch) |
+| nf_typical | ss_cold coil_l=1.05 coil_q=0.8 | 1.807 | dB | met (stretch) |
+| nf_typical | ff_hot coil_l=1.05 coil_q=0.8 | 2.691 | dB | met (stretch) |
+| nf_typical | ff_cold coil_l=1.05 coil_q=0.8 | 1.699 | dB | met (stretch) |
+| gain_peak | tt coil_l=1.05 coil_q=0.8 | 2.384 | GHz | met |
+| gain_peak | ss_hot coil_l=1.05 coil_q=0.8 | 2.32 | GHz | met |
+| gain_peak | ss_cold coil_l=1.05 coil_q=0.8 | 2.325 | GHz | met |
+| gain_peak | ff_hot coil_l=1.05 coil_q=0.8 | 2.435 | GHz | met |
+| gain_peak | ff_cold coil_l=1.05 coil_q=0.8 | 2.447 | GHz | met |
+| gain_peak_coil_l_high | tt coil_l=1.05 coil_q=0.8 | 2.384 | GHz | met |
+| gain_peak_coil_l_high | ss_hot coil_l=1.05 coil_q=0.8 | 2.32 | GHz | met |
+| gain_peak_coil_l_high | ss_cold coil_l=1.05 coil_q=0.8 | 2.325 | GHz | met |
+| gain_peak_coil_l_high | ff_hot coil_l=1.05 coil_q=0.8 | 2.435 | GHz | met |
+| gain_peak_coil_l_high | ff_cold coil_l=1.05 coil_q=0.8 | 2.447 | GHz | met |
+| gain_peak_coil_l_low | tt coil_l=1.05 coil_q=0.8 | 2.384 | GHz | met |
+| gain_peak_coil_l_low | ss_hot coil_l=1.05 coil_q=0.8 | 2.32 | GHz | met |
+| gain_peak_coil_l_low | ss_cold coil_l=1.05 coil_q=0.8 | 2.325 | GHz | met |
+| gain_peak_coil_l_low | ff_hot coil_l=1.05 coil_q=0.8 | 2.435 | GHz | met |
+| gain_peak_coil_l_low | ff_cold coil_l=1.05 coil_q=0.8 | 2.447 | GHz | met |
+| nf_low_gain | tt coil_l=1.05 coil_q=0.8 gain_lo=1 | 4.188 | dB | met |
+| nf_low_gain | ss_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | 4.903 | dB | met |
+| nf_low_gain | ss_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | 3.377 | dB | met |
+| nf_low_gain | ff_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | 4.806 | dB | met |
+| nf_low_gain | ff_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | 3.294 | dB | met |
+| s11_low_gain | tt coil_l=1.05 coil_q=0.8 gain_lo=1 | -16.17 | dB | met |
+| s11_low_gain | ss_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | -15.15 | dB | met |
+| s11_low_gain | ss_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | -16.57 | dB | met |
+| s11_low_gain | ff_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | -16.07 | dB | met |
+| s11_low_gain | ff_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | -16.35 | dB | met |
 | mu_low_gain | tt coil_l=1.05 coil_q=0.8 gain_lo=1 | 1 |  | met |
 | mu_low_gain | ss_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | 1 |  | met |
 | mu_low_gain | ss_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | 1 |  | met |
 | mu_low_gain | ff_hot coil_l=1.05 coil_q=0.8 gain_lo=1 | 1 |  | met |
 | mu_low_gain | ff_cold coil_l=1.05 coil_q=0.8 gain_lo=1 | 1 |  | met |
+| nf_low_power | tt coil_l=1.05 coil_q=0.8 lp=1 | 3.061 | dB | met |
+| nf_low_power | ss_hot coil_l=1.05 coil_q=0.8 lp=1 | 3.907 | dB | met |
+| nf_low_power | ss_cold coil_l=1.05 coil_q=0.8 lp=1 | 2.416 | dB | met |
+| nf_low_power | ff_hot coil_l=1.05 coil_q=0.8 lp=1 | 3.609 | dB | met |
+| nf_low_power | ff_cold coil_l=1.05 coil_q=0.8 lp=1 | 2.198 | dB | met |
+| gain_low_power | tt coil_l=1.05 coil_q=0.8 lp=1 | 20.24 | dB | met |
+| gain_low_power | ss_hot coil_l=1.05 coil_q=0.8 lp=1 | 19.49 | dB | met |
+| gain_low_power | ss_cold coil_l=1.05 coil_q=0.8 lp=1 | 20.27 | dB | met |
+| gain_low_power | ff_hot coil_l=1.05 coil_q=0.8 lp=1 | 19.26 | dB | met |
+| gain_low_power | ff_cold coil_l=1.05 coil_q=0.8 lp=1 | 20.38 | dB | met |
+| s11_low_power | tt coil_l=1.05 coil_q=0.8 lp=1 | -11 | dB | met |
+| s11_low_power | ss_hot coil_l=1.05 coil_q=0.8 lp=1 | -11.21 | dB | met |
+| s11_low_power | ss_cold coil_l=1.05 coil_q=0.8 lp=1 | -12.05 | dB | met |
+| s11_low_power | ff_hot coil_l=1.05 coil_q=0.8 lp=1 | -10.25 | dB | met |
+| s11_low_power | ff_cold coil_l=1.05 coil_q=0.8 lp=1 | -11.17 | dB | met |
+| mu_low_power | tt coil_l=1.05 coil_q=0.8 lp=1 | 1 |  | met |
+| mu_low_power | ss_hot coil_l=1.05 coil_q=0.8 lp=1 | 1 |  | met |
+| mu_low_power | ss_cold coil_l=1.05 coil_q=0.8 lp=1 | 1 |  | met |
+| mu_low_power | ff_hot coil_l=1.05 coil_q=0.8 lp=1 | 1 |  | met |
+| mu_low_power | ff_cold coil_l=1.05 coil_q=0.8 lp=1 | 1 |  | met |
+| nf_typical_low_power | tt coil_l=1.05 coil_q=0.8 lp=1 | 3.061 | dB | missed |
+| nf_typical_low_power | ss_hot coil_l=1.05 coil_q=0.8 lp=1 | 3.907 | dB | missed |
+| nf_typical_low_power | ss_cold coil_l=1.05 coil_q=0.8 lp=1 | 2.416 | dB | missed |
+| nf_typical_low_power | ff_hot coil_l=1.05 coil_q=0.8 lp=1 | 3.609 | dB | missed |
+| nf_typical_low_power | ff_cold coil_l=1.05 coil_q=0.8 lp=1 | 2.198 | dB | missed |
 
 ## coils_l_low
 
@@ -277,59 +411,84 @@ The three coils' L 5% low and their Q 20% low. Benches: band (extracted), stabil
 
 | Row | Where | Value | Unit | Status |
 |---|---|---|---|---|
-| nf | tt coil_l=0.95 coil_q=0.8 | 2.182 | dB | met |
-| nf | ss_hot coil_l=0.95 coil_q=0.8 | 2.738 | dB | met |
-| nf | ss_cold coil_l=0.95 coil_q=0.8 | 1.696 | dB | met |
-| nf | ff_hot coil_l=0.95 coil_q=0.8 | 2.574 | dB | met |
-| nf | ff_cold coil_l=0.95 coil_q=0.8 | 1.611 | dB | met |
-| gain | tt coil_l=0.95 coil_q=0.8 | 22.69 | dB | met |
-| gain | ss_hot coil_l=0.95 coil_q=0.8 | 23.37 | dB | met |
-| gain | ss_cold coil_l=0.95 coil_q=0.8 | 23.84 | dB | met |
-| gain | ff_hot coil_l=0.95 coil_q=0.8 | 21.2 | dB | met |
-| gain | ff_cold coil_l=0.95 coil_q=0.8 | 21.67 | dB | met |
-| s11 | tt coil_l=0.95 coil_q=0.8 | -13.33 | dB | met |
-| s11 | ss_hot coil_l=0.95 coil_q=0.8 | -14.04 | dB | met |
-| s11 | ss_cold coil_l=0.95 coil_q=0.8 | -14.94 | dB | met |
-| s11 | ff_hot coil_l=0.95 coil_q=0.8 | -12.48 | dB | met |
-| s11 | ff_cold coil_l=0.95 coil_q=0.8 | -12.6 | dB | met |
+| nf | tt coil_l=0.95 coil_q=0.8 | 2.194 | dB | met |
+| nf | ss_hot coil_l=0.95 coil_q=0.8 | 2.753 | dB | met |
+| nf | ss_cold coil_l=0.95 coil_q=0.8 | 1.705 | dB | met |
+| nf | ff_hot coil_l=0.95 coil_q=0.8 | 2.586 | dB | met |
+| nf | ff_cold coil_l=0.95 coil_q=0.8 | 1.618 | dB | met |
+| gain | tt coil_l=0.95 coil_q=0.8 | 22.53 | dB | met |
+| gain | ss_hot coil_l=0.95 coil_q=0.8 | 23.18 | dB | met |
+| gain | ss_cold coil_l=0.95 coil_q=0.8 | 23.67 | dB | met |
+| gain | ff_hot coil_l=0.95 coil_q=0.8 | 21.11 | dB | met |
+| gain | ff_cold coil_l=0.95 coil_q=0.8 | 21.6 | dB | met |
+| s11 | tt coil_l=0.95 coil_q=0.8 | -13.14 | dB | met |
+| s11 | ss_hot coil_l=0.95 coil_q=0.8 | -13.74 | dB | met |
+| s11 | ss_cold coil_l=0.95 coil_q=0.8 | -14.68 | dB | met |
+| s11 | ff_hot coil_l=0.95 coil_q=0.8 | -12.34 | dB | met |
+| s11 | ff_cold coil_l=0.95 coil_q=0.8 | -12.53 | dB | met |
 | mu | tt coil_l=0.95 coil_q=0.8 | 1 |  | met |
 | mu | ss_hot coil_l=0.95 coil_q=0.8 | 1 |  | met |
 | mu | ss_cold coil_l=0.95 coil_q=0.8 | 1 |  | met |
 | mu | ff_hot coil_l=0.95 coil_q=0.8 | 1 |  | met |
 | mu | ff_cold coil_l=0.95 coil_q=0.8 | 1 |  | met |
-| nf_typical | tt coil_l=0.95 coil_q=0.8 | 2.182 | dB | met (stretch) |
-| nf_typical | ss_hot coil_l=0.95 coil_q=0.8 | 2.738 | dB | met (stretch) |
-| nf_typical | ss_cold coil_l=0.95 coil_q=0.8 | 1.696 | dB | met (stretch) |
-| nf_typical | ff_hot coil_l=0.95 coil_q=0.8 | 2.574 | dB | met (stretch) |
-| nf_typical | ff_cold coil_l=0.95 coil_q=0.8 | 1.611 | dB | met (stretch) |
-| gain_peak | tt coil_l=0.95 coil_q=0.8 | 2.509 | GHz | met |
+| nf_typical | tt coil_l=0.95 coil_q=0.8 | 2.194 | dB | met (stretch) |
+| nf_typical | ss_hot coil_l=0.95 coil_q=0.8 | 2.753 | dB | met (stretch) |
+| nf_typical | ss_cold coil_l=0.95 coil_q=0.8 | 1.705 | dB | met (stretch) |
+| nf_typical | ff_hot coil_l=0.95 coil_q=0.8 | 2.586 | dB | met (stretch) |
+| nf_typical | ff_cold coil_l=0.95 coil_q=0.8 | 1.618 | dB | met (stretch) |
+| gain_peak | tt coil_l=0.95 coil_q=0.8 | 2.504 | GHz | met |
 | gain_peak | ss_hot coil_l=0.95 coil_q=0.8 | 2.436 | GHz | met |
-| gain_peak | ss_cold coil_l=0.95 coil_q=0.8 | 2.44 | GHz | met |
-| gain_peak | ff_hot coil_l=0.95 coil_q=0.8 | 2.57 | GHz | met |
-| gain_peak | ff_cold coil_l=0.95 coil_q=0.8 | 2.582 | GHz | met |
-| gain_peak_coil_l_high | tt coil_l=0.95 coil_q=0.8 | 2.509 | GHz | met |
+| gain_peak | ss_cold coil_l=0.95 coil_q=0.8 | 2.441 | GHz | met |
+| gain_peak | ff_hot coil_l=0.95 coil_q=0.8 | 2.558 | GHz | met |
+| gain_peak | ff_cold coil_l=0.95 coil_q=0.8 | 2.57 | GHz | met |
+| gain_peak_coil_l_high | tt coil_l=0.95 coil_q=0.8 | 2.504 | GHz | met |
 | gain_peak_coil_l_high | ss_hot coil_l=0.95 coil_q=0.8 | 2.436 | GHz | met |
-| gain_peak_coil_l_high | ss_cold coil_l=0.95 coil_q=0.8 | 2.44 | GHz | met |
-| gain_peak_coil_l_high | ff_hot coil_l=0.95 coil_q=0.8 | 2.57 | GHz | met |
-| gain_peak_coil_l_high | ff_cold coil_l=0.95 coil_q=0.8 | 2.582 | GHz | met |
-| gain_peak_coil_l_low | tt coil_l=0.95 coil_q=0.8 | 2.509 | GHz | met |
+| gain_peak_coil_l_high | ss_cold coil_l=0.95 coil_q=0.8 | 2.441 | GHz | met |
+| gain_peak_coil_l_high | ff_hot coil_l=0.95 coil_q=0.8 | 2.558 | GHz | met |
+| gain_peak_coil_l_high | ff_cold coil_l=0.95 coil_q=0.8 | 2.57 | GHz | met |
+| gain_peak_coil_l_low | tt coil_l=0.95 coil_q=0.8 | 2.504 | GHz | met |
 | gain_peak_coil_l_low | ss_hot coil_l=0.95 coil_q=0.8 | 2.436 | GHz | met |
-| gain_peak_coil_l_low | ss_cold coil_l=0.95 coil_q=0.8 | 2.44 | GHz | met |
-| gain_peak_coil_l_low | ff_hot coil_l=0.95 coil_q=0.8 | 2.57 | GHz | met |
-| gain_peak_coil_l_low | ff_cold coil_l=0.95 coil_q=0.8 | 2.582 | GHz | met |
-| nf_low_gain | tt coil_l=0.95 coil_q=0.8 gain_lo=1 | 3.934 | dB | met |
-| nf_low_gain | ss_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | 4.627 | dB | met |
-| nf_low_gain | ss_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | 3.147 | dB | met |
-| nf_low_gain | ff_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | 4.537 | dB | met |
-| nf_low_gain | ff_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | 3.074 | dB | met |
-| s11_low_gain | tt coil_l=0.95 coil_q=0.8 gain_lo=1 | -14.01 | dB | met |
-| s11_low_gain | ss_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | -14.11 | dB | met |
-| s11_low_gain | ss_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | -14.25 | dB | met |
-| s11_low_gain | ff_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | -13.81 | dB | met |
-| s11_low_gain | ff_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | -13.4 | dB | met |
+| gain_peak_coil_l_low | ss_cold coil_l=0.95 coil_q=0.8 | 2.441 | GHz | met |
+| gain_peak_coil_l_low | ff_hot coil_l=0.95 coil_q=0.8 | 2.558 | GHz | met |
+| gain_peak_coil_l_low | ff_cold coil_l=0.95 coil_q=0.8 | 2.57 | GHz | met |
+| nf_low_gain | tt coil_l=0.95 coil_q=0.8 gain_lo=1 | 3.955 | dB | met |
+| nf_low_gain | ss_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | 4.652 | dB | met |
+| nf_low_gain | ss_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | 3.166 | dB | met |
+| nf_low_gain | ff_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | 4.56 | dB | met |
+| nf_low_gain | ff_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | 3.09 | dB | met |
+| s11_low_gain | tt coil_l=0.95 coil_q=0.8 gain_lo=1 | -14.11 | dB | met |
+| s11_low_gain | ss_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | -14.17 | dB | met |
+| s11_low_gain | ss_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | -14.37 | dB | met |
+| s11_low_gain | ff_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | -13.91 | dB | met |
+| s11_low_gain | ff_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | -13.53 | dB | met |
 | mu_low_gain | tt coil_l=0.95 coil_q=0.8 gain_lo=1 | 1 |  | met |
 | mu_low_gain | ss_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | 1 |  | met |
 | mu_low_gain | ss_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | 1 |  | met |
 | mu_low_gain | ff_hot coil_l=0.95 coil_q=0.8 gain_lo=1 | 1 |  | met |
 | mu_low_gain | ff_cold coil_l=0.95 coil_q=0.8 gain_lo=1 | 1 |  | met |
+| nf_low_power | tt coil_l=0.95 coil_q=0.8 lp=1 | 2.959 | dB | met |
+| nf_low_power | ss_hot coil_l=0.95 coil_q=0.8 lp=1 | 3.771 | dB | met |
+| nf_low_power | ss_cold coil_l=0.95 coil_q=0.8 lp=1 | 2.306 | dB | met |
+| nf_low_power | ff_hot coil_l=0.95 coil_q=0.8 lp=1 | 3.52 | dB | met |
+| nf_low_power | ff_cold coil_l=0.95 coil_q=0.8 lp=1 | 2.121 | dB | met |
+| gain_low_power | tt coil_l=0.95 coil_q=0.8 lp=1 | 20.53 | dB | met |
+| gain_low_power | ss_hot coil_l=0.95 coil_q=0.8 lp=1 | 20.99 | dB | met |
+| gain_low_power | ss_cold coil_l=0.95 coil_q=0.8 lp=1 | 21.72 | dB | met |
+| gain_low_power | ff_hot coil_l=0.95 coil_q=0.8 lp=1 | 18.88 | dB | met |
+| gain_low_power | ff_cold coil_l=0.95 coil_q=0.8 lp=1 | 19.87 | dB | met |
+| s11_low_power | tt coil_l=0.95 coil_q=0.8 lp=1 | -10.8 | dB | met |
+| s11_low_power | ss_hot coil_l=0.95 coil_q=0.8 lp=1 | -10.96 | dB | met |
+| s11_low_power | ss_cold coil_l=0.95 coil_q=0.8 lp=1 | -11.69 | dB | met |
+| s11_low_power | ff_hot coil_l=0.95 coil_q=0.8 lp=1 | -10.23 | dB | met |
+| s11_low_power | ff_cold coil_l=0.95 coil_q=0.8 lp=1 | -11 | dB | met |
+| mu_low_power | tt coil_l=0.95 coil_q=0.8 lp=1 | 1 |  | met |
+| mu_low_power | ss_hot coil_l=0.95 coil_q=0.8 lp=1 | 1 |  | met |
+| mu_low_power | ss_cold coil_l=0.95 coil_q=0.8 lp=1 | 1 |  | met |
+| mu_low_power | ff_hot coil_l=0.95 coil_q=0.8 lp=1 | 1 |  | met |
+| mu_low_power | ff_cold coil_l=0.95 coil_q=0.8 lp=1 | 1 |  | met |
+| nf_typical_low_power | tt coil_l=0.95 coil_q=0.8 lp=1 | 2.959 | dB | missed |
+| nf_typical_low_power | ss_hot coil_l=0.95 coil_q=0.8 lp=1 | 3.771 | dB | missed |
+| nf_typical_low_power | ss_cold coil_l=0.95 coil_q=0.8 lp=1 | 2.306 | dB | missed |
+| nf_typical_low_power | ff_hot coil_l=0.95 coil_q=0.8 lp=1 | 3.52 | dB | missed |
+| nf_typical_low_power | ff_cold coil_l=0.95 coil_q=0.8 lp=1 | 2.121 | dB | missed |
 
