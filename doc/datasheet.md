@@ -177,7 +177,7 @@ With en low, the clamps pull g, vb, vb_mix and vcas to ground and M1 and M2 are 
 
 When en rises, the one-shot shorts Riso so that the gate follows the mirror node directly. The pulse lasts until an RC delay after vb has passed about an nfet threshold, 240 to 378 ns from en over the corners (oneshot bench, extracted). The bias itself is settled well before the pulse ends: at tt the gate node is within 5 mV of its final value 182 ns after en, and the supply current within 5% after 188 ns (a transient of the two extracted cells without the tone, run once outside CI before the macro was drawn). While S1 is closed, though, it ties the RF gate node g to vb and its 2.3 pF decoupling through S1's on-resistance. That loads the input, and the tone at rf_out stays under its final level by an amount that follows S1's on-resistance: 8.7 dB at ff_cold, 7.4 dB at ff_hot, 5.1 dB at tt, 2.2 dB at ss_hot and 0.3 dB at ss_cold, just before the pulse ends (wakeup bench on the two extracted cells, in the CI run of commit a12e555; not read again on the macro). When S1 opens, the tone steps up to its final amplitude within a few RF periods, and the injected charge moves g by less than 0.4 mV (oneshot_injection row). The wake-up time is therefore the pulse length at every corner but ss_cold, where the gain is already within 0.5 dB about 207 ns after en. A full pulse comes again after en was low for 50 ns (oneshot_refire row).
 
-A short power-down needs the same care, because once the clamps act they pull g and vb down by 20 to 50 mV/ns, and g then needs S1 to come back in time. When en falls, XN3 (6 by 0.15 um) clears the one-shot's timing capacitor C1 within about a nanosecond, and the clamps are enabled by a NOR of en and C1's node, so they act only once C1 is below the point at which the one-shot fires. Any low that moves the bias is therefore followed by a pulse from en's return, and a glitch too short to clear C1 leaves g within a millivolt of where it was. After a low of a few nanoseconds vb has not fallen below the ready point, so the pulse runs an RC from en's return, 145 to 271 ns after lows of 3 to 7 ns over the corners, against 240 to 378 ns after a long power-down. The refire bench takes en low for 0.5 to 20 ns from the enabled state, with 100 ps edges, one run from the operating point for each of 17 lows, and reads g against vb 480 ns after en returns, after the longest pulse. It is within 0.57 mV at every corner (oneshot_short_low row). The wakeup bench after the low that was worst at each corner before the clamps waited for C1 (3 to 7 ns) gives the tone within 0.5 dB of its final amplitude 74 to 271 ns after en returns (wakeup_short_low rows). Both are from the CI run of 3f56050 on the extracted macro. The macro therefore needs no minimum power-down time.
+A short power-down needs the same care, because once the clamps act they pull g and vb down by 20 to 50 mV/ns, and g then needs S1 to come back in time. When en falls, XN3 (6 by 0.15 um) clears the one-shot's timing capacitor C1 within about a nanosecond, and the clamps are enabled by a NOR of en and C1's node, so they act only once C1 is below the point at which the one-shot fires. Any low that moves the bias is therefore followed by a pulse from en's return, and a glitch too short to clear C1 leaves g within a millivolt of where it was. After a low of a few nanoseconds vb has not fallen below the ready point, so the pulse runs an RC from en's return, 145 to 271 ns after lows of 3 to 7 ns over the corners (pulse of each run of the refire bench, read from its files after a `signoff sim` at the five corners on 2026-12-25), against 240 to 378 ns after a long power-down (oneshot_pulse row). The refire bench takes en low for 0.5 to 20 ns from the enabled state, with 100 ps edges, one run from the operating point for each of 17 lows, and reads g against vb 480 ns after en returns, after the longest pulse. It is within 0.57 mV at every corner (oneshot_short_low row). The wakeup bench after the low that was worst at each corner before the clamps waited for C1 (3 to 7 ns) gives the tone within 0.5 dB of its final amplitude 74 to 271 ns after en returns (wakeup_short_low rows). Both are from the CI run of 3f56050 on the extracted macro. The macro therefore needs no minimum power-down time.
 
 ![Wake-up envelope at the five corners, extracted, with the model at tt](wakeup.png)
 
